@@ -1,0 +1,1 @@
+"""Measurement code of the jiaseg power-amplifier driver benches."""

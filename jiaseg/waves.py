@@ -1,0 +1,62 @@
+"""Reading ngspice waveforms and taking harmonics over whole cycles."""
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    """A waveform or sweep that cannot give the figure asked for."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file whose vectors are `names`, in order.
+
+    wrdata writes a time column before every vector, so a file of n vectors
+    has 2 n columns. Returns a dict with 'time' and each name.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasurementError(
+            f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
+            f"expected {2 * len(names)} columns for {len(names)} vectors")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    waves = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        waves[name] = data[:, 2 * index + 1]
+    if np.any(np.diff(waves["time"]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return waves
+
+
+def window(time, start, stop, frequency, cycles=None, points_per_cycle=64):
+    """Uniform time grid over a whole number of cycles inside [start, stop]."""
+    period = 1.0 / frequency
+    available = int(np.floor((stop - start) / period + 1e-6))
+    count = available if cycles is None else cycles
+    if count < 1 or count > available:
+        raise MeasurementError(
+            f"window {start:.4g} s to {stop:.4g} s holds {available} whole cycles, "
+            f"{count} asked")
+    end = stop
+    begin = end - count * period
+    if begin < time[0] - 1e-15 or end > time[-1] + 1e-15:
+        raise MeasurementError(f"window {begin:.4g} s to {end:.4g} s lies outside the run")
+    samples = count * points_per_cycle
+    return begin + np.arange(samples) * (count * period / samples)
+
+
+def harmonic(time, values, grid, frequency, order=1):
+    """Complex peak amplitude of one harmonic of `values` over the grid."""
+    if order < 1:
+        raise MeasurementError("harmonic order starts at 1")
+    sampled = np.interp(grid, time, values)
+    phase = np.exp(-2j * np.pi * order * frequency * grid)
+    return 2.0 * np.mean(sampled * phase)
+
+
+def mean(time, values, grid):
+    """Mean of `values` over the grid."""
+    return float(np.mean(np.interp(grid, time, values)))

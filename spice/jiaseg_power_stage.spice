@@ -1,0 +1,62 @@
+.subckt jiaseg_power_stage gbus vg drain vdd_pa vdd vss s0 s1 s2 s3 s0b s1b s2b s3b sense sense_enb
+
+* BIAS FEED
+xrb vg gbus vss rppd w=2u l=3.6u           ; Rb 500 ohm, bias tau under 8 ns with the 10 pF coupling cap
+
+* CASCODE GATE
+xrcas vdd_pa vcas vss rppd w=1u l=7u       ; 2 kohm feed, no DC current
+xccas vcas vss cap_cmim w=60u l=60u        ; 5.4 pF, holds the cascode gate at RF ground
+
+* SEGMENT 0
+xss0 g0 sg0 gbus pw0 sg13_hv_nmos w=120u l=0.45u ng=20    ; series switch, source on bus side
+xiso0 pw0 vdd vss isolbox w=40u l=20u                      ; isolated p-well of the series switch
+xrpw0 pw0 vss vss rppd w=0.5u l=200u b=3                   ; 100 kohm, p-well follows the RF
+xrsg0 s0 sg0 vss rppd w=0.5u l=40u                         ; 20 kohm, switch gate follows the RF
+xsh0 g0 shg0 vss vss sg13_hv_nmos w=20u l=0.45u ng=4       ; shunt switch holds an off gate low
+xrsh0 s0b shg0 vss rppd w=0.5u l=40u                       ; 20 kohm shunt gate feed
+xcs0 d0 g0 vss vss sg13_hv_nmos w=240u l=0.45u ng=40       ; common source, knee at 66 mA peak over four
+xcg0 drain vcas d0 vss sg13_hv_nmos w=240u l=0.45u ng=40   ; cascode, same width
+
+* SEGMENT 1
+xss1 g1 sg1 gbus pw1 sg13_hv_nmos w=120u l=0.45u ng=20
+xiso1 pw1 vdd vss isolbox w=40u l=20u
+xrpw1 pw1 vss vss rppd w=0.5u l=200u b=3
+xrsg1 s1 sg1 vss rppd w=0.5u l=40u
+xsh1 g1 shg1 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+xrsh1 s1b shg1 vss rppd w=0.5u l=40u
+xcs1 d1 g1 vss vss sg13_hv_nmos w=240u l=0.45u ng=40
+xcg1 drain vcas d1 vss sg13_hv_nmos w=240u l=0.45u ng=40
+
+* SENSE REPLICA
+* It sits between segments 1 and 2 and takes its gate from the bus ahead of the switches.
+xcsr dr gbus vss vss sg13_hv_nmos w=60u l=0.45u ng=10      ; 1/16 of the four-segment width
+xcgr sense vcs dr vss sg13_hv_nmos w=60u l=0.45u ng=10     ; cascode copy
+xpcs vcs sense_enb vcas vdd_pa sg13_hv_pmos w=4u l=0.45u   ; passes the segments' cascode gate in trim mode
+xncs vcs sense_enb vss vss sg13_hv_nmos w=2u l=0.45u      ; pulls the sense cascode off in mission mode
+
+* SEGMENT 2
+xss2 g2 sg2 gbus pw2 sg13_hv_nmos w=120u l=0.45u ng=20
+xiso2 pw2 vdd vss isolbox w=40u l=20u
+xrpw2 pw2 vss vss rppd w=0.5u l=200u b=3
+xrsg2 s2 sg2 vss rppd w=0.5u l=40u
+xsh2 g2 shg2 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+xrsh2 s2b shg2 vss rppd w=0.5u l=40u
+xcs2 d2 g2 vss vss sg13_hv_nmos w=240u l=0.45u ng=40
+xcg2 drain vcas d2 vss sg13_hv_nmos w=240u l=0.45u ng=40
+
+* SEGMENT 3
+xss3 g3 sg3 gbus pw3 sg13_hv_nmos w=120u l=0.45u ng=20
+xiso3 pw3 vdd vss isolbox w=40u l=20u
+xrpw3 pw3 vss vss rppd w=0.5u l=200u b=3
+xrsg3 s3 sg3 vss rppd w=0.5u l=40u
+xsh3 g3 shg3 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
+xrsh3 s3b shg3 vss rppd w=0.5u l=40u
+xcs3 d3 g3 vss vss sg13_hv_nmos w=240u l=0.45u ng=40
+xcg3 drain vcas d3 vss sg13_hv_nmos w=240u l=0.45u ng=40
+
+* WIRE ESTIMATES
+xwbus gbus vss cparasitic c=150f            ; gate bus along the array
+xwdrain drain vss cparasitic c=120f         ; top-metal drain bus
+xwsense sense vss cparasitic c=20f
+
+.ends jiaseg_power_stage
