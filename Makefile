@@ -16,11 +16,25 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # BUILD
-build: build/jiaseg_trim.vvp
+build: build/jiaseg_trim_tb.vvp build/cosim/jiaseg_trim_cosim.so
 
-build/jiaseg_trim.vvp: rtl/jiaseg_trim.sv
-	mkdir -p build
-	iverilog -g2012 -o $@ $<
+build/jiaseg_trim_tb.vvp: rtl/jiaseg_trim.sv tb/jiaseg_trim_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s jiaseg_trim_tb -o $@ $^
+
+# The benches run the logic through Verilator, whose model restarts with each transient of a
+# deck; the Icarus shim cannot restart, so a second transient would lose the logic. vlnggen takes
+# only .v names.
+build/cosim/jiaseg_trim_cosim.so: rtl/jiaseg_trim_cosim.sv rtl/jiaseg_trim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cp rtl/jiaseg_trim_cosim.sv build/cosim/jiaseg_trim_cosim.v
+	cp rtl/jiaseg_trim.sv build/cosim/jiaseg_trim.v
+	cd build/cosim && ngspice -b /usr/local/share/ngspice/scripts/vlnggen +systemverilogext+v jiaseg_trim_cosim.v jiaseg_trim.v > vlnggen.log 2>&1
+	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# LOGIC TESTBENCH
+logic: build/jiaseg_trim_tb.vvp
+	vvp -n build/jiaseg_trim_tb.vvp
 
 # MAIN JOB
 rf: install build

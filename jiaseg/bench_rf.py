@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import rf
-from .waves import MeasurementError, harmonic, read_wrdata, window
+from .waves import MeasurementError, read_wrdata, steps, window
 
 FREQUENCY = 2.45e9
 LOAD_OHM = 50.0
@@ -15,24 +15,34 @@ MEASURED_CYCLES = 10
 BACKOFF_DB = 9.0
 
 
-def read_plan(path):
-    """Step start times and open-circuit source amplitudes, one pair a line."""
+def read_marks(path):
+    """Start times of the three sweeps and the end of the last, from the deck."""
     try:
-        plan = np.loadtxt(path, ndmin=2)
+        with open(path) as handle:
+            marks = [float(word) for word in handle.read().split()]
     except (OSError, ValueError) as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-    if plan.shape[0] < 1 or plan.shape[1] != 2:
-        raise MeasurementError(f"{path}: expected two columns, start time and amplitude")
-    if np.any(np.diff(plan[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: step start times must rise")
-    return plan[:, 0], plan[:, 1]
+    if len(marks) != 4 or any(later <= earlier for earlier, later in zip(marks, marks[1:])):
+        raise MeasurementError(f"{path}: expected four rising times, read {marks}")
+    return marks
 
 
-def step_table(waves, starts, amplitudes, stop):
-    """Input, output, harmonic and supply figures of every step of a run."""
-    ends = np.append(starts[1:], stop)
+def part(waves, start, stop):
+    """The samples of a run between two times."""
+    keep = (waves["time"] >= start) & (waves["time"] <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError(f"no samples between {start:.4g} s and {stop:.4g} s")
+    return {name: values[keep] for name, values in waves.items()}
+
+
+def step_table(waves):
+    """Input, output, harmonic and supply figures of every step of a run.
+
+    The steps are found from the open-circuit source voltage, whose fundamental also gives the
+    available input power.
+    """
     rows = []
-    for start, end, amplitude in zip(starts, ends, amplitudes):
+    for start, end, amplitude in steps(waves["time"], waves["source"], FREQUENCY):
         grid = window(waves["time"], start, end, FREQUENCY, cycles=MEASURED_CYCLES)
         output = rf.load_power(waves["time"], waves["out"], grid, FREQUENCY, LOAD_OHM)
         second = rf.load_power(waves["time"], waves["out"], grid, FREQUENCY, LOAD_OHM, order=2)
@@ -47,13 +57,12 @@ def step_table(waves, starts, amplitudes, stop):
 
 def figures(directory):
     """All figures of the rf bench, as (name, value) pairs."""
-    names = ["out", "psupply"]
-    four = read_wrdata(os.path.join(directory, "rf_four.txt"), names)
-    two = read_wrdata(os.path.join(directory, "rf_two.txt"), names)
-    starts4, amplitudes4 = read_plan(os.path.join(directory, "rf_four_plan.txt"))
-    starts2, amplitudes2 = read_plan(os.path.join(directory, "rf_two_plan.txt"))
-    table4 = step_table(four, starts4, amplitudes4, four["time"][-1])
-    table2 = step_table(two, starts2, amplitudes2, two["time"][-1])
+    waves = read_wrdata(os.path.join(directory, "rf_sweeps.txt"), ["out", "psupply", "source"])
+    _, four_start, two_start, end = read_marks(os.path.join(directory, "rf_marks.txt"))
+    table4 = step_table(part(waves, four_start, two_start))
+    table2 = step_table(part(waves, two_start, end))
+    if len(table4) < 3 or len(table2) < 2:
+        raise MeasurementError(f"{len(table4)} four-segment and {len(table2)} two-segment steps found")
 
     small_signal_gain = table4[0, 1] - table4[0, 0]
     sweep = table4[1:]

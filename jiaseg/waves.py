@@ -60,3 +60,31 @@ def harmonic(time, values, grid, frequency, order=1):
 def mean(time, values, grid):
     """Mean of `values` over the grid."""
     return float(np.mean(np.interp(grid, time, values)))
+
+
+def steps(time, source, frequency, tolerance=1e-3, points_per_cycle=64):
+    """Split a stepped-amplitude sine into its steps.
+
+    Each whole cycle from time zero gets the magnitude of its fundamental; a change by more than
+    `tolerance` of the larger value starts a new step. Returns (start, stop, peak amplitude) for
+    every step, with the amplitude of the step's last cycle.
+    """
+    period = 1.0 / frequency
+    count = int(np.floor((time[-1] - time[0]) / period + 1e-6))
+    if count < 2:
+        raise MeasurementError("fewer than two whole cycles of source")
+    amplitudes = np.empty(count)
+    offsets = np.arange(points_per_cycle) * (period / points_per_cycle)
+    for cycle in range(count):
+        grid = time[0] + cycle * period + offsets
+        amplitudes[cycle] = abs(harmonic(time, source, grid, frequency))
+    found = []
+    first = 0
+    for cycle in range(1, count + 1):
+        if cycle == count or abs(amplitudes[cycle] - amplitudes[cycle - 1]) > \
+                tolerance * max(amplitudes[cycle], amplitudes[cycle - 1]):
+            found.append((time[0] + first * period, time[0] + cycle * period,
+                          float(amplitudes[cycle - 1])))
+            first = cycle
+    # a step's first cycle can straddle the change, so it belongs to neither side
+    return [step for step in found if step[1] - step[0] > 1.5 * period]

@@ -13,58 +13,49 @@ xnsense start nbias vss vss sg13_hv_nmos w=2u l=0.45u ; overpowers pull-up
 xnkick pbias start vss vss sg13_hv_nmos w=1u l=0.45u ; pulls pbias off vdd
 
 * CURRENT DAC
-* Unit finger w=0.5u l=4u carries I_unit/512. Each bit switches its mirror gate
-* between pbias and vdd instead of breaking the drain, so no switch sits in the
-* output path and the mirrors keep their headroom at 2.3 V.
+* Unit finger w=0.5u l=4u carries I_unit/512. Every bit mirror stays on and its current is steered
+* to vg or dumped, so pbias sees a fixed gate load and does not kick when a bit changes.
 xpfixed vg pbias vdd vdd sg13_hv_pmos w=128u l=4u ng=256 ; 256 fingers, half I_unit
 
 * bit 0
-xpbit0 vg gate0 vdd vdd sg13_hv_pmos w=1.5u l=4u ng=3 ; 3 unit fingers
-xnpass0 gate0 d0 pbias vss sg13_hv_nmos w=1u l=0.45u ; gate line only
-xppass0 gate0 d0b pbias vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
-xpoff0 gate0 d0 vdd vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
+xpbit0 bit0 pbias vdd vdd sg13_hv_pmos w=1.5u l=4u ng=3 ; 3 unit fingers
+xpon0 vg d0b bit0 vdd sg13_hv_pmos w=1u l=0.45u ; steers to the replica
+xpdump0 vss d0 bit0 vdd sg13_hv_pmos w=1u l=0.45u ; dumps when the bit is low
 
 * bit 1
-xpbit1 vg gate1 vdd vdd sg13_hv_pmos w=3u l=4u ng=6 ; 6 unit fingers
-xnpass1 gate1 d1 pbias vss sg13_hv_nmos w=1u l=0.45u ; gate line only
-xppass1 gate1 d1b pbias vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
-xpoff1 gate1 d1 vdd vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
+xpbit1 bit1 pbias vdd vdd sg13_hv_pmos w=3u l=4u ng=6 ; 6 unit fingers
+xpon1 vg d1b bit1 vdd sg13_hv_pmos w=1u l=0.45u ; steers to the replica
+xpdump1 vss d1 bit1 vdd sg13_hv_pmos w=1u l=0.45u ; dumps when the bit is low
 
 * bit 2
-xpbit2 vg gate2 vdd vdd sg13_hv_pmos w=6u l=4u ng=12 ; 12 unit fingers
-xnpass2 gate2 d2 pbias vss sg13_hv_nmos w=1u l=0.45u ; gate line only
-xppass2 gate2 d2b pbias vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
-xpoff2 gate2 d2 vdd vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
+xpbit2 bit2 pbias vdd vdd sg13_hv_pmos w=6u l=4u ng=12 ; 12 unit fingers
+xpon2 vg d2b bit2 vdd sg13_hv_pmos w=1u l=0.45u ; steers to the replica
+xpdump2 vss d2 bit2 vdd sg13_hv_pmos w=1u l=0.45u ; dumps when the bit is low
 
 * bit 3
-xpbit3 vg gate3 vdd vdd sg13_hv_pmos w=12u l=4u ng=24 ; 24 unit fingers
-xnpass3 gate3 d3 pbias vss sg13_hv_nmos w=1u l=0.45u ; gate line only
-xppass3 gate3 d3b pbias vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
-xpoff3 gate3 d3 vdd vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
+xpbit3 bit3 pbias vdd vdd sg13_hv_pmos w=12u l=4u ng=24 ; 24 unit fingers
+xpon3 vg d3b bit3 vdd sg13_hv_pmos w=1u l=0.45u ; steers to the replica
+xpdump3 vss d3 bit3 vdd sg13_hv_pmos w=1u l=0.45u ; dumps when the bit is low
 
 * bit 4
-xpbit4 vg gate4 vdd vdd sg13_hv_pmos w=24u l=4u ng=48 ; 48 unit fingers
-xnpass4 gate4 d4 pbias vss sg13_hv_nmos w=1u l=0.45u ; gate line only
-xppass4 gate4 d4b pbias vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
-xpoff4 gate4 d4 vdd vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
+xpbit4 bit4 pbias vdd vdd sg13_hv_pmos w=24u l=4u ng=48 ; 48 unit fingers
+xpon4 vg d4b bit4 vdd sg13_hv_pmos w=2u l=0.45u ; steers to the replica
+xpdump4 vss d4 bit4 vdd sg13_hv_pmos w=2u l=0.45u ; dumps when the bit is low
 
 * bit 5
-xpbit5 vg gate5 vdd vdd sg13_hv_pmos w=48u l=4u ng=96 ; 96 unit fingers
-xnpass5 gate5 d5 pbias vss sg13_hv_nmos w=1u l=0.45u ; gate line only
-xppass5 gate5 d5b pbias vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
-xpoff5 gate5 d5 vdd vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
+xpbit5 bit5 pbias vdd vdd sg13_hv_pmos w=48u l=4u ng=96 ; 96 unit fingers
+xpon5 vg d5b bit5 vdd sg13_hv_pmos w=2u l=0.45u ; steers to the replica
+xpdump5 vss d5 bit5 vdd sg13_hv_pmos w=2u l=0.45u ; dumps when the bit is low
 
 * bit 6
-xpbit6 vg gate6 vdd vdd sg13_hv_pmos w=96u l=4u ng=192 ; 192 unit fingers
-xnpass6 gate6 d6 pbias vss sg13_hv_nmos w=1u l=0.45u ; gate line only
-xppass6 gate6 d6b pbias vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
-xpoff6 gate6 d6 vdd vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
+xpbit6 bit6 pbias vdd vdd sg13_hv_pmos w=96u l=4u ng=192 ; 192 unit fingers
+xpon6 vg d6b bit6 vdd sg13_hv_pmos w=4u l=0.45u ; steers to the replica
+xpdump6 vss d6 bit6 vdd sg13_hv_pmos w=4u l=0.45u ; dumps when the bit is low
 
 * bit 7
-xpbit7 vg gate7 vdd vdd sg13_hv_pmos w=192u l=4u ng=384 ; 384 unit fingers
-xnpass7 gate7 d7 pbias vss sg13_hv_nmos w=1u l=0.45u ; gate line only
-xppass7 gate7 d7b pbias vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
-xpoff7 gate7 d7 vdd vdd sg13_hv_pmos w=1u l=0.45u ; gate line only
+xpbit7 bit7 pbias vdd vdd sg13_hv_pmos w=192u l=4u ng=384 ; 384 unit fingers
+xpon7 vg d7b bit7 vdd sg13_hv_pmos w=4u l=0.45u ; steers to the replica
+xpdump7 vss d7 bit7 vdd sg13_hv_pmos w=4u l=0.45u ; dumps when the bit is low
 
 * REPLICA
 xnreplica vg vg vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ; 1/40 of power stage
@@ -80,9 +71,9 @@ xrsense vdd sense vss rsil w=2u l=50.4u b=3 ; 727 ohm
 xrref vdd ref vss rsil w=2u l=50.4u b=3 ; matches xrsense
 
 * WIRE ESTIMATES
-cwire_vg vg vss 10f ; wire estimate
-cwire_vdrv vdrv vss 10f ; wire estimate
-cwire_sense sense vss 5f ; wire estimate
-cwire_ref ref vss 5f ; wire estimate
+xwire_vg vg vss cparasitic c=10f ; wire estimate
+xwire_vdrv vdrv vss cparasitic c=10f ; wire estimate
+xwire_sense sense vss cparasitic c=5f ; wire estimate
+xwire_ref ref vss cparasitic c=5f ; wire estimate
 
 .ends

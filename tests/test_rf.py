@@ -115,3 +115,24 @@ def test_wrong_column_count_fails():
 def test_interpolation_refuses_to_extrapolate():
     with pytest.raises(MeasurementError):
         rf.interpolate_at([0.0, 1.0], [0.0, 1.0], 1.5)
+
+
+def stepped_source(amplitudes, cycles_each, points=100):
+    count = len(amplitudes) * cycles_each
+    time = np.linspace(0, count / FREQUENCY, count * points + 1)
+    index = np.minimum((time * FREQUENCY // cycles_each).astype(int), len(amplitudes) - 1)
+    return time, np.asarray(amplitudes)[index] * np.sin(2 * np.pi * FREQUENCY * time)
+
+
+def test_steps_are_found_with_their_amplitudes():
+    from jiaseg.waves import steps
+    time, source = stepped_source([0.1, 0.4, 0.45, 0.5], 20)
+    found = steps(time, source, FREQUENCY)
+    assert [step[2] for step in found] == pytest.approx([0.1, 0.4, 0.45, 0.5], rel=1e-3)
+    assert found[1][1] == pytest.approx(40 / FREQUENCY)
+
+
+def test_falling_steps_are_found_too():
+    from jiaseg.waves import steps
+    time, source = stepped_source([0.5, 0.2], 15)
+    assert [step[2] for step in steps(time, source, FREQUENCY)] == pytest.approx([0.5, 0.2], rel=1e-3)

@@ -1,0 +1,31 @@
+jiaseg startup bench: 100 us ramp of every supply, mid-scale code held
+
+.include $ROOT/spice/jiaseg.spice
+.include $ROOT/benches/tester.inc
+
+rload rf_out 0 50
+rsource rf_in 0 50
+
+.control
+save v(xdut.vg) v(xdut.xbias.pbias) v(xdut.vdrv) v(xdut.xbias.degeneration) v(vdd) v(vddd)
+
+* FINAL LEVELS
+op
+let vdd_final = v(vdd)
+let vddd_final = v(vddd)
+
+* RAMP
+* Every supply and every static pin rises together over 100 us; the logic sits in mission mode at
+* code 128 and reset is released once vddd is up.
+alter vpa pwl = [ 0 0 100u $&vdd_final ]
+alter vdd pwl = [ 0 0 100u $&vdd_final ]
+alter vddd pwl = [ 0 0 100u $&vddd_final ]
+alter vcode7 pwl = [ 0 0 100u $&vddd_final ]
+alter vsel1 pwl = [ 0 0 100u $&vddd_final ]
+alter vrst pwl = [ 0 0 100u 0 100.1u $&vddd_final ]
+alter vtrim pwl = [ 0 0 1 0 ]
+alter itest dc = 0
+tran 10n 160u 0 10n
+wrdata startup.txt v(xdut.vg) v(xdut.xbias.pbias) v(xdut.vdrv) v(xdut.xbias.degeneration)
+.endc
+.end

@@ -1,0 +1,71 @@
+* SUPPLIES
+vpa vdd_pa 0 {vdd}
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+* TESTER
+* iref_trim carries the four-segment quiescent target of 11 mA over the sense ratio of 16. The
+* tester asserts trim mode for the search, then drops it with the reference and holds the code
+* it read on code_in.
+.param iq_target=11m
+.param itarget={iq_target / 16}
+.param trim_end=6.5u
+itest iref_trim 0 pwl(0 {itarget} {trim_end} {itarget} {trim_end + 100n} 0)
+vclk clk_src 0 pulse(0 {vddd} 250n 200p 200p 249.8n 500n)
+rclk clk_src clk 50
+cclk clk 0 20f
+vrst rst_n 0 pwl(0 0 200n 0 200.2n {vddd})
+vtrim trim_en 0 pwl(0 0 300n 0 300.2n {vddd} {trim_end} {vddd} {trim_end + 0.2n} 0)
+vsel1 seg_sel1 0 dc {vddd}
+vsel0 seg_sel0 0 dc 0
+
+* CODE HELD BY THE TESTER
+* rhold links code_out to code_in; rforce and vforce can take over for a set code.
+rhold7 code_out7 code_in7 1k
+rhold6 code_out6 code_in6 1k
+rhold5 code_out5 code_in5 1k
+rhold4 code_out4 code_in4 1k
+rhold3 code_out3 code_in3 1k
+rhold2 code_out2 code_in2 1k
+rhold1 code_out1 code_in1 1k
+rhold0 code_out0 code_in0 1k
+rforce7 force7 code_in7 1e12
+rforce6 force6 code_in6 1e12
+rforce5 force5 code_in5 1e12
+rforce4 force4 code_in4 1e12
+rforce3 force3 code_in3 1e12
+rforce2 force2 code_in2 1e12
+rforce1 force1 code_in1 1e12
+rforce0 force0 code_in0 1e12
+vforce7 force7 0 dc 0
+vforce6 force6 0 dc 0
+vforce5 force5 0 dc 0
+vforce4 force4 0 dc 0
+vforce3 force3 0 dc 0
+vforce2 force2 0 dc 0
+vforce1 force1 0 dc 0
+vforce0 force0 0 dc 0
+
+* TRIM LOGIC
+abridge_in [clk rst_n trim_en seg_sel1 seg_sel0
++ code_in7 code_in6 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 cmp_out]
++ [clk_d rst_n_d trim_en_d seg_sel1_d seg_sel0_d
++ code_in7_d code_in6_d code_in5_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d cmp_out_d] adc
+.model adc adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
+atrim [clk_d rst_n_d trim_en_d seg_sel1_d seg_sel0_d
++ code_in7_d code_in6_d code_in5_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d cmp_out_d]
++ [dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d seg3_d seg2_d seg1_d seg0_d sense_en_d cmp_clk_d
++ code_out7_d code_out6_d code_out5_d code_out4_d code_out3_d code_out2_d code_out1_d code_out0_d
++ trim_done_d trim_fault_d] trim
+.model trim d_cosim simulation="$ROOT/build/cosim/jiaseg_trim_cosim.so" delay=20p
+abridge_out [dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d seg3_d seg2_d seg1_d seg0_d sense_en_d cmp_clk_d
++ code_out7_d code_out6_d code_out5_d code_out4_d code_out3_d code_out2_d code_out1_d code_out0_d
++ trim_done_d trim_fault_d]
++ [dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 seg3 seg2 seg1 seg0 sense_en cmp_clk
++ code_out7 code_out6 code_out5 code_out4 code_out3 code_out2 code_out1 code_out0
++ trim_done trim_fault] dac
+.model dac dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p)
+
+* MACRO
+xdut rf_in rf_out vdd_pa vdd vddd 0 iref_trim
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 seg0 seg1 seg2 seg3 sense_en cmp_clk cmp_out jiaseg
