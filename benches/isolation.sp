@@ -42,9 +42,9 @@ vrf19 s19 0 sin(0 0 {fin} 0)
 * TIMESTEP PACER
 * The trim and the sweeps share one transient, because the co-simulated logic cannot restart in a
 * second one. The trim runs at up to 1 ns steps; from the first sweep on, this bench-only RC driven
-* at three times the carrier holds the steps near 8 ps through the truncation-error control.
+* at twice the carrier holds the steps near 7 ps through the truncation-error control.
 .param rf_start=6.6u
-vpace pace 0 sin(0 10 {3 * fin} {rf_start})
+vpace pace 0 sin(0 10 {2 * fin} {rf_start})
 rpace pace pace_load 10
 cpace pace_load 0 1p
 
@@ -54,20 +54,23 @@ set period = 408.1632653e-12
 set rf_start = 6.6e-6
 
 * FULL DRIVE
+* Each run stops exactly on a whole cycle, where every source crosses zero, so that the sources for
+* the next run can be set without a step in the drive.
 * Levels are dBm + 30; run 1 gives them outright, run 2 as offsets from the compression found by
-* run 1, where an offset of 0 stands for the small-signal step at -25 dBm. Run 1 steps 2 dB, run 2
-* steps 0.5 dB from 3 dB below to 2.5 dB above. Runs 3 and 4 hold one and two segments at the
+* run 1, where an offset of 0 stands for the small-signal step at -25 dBm, which lasts 150 cycles
+* while the bias recovers from the top of run 1. Run 1 steps 2 dB in 60 cycles, run 2 steps
+* 0.5 dB from 3 dB below to 2.5 dB above. Runs 3 and 4 hold one and two segments at the
 * compressed drive for 98 cycles each; the peaks are taken over the last 50.
 set compression = 40
 set start = $rf_start
 foreach run 1 2 3 4
   if $run eq 1
-    set levels = ( 5 24 26 28 30 32 34 36 38 40 42 44 )
-    set cycles = ( 49 30 30 30 30 30 30 30 30 30 30 30 )
+    set levels = ( 5 22 24 26 28 30 32 34 36 38 40 )
+    set cycles = ( 49 60 60 60 60 60 60 60 60 60 60 )
   end
   if $run eq 2
     set levels = ( 0 27 27.5 28 28.5 29 29.5 30 30.5 31 31.5 32 32.5 )
-    set cycles = ( 49 110 60 60 60 60 60 60 60 60 60 60 60 )
+    set cycles = ( 150 110 60 60 60 60 60 60 60 60 60 60 60 )
   end
   if $run eq 3
     set levels = ( 30 )
@@ -95,8 +98,8 @@ foreach run 1 2 3 4
       let peak = sqrt(0.4 * 10^(dbm / 10))
     end
     let increment = peak - previous
-    let source = $k - 1
-    alter vrf$&source sin = [ 0 $&increment 2.45e9 $&start ]
+    let element = $k - 1
+    alter vrf$&element sin = [ 0 $&increment 2.45e9 $&start ]
     let previous = peak
     if $k le $#levels
       let start = start + $cycles[$k] * $period
@@ -106,7 +109,7 @@ foreach run 1 2 3 4
 
   * run up to the end of this step sequence
   if $run eq 1
-    stop when time > $start
+    stop when time = $start
     tran 1n 8.0u 0 1n
     let level = v(vddd)[0]
     set level = "$&level"
@@ -114,7 +117,7 @@ foreach run 1 2 3 4
     set quiescent_drain = "$&drain"
   else
     delete all
-    stop when time > $start
+    stop when time = $start
     resume
   end
 
@@ -180,6 +183,7 @@ echo "full_drive_dbm = $&full_drive"
 echo "full_drive_found = $found"
 
 * CONSTANT-CURRENT THRESHOLD
+delete all
 * 100 nA times W/L at the quiescent drain voltage of the segments.
 alter vdcc dc = $quiescent_drain
 dc vgcc 0.2 1.2 2m

@@ -35,9 +35,9 @@ vrf19 s19 0 sin(0 0 {fin} 0)
 * TIMESTEP PACER
 * The trim and the sweeps share one transient, because the co-simulated logic cannot restart in a
 * second one. The trim runs at up to 1 ns steps; from the first sweep on, this bench-only RC driven
-* at three times the carrier holds the steps near 8 ps through the truncation-error control.
+* at twice the carrier holds the steps near 7 ps through the truncation-error control.
 .param rf_start=6.6u
-vpace pace 0 sin(0 10 {3 * fin} {rf_start})
+vpace pace 0 sin(0 10 {2 * fin} {rf_start})
 rpace pace pace_load 10
 cpace pace_load 0 1p
 
@@ -48,27 +48,30 @@ set period = 408.1632653e-12
 set rf_start = 6.6e-6
 
 * SWEEPS
+* Each sweep stops exactly on a whole cycle, where every source crosses zero, so that the sources
+* for the next sweep can be set without a step in the drive.
 * Levels are dBm + 30; run 1 gives them outright, runs 2 and 3 as offsets from the compression
 * found by run 1, where an offset of 0 stands for the small-signal step at -25 dBm.
-* Run 1 finds compression roughly with short 2 dB steps. Run 2 measures P1dB in 0.5 dB steps from
-* 4 dB below to 2 dB above it, after three steps 9 to 11 dB below it for the back-off PAE. Run 3
-* takes two segments from 10 dB below it up. A step that follows a jump of more than 2 dB lasts
-* 110 cycles, five bias time constants and ten measured cycles; the others last 60.
+* Run 1 finds compression roughly with 2 dB steps of 60 cycles. Run 2 measures P1dB in 0.5 dB
+* steps from 4 dB below to 2 dB above it, after three steps 9 to 11 dB below it for the back-off
+* PAE. Run 3 takes two segments in 2 dB steps from 10 dB below it up. A step that follows a jump
+* of more than 2 dB lasts 110 cycles, five bias time constants and ten measured cycles, and the
+* small-signal step of run 2 lasts 150, since the bias recovers there from the top of run 1.
 set compression = 40
 set start = $rf_start
 set marks = ( )
 foreach run 1 2 3
   if $run eq 1
-    set levels = ( 5 24 26 28 30 32 34 36 38 40 42 44 )
-    set cycles = ( 49 30 30 30 30 30 30 30 30 30 30 30 )
+    set levels = ( 5 22 24 26 28 30 32 34 36 38 40 )
+    set cycles = ( 49 60 60 60 60 60 60 60 60 60 60 )
   end
   if $run eq 2
     set levels = ( 0 19 20 21 26 26.5 27 27.5 28 28.5 29 29.5 30 30.5 31 31.5 32 )
-    set cycles = ( 49 110 60 60 110 60 60 60 60 60 60 60 60 60 60 60 60 )
+    set cycles = ( 150 110 60 60 110 60 60 60 60 60 60 60 60 60 60 60 60 )
   end
   if $run eq 3
-    set levels = ( 20 21.5 23 24.5 26 )
-    set cycles = ( 110 60 60 60 60 )
+    set levels = ( 20 22 24 26 28 30 32 34 )
+    set cycles = ( 110 60 60 60 60 60 60 60 )
     alter vsel1 dc = 0
     alter vsel0 dc = $level
   end
@@ -87,8 +90,8 @@ foreach run 1 2 3
       let peak = sqrt(0.4 * 10^(dbm / 10))
     end
     let increment = peak - previous
-    let source = $k - 1
-    alter vrf$&source sin = [ 0 $&increment 2.45e9 $&start ]
+    let element = $k - 1
+    alter vrf$&element sin = [ 0 $&increment 2.45e9 $&start ]
     let previous = peak
     if $k le $#levels
       let start = start + $cycles[$k] * $period
@@ -98,11 +101,11 @@ foreach run 1 2 3
 
   * run up to the end of this sweep
   if $run eq 1
-    stop when time > $start
+    stop when time = $start
     tran 1n 8.0u 0 1n
   else
     delete all
-    stop when time > $start
+    stop when time = $start
     resume
   end
 
@@ -131,7 +134,7 @@ foreach run 1 2 3
   if $run eq 1
     let stop = run_start
     let found = 0
-    foreach k 1 2 3 4 5 6 7 8 9 10 11 12
+    foreach k 1 2 3 4 5 6 7 8 9 10 11
       let stop = stop + $cycles[$k] * $period
       let from = stop - 10 * $period
       meas tran output rms v(rf_out) from=$&from to=$&stop
@@ -162,6 +165,6 @@ end
 * RESULTS
 let psupply = -(v(vdd) * i(vdd) + v(vdd_pa) * i(vpa) + v(vddd) * i(vddd))
 wrdata rf_sweeps.txt v(rf_out) psupply v(source)
-echo "$marks $start" > rf_marks.txt
+echo $marks $start > rf_marks.txt
 .endc
 .end

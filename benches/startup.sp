@@ -20,11 +20,15 @@ let vddd_final = v(vddd)
 alter vpa pwl = [ 0 0 100u $&vdd_final ]
 alter vdd pwl = [ 0 0 100u $&vdd_final ]
 alter vddd pwl = [ 0 0 100u $&vddd_final ]
-alter vcode7 pwl = [ 0 0 100u $&vddd_final ]
+foreach k 0 1 2 3 4 5 6 7
+  alter rhold$k r = 1e12
+  alter rforce$k r = 1k
+end
+alter vforce7 pwl = [ 0 0 100u $&vddd_final ]
 alter vsel1 pwl = [ 0 0 100u $&vddd_final ]
 alter vrst pwl = [ 0 0 100u 0 100.1u $&vddd_final ]
 alter vtrim pwl = [ 0 0 1 0 ]
-alter itest dc = 0
+alter itest pwl = [ 0 0 1 0 ]
 tran 10n 160u 0 10n
 wrdata startup.txt v(xdut.vg) v(xdut.xbias.pbias) v(xdut.vdrv) v(xdut.xbias.degeneration)
 .endc

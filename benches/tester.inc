@@ -61,10 +61,28 @@ atrim [clk_d rst_n_d trim_en_d seg_sel1_d seg_sel0_d
 abridge_out [dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d seg3_d seg2_d seg1_d seg0_d sense_en_d cmp_clk_d
 + code_out7_d code_out6_d code_out5_d code_out4_d code_out3_d code_out2_d code_out1_d code_out0_d
 + trim_done_d trim_fault_d]
-+ [dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 seg3 seg2 seg1 seg0 sense_en cmp_clk
++ [logic7 logic6 logic5 logic4 logic3 logic2 logic1 logic0 logic11 logic10 logic9 logic8 logic12 logic13
 + code_out7 code_out6 code_out5 code_out4 code_out3 code_out2 code_out1 code_out0
 + trim_done trim_fault] dac
 .model dac dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p)
+
+* LOGIC TO MACRO
+* Bench wiring from the bridges to the macro pins; the stability bench swaps it for held levels
+* because the co-simulated logic drives nothing in an operating-point solution.
+rlink0 logic0 dac0 1
+rlink1 logic1 dac1 1
+rlink2 logic2 dac2 1
+rlink3 logic3 dac3 1
+rlink4 logic4 dac4 1
+rlink5 logic5 dac5 1
+rlink6 logic6 dac6 1
+rlink7 logic7 dac7 1
+rlink8 logic8 seg0 1
+rlink9 logic9 seg1 1
+rlink10 logic10 seg2 1
+rlink11 logic11 seg3 1
+rlink12 logic12 sense_en 1
+rlink13 logic13 cmp_clk 1
 
 * MACRO
 xdut rf_in rf_out vdd_pa vdd vddd 0 iref_trim

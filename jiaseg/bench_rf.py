@@ -76,16 +76,16 @@ def figures(directory):
         raise MeasurementError(f"four-segment PAE {pae_four:.3f}% at back-off is not positive")
 
     return [
-        ("rf.gain_db", small_signal_gain),
-        ("rf.p1db_input_dbm", input_p1db),
-        ("rf.p1db_dbm", output_p1db),
-        ("rf.hd2_p1db_dbc", at_p1db[0]),
-        ("rf.de_p1db_pct", at_p1db[1]),
-        ("rf.pae_p1db_pct", at_p1db[2]),
-        ("rf.backoff_output_dbm", target),
-        ("rf.pae_backoff_four_pct", pae_four),
-        ("rf.pae_backoff_two_pct", pae_two),
-        ("rf.pae_ratio", pae_two / pae_four),
+        ("gain_db", small_signal_gain),
+        ("p1db_input_dbm", input_p1db),
+        ("p1db_dbm", output_p1db),
+        ("hd2_p1db_dbc", at_p1db[0]),
+        ("de_p1db_pct", at_p1db[1]),
+        ("pae_p1db_pct", at_p1db[2]),
+        ("backoff_output_dbm", target),
+        ("pae_backoff_four_pct", pae_four),
+        ("pae_backoff_two_pct", pae_two),
+        ("pae_ratio", pae_two / pae_four),
     ]
 
 
@@ -98,7 +98,7 @@ def main(argv=None):
         print(f"rf bench: {error}", file=sys.stderr)
         return 1
     for name, value in results:
-        print(f"{name.split(".", 1)[1]} = {value:.4f}")
+        print(f"{name} = {value:.4f}")
     return 0
 
 

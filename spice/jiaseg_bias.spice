@@ -59,10 +59,10 @@ xpdump7 vss d7 bit7 vdd sg13_hv_pmos w=4u l=0.45u ; dumps when the bit is low
 
 * REPLICA
 xnreplica vg vg vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ; 1/40 of power stage
-xcvg vg vss cap_cmim w=44.7u l=44.7u ; 3 pF
+xcvg vg vss cap_cmim w=115u l=115u ; 20 pF, holds V_G against the RF that Rb passes
 
 * DRIVER BIAS
-xpdrive vdrv pbias vdd vdd sg13_hv_pmos w=91u l=4u ng=182 ; 182 unit fingers, 0.1 mA
+xpdrive vdrv pbias vdd vdd sg13_hv_pmos w=45.5u l=4u ng=91 ; 91 unit fingers, 48 uA
 xndrive vdrv vdrv vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ; 1/16 of a driver slice
 xcvdrv vdrv vss cap_cmim w=36.5u l=36.5u ; 2 pF
 

@@ -136,3 +136,18 @@ def test_falling_steps_are_found_too():
     from jiaseg.waves import steps
     time, source = stepped_source([0.5, 0.2], 15)
     assert [step[2] for step in steps(time, source, FREQUENCY)] == pytest.approx([0.5, 0.2], rel=1e-3)
+
+
+def test_marks_must_rise(tmp_path):
+    from jiaseg.bench_rf import read_marks
+    path = tmp_path / "marks.txt"
+    path.write_text("6.6e-06 6.7e-06 6.65e-06 7.2e-06\n")
+    with pytest.raises(MeasurementError):
+        read_marks(path)
+
+
+def test_marks_of_a_run(tmp_path):
+    from jiaseg.bench_rf import read_marks
+    path = tmp_path / "marks.txt"
+    path.write_text("6.6E-06 6.7E-06 7.1e-06 7.2e-06\n")
+    assert read_marks(path) == pytest.approx([6.6e-6, 6.7e-6, 7.1e-6, 7.2e-6])

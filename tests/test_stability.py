@@ -69,3 +69,23 @@ def test_empty_runs_fail():
 def test_network_round_trip():
     frequency = np.array([1e9, 2e9, 3e9])
     assert network(frequency, matched_isolator()).s.shape == (3, 2, 2)
+
+
+def test_read_sp_of_a_written_case():
+    from jiaseg.bench_stability import read_sp
+    frequency, s = read_sp("tests/cases/sp_matched_gain.txt")
+    assert frequency[0] == pytest.approx(0.1e9)
+    assert abs(s[0, 1, 0]) == pytest.approx(2.0)
+    assert mu_factor(s)[0] == pytest.approx(1 / (0.1 * 2.0))
+
+
+def test_read_sp_missing_file_fails(tmp_path):
+    from jiaseg.bench_stability import read_sp
+    with pytest.raises(MeasurementError):
+        read_sp(tmp_path / "absent.txt")
+
+
+def test_read_sp_short_band_fails():
+    from jiaseg.bench_stability import read_sp
+    with pytest.raises(MeasurementError):
+        read_sp("tests/cases/sp_short_band.txt")

@@ -1,0 +1,85 @@
+import numpy as np
+import pytest
+
+from jiaseg import bench_rf
+
+FREQUENCY = 2.45e9
+PERIOD = 1 / FREQUENCY
+GAIN = 3.0          # open-circuit source volts to load volts, small signal
+SATURATION = 1.6    # load volts where tanh compression saturates
+
+
+def load_volts(source_peak):
+    return SATURATION * np.tanh(GAIN * source_peak / SATURATION)
+
+
+def dbm_of_source(source_peak):
+    return 10 * np.log10(source_peak ** 2 / 400 / 1e-3)
+
+
+def write_case(directory, supply_four=0.1, supply_two=0.05):
+    points = 40
+    compressed = reference_p1db()[2]
+    levels_four = [-25] + [compressed + offset for offset in (-11, -10, -9)] + \
+        [compressed + offset for offset in np.arange(-4.0, 2.01, 0.5)]
+    levels_two = [compressed + offset for offset in (-11.5, -10, -8.5, -7)]
+    rows = []
+    time = 0.0
+    marks = [0.0]
+    for run, (levels, supply) in enumerate([([-25, 0, 4], supply_four),
+                                            (levels_four, supply_four),
+                                            (levels_two, supply_two)]):
+        if run > 0:
+            marks.append(time)
+        for level in levels:
+            peak = np.sqrt(0.4 * 10 ** (level / 10))
+            t = time + np.arange(30 * points) * PERIOD / points
+            phase = 2 * np.pi * FREQUENCY * t
+            for instant, angle in zip(t, phase):
+                rows.append((instant, load_volts(peak) * np.sin(angle), supply, peak * np.sin(angle)))
+            time = t[-1] + PERIOD / points
+    marks.append(time - PERIOD / points)
+    data = np.array(rows)
+    table = np.column_stack([data[:, 0], data[:, 1], data[:, 0], data[:, 2], data[:, 0], data[:, 3]])
+    np.savetxt(directory / "rf_sweeps.txt", table)
+    (directory / "rf_marks.txt").write_text(" ".join(f"{mark:.12e}" for mark in marks) + "\n")
+
+
+def reference_p1db():
+    peaks = np.sqrt(0.4 * 10 ** (np.linspace(-30, 10, 400001) / 10))
+    gain = 20 * np.log10(load_volts(peaks) / peaks)
+    small = 20 * np.log10(GAIN)
+    index = np.nonzero(gain <= small - 1)[0][0]
+    output = load_volts(peaks[index]) ** 2 / 100
+    return 10 * np.log10(output / 1e-3), output, dbm_of_source(peaks[index])
+
+
+def test_p1db_efficiency_and_ratio_of_a_known_amplifier(tmp_path):
+    write_case(tmp_path)
+    figures = dict(bench_rf.figures(str(tmp_path)))
+    p1db_dbm, p1db_watts, _ = reference_p1db()
+    assert figures["p1db_dbm"] == pytest.approx(p1db_dbm, abs=0.05)
+    assert figures["de_p1db_pct"] == pytest.approx(100 * p1db_watts / 0.1, rel=0.02)
+    # equal transfer at half the supply power doubles the PAE at any output
+    assert figures["pae_ratio"] == pytest.approx(2.0, rel=0.02)
+    small = np.sqrt(0.4 * 10 ** (-25 / 10))
+    # a 50 ohm load on an open-circuit source volt is a 6.02 dB power gain
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(load_volts(small) / small) + 6.02, abs=0.005)
+
+
+def test_second_harmonic_free_case_reads_very_low(tmp_path):
+    write_case(tmp_path)
+    figures = dict(bench_rf.figures(str(tmp_path)))
+    # tanh of a sine has odd harmonics only
+    assert figures["hd2_p1db_dbc"] < -60
+
+
+def test_missing_marks_fail(tmp_path):
+    write_case(tmp_path)
+    (tmp_path / "rf_marks.txt").unlink()
+    with pytest.raises(bench_rf.MeasurementError):
+        bench_rf.figures(str(tmp_path))
+
+
+def test_main_reports_failure(tmp_path):
+    assert bench_rf.main([str(tmp_path)]) == 1

@@ -1,0 +1,10 @@
+# Design attempts on rows still missed
+
+Each record names what changed, the run that measured it and the figure. Three records with an
+analysis are what lets a row stand as out of reach; until then the row stays in signoff/pending with
+its best figure.
+
+| Row | Records |
+|---|---|
+| de_p1db | de_p1db-1.md, de_p1db-2.md |
+| pae_backoff_ratio | pae_backoff_ratio-1.md |

@@ -1,0 +1,57 @@
+# Design failures
+
+Each failure met while building the first cut, with its cause and the fix that stands in the design or
+benches now.
+
+## Bias settled over microseconds after a DAC step
+
+The first DAC switched each bit mirror's gate between pbias and vdd. A step of a high bit dumped the
+gate charge of up to 384 unit fingers onto pbias, which is held only by the 8.6 uA reference, and the
+replica voltage V_G fell before it recovered over several microseconds. In the trim bench at tt the
+search then ended at code 240 with the sense replica far above its target. The DAC now steers
+current: every bit mirror stays on and a PMOS pair sends its current either to the replica or to
+ground, so pbias sees a fixed load. The trim bench at tt then found code 72 and met the quiescent
+target within 0.1%.
+
+## Level shifter did not flip at low vddd
+
+With an 8:1 pull-down to keeper ratio the shifter stopped flipping at vddd = 0.95 V against vdd =
+2.7 V at slow process and -40 C, which left 0.13 V of margin below the 1.08 V minimum. The ratio is
+now 16:1; the shifter then flips at 0.95 V within 4.3 ns (block transient at all five corners).
+
+## Logic lost in a second transient
+
+ngspice's Icarus shim cannot restart, so the logic stopped in the second transient of a deck
+("mismatched XSPICE/co-simulator input counts: 14/0"), and the Verilator shell does not restart
+cleanly either: after the first transient its outputs stayed low, which turned every segment off.
+Each bench now runs its trim and its RF or DC steps in one transient, stopped and resumed from the
+control script. The tester holds the found code on code_in through resistors from code_out, as a
+tester would, and the benches alter sources only between stops.
+
+## Truncation-error stepping lost the small-signal gain
+
+With a 1 ns maximum step for the trim, the RF part of the single transient was stepped by truncation
+error alone, and the small-signal gain came out 1.5 dB low against a run with 1 ps steps. A
+bench-only RC driven at twice the carrier from the start of the sweeps now holds the steps near 7 ps;
+the gain then agrees within 0.06 dB (hand run of the driver, stage and match with ideal bias).
+
+## Logic drives nothing in an S-parameter run
+
+The .sp analysis solves an operating point, in which the co-simulated logic drives its outputs low.
+The first stability run therefore had every segment and slice off and reported a mu of 1.07 that
+said nothing about the amplifier. The stability bench now holds the logic's static levels for each
+setting from bench sources after the trim transient.
+
+## Control-script comparisons wrote files
+
+In the ngspice control language, `>` and `<` redirect output, so `let b = v(x) > high` wrote a file
+and left the trim code at 0. The benches use `gt` and `lt`.
+
+## Small-signal gain too high, P1dB too low
+
+With the driver slices at 1.6 mA idle each, the chain had about 9.6 dB of small-signal gain at tt
+and compressed softly from low drive, so 1 dB of compression came at about -8.6 dBm of input, far
+below the output the stage can deliver (rf bench at tt, rough compression search of the first
+sweep). A hand scan of the driver bias with ideal V_G showed the gain flat within 0.3 dB up to 13.4
+dBm of output with the slices near 0.75 mA. The driver bias mirror now carries 48 uA, half the first
+value, so each slice idles at about 0.75 mA.
