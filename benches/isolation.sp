@@ -57,10 +57,10 @@ set rf_start = 6.6e-6
 * Each run stops exactly on a whole cycle, where every source crosses zero, so that the sources for
 * the next run can be set without a step in the drive.
 * Levels are dBm + 30; run 1 gives them outright, run 2 as offsets from the compression found by
-* run 1, where an offset of 0 stands for the small-signal step at -25 dBm, which lasts 150 cycles
-* while the bias recovers from the top of run 1. Run 1 steps 2 dB in 60 cycles, run 2 steps
-* 0.5 dB from 3 dB below to 2.5 dB above. Runs 3 and 4 hold one and two segments at the
-* compressed drive for 98 cycles each; the peaks are taken over the last 50.
+* run 1. Run 1 starts with the small-signal step at -25 dBm, whose gain is the reference for both
+* runs, and steps 2 dB in 60 cycles; run 2 steps 0.5 dB from 5 dB below to 1 dB above, since
+* drive above about +11.5 dBm stops ngspice with a time step too small. Runs 3 and 4 hold one and
+* two segments at the compressed drive for 98 cycles each; the peaks are taken over the last 50.
 set compression = 40
 set start = $rf_start
 foreach run 1 2 3 4
@@ -69,8 +69,8 @@ foreach run 1 2 3 4
     set cycles = ( 49 60 60 60 60 60 60 60 60 60 60 )
   end
   if $run eq 2
-    set levels = ( 0 27 27.5 28 28.5 29 29.5 30 30.5 31 31.5 32 32.5 )
-    set cycles = ( 150 110 60 60 60 60 60 60 60 60 60 60 60 )
+    set levels = ( 25 25.5 26 26.5 27 27.5 28 28.5 29 29.5 30 30.5 31 )
+    set cycles = ( 110 60 60 60 60 60 60 60 60 60 60 60 60 )
   end
   if $run eq 3
     set levels = ( 30 )
@@ -93,7 +93,7 @@ foreach run 1 2 3 4
     if $k le $#levels
       let dbm = $levels[$k] - 30
       if $run ne 1
-        let dbm = (($levels[$k] eq 0) * -25) + (($levels[$k] ne 0) * ($compression + $levels[$k] - 60))
+        let dbm = $compression + $levels[$k] - 60
       end
       let peak = sqrt(0.4 * 10^(dbm / 10))
     end
@@ -131,13 +131,16 @@ foreach run 1 2 3 4
         let from = stop - 10 * $period
         let level_here = $levels[$k]
         if $run eq 2
-          let level_here = (($levels[$k] eq 0) * 5) + (($levels[$k] ne 0) * ($compression + $levels[$k] - 30))
+          let level_here = $compression + $levels[$k] - 30
         end
         meas tran output rms v(rf_out) from=$&from to=$&stop
         let gain = 20 * log10(output) - level_here
-        if $k eq 1
-          let small_signal = gain
+        if $run eq 1
+          if $k eq 1
+            set small_signal = "$&gain"
+          end
         end
+        let small_signal = $small_signal
         if $k gt 1
           if found eq 0
             if gain lt small_signal - 1

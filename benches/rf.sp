@@ -51,12 +51,13 @@ set rf_start = 6.6e-6
 * Each sweep stops exactly on a whole cycle, where every source crosses zero, so that the sources
 * for the next sweep can be set without a step in the drive.
 * Levels are dBm + 30; run 1 gives them outright, runs 2 and 3 as offsets from the compression
-* found by run 1, where an offset of 0 stands for the small-signal step at -25 dBm.
-* Run 1 finds compression roughly with 2 dB steps of 60 cycles. Run 2 measures P1dB in 0.5 dB
-* steps from 4 dB below to 2 dB above it, after three steps 9 to 11 dB below it for the back-off
-* PAE. Run 3 takes two segments in 2 dB steps from 10 dB below it up. A step that follows a jump
-* of more than 2 dB lasts 110 cycles, five bias time constants and ten measured cycles, and the
-* small-signal step of run 2 lasts 150, since the bias recovers there from the top of run 1.
+* found by run 1. Run 1 starts with the small-signal step at -25 dBm, whose gain is the reference
+* for P1dB, and finds compression roughly with 2 dB steps of 60 cycles. Run 2 measures P1dB in
+* 0.5 dB steps from 5 dB below to 1 dB above it, after three steps 9 to 11 dB below it for the
+* back-off PAE. Run 3 takes two segments in 2 dB steps from 10 dB below it up. A step that follows
+* a jump of more than 2 dB lasts 110 cycles, five bias time constants and ten measured cycles.
+* Drive above about +11.5 dBm stops ngspice with a time step too small, so run 2 ends 1 dB
+* above the rough compression.
 set compression = 40
 set start = $rf_start
 set marks = ( )
@@ -66,8 +67,8 @@ foreach run 1 2 3
     set cycles = ( 49 60 60 60 60 60 60 60 60 60 60 )
   end
   if $run eq 2
-    set levels = ( 0 19 20 21 26 26.5 27 27.5 28 28.5 29 29.5 30 30.5 31 31.5 32 )
-    set cycles = ( 150 110 60 60 110 60 60 60 60 60 60 60 60 60 60 60 60 )
+    set levels = ( 19 20 21 25 25.5 26 26.5 27 27.5 28 28.5 29 29.5 30 30.5 31 )
+    set cycles = ( 110 60 60 110 60 60 60 60 60 60 60 60 60 60 60 60 )
   end
   if $run eq 3
     set levels = ( 20 22 24 26 28 30 32 34 )
@@ -85,7 +86,7 @@ foreach run 1 2 3
     if $k le $#levels
       let dbm = $levels[$k] - 30
       if $run ne 1
-        let dbm = (($levels[$k] eq 0) * -25) + (($levels[$k] ne 0) * ($compression + $levels[$k] - 60))
+        let dbm = $compression + $levels[$k] - 60
       end
       let peak = sqrt(0.4 * 10^(dbm / 10))
     end

@@ -62,13 +62,17 @@ follows the design: when a fix or a covering run changes, its line changes with 
        constant against 125 ns per search step.
      - serious
      - Diode replica at about 0.2 mA, Rb about 500 ohm, bias time constant under 8 ns, tester clock 2 MHz.
+       The DAC steers current instead of switching mirror gates, so a code step does not kick the
+       reference, and V_G carries 20 pF so that the RF that Rb passes does not pull it down.
      - trim bench (iq_trimmed); settling of each sweep step in the rf bench
    * - 8
      - The longest run would have taken about half an hour: ngspice takes the print step as the maximum
        step, so a trim inside the RF transient runs at picosecond steps.
      - serious
-     - The trim is its own transient with a 1 ns maximum step, the found code is held on code_in for the
-       RF transient, the two-segment run and the isolation runs are short windows.
+     - The trim runs at steps of up to 1 ns and the found code is held on code_in for the RF part;
+       the two-segment run and the isolation runs are short windows. Because the co-simulated logic
+       cannot restart in a second analysis, trim and RF share one transient, stopped and resumed,
+       and a bench-only pacer holds the RF steps near 7 ps.
      - run times recorded in the README from the CI run
    * - 9
      - mu cannot exceed 1/abs(S22): at 0.1 GHz the series cap makes abs(S22) close to 1.
@@ -80,7 +84,7 @@ follows the design: when a fix or a covering run changes, its line changes with 
        ends at 255 without notice.
      - minor
      - trim_fault flags a result at either end of the code range.
-     - logic testbench run with no reference (tb/jiaseg_trim_tb.sv)
+     - logic testbench, run with no reference (tb/jiaseg_trim_tb.sv, row logic_bench)
    * - 11
      - The sense replica's cascode gate came from vdd while the segments' came from vdd_pa, giving a 6 to
        12% trim error through drain-induced barrier lowering.

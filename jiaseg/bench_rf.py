@@ -58,35 +58,45 @@ def step_table(waves):
 def figures(directory):
     """All figures of the rf bench, as (name, value) pairs."""
     waves = read_wrdata(os.path.join(directory, "rf_sweeps.txt"), ["out", "psupply", "source"])
-    _, four_start, two_start, end = read_marks(os.path.join(directory, "rf_marks.txt"))
-    table4 = step_table(part(waves, four_start, two_start))
+    rough_start, four_start, two_start, end = read_marks(os.path.join(directory, "rf_marks.txt"))
+    # the small-signal step opens the rough sweep, straight after the quiescent point
+    rough = step_table(part(waves, rough_start, four_start))
+    sweep = step_table(part(waves, four_start, two_start))
     table2 = step_table(part(waves, two_start, end))
-    if len(table4) < 3 or len(table2) < 2:
-        raise MeasurementError(f"{len(table4)} four-segment and {len(table2)} two-segment steps found")
+    if len(sweep) < 3 or len(table2) < 2:
+        raise MeasurementError(f"{len(sweep)} four-segment and {len(table2)} two-segment steps found")
 
-    small_signal_gain = table4[0, 1] - table4[0, 0]
-    sweep = table4[1:]
+    small_signal_gain = rough[0, 1] - rough[0, 0]
     input_p1db, output_p1db = rf.p1db(sweep[:, 0], sweep[:, 1], small_signal_gain)
     at_p1db = [rf.interpolate_at(sweep[:, 0], sweep[:, column], input_p1db) for column in (2, 3, 4)]
 
-    target = output_p1db - BACKOFF_DB
-    pae_four = rf.interpolate_at(sweep[:, 1], sweep[:, 4], target)
-    pae_two = rf.interpolate_at(table2[:, 1], table2[:, 4], target)
-    if pae_four <= 0:
-        raise MeasurementError(f"four-segment PAE {pae_four:.3f}% at back-off is not positive")
-
-    return [
+    results = [
         ("gain_db", small_signal_gain),
         ("p1db_input_dbm", input_p1db),
         ("p1db_dbm", output_p1db),
         ("hd2_p1db_dbc", at_p1db[0]),
         ("de_p1db_pct", at_p1db[1]),
         ("pae_p1db_pct", at_p1db[2]),
-        ("backoff_output_dbm", target),
+    ]
+
+    # The back-off comparison needs both sweeps to reach the target output; when one does not,
+    # the ratio is left out and reported, so that its row fails as not measured.
+    target = output_p1db - BACKOFF_DB
+    results.append(("backoff_output_dbm", target))
+    try:
+        pae_four = rf.interpolate_at(sweep[:, 1], sweep[:, 4], target)
+        pae_two = rf.interpolate_at(table2[:, 1], table2[:, 4], target)
+        if pae_four <= 0:
+            raise MeasurementError(f"four-segment PAE {pae_four:.3f}% at back-off is not positive")
+    except MeasurementError as error:
+        print(f"rf bench: no PAE ratio: {error}", file=sys.stderr)
+        return results
+    results += [
         ("pae_backoff_four_pct", pae_four),
         ("pae_backoff_two_pct", pae_two),
         ("pae_ratio", pae_two / pae_four),
     ]
+    return results
 
 
 def main(argv=None):

@@ -62,7 +62,7 @@ xnreplica vg vg vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ; 1/40 of power stage
 xcvg vg vss cap_cmim w=115u l=115u ; 20 pF, holds V_G against the RF that Rb passes
 
 * DRIVER BIAS
-xpdrive vdrv pbias vdd vdd sg13_hv_pmos w=45.5u l=4u ng=91 ; 91 unit fingers, 48 uA
+xpdrive vdrv pbias vdd vdd sg13_hv_pmos w=28.5u l=4u ng=57 ; 57 unit fingers, 30 uA
 xndrive vdrv vdrv vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ; 1/16 of a driver slice
 xcvdrv vdrv vss cap_cmim w=36.5u l=36.5u ; 2 pF
 

@@ -5,7 +5,7 @@ xci0 rf_in gi0 cap_cmim w=30u l=30u                  ; 1.35 pF input coupling
 xrg0 vb0 gi0 vss rppd w=0.5u l=20u                   ; 10 kohm gate bias feed
 xpb0 vdrv e0 vb0 vss sg13_hv_nmos w=2u l=0.45u       ; passes the bias when enabled
 xpd0 vb0 e0b vss vss sg13_hv_nmos w=2u l=0.45u       ; grounds the bias when disabled
-xm0 dout gi0 vss vss sg13_hv_nmos w=96u l=0.45u ng=16   ; class-AB slice, 0.75 mA idle
+xm0 dout gi0 vss vss sg13_hv_nmos w=96u l=0.45u ng=16   ; class-AB slice, about 0.5 mA idle
 xrl0 vdd dout vss rppd w=20u l=12u                   ; 160 ohm load
 
 * SLICE 1

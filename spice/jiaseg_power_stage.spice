@@ -8,6 +8,12 @@ xrcas vdd_pa vcas vss rppd w=1u l=7u       ; 2 kohm feed, no DC current
 xccas vcas vss cap_cmim w=60u l=60u        ; 5.4 pF, holds the cascode gate at RF ground
 
 * SEGMENT 0
+* Series switch width, by hand at the worst corners. Largest: the isolation inequality
+* Z_MOS_s > Z_eq (max V_G / V_T - 1) at ff_hot, with Z_eq about 70 ohm for the shunt switch and
+* ground, a bus peak of 1.45 V and V_T of 0.45 V, asks for more than 156 ohm off, so under 0.42 pF
+* of off capacitance, or about 600 um. Smallest: about 120 um for some 40 ohm on at ss_cold,
+* against the 130 ohm of the segment's gate at 2.45 GHz. The width sits at the small end because
+* every micron adds junction capacitance to the gate bus.
 xss0 g0 sg0 gbus pw0 sg13_hv_nmos w=120u l=0.45u ng=20    ; series switch, source on bus side
 xiso0 pw0 vdd vss isolbox w=40u l=20u                      ; isolated p-well of the series switch
 xrpw0 pw0 vss vss rppd w=0.5u l=200u b=3                   ; 100 kohm, p-well follows the RF
