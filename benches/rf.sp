@@ -54,10 +54,10 @@ set rf_start = 6.6e-6
 * found by run 1. Run 1 starts with the small-signal step at -25 dBm, whose gain is the reference
 * for P1dB, and finds compression roughly with 2 dB steps of 60 cycles. Run 2 measures P1dB in
 * 0.5 dB steps from 5 dB below to 1 dB above it, after three steps 9 to 11 dB below it for the
-* back-off PAE. Run 3 takes two segments in 2 dB steps from 10 dB below it up. A step that follows
-* a jump of more than 2 dB lasts 110 cycles, five bias time constants and ten measured cycles.
-* Drive above about +11.5 dBm stops ngspice with a time step too small, so run 2 ends 1 dB
-* above the rough compression.
+* back-off PAE. Run 3 takes two segments in 2 dB steps from 10 to 2 dB below it. A step that
+* follows a jump of more than 2 dB lasts 110 cycles, five bias time constants and ten measured
+* cycles. Drive near +10 dBm and above can stop ngspice with a time step too small, so run 2 ends
+* 1 dB above the rough compression and run 3 2 dB below it.
 set compression = 40
 set start = $rf_start
 set marks = ( )
@@ -71,8 +71,8 @@ foreach run 1 2 3
     set cycles = ( 110 60 60 110 60 60 60 60 60 60 60 60 60 60 60 60 )
   end
   if $run eq 3
-    set levels = ( 20 22 24 26 28 30 32 34 )
-    set cycles = ( 110 60 60 60 60 60 60 60 )
+    set levels = ( 20 22 24 26 28 )
+    set cycles = ( 110 60 60 60 60 )
     alter vsel1 dc = 0
     alter vsel0 dc = $level
   end

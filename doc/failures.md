@@ -47,11 +47,34 @@ setting from bench sources after the trim transient.
 In the ngspice control language, `>` and `<` redirect output, so `let b = v(x) > high` wrote a file
 and left the trim code at 0. The benches use `gt` and `lt`.
 
-## Small-signal gain too high, P1dB too low
+## Gain drooped from low drive, P1dB far too low
 
-With the driver slices at 1.6 mA idle each, the chain had about 9.6 dB of small-signal gain at tt
-and compressed softly from low drive, so 1 dB of compression came at about -8.6 dBm of input, far
-below the output the stage can deliver (rf bench at tt, rough compression search of the first
-sweep). A hand scan of the driver bias with ideal V_G showed the gain flat within 0.3 dB up to 13.4
-dBm of output with the slices near 0.75 mA. The driver bias mirror now carries 48 uA, half the first
-value, so each slice idles at about 0.75 mA.
+With the driver slices at 1.6 mA idle each, and again at 48 uA of driver bias (about 0.95 mA a
+slice), the chain lost gain steadily from -25 dBm on: the stage's transconductance in moderate
+inversion falls with swing and the driver did not expand enough to make it up. The rf bench at tt
+put P1dB at -1.8 dBm of output with 48 uA. With 30 uA (about 0.5 mA a slice) the driver expands
+with drive, the gain stays within 0.3 dB of its small-signal value of 5.4 dB up to +8 dBm of input
+and the rough sweep reaches 14.4 dBm at +10 dBm of input (rf bench at tt, first sweep, by hand
+from its log). The driver bias mirror now carries 30 uA.
+
+## Short steps read a sagging bias as compression
+
+Steps of 20 cycles were shorter than the recovery of the gate bus after each rise in drive: the
+class-AB driver's drain falls as its mean current rises, the bus follows through the coupling cap,
+and the recharge through Rb pulled V_G down by up to 0.1 V. The rough sweep therefore found
+compression 6 dB early. Its steps now last 60 cycles.
+
+## Small-signal reference taken during recovery
+
+A small-signal step placed right after the top of the rough sweep read 8.0 dB of gain against 7.1
+dB from the quiescent point, because the bias and the switch wells were still recovering. P1dB is
+now referred to the small-signal step at the start of the RF part, straight after the quiescent
+point.
+
+## Time step too small above about +11.5 dBm of drive
+
+At about +11.5 dBm of source power and above, ngspice stops with "Timestep too small" and names
+the vddd source branch, at every option tried (rshunt, abstol and vntol, itl4 and gmin). The node
+voltages stay smooth up to the stop and no device is outside its range, so the cause is not found
+yet. The sweeps end 1 dB above the rough compression point, so corners that compress above about
++10.5 dBm of input cannot measure P1dB, and those rows stay in signoff/pending.

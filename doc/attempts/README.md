@@ -6,5 +6,6 @@ its best figure.
 
 | Row | Records |
 |---|---|
-| de_p1db | de_p1db-1.md, de_p1db-2.md |
+| de_p1db | de_p1db-1.md, de_p1db-2.md, de_p1db-3.md |
 | pae_backoff_ratio | pae_backoff_ratio-1.md |
+| p1db | p1db-1.md, p1db-2.md |
