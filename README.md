@@ -20,11 +20,12 @@ StrongARM comparator.
 
 ## Results
 
-The table is the signoff table of `signoff run signoff/jiaseg.toml` in a CI run (`bash .ci/run`
-on a clean clone) of commit 5784921, at every corner of the specification and with ten mismatch
-samples where a row asks for them, all on the schematic. That run was stopped during its fault
-runs, after the table was written. Its rf rows were not measured: the post of that commit failed
-when the two-segment sweep did not reach the back-off output.
+The table is the signoff table of `signoff run signoff/jiaseg.toml` in the CI run (`bash .ci/run`
+on a clean clone) of commit 9cbfb65, at every corner of the specification and with ten mismatch
+samples where a row asks for them, all on the schematic. Its verdict was SIGNOFF FAIL. The rf runs
+at tt, ss_hot and ff_hot and the isolation run at ff_hot stopped with a time step too small near
++10 to +11 dBm of drive, and any ngspice error voids a run, so the rf rows have no CI figure. Both
+planted faults were caught (2 of 2).
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -32,10 +33,10 @@ when the two-segment sweep did not reach the back-off output.
 | p1db | at least 13 | - | dBm | - | not measured |
 | de_p1db | at least 28 | - | % | - | not measured |
 | pae_backoff_ratio | at least 1.4 | - |  | - | not measured |
-| off_gate_margin | at least 100 | 440 | mV | ff_hot | met on the schematic |
+| off_gate_margin | at least 100 | - | mV | - | not measured |
 | iq_trimmed | at most 10 | 8.3092 | % | ff_cold sample 3 | met on the schematic |
-| iq_untrimmed | no limit | 29.095 | % | tt sample 1 | measured on the schematic (stretch) |
-| idle_current | at most 20 | 15.658 | mA | tt | met on the schematic |
+| iq_untrimmed | no limit | 29.096 | % | tt sample 1 | measured on the schematic (stretch) |
+| idle_current | at most 20 | 14.307 | mA | tt | met on the schematic |
 | startup | at most 20 | 0 | us | tt | met on the schematic |
 | mu_stability | at least 1 | 1.0667 |  | ff_hot | met on the schematic |
 | model_p1db | at most 0.7 | - | dB | - | not measured |
@@ -47,12 +48,11 @@ when the two-segment sweep did not reach the back-off output.
 | hd2_p1db | at most -30 | - | dBc | - | not measured (stretch) |
 | pae_p1db_tt | at least 35 | - | % | - | not measured (stretch) |
 
-The design has moved since in its driver bias (48 uA to 30 uA) and its rf sweeps. A CI run of
-commit 9cbfb65 measured off_gate_margin at 554 mV at tt and 564 mV at ss_hot, and its rf runs at
-tt, ss_hot and ff_hot stopped with a time step too small near +10 to +11 dBm of drive, so P1dB has
-no CI figure yet. The first sweep of the rf bench on the 30 uA design reached 14.4 dBm of output at
-+10 dBm of input at tt, with the gain 0.95 dB below its small-signal value of 5.4 dB (signoff sim,
-rf bench, tt, schematic; doc/failures.md). These rows stand in signoff/pending.
+The first sweep of the rf bench on this design reached 14.4 dBm of output at +10 dBm of input at
+tt, with the gain 0.95 dB below its small-signal value of 5.4 dB (signoff sim, rf bench, tt,
+schematic, by hand from its log). Off-gate margins of 554 mV at tt and 564 mV at ss_hot were
+printed by the isolation runs of the same CI run. Commit f13315c keeps the two-segment sweep 2 dB
+below compression; it has not had a CI run.
 
 Every figure above is from the schematic, simulated with junction areas and estimated wire loads;
 nothing is drawn or extracted yet. Rows not met stand in signoff/pending with their reason and best
@@ -136,10 +136,9 @@ CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
 Run times, read off this machine's runs: the longest bench is rf, about 15 minutes of one core at
 tt (about 70 s of trim at steps of up to 1 ns, then about 0.9 us of RF at steps near 7 ps), against
-a budget of 5 minutes. The whole CI run of commit 9cbfb65 took more than 45 minutes on 8 cores
-and was still running when this was written, against an aim of 30 minutes; the ten mismatch
-samples of the trim bench at five corners and the rf and isolation benches at five corners take
-most of it.
+a budget of 5 minutes. The whole CI run of commit 9cbfb65 took 3507 s (58 minutes) on 8 cores,
+against an aim of 30 minutes; the ten mismatch samples of the trim bench at five corners and the
+rf and isolation benches at five corners take most of it.
 
 ## Packages
 
