@@ -52,7 +52,10 @@ The first sweep of the rf bench on this design reached 14.4 dBm of output at +10
 tt, with the gain 0.95 dB below its small-signal value of 5.4 dB (signoff sim, rf bench, tt,
 schematic, by hand from its log). Off-gate margins of 554 mV at tt and 564 mV at ss_hot were
 printed by the isolation runs of the same CI run. Commit f13315c keeps the two-segment sweep 2 dB
-below compression; it has not had a CI run.
+below compression; it has not had a CI run. Its rf bench at tt (`signoff sim signoff/jiaseg.toml
+rf --corner tt`, schematic) gave P1dB 14.75 dBm (function_tt met there), drain efficiency at P1dB
+19.7%, PAE at P1dB 12.5%, second harmonic -17.6 dBc and 5.4 dB of small-signal gain; the PAE
+ratio was not measured, as the two-segment sweep did not reach the back-off output.
 
 Every figure above is from the schematic, simulated with junction areas and estimated wire loads;
 nothing is drawn or extracted yet. Rows not met stand in signoff/pending with their reason and best

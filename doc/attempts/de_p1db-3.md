@@ -6,7 +6,7 @@ current and lets the driver run closer to class B at full drive.
 Run: the CI run of the commit named in the README results table (rf bench, every corner,
 schematic).
 
-Figure: not measured in CI yet; the rf runs of the CI run of commit 9cbfb65 stopped early (README results).
+Figure: 19.7% at P1dB of 14.75 dBm at tt (rf bench of commit f13315c, signoff sim, schematic); no CI figure yet.
 
 Analysis so far: at P1dB the driver still has to supply the 2 pi f C V current of a gate bus of
 about 2.5 pF with about 0.7 V of swing, 20 to 27 mA, through resistive loads, while the stage
