@@ -15,8 +15,9 @@ xccas vcas vss cap_cmim w=60u l=60u        ; 5.4 pF, holds the cascode gate at R
 * against the 130 ohm of the segment's gate at 2.45 GHz. The width sits at the small end because
 * every micron adds junction capacitance to the gate bus.
 xss0 g0 sg0 gbus pw0 sg13_hv_nmos w=120u l=0.45u ng=20    ; series switch, source on bus side
-xiso0 pw0 vdd vss isolbox w=40u l=20u                      ; isolated p-well of the series switch
-xrpw0 pw0 vss vss rppd w=0.5u l=200u b=3                   ; 100 kohm, p-well follows the RF
+xiso0 pw0 nw0 vss isolbox w=40u l=20u                      ; isolated p-well of the series switch
+xrpw0 pw0 gbus vss rppd w=0.5u l=200u b=3                  ; 100 kohm to the source, p-well follows the RF
+xrnw0 vdd nw0 vss rppd w=0.5u l=200u b=3                   ; 100 kohm, isolation well follows the p-well
 xrsg0 s0 sg0 vss rppd w=0.5u l=40u                         ; 20 kohm, switch gate follows the RF
 xsh0 g0 shg0 vss vss sg13_hv_nmos w=20u l=0.45u ng=4       ; shunt switch holds an off gate low
 xrsh0 s0b shg0 vss rppd w=0.5u l=40u                       ; 20 kohm shunt gate feed
@@ -25,8 +26,9 @@ xcg0 drain vcas d0 vss sg13_hv_nmos w=240u l=0.45u ng=40   ; cascode, same width
 
 * SEGMENT 1
 xss1 g1 sg1 gbus pw1 sg13_hv_nmos w=120u l=0.45u ng=20
-xiso1 pw1 vdd vss isolbox w=40u l=20u
-xrpw1 pw1 vss vss rppd w=0.5u l=200u b=3
+xiso1 pw1 nw1 vss isolbox w=40u l=20u
+xrpw1 pw1 gbus vss rppd w=0.5u l=200u b=3
+xrnw1 vdd nw1 vss rppd w=0.5u l=200u b=3
 xrsg1 s1 sg1 vss rppd w=0.5u l=40u
 xsh1 g1 shg1 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xrsh1 s1b shg1 vss rppd w=0.5u l=40u
@@ -42,8 +44,9 @@ xncs vcs sense_enb vss vss sg13_hv_nmos w=2u l=0.45u      ; pulls the sense casc
 
 * SEGMENT 2
 xss2 g2 sg2 gbus pw2 sg13_hv_nmos w=120u l=0.45u ng=20
-xiso2 pw2 vdd vss isolbox w=40u l=20u
-xrpw2 pw2 vss vss rppd w=0.5u l=200u b=3
+xiso2 pw2 nw2 vss isolbox w=40u l=20u
+xrpw2 pw2 gbus vss rppd w=0.5u l=200u b=3
+xrnw2 vdd nw2 vss rppd w=0.5u l=200u b=3
 xrsg2 s2 sg2 vss rppd w=0.5u l=40u
 xsh2 g2 shg2 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xrsh2 s2b shg2 vss rppd w=0.5u l=40u
@@ -52,8 +55,9 @@ xcg2 drain vcas d2 vss sg13_hv_nmos w=240u l=0.45u ng=40
 
 * SEGMENT 3
 xss3 g3 sg3 gbus pw3 sg13_hv_nmos w=120u l=0.45u ng=20
-xiso3 pw3 vdd vss isolbox w=40u l=20u
-xrpw3 pw3 vss vss rppd w=0.5u l=200u b=3
+xiso3 pw3 nw3 vss isolbox w=40u l=20u
+xrpw3 pw3 gbus vss rppd w=0.5u l=200u b=3
+xrnw3 vdd nw3 vss rppd w=0.5u l=200u b=3
 xrsg3 s3 sg3 vss rppd w=0.5u l=40u
 xsh3 g3 shg3 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xrsh3 s3b shg3 vss rppd w=0.5u l=40u
