@@ -48,9 +48,10 @@ follows the design: when a fix or a covering run changes, its line changes with 
      - An on series switch with its bulk at the substrate loses most of its overdrive at the bus crest at
        ss_cold (threshold up to about 1.16 V).
      - serious
-     - The series switch sits in an isolated p-well (isolbox) whose bulk is fed through a large resistor,
-       and its gate is fed through a large resistor, so both follow the RF.
-     - rf bench at ss_cold
+     - The series switch sits in an isolated p-well (isolbox) whose bulk is returned to the switch's
+       source through 100 kohm, with the isolation well fed from vdd through 100 kohm, and its gate is
+       fed through a large resistor, so all three follow the RF (see finding 15).
+     - rf bench at every corner, row switch_gate_bulk
    * - 6
      - Trim range ran out at ss_cold: the reference falls to about 0.57 of nominal and the target needs
        1.72 times, beyond the old DAC span.
@@ -69,10 +70,9 @@ follows the design: when a fix or a covering run changes, its line changes with 
      - The longest run would have taken about half an hour: ngspice takes the print step as the maximum
        step, so a trim inside the RF transient runs at picosecond steps.
      - serious
-     - The trim runs at steps of up to 1 ns and the found code is held on code_in for the RF part;
-       the two-segment run and the isolation runs are short windows. Because the co-simulated logic
-       cannot restart in a second analysis, trim and RF share one transient, stopped and resumed,
-       and a bench-only pacer holds the RF steps near 7 ps.
+     - The trim is its own transient with steps of up to 1 ns. The logic is then cut off, its outputs
+       are held by bench sources, and the RF part is a second transient with a 10 ps maximum step;
+       the back-off and isolation steps are short windows.
      - run times recorded in the README from the CI run
    * - 9
      - mu cannot exceed 1/abs(S22): at 0.1 GHz the series cap makes abs(S22) close to 1.
@@ -96,3 +96,122 @@ follows the design: when a fix or a covering run changes, its line changes with 
      - minor
      - As finding 2.
      - rf bench, row p1db
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was reviewed on its netlists, benches and the figures of its first full CI
+run. These findings continue the numbering above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The chain has almost no gain: 5.4 dB of small-signal gain at tt and 1.6 dB at ss_hot, where
+       the output reaches 11.6 dBm at +11 dBm of drive without compressing by 1 dB.
+     - serious
+     - Slices widened from 96 um to 240 um at the same bias ratio (8.4 dB at tt). A driver biased for
+       more gain no longer expands to make up the stage's early compression and moved the chain's 1 dB
+       point below 13 dBm, so 12 dB was not reached (doc/attempts/gain-1.md and gain-2.md).
+     - rf bench, figure rf.gain_db at every corner
+   * - 14
+     - With two segments, disabled slices keep their loads on the shared drain and their gates take
+       the full input, so two segments lose 9 dB of gain and the PAE ratio is near zero.
+     - serious
+     - Both fixes were measured at tt: slices switched off at RF (gate shunted, load switched off)
+       gave a PAE ratio of 0.24, every slice on in every setting gave 0.77 (hand runs of the macro,
+       doc/attempts). Every slice now stays on; the row stays in signoff/pending.
+     - rf bench, row pae_backoff_ratio at every corner
+   * - 15
+     - The series switch's p-well was held by its junction to an isolation well tied to vdd, so
+       gate to bulk reached 3.11 V (3.38 V at ff_cold) against the model card's 3.0 V.
+     - serious
+     - The isolation well is fed from vdd through 100 kohm and the p-well returns to the switch's
+       source through 100 kohm, so both follow the RF.
+     - rf bench, row switch_gate_bulk at every corner
+   * - 16
+     - The off-gate margin was printed at ss_hot although the sweep never reached full drive.
+     - serious
+     - The isolation bench prints off_gate_margin_mv only when its sweep found the 1 dB point.
+     - isolation bench, row off_gate_margin at every corner
+   * - 17
+     - Drain efficiency at P1dB is out of reach in this topology: the bus-charging current of the
+       resistive driver equals the stage's own current, and the first cut was at 19.7%.
+     - serious
+     - None in the specified topology. The current split at P1dB is recorded in
+       doc/attempts/de_p1db-4.md; the row stays in signoff/pending.
+     - rf bench, row de_p1db at every corner
+   * - 18
+     - CI ran 58 minutes and the rf bench 15 minutes of one core, and drive near +10 dBm stopped
+       ngspice with a time step too small.
+     - serious
+     - Compression now comes near +6.5 dBm of drive at tt, the RF part runs as its own transient
+       with trapezoidal steps, and the sweep jumps above compression once and then falls, so that each
+       step settles quickly.
+     - README run times from the CI run
+   * - 19
+     - The bias DAC was not monotonic at 2.3 V and 105 C: the bit-7 steering switch left its mirror in
+       triode.
+     - minor
+     - Steering and dump switches widened; a DAC bench sweeps every code at 2.3 V at -40 C and
+       105 C.
+     - dac bench, row dac_monotonic at every corner
+   * - 20
+     - The driver's gate-drain voltage reached 2.96 V at ff_cold near P1dB.
+     - minor
+     - The gain repair lowers the input swing; the rf bench prints the peak.
+     - rf bench, row driver_gate_drain at every corner
+   * - 21
+     - The start-up figure read 0 us because it counted from the end of the ramp.
+     - minor
+     - The settling time counts from the moment every supply passes 90% of its final value.
+     - startup bench, row startup
+   * - 22
+     - V_G can source only the DAC current, about 0.28 mA, so after a rise in drive the coupling cap's
+       charge returns through Rb in 50 to 100 ns and a stepped sweep upwards reads the sag as
+       compression (found while repairing finding 13).
+     - serious
+     - V_G carries 4 pF instead of 20 pF, and the benches jump once above their range and measure on
+       falling steps. The slow recovery after a rise in drive remains; a buffer that can source
+       current into V_G is the circuit fix.
+     - rf and isolation benches, printed V_G of each step
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Every row can pass on schematics, because no sign-off run uses an extracted power stage.
+     - serious
+     - The power stage is drawn and has its own configuration of kind analog; until it passes DRC
+       and LVS and is extracted, core_layout and its rows stay in signoff/pending.
+     - signoff/jiaseg_power_stage.toml
+   * - 24
+     - The benches retrimmed at each corner's temperature, while the product keeps one code trimmed
+       at 27 C.
+     - serious
+     - The rf, isolation and stability benches trim at 27 C and 2.5 V in the corner's process and
+       mismatch sample and then hold the code at the corner, and print the quiescent-current error
+       with that code. The trim bench keeps its trim at the corner.
+     - figure iq_held_error_pct of the rf, isolation and stability benches
+   * - 25
+     - The PAE ratio had no four-segment point at 9 dB back-off and did not match output powers.
+     - serious
+     - Both settings are measured in settled steps that bracket the output 9 dB below the
+       four-segment P1dB, and each PAE is interpolated to exactly that output; a setting that does
+       not bracket it leaves the ratio unmeasured.
+     - rf bench, row pae_backoff_ratio; tests/test_bench_rf.py

@@ -12,18 +12,19 @@ FREQUENCY = 2.45e9
 LOAD_OHM = 50.0
 SOURCE_OHM = 50.0
 MEASURED_CYCLES = 10
+SMALL_SIGNAL_CYCLES = 49
 BACKOFF_DB = 9.0
 
 
 def read_marks(path):
-    """Start times of the three sweeps and the end of the last, from the deck."""
+    """Bounds of the small-signal step and the three sweeps, from the deck."""
     try:
         with open(path) as handle:
             marks = [float(word) for word in handle.read().split()]
     except (OSError, ValueError) as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-    if len(marks) != 4 or any(later <= earlier for earlier, later in zip(marks, marks[1:])):
-        raise MeasurementError(f"{path}: expected four rising times, read {marks}")
+    if len(marks) != 5 or any(later <= earlier for earlier, later in zip(marks, marks[1:])):
+        raise MeasurementError(f"{path}: expected five rising times, read {marks}")
     return marks
 
 
@@ -35,15 +36,16 @@ def part(waves, start, stop):
     return {name: values[keep] for name, values in waves.items()}
 
 
-def step_table(waves):
+def step_table(waves, cycles=MEASURED_CYCLES):
     """Input, output, harmonic and supply figures of every step of a run.
 
     The steps are found from the open-circuit source voltage, whose fundamental also gives the
-    available input power.
+    available input power. Columns: input dBm, output dBm, second harmonic dBc, drain
+    efficiency and PAE in percent.
     """
     rows = []
     for start, end, amplitude in steps(waves["time"], waves["source"], FREQUENCY):
-        grid = window(waves["time"], start, end, FREQUENCY, cycles=MEASURED_CYCLES)
+        grid = window(waves["time"], start, end, FREQUENCY, cycles=cycles)
         output = rf.load_power(waves["time"], waves["out"], grid, FREQUENCY, LOAD_OHM)
         second = rf.load_power(waves["time"], waves["out"], grid, FREQUENCY, LOAD_OHM, order=2)
         supply = rf.mean(waves["time"], waves["psupply"], grid)
@@ -55,18 +57,29 @@ def step_table(waves):
     return np.array(rows)
 
 
+def by_output(table):
+    """Rows sorted by output power, for interpolation at an output level."""
+    return table[np.argsort(table[:, 1])]
+
+
+def by_input(table):
+    """Rows sorted by input power; the compression sweep runs downwards."""
+    return table[np.argsort(table[:, 0])]
+
+
 def figures(directory):
     """All figures of the rf bench, as (name, value) pairs."""
     waves = read_wrdata(os.path.join(directory, "rf_sweeps.txt"), ["out", "psupply", "source"])
-    rough_start, four_start, two_start, end = read_marks(os.path.join(directory, "rf_marks.txt"))
-    # the small-signal step opens the rough sweep, straight after the quiescent point
-    rough = step_table(part(waves, rough_start, four_start))
-    sweep = step_table(part(waves, four_start, two_start))
-    table2 = step_table(part(waves, two_start, end))
-    if len(sweep) < 3 or len(table2) < 2:
-        raise MeasurementError(f"{len(sweep)} four-segment and {len(table2)} two-segment steps found")
+    start, small_end, sweep_end, four_end, two_end = read_marks(
+        os.path.join(directory, "rf_marks.txt"))
+    small = step_table(part(waves, start, small_end), cycles=SMALL_SIGNAL_CYCLES)
+    sweep = by_input(step_table(part(waves, small_end, sweep_end)))
+    four = step_table(part(waves, sweep_end, four_end))
+    two = step_table(part(waves, four_end, two_end))
+    if len(small) != 1 or len(sweep) < 3:
+        raise MeasurementError(f"{len(small)} small-signal and {len(sweep)} sweep steps found")
 
-    small_signal_gain = rough[0, 1] - rough[0, 0]
+    small_signal_gain = small[0, 1] - small[0, 0]
     input_p1db, output_p1db = rf.p1db(sweep[:, 0], sweep[:, 1], small_signal_gain)
     at_p1db = [rf.interpolate_at(sweep[:, 0], sweep[:, column], input_p1db) for column in (2, 3, 4)]
 
@@ -79,19 +92,26 @@ def figures(directory):
         ("pae_p1db_pct", at_p1db[2]),
     ]
 
-    # The back-off comparison needs both sweeps to reach the target output; when one does not,
-    # the ratio is left out and reported, so that its row fails as not measured.
+    # Each setting must bracket the back-off output with its own settled steps; when one does
+    # not, the ratio is left out and the reason printed, so that its row fails as not measured.
     target = output_p1db - BACKOFF_DB
     results.append(("backoff_output_dbm", target))
     try:
-        pae_four = rf.interpolate_at(sweep[:, 1], sweep[:, 4], target)
-        pae_two = rf.interpolate_at(table2[:, 1], table2[:, 4], target)
+        if len(four) < 2 or len(two) < 2:
+            raise MeasurementError(f"{len(four)} four-segment and {len(two)} two-segment back-off steps")
+        four, two = by_output(four), by_output(two)
+        gain_four = rf.interpolate_at(four[:, 1], four[:, 1] - four[:, 0], target)
+        gain_two = rf.interpolate_at(two[:, 1], two[:, 1] - two[:, 0], target)
+        pae_four = rf.interpolate_at(four[:, 1], four[:, 4], target)
+        pae_two = rf.interpolate_at(two[:, 1], two[:, 4], target)
         if pae_four <= 0:
             raise MeasurementError(f"four-segment PAE {pae_four:.3f}% at back-off is not positive")
     except MeasurementError as error:
         print(f"rf bench: no PAE ratio: {error}", file=sys.stderr)
         return results
     results += [
+        ("gain_backoff_four_db", gain_four),
+        ("gain_backoff_two_db", gain_two),
         ("pae_backoff_four_pct", pae_four),
         ("pae_backoff_two_pct", pae_two),
         ("pae_ratio", pae_two / pae_four),

@@ -22,7 +22,7 @@ xbias vdd vss d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b vg vdrv se
 xcmp vdd vddd vss sense iref_trim ck se cmp_out jiaseg_comparator
 
 * SIGNAL PATH
-xdrv rf_in gbus vdd vss vdrv s0 s1 s2 s3 s0b s1b s2b s3b jiaseg_driver
+xdrv rf_in gbus vdd vss vdrv jiaseg_driver
 xps gbus vg drain vdd_pa vdd vss s0 s1 s2 s3 s0b s1b s2b s3b sense seb jiaseg_power_stage
 xlm drain rf_out vdd_pa vss jiaseg_lmatch
 

@@ -59,7 +59,7 @@ xpdump7 vss d7 bit7 vdd sg13_hv_pmos w=4u l=0.45u ; dumps when the bit is low
 
 * REPLICA
 xnreplica vg vg vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ; 1/40 of power stage
-xcvg vg vss cap_cmim w=115u l=115u ; 20 pF, holds V_G against the RF that Rb passes
+xcvg vg vss cap_cmim w=72u l=72u ; 8 pF, about 20 mV of the bus RF through Rb, and a pole near 3 ns
 
 * DRIVER BIAS
 xpdrive vdrv pbias vdd vdd sg13_hv_pmos w=28.5u l=4u ng=57 ; 57 unit fingers, 30 uA

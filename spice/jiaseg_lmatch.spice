@@ -9,7 +9,7 @@ rcoil coil drain 7.2                         ; coil loss, 2 pi f L / 10
 xcs drain rf_out cap_cmim w=100u l=100u      ; 15 pF, 4 ohm of reactance in series with the load
 
 * PAD
-xrbleed rf_out vss vss rppd w=0.5u l=9.6u    ; 5 kohm, holds the pad at 0 V and bounds S22 at low frequency
+xrbleed rf_out vss vss rppd w=0.5u l=3.8u    ; 2 kohm, holds the pad at 0 V and bounds S22 at 0.1 GHz, where mu peaks at 1/|S22|; costs 0.1 dB
 
 * SUPPLY DECOUPLING
 xcdec vdd_pa vss cap_cmim w=150u l=150u      ; 34 pF at the coil's supply end

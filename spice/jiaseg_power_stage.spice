@@ -1,7 +1,7 @@
 .subckt jiaseg_power_stage gbus vg drain vdd_pa vdd vss s0 s1 s2 s3 s0b s1b s2b s3b sense sense_enb
 
 * BIAS FEED
-xrb vg gbus vss rppd w=2u l=3.6u           ; Rb 500 ohm, bias tau under 8 ns with the 10 pF coupling cap
+xrb vg gbus vss rppd w=2u l=1.8u           ; Rb 250 ohm, with 1/gm of the replica the bus settles in about 7 ns
 
 * CASCODE GATE
 xrcas vdd_pa vcas vss rppd w=1u l=7u       ; 2 kohm feed, no DC current

@@ -17,28 +17,27 @@ def dbm_of_source(source_peak):
     return 10 * np.log10(source_peak ** 2 / 400 / 1e-3)
 
 
-def write_case(directory, supply_four=0.1, supply_two=0.05):
+def write_case(directory, supply_four=0.1, supply_two=0.05, two_offsets=(-11, -9)):
     points = 40
     compressed = reference_p1db()[2]
-    levels_four = [-25] + [compressed + offset for offset in (-11, -10, -9)] + \
-        [compressed + offset for offset in np.arange(-4.0, 2.01, 0.5)]
-    levels_two = [compressed + offset for offset in (-11.5, -10, -8.5, -7)]
+    runs = [
+        ([-25], 60, supply_four),
+        ([compressed + offset for offset in np.arange(-4.0, 2.01, 0.5)], 30, supply_four),
+        ([compressed + offset for offset in (-11, -9)], 30, supply_four),
+        ([compressed + offset for offset in two_offsets], 30, supply_two),
+    ]
     rows = []
     time = 0.0
     marks = [0.0]
-    for run, (levels, supply) in enumerate([([-25, 0, 4], supply_four),
-                                            (levels_four, supply_four),
-                                            (levels_two, supply_two)]):
-        if run > 0:
-            marks.append(time)
+    for levels, cycles, supply in runs:
         for level in levels:
             peak = np.sqrt(0.4 * 10 ** (level / 10))
-            t = time + np.arange(30 * points) * PERIOD / points
+            t = time + np.arange(cycles * points) * PERIOD / points
             phase = 2 * np.pi * FREQUENCY * t
             for instant, angle in zip(t, phase):
                 rows.append((instant, load_volts(peak) * np.sin(angle), supply, peak * np.sin(angle)))
             time = t[-1] + PERIOD / points
-    marks.append(time - PERIOD / points)
+        marks.append(time - PERIOD / points)
     data = np.array(rows)
     table = np.column_stack([data[:, 0], data[:, 1], data[:, 0], data[:, 2], data[:, 0], data[:, 3]])
     np.savetxt(directory / "rf_sweeps.txt", table)
@@ -72,6 +71,24 @@ def test_second_harmonic_free_case_reads_very_low(tmp_path):
     figures = dict(bench_rf.figures(str(tmp_path)))
     # tanh of a sine has odd harmonics only
     assert figures["hd2_p1db_dbc"] < -60
+
+
+def test_two_segments_that_miss_the_backoff_output_leave_no_ratio(tmp_path):
+    write_case(tmp_path, two_offsets=(-14, -13))
+    figures = dict(bench_rf.figures(str(tmp_path)))
+    assert "pae_ratio" not in figures
+    assert figures["p1db_dbm"] == pytest.approx(reference_p1db()[0], abs=0.05)
+
+
+def test_backoff_gains_of_both_settings(tmp_path):
+    write_case(tmp_path)
+    figures = dict(bench_rf.figures(str(tmp_path)))
+    peaks = np.sqrt(0.4 * 10 ** (np.linspace(-30, 10, 400001) / 10))
+    output_dbm = 10 * np.log10(load_volts(peaks) ** 2 / 100 / 1e-3)
+    index = np.searchsorted(output_dbm, figures["backoff_output_dbm"])
+    gain = output_dbm[index] - dbm_of_source(peaks[index])
+    assert figures["gain_backoff_four_db"] == pytest.approx(gain, abs=0.03)
+    assert figures["gain_backoff_two_db"] == pytest.approx(gain, abs=0.03)
 
 
 def test_missing_marks_fail(tmp_path):

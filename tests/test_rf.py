@@ -141,7 +141,7 @@ def test_falling_steps_are_found_too():
 def test_marks_must_rise(tmp_path):
     from jiaseg.bench_rf import read_marks
     path = tmp_path / "marks.txt"
-    path.write_text("6.6e-06 6.7e-06 6.65e-06 7.2e-06\n")
+    path.write_text("0 3.2e-08 3.1e-07 3.0e-07 4.6e-07\n")
     with pytest.raises(MeasurementError):
         read_marks(path)
 
@@ -149,5 +149,5 @@ def test_marks_must_rise(tmp_path):
 def test_marks_of_a_run(tmp_path):
     from jiaseg.bench_rf import read_marks
     path = tmp_path / "marks.txt"
-    path.write_text("6.6E-06 6.7E-06 7.1e-06 7.2e-06\n")
-    assert read_marks(path) == pytest.approx([6.6e-6, 6.7e-6, 7.1e-6, 7.2e-6])
+    path.write_text("0 3.2E-08 3.1e-07 3.8e-07 4.6e-07\n")
+    assert read_marks(path) == pytest.approx([0, 3.2e-8, 3.1e-7, 3.8e-7, 4.6e-7])

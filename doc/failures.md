@@ -24,16 +24,16 @@ now 16:1; the shifter then flips at 0.95 V within 4.3 ns (block transient at all
 ngspice's Icarus shim cannot restart, so the logic stopped in the second transient of a deck
 ("mismatched XSPICE/co-simulator input counts: 14/0"), and the Verilator shell does not restart
 cleanly either: after the first transient its outputs stayed low, which turned every segment off.
-Each bench now runs its trim and its RF or DC steps in one transient, stopped and resumed from the
-control script. The tester holds the found code on code_in through resistors from code_out, as a
-tester would, and the benches alter sources only between stops.
+The benches that trim at 27 C and 2.5 V now cut the logic off after the trim transient and hold
+its outputs (the code, the segment enables, mission mode) from bench sources, so that their RF, DC
+and S-parameter analyses run at the corner without it. The trim bench, which trims at the corner,
+still runs its trim and its held-code step in one transient, stopped and resumed.
 
 ## Truncation-error stepping lost the small-signal gain
 
 With a 1 ns maximum step for the trim, the RF part of the single transient was stepped by truncation
-error alone, and the small-signal gain came out 1.5 dB low against a run with 1 ps steps. A
-bench-only RC driven at twice the carrier from the start of the sweeps now holds the steps near 7 ps;
-the gain then agrees within 0.06 dB (hand run of the driver, stage and match with ideal bias).
+error alone, and the small-signal gain came out 1.5 dB low against a run with 1 ps steps. The RF
+part is now a transient of its own with a 10 ps maximum step.
 
 ## Logic drives nothing in an S-parameter run
 
@@ -78,3 +78,37 @@ the vddd source branch, at every option tried (rshunt, abstol and vntol, itl4 an
 voltages stay smooth up to the stop and no device is outside its range, so the cause is not found
 yet. The sweeps end 1 dB above the rough compression point, so corners that compress above about
 +10.5 dBm of input cannot measure P1dB, and those rows stay in signoff/pending.
+
+## A driver biased for gain moved P1dB below the limit
+
+Biasing the driver slices for 9 to 10.6 dB of chain gain (5.9 to 8.2 mA of driver idle current)
+put the chain's 1 dB point at 10 to 12 dBm at tt (hand runs of the macro schematic at held codes,
+doc/attempts/gain-2.md). The stage alone loses 1.1 dB at 0.6 V of bus amplitude, and a driver near
+class A no longer expands enough to make that up. The slices are now 240 um at the 40:1 bias ratio
+(8.4 dB at tt), which keeps the chain's 1 dB point near 14 dBm.
+
+## V_G took tens of nanoseconds to recover after a rise in drive
+
+When the drive rises, the class-AB driver's mean current rises and its drain falls by up to 0.9 V.
+The coupling cap carries that step onto the gate bus, and its charge of up to 9 pC must come back
+through Rb from V_G, which can source only the DAC current of about 0.28 mA. V_G therefore sagged
+by 40 to 70 mV and took 50 to 100 ns to recover, and the 20 pF on V_G slowed the recovery after a
+fall in drive too. A stepped sweep upwards read the sag as compression: the rf bench at tt found
+1 dB of compression at 10 dBm of output with rising 1 dB steps of 40 cycles, against 14 dBm once
+the sweep came down from above compression. V_G now carries 4 pF, and every sweep jumps once above
+its range with a long step and then falls, so that each measured step settles through the
+replica diode. The slow recovery after a rise in drive stays a property of the bias, noted in
+the design review.
+
+## The co-simulated logic slowed the RF transient
+
+ngspice sets trtol to 1 in any deck with XSPICE devices, so with gear integration at reltol 1e-4
+the RF steps fell to about 3 ps at full drive and the rf bench took over 10 minutes of one core.
+The RF transient now runs with trapezoidal integration at reltol 3e-4, which read the same output
+within 0.02 dB in half the points (hand runs of the macro at tt with an XSPICE bridge added).
+
+## DC sweep after the RF transient lost its operating point
+
+The isolation bench's threshold sweep, run after the RF transient, stopped with "Transient op
+failed, timestep too small" at tt. The sweep now runs straight after the trim, from the operating
+point at the corner with the code held.
