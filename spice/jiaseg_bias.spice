@@ -15,6 +15,13 @@ xnkick pbias start vss vss sg13_hv_nmos w=1u l=0.45u ; pulls pbias off vdd
 * CURRENT DAC
 * Unit finger w=0.5u l=4u carries I_unit/512. Every bit mirror stays on and its current is steered
 * to vg or dumped, so pbias sees a fixed gate load and does not kick when a bit changes.
+* Steering and dump switches: about 6.5 uA per um of width from bit 3 up (bits 0 to 2 at the 1 um
+* floor). Their bulk is vdd, so body effect leaves them little overdrive: the first cut's 4 um bit-7
+* switch dropped 0.97 V at 206 uA and left the bit-7 mirror 0.18 V short of saturation at 2.3 V and
+* 105 C, and the DAC fell from code 127 to 128. At 32 um the drop is 0.35 V and the mirror keeps
+* 0.42 V over its saturation voltage at code 255, 2.3 V, 105 C in ss and ff (benches/dac.sp checks
+* every code). The dump switch matches its steering switch, so the bit node moves little when the
+* bit changes.
 xpfixed vg pbias vdd vdd sg13_hv_pmos w=128u l=4u ng=256 ; 256 fingers, half I_unit
 
 * bit 0
@@ -34,28 +41,28 @@ xpdump2 vss d2 bit2 vdd sg13_hv_pmos w=1u l=0.45u ; dumps when the bit is low
 
 * bit 3
 xpbit3 bit3 pbias vdd vdd sg13_hv_pmos w=12u l=4u ng=24 ; 24 unit fingers
-xpon3 vg d3b bit3 vdd sg13_hv_pmos w=1u l=0.45u ; steers to the replica
-xpdump3 vss d3 bit3 vdd sg13_hv_pmos w=1u l=0.45u ; dumps when the bit is low
+xpon3 vg d3b bit3 vdd sg13_hv_pmos w=2u l=0.45u ; steers to the replica
+xpdump3 vss d3 bit3 vdd sg13_hv_pmos w=2u l=0.45u ; dumps when the bit is low
 
 * bit 4
 xpbit4 bit4 pbias vdd vdd sg13_hv_pmos w=24u l=4u ng=48 ; 48 unit fingers
-xpon4 vg d4b bit4 vdd sg13_hv_pmos w=2u l=0.45u ; steers to the replica
-xpdump4 vss d4 bit4 vdd sg13_hv_pmos w=2u l=0.45u ; dumps when the bit is low
+xpon4 vg d4b bit4 vdd sg13_hv_pmos w=4u l=0.45u ; steers to the replica
+xpdump4 vss d4 bit4 vdd sg13_hv_pmos w=4u l=0.45u ; dumps when the bit is low
 
 * bit 5
 xpbit5 bit5 pbias vdd vdd sg13_hv_pmos w=48u l=4u ng=96 ; 96 unit fingers
-xpon5 vg d5b bit5 vdd sg13_hv_pmos w=2u l=0.45u ; steers to the replica
-xpdump5 vss d5 bit5 vdd sg13_hv_pmos w=2u l=0.45u ; dumps when the bit is low
+xpon5 vg d5b bit5 vdd sg13_hv_pmos w=8u l=0.45u ; steers to the replica
+xpdump5 vss d5 bit5 vdd sg13_hv_pmos w=8u l=0.45u ; dumps when the bit is low
 
 * bit 6
 xpbit6 bit6 pbias vdd vdd sg13_hv_pmos w=96u l=4u ng=192 ; 192 unit fingers
-xpon6 vg d6b bit6 vdd sg13_hv_pmos w=4u l=0.45u ; steers to the replica
-xpdump6 vss d6 bit6 vdd sg13_hv_pmos w=4u l=0.45u ; dumps when the bit is low
+xpon6 vg d6b bit6 vdd sg13_hv_pmos w=16u l=0.45u ng=2 ; steers to the replica
+xpdump6 vss d6 bit6 vdd sg13_hv_pmos w=16u l=0.45u ng=2 ; dumps when the bit is low
 
 * bit 7
 xpbit7 bit7 pbias vdd vdd sg13_hv_pmos w=192u l=4u ng=384 ; 384 unit fingers
-xpon7 vg d7b bit7 vdd sg13_hv_pmos w=4u l=0.45u ; steers to the replica
-xpdump7 vss d7 bit7 vdd sg13_hv_pmos w=4u l=0.45u ; dumps when the bit is low
+xpon7 vg d7b bit7 vdd sg13_hv_pmos w=32u l=0.45u ng=4 ; steers to the replica
+xpdump7 vss d7 bit7 vdd sg13_hv_pmos w=32u l=0.45u ng=4 ; dumps when the bit is low
 
 * REPLICA
 xnreplica vg vg vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ; 1/40 of power stage
