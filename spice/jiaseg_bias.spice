@@ -1,8 +1,12 @@
 .subckt jiaseg_bias vdd vss d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b vg vdrv sense ref
 
 * REFERENCE
-xpmirror nbias pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=16 ; 16 unit fingers
-xpdiode pbias pbias vdd vdd sg13_hv_pmos w=8u l=4u ng=16 ; 16 unit fingers
+* The PMOS mirror is 20 unit fingers a side, so a unit finger carries I0/20 and the DAC's I_unit is
+* 512 I0/20, about 220 uA. The first cut had 16 fingers (I_unit 275 uA), and the trim bench found
+* codes from 12 (ff_hot) to 149 (ss_cold) over corners and samples, only 12 codes from the bottom.
+* 16/20 scales the fixed half and every bit together by 0.8, which moves the codes to about 36..208.
+xpmirror nbias pbias vdd vdd sg13_hv_pmos w=10u l=4u ng=20 ; 20 unit fingers
+xpdiode pbias pbias vdd vdd sg13_hv_pmos w=10u l=4u ng=20 ; 20 unit fingers
 xndiode nbias nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 ; about 0.2 V overdrive
 xnwide pbias nbias degeneration vss sg13_hv_nmos w=16u l=2u ng=4 ; 4x ndiode
 xrbias degeneration vss vss rppd w=1u l=59u ; sets I0 to 8.6 uA
@@ -13,7 +17,7 @@ xnsense start nbias vss vss sg13_hv_nmos w=2u l=0.45u ; overpowers pull-up
 xnkick pbias start vss vss sg13_hv_nmos w=1u l=0.45u ; pulls pbias off vdd
 
 * CURRENT DAC
-* Unit finger w=0.5u l=4u carries I_unit/512. Every bit mirror stays on and its current is steered
+* Unit finger w=0.5u l=4u carries I_unit/512 = I0/20. Every bit mirror stays on and its current is steered
 * to vg or dumped, so pbias sees a fixed gate load and does not kick when a bit changes.
 * Steering and dump switches: about 6.5 uA per um of width from bit 3 up (bits 0 to 2 at the 1 um
 * floor). Their bulk is vdd, so body effect leaves them little overdrive: the first cut's 4 um bit-7
@@ -69,7 +73,7 @@ xnreplica vg vg vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ; 1/40 of power stage
 xcvg vg vss cap_cmim w=115u l=115u ; 20 pF, holds V_G against the RF that Rb passes
 
 * DRIVER BIAS
-xpdrive vdrv pbias vdd vdd sg13_hv_pmos w=28.5u l=4u ng=57 ; 57 unit fingers, 30 uA
+xpdrive vdrv pbias vdd vdd sg13_hv_pmos w=35.5u l=4u ng=71 ; 71 unit fingers, 71/20 of I0, 30 uA
 xndrive vdrv vdrv vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ; 1/16 of a driver slice
 xcvdrv vdrv vss cap_cmim w=36.5u l=36.5u ; 2 pF
 
