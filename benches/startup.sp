@@ -7,7 +7,7 @@ rload rf_out 0 50
 rsource rf_in 0 50
 
 .control
-save v(xdut.vg) v(xdut.xbias.pbias) v(xdut.vdrv) v(xdut.xbias.degeneration) v(vdd) v(vddd)
+save v(xdut.vg) v(xdut.xbias.pbias) v(xdut.vdrv) v(xdut.xbias.degeneration) v(vdd_pa) v(vdd) v(vddd)
 
 * FINAL LEVELS
 op
@@ -30,6 +30,8 @@ alter vrst pwl = [ 0 0 100u 0 100.1u $&vddd_final ]
 alter vtrim pwl = [ 0 0 1 0 ]
 alter itest pwl = [ 0 0 1 0 ]
 tran 10n 160u 0 10n
+* the post script counts settling from the moment every supply is past 90% of its final value
 wrdata startup.txt v(xdut.vg) v(xdut.xbias.pbias) v(xdut.vdrv) v(xdut.xbias.degeneration)
++ v(vdd_pa) v(vdd) v(vddd)
 .endc
 .end
