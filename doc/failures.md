@@ -78,3 +78,50 @@ the vddd source branch, at every option tried (rshunt, abstol and vntol, itl4 an
 voltages stay smooth up to the stop and no device is outside its range, so the cause is not found
 yet. The sweeps end 1 dB above the rough compression point, so corners that compress above about
 +10.5 dBm of input cannot measure P1dB, and those rows stay in signoff/pending.
+
+## Bias DAC fell from code 127 to 128 at low supply
+
+At 2.3 V and 105 C the bit-7 steering switch (4/0.45 um, 206 uA) dropped 0.97 V, because its bulk is
+vdd and body effect leaves it little overdrive with its source near 1.2 V; the bit-7 mirror, whose
+saturation voltage is 0.44 V hot, was left 0.18 V short of it, and the quiescent current fell from
+16.64 mA at code 127 to 15.04 mA at code 128. The steering and dump switches now carry about 6.5 uA
+per um from bit 3 up (bit 7 at 32 um in four fingers); the switch drop is 0.35 V and every bit mirror
+keeps at least 0.50 V over its saturation voltage at code 255, 2.3 V, -40 and 105 C, in ss and ff. The
+dac bench sweeps all 256 codes at 2.3 V and both temperatures: no falling step at any of the five
+corners (row dac_monotonic).
+
+## Trim codes crowded at the bottom of the range
+
+With I_unit at 275 uA the trim bench found codes from 12 (ff_hot) to 149 (ss_cold) over corners and
+mismatch samples: the range had been placed for the review's estimate of code 213 at ss_cold, and
+mismatch of the diode replica and the reference spreads the code by about 10 to 15 either side of the
+corner's nominal. The PMOS reference mirror now has 20 unit fingers a side instead of 16, which
+scales the fixed half and every bit by 0.8 without touching the law; the driver mirror went from 57
+to 71 fingers to keep its 30 uA. The trim bench then finds 48 (ff_hot) to 190 (ss_cold) at the
+nominal corners and 39 to 206 with ten samples at those two corners.
+
+## Start-up read 0 us
+
+The startup bench counted settling from the end of the 100 us ramp, by which time every bias node
+had followed its supply, so it read 0 us. The post script now counts from the moment the last of
+vdd_pa, vdd and vddd passes 90% of its final value for good (90 us in the bench), and the deck writes
+the supplies beside the bias nodes; at tt the reference's pbias then settles 9.4 us after that moment.
+
+## Trimmed quiescent current 8 to 10% off at ff_cold
+
+The sense replica is one 60/0.45 um instance. The kit draws one channel-length error (3 nm sigma)
+per instance whatever its finger count, and at L = 0.45 um a 3 nm error moves the current by 2.8% at
+ff_cold through threshold roll-off, so the replica-to-segment ratio has a sigma of 3.9% there
+(trimsplit, 30 samples) against 1.7% that the architecture's budget assumed. The worst trimmed
+samples came to 8.3% (last full run) and 9.6% (this branch, ff_cold sample 1). Drawn as ten
+one-finger instances the ratio sigma falls to 1.7% and the worst trimmed sample at ff_cold to 3.6%
+(scratch copy of the power stage); that change belongs to the drawn core and is asked of it
+(doc/trim_budget.md).
+
+## A dc sweep through the level shifters took minutes
+
+The trimsplit bench first stepped the DAC through the macro's level shifters. Each shifter is a
+latch, and flipping several at every point of a dc sweep needed gmin stepping at all 512 points, 3
+minutes a run. The bench now keeps a copy of the top level whose bias block takes its bits from
+bench sources (the level shifters stay, with their inputs held), in the same instance order so that
+its mismatch samples match the trim bench's; a run takes 7 s.
