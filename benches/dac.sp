@@ -33,7 +33,8 @@ xbias vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b vg vdrv sens
 .control
 * tight tolerances: one code step moves V_G by 0.3 to 1 mV
 option reltol=1e-6 abstol=1e-15 vntol=1e-9
-save v(vg)
+save v(vg) v(vdd) v(xbias.bit0) v(xbias.bit1) v(xbias.bit2) v(xbias.bit3) v(xbias.bit4) v(xbias.bit5)
++ v(xbias.bit6) v(xbias.bit7)
 dc vcode 0 255 1
 let n = length(v(vg))
 let vgs = v(vg)
@@ -48,7 +49,17 @@ while k lt n
 end
 let vgmin = vecmin(vgs)
 let vgmax = vecmax(vgs)
+* source-drain voltage of the bit mirrors at code 255, where every bit is steered to V_G and V_G is
+* highest; their saturation voltage is about 0.25 V at -40 C and 0.40 V at 105 C
+let vsd = v(vdd)[n - 1] - v(xbias.bit0)[n - 1]
+foreach b 1 2 3 4 5 6 7
+  let vsdb = v(vdd)[n - 1] - v(xbias.bit$b)[n - 1]
+  if vsdb lt vsd
+    let vsd = vsdb
+  end
+end
 echo "codes = $&n"
+echo "mirror_vsd_min_v = $&vsd"
 echo "falling_steps = $&falling"
 echo "vg_min_v = $&vgmin"
 echo "vg_max_v = $&vgmax"

@@ -63,6 +63,17 @@ the lower device's Vds by a few millivolts. Splitting each segment into four ins
 as well takes the ratio sigma at ff_cold from 1.69% to 1.35%, at some drain capacitance from the
 extra diffusion ends; that choice is the stage's.
 
-Check on a scratch copy of the power stage with the ten-instance sense replica (trim bench, 10
-samples, schematic, same commit otherwise): see the table of results in the report of this branch;
-the worst sample at ff_cold falls from 9.59% to 3.62%.
+Check on a scratch copy of this branch (commit 979af7f) whose power stage has only that change,
+the ten-instance sense replica; trim bench, 10 mismatch samples at each corner, schematic, -j 2:
+
+| Corner | Codes found | iq_error_pct, worst sample | The stage as it stands (commit 54afd6a) |
+|---|---|---|---|
+| tt | 94..119 | 2.54% (sample 8) | 6.4% in the last full run |
+| ss_hot | 100..121 | 2.01% | not run on this branch |
+| ss_cold | 166..205 | 2.62% | 5.85% (codes 169..206) |
+| ff_hot | 37..52 | 2.97% (sample 6) | 6.70% (codes 39..53) |
+| ff_cold | 74..101 | 3.62% (sample 6) | 9.59% (codes 77..103) |
+
+The added instances change the order of the mismatch draws, so these samples are not those of the
+right-hand column; compare the spreads. The worst of fifty samples is then 3.6%, inside the aim of
+6% with room for the 1% of layout in the budget.
