@@ -45,14 +45,15 @@ echo "segment_vdg_peak_v = $&segment_vdg"
 
 * BACK-OFF, FOUR SEGMENTS
 * Falling 1 dB steps from about 0.5 dB above the output 9 dB under the rough P1dB until one
-* lands below it, after one above it; the post interpolates the PAE of each setting to exactly 9 dB under the
+* lands below it, after one above it. The first follows the fall from full drive, after which the
+* driver's gate bias and V_G take tens of nanoseconds to return, and gets 150 cycles; the post interpolates the PAE of each setting to exactly 9 dB under the
 * measured P1dB.
 let target = 9 - small_gain
 if $full_drive_found eq 1
   let target = $full_drive + small_gain - 1 - 9
 end
 let level = target - small_gain + 0.5
-let cycles = 60
+let cycles = 150
 let count = 0
 let above = 0
 while count lt 4

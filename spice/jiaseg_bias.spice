@@ -73,8 +73,8 @@ xnreplica vg vg vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ; 1/40 of power stage
 xcvg vg vss cap_cmim w=72u l=72u ; 8 pF, about 20 mV of the bus RF through Rb, and a pole near 3 ns
 
 * DRIVER BIAS
-xpdrive vdrv pbias vdd vdd sg13_hv_pmos w=35.5u l=4u ng=71 ; 71 unit fingers, 71/20 of I0, 30 uA
-xndrive vdrv vdrv vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ; 1/16 of a driver slice
+xpdrive vdrv pbias vdd vdd sg13_hv_pmos w=142u l=4u ng=284 ; 284 unit fingers, 120 uA, so vdrv absorbs the slices' gate charge in a few ns
+xndrive vdrv vdrv vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ; 1/10 of a driver slice
 xcvdrv vdrv vss cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * SENSE RESISTORS
