@@ -37,7 +37,18 @@ xcg1 drain vcas d1 vss sg13_hv_nmos w=240u l=0.45u ng=40
 
 * SENSE REPLICA
 * It sits between segments 1 and 2 and takes its gate from the bus ahead of the switches.
-xcsr dr gbus vss vss sg13_hv_nmos w=60u l=0.45u ng=10      ; 1/16 of the four-segment width
+* Ten one-finger instances, not one of ten fingers: the kit draws one channel-length error per
+* instance, which at L = 0.45 um alone gave a 3.9% ratio sigma at ff_cold (doc/trim_budget.md).
+xcsr0 dr gbus vss vss sg13_hv_nmos w=6u l=0.45u       ; 1/160 of the four-segment width each
+xcsr1 dr gbus vss vss sg13_hv_nmos w=6u l=0.45u
+xcsr2 dr gbus vss vss sg13_hv_nmos w=6u l=0.45u
+xcsr3 dr gbus vss vss sg13_hv_nmos w=6u l=0.45u
+xcsr4 dr gbus vss vss sg13_hv_nmos w=6u l=0.45u
+xcsr5 dr gbus vss vss sg13_hv_nmos w=6u l=0.45u
+xcsr6 dr gbus vss vss sg13_hv_nmos w=6u l=0.45u
+xcsr7 dr gbus vss vss sg13_hv_nmos w=6u l=0.45u
+xcsr8 dr gbus vss vss sg13_hv_nmos w=6u l=0.45u
+xcsr9 dr gbus vss vss sg13_hv_nmos w=6u l=0.45u
 xcgr sense vcs dr vss sg13_hv_nmos w=60u l=0.45u ng=10     ; cascode copy
 xpcs vcs sense_enb vcas vdd_pa sg13_hv_pmos w=4u l=0.45u   ; passes the segments' cascode gate in trim mode
 xncs vcs sense_enb vss vss sg13_hv_nmos w=2u l=0.45u      ; pulls the sense cascode off in mission mode

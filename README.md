@@ -3,10 +3,10 @@
 jiaseg is a 2.45 GHz power-amplifier driver hard macro on IHP SG13G2 sg13_hv devices. A resistively
 loaded common-source driver feeds a cascoded power stage of four equal segments, and an L-match of a
 shunt coil and a series cap_cmim presents 50 ohm to the drain. Static pins enable one, two or four
-segments together with the same share of driver slices, so the standing current follows the output
-level. A replica bias sets the gate voltage of the stage, and a successive-approximation search in
-the trim logic sets its 8-bit code once in production against a tester reference, with a clocked
-StrongARM comparator.
+segments, so the stage's standing current follows the output level; every driver slice stays on. A replica bias sets the gate voltage of the stage, and a successive-approximation search in
+the trim logic sets its 8-bit code once in production, at 27 C and 2.5 V, against a tester
+reference, with a clocked StrongARM comparator. The code is then held on code_in over the whole
+temperature and supply range.
 
 ```
  rf_in -[Cin]- DRIVER (4 slices, rppd loads) -[Cc]-+- gate bus -+- Ss -+- seg0 -+  cascodes
@@ -79,12 +79,12 @@ figure; the verdict of these runs is not SIGNOFF PASS.
 
 | Block | File | Contents |
 |---|---|---|
-| Driver | spice/jiaseg_driver.spice | four class-AB slices of 96 um with rppd loads, per-slice input coupling and bias switch, 10 pF output coupling |
-| Power stage | spice/jiaseg_power_stage.spice | four cascoded 240 um segments, series switch in an isolated p-well, shunt switch, 1/16 sense replica, Rb, cascode-gate decoupling |
-| Bias | spice/jiaseg_bias.spice | beta multiplier with start-up, current-steering 8-bit DAC, diode replica, driver bias, two rsil sense resistors |
+| Driver | spice/jiaseg_driver.spice | four class-AB slices of 240 um with rppd loads, always on, per-slice input coupling, 10 pF output coupling |
+| Power stage | spice/jiaseg_power_stage.spice | four cascoded 240 um segments, series switch in an isolated p-well whose wells follow the RF, shunt switch, 1/16 sense replica, Rb, cascode-gate decoupling |
+| Bias | spice/jiaseg_bias.spice | beta multiplier with start-up, monotonic current-steering 8-bit DAC, diode replica, driver bias, two rsil sense resistors |
 | Comparator | spice/jiaseg_comparator.spice | clocked StrongARM, NOR latch, enable, output on vddd |
 | Level shifter | spice/jiaseg_level_shifter.spice | vddd to vdd, cross-coupled with 16:1 pull-downs |
-| Output match | spice/jiaseg_lmatch.spice | 4.7 nH coil with Q = 10 at 2.45 GHz, 15 pF DC block, 5 kohm bleed, supply decoupling |
+| Output match | spice/jiaseg_lmatch.spice | 4.7 nH coil with Q = 10 at 2.45 GHz, 15 pF DC block, 2 kohm bleed, supply decoupling |
 | Top level | spice/jiaseg.spice | wires only |
 | Trim logic | rtl/jiaseg_trim.sv | search, code mux, segment decode, trim_done, trim_fault |
 
@@ -111,17 +111,24 @@ The coil is a lumped element with its series loss and sits outside the drawn cor
 ## Benches
 
 Benches are plain ngspice decks in benches/, sharing the tester, the co-simulated logic and the macro
-through benches/tester.inc. Each runs the trim with the logic first and then its own measurement, in
-the same transient, because the co-simulated logic cannot restart in a second analysis (see
-doc/failures.md). Python in jiaseg/ reduces the waveforms.
+through benches/tester.inc, and the stepped source through benches/drive.inc. The rf, isolation and
+stability benches trim first at 27 C and 2.5 V in the corner's process and mismatch sample
+(benches/trim_hold.ngs), then cut the logic off, hold its outputs from bench sources and return to
+the corner's temperature and supplies, as the product is trimmed once and then used. Each prints the
+quiescent-current error with that held code. Their RF part is a transient of its own; a drive step
+is armed while the run is paused (benches/drive.ngs), and the four-segment sweep
+(benches/compression.ngs) jumps once above compression and then falls, because the bias settles
+quickly only after a fall in drive (doc/failures.md). Python in jiaseg/ reduces the waveforms.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| rf | trim; a rough 2 dB sweep; a 0.5 dB sweep around compression with three back-off steps; two segments from 10 dB below compression up | p1db_dbm, de_p1db_pct, pae_p1db_pct, hd2_p1db_dbc, pae_ratio |
-| isolation | trim; sweeps for the 1 dB compressed input; one and two segments at that drive; DC sweep of a segment device | off_gate_margin_mv |
-| trim | trim; trimmed code held; code 128 held | iq_error_pct, iq_untrimmed_error_pct, idd_ma |
-| stability | trim; S-parameters from 0.1 to 10 GHz with four, two and one segments and in trim mode | mu_min |
-| startup | 100 us ramp of every supply at code 128 | settle_us |
+| rf | trim at 27 C; small signal at -25 dBm; four segments from past compression down in 0.5 dB steps; four and two segments in steps that bracket the output 9 dB under P1dB | gain_db, p1db_dbm, de_p1db_pct, pae_p1db_pct, hd2_p1db_dbc, both back-off gains and PAEs, pae_ratio, peak device voltages |
+| isolation | trim at 27 C; threshold sweep of a segment device; the same sweep to full drive; one and two segments at that drive | off_gate_margin_mv, printed only when full drive was found |
+| trim | trim at the corner; trimmed code held; code 128 held | iq_error_pct, iq_untrimmed_error_pct, idd_ma |
+| dac | every code at 2.3 V, bias block alone | falling_steps |
+| trimsplit | the trim error taken apart at held codes (doc/trim_budget.md) | iq_cross_error_pct and its parts |
+| stability | trim at 27 C; S-parameters from 0.1 to 10 GHz with four, two and one segments and in trim mode | mu_min, with its frequency and setting |
+| startup | 100 us ramp of every supply at code 128, counted from 90% of every supply | settle_us |
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |
 
 ## Sign-off

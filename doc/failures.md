@@ -143,14 +143,14 @@ the supplies beside the bias nodes; at tt the reference's pbias then settles 9.4
 
 ## Trimmed quiescent current 8 to 10% off at ff_cold
 
-The sense replica is one 60/0.45 um instance. The kit draws one channel-length error (3 nm sigma)
+The sense replica was one 60/0.45 um instance. The kit draws one channel-length error (3 nm sigma)
 per instance whatever its finger count, and at L = 0.45 um a 3 nm error moves the current by 2.8% at
 ff_cold through threshold roll-off, so the replica-to-segment ratio has a sigma of 3.9% there
 (trimsplit, 30 samples) against 1.7% that the architecture's budget assumed. The worst trimmed
-samples came to 8.3% (last full run) and 9.6% (this branch, ff_cold sample 1). Drawn as ten
-one-finger instances the ratio sigma falls to 1.7% and the worst trimmed sample at ff_cold to 3.6%
-(scratch copy of the power stage); that change belongs to the drawn core and is asked of it
-(doc/trim_budget.md).
+samples came to 8.3% (CI run of commit 9cbfb65) and 9.6% (ff_cold sample 1 after the DAC changes). The sense
+replica's common-source device is now ten one-finger instances: the ratio sigma falls to 1.7% and
+the worst trimmed sample at ff_cold to 3.6% (trim bench, ten samples at each corner, on a copy of
+the power stage with only that change, doc/trim_budget.md).
 
 ## A dc sweep through the level shifters took minutes
 

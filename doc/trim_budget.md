@@ -53,18 +53,15 @@ comparator, the DAC or the drain voltage.
 
 ## Fix
 
-The sense replica is in spice/jiaseg_power_stage.spice, which another engineer is drawing, so the
-fix is asked of that block and not made here: draw the sense replica's common-source device
-(xcsr, 60/0.45 um, ng=10) as ten separate one-finger devices of 6/0.45 um, spread through the
-middle of the array beside the segments' fingers (common centroid), all with drain dr, gate gbus
-and source vss. In the netlist that is ten instances, each with its own draw, which is what the
-extraction of such a layout gives. The cascode copy xcgr can stay one device: its mismatch moves
-the lower device's Vds by a few millivolts. Splitting each segment into four instances of 60/0.45 um
-as well takes the ratio sigma at ff_cold from 1.69% to 1.35%, at some drain capacitance from the
-extra diffusion ends; that choice is the stage's.
+The sense replica's common-source device (60/0.45 um) is now ten one-finger instances of
+6/0.45 um in spice/jiaseg_power_stage.spice, all with drain dr, gate gbus and source vss, each with
+its own draw, which is what the extraction of ten separate devices gives. In the drawn core they sit
+through the middle of the array beside the segments' fingers. The cascode copy stays one device:
+its mismatch moves the lower device's Vds by a few millivolts. Splitting each segment into four
+instances of 60/0.45 um as well would take the ratio sigma at ff_cold from 1.69% to 1.35%, at some
+drain capacitance from the extra diffusion ends; it is not done.
 
-Check on a scratch copy of this branch (commit 979af7f) whose power stage has only that change,
-the ten-instance sense replica; trim bench, 10 mismatch samples at each corner, schematic, -j 2:
+Check on the bias block of commit 979af7f with only that change to the power stage; trim bench, 10 mismatch samples at each corner, schematic, -j 2:
 
 | Corner | Codes found | iq_error_pct, worst sample | The stage as it stands (commit 54afd6a) |
 |---|---|---|---|
