@@ -3,7 +3,7 @@ VENV := build/venv
 VPYTHON := $(VENV)/bin/python
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install build rf test logic clean
+.PHONY: all install build rf test logic clean layout layout-png
 
 all: rf
 
@@ -32,6 +32,25 @@ build/cosim/jiaseg_trim_cosim.so: rtl/jiaseg_trim_cosim.sv rtl/jiaseg_trim.sv
 	cd build/cosim && ngspice -b /usr/local/share/ngspice/scripts/vlnggen +systemverilogext+v jiaseg_trim_cosim.v jiaseg_trim.v > vlnggen.log 2>&1
 	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
+# LAYOUT
+# The drawn power stage: Magic in batch places the kit's generators (layout/jiaseg_power_stage.tcl),
+# then layout/ihp_fix.py adds what the kit's decks need and Magic does not write (EXTBlock over
+# rppd, the isolbox recognition).
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+STAGE_GDS := build/gds/jiaseg_power_stage.gds
+
+layout: $(STAGE_GDS)
+
+$(STAGE_GDS): layout/jiaseg_power_stage.tcl layout/ihp_fix.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/jiaseg_power_stage.tcl > build/gds/jiaseg_power_stage.magic.log 2>&1 < /dev/null
+	$(PYTHON_EXE) layout/ihp_fix.py build/gds/jiaseg_power_stage.magic.gds $@
+
+# The picture of the layout in doc/ (committed; remade by hand after a layout change).
+layout-png: $(STAGE_GDS)
+	$(PYTHON_EXE) layout/png.py $(STAGE_GDS) doc/jiaseg_power_stage_layout.png
+
 # LOGIC TESTBENCH
 logic: build/jiaseg_trim_tb.vvp
 	vvp -n build/jiaseg_trim_tb.vvp
@@ -41,7 +60,7 @@ rf: install build
 	signoff sim signoff/jiaseg.toml rf --corner tt
 
 # CHECKS
-test: install build
+test: install build layout
 	$(VPYTHON) -m pytest -q tests
 	status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \

@@ -5,7 +5,12 @@ xrb vg gbus vss rppd w=2u l=3.6u           ; Rb 500 ohm, bias tau under 8 ns wit
 
 * CASCODE GATE
 xrcas vdd_pa vcas vss rppd w=1u l=7u       ; 2 kohm feed, no DC current
-xccas vcas vss cap_cmim w=60u l=60u        ; 5.4 pF, holds the cascode gate at RF ground
+* The kit's Magic generator draws a cap_cmim of at most 30 um a side, so the 60 um square of the
+* first cut is drawn as four 30 um squares in parallel: the same area, 5.4 pF with their edges.
+xccas0 vcas vss cap_cmim w=30u l=30u       ; 5.4 pF in all, holds the cascode gate at RF ground
+xccas1 vcas vss cap_cmim w=30u l=30u
+xccas2 vcas vss cap_cmim w=30u l=30u
+xccas3 vcas vss cap_cmim w=30u l=30u
 
 * SEGMENT 0
 * Series switch width, by hand at the worst corners. Largest: the isolation inequality
@@ -14,10 +19,14 @@ xccas vcas vss cap_cmim w=60u l=60u        ; 5.4 pF, holds the cascode gate at R
 * of off capacitance, or about 600 um. Smallest: about 120 um for some 40 ohm on at ss_cold,
 * against the 130 ohm of the segment's gate at 2.45 GHz. The width sits at the small end because
 * every micron adds junction capacitance to the gate bus.
+* The well resistors are five stripes of 40 um (b=4), some 200 um in all, which is the 100 kohm
+* meant: the first cut's l=200u b=3 gave four stripes of 200 um (about 420 kohm), which neither
+* matched its comment nor fitted the segment, and the kit's Magic generator draws an even number
+* of stripes with an end that fails the kit's rules.
 xss0 g0 sg0 gbus pw0 sg13_hv_nmos w=120u l=0.45u ng=20    ; series switch, source on bus side
 xiso0 pw0 nw0 vss isolbox w=40u l=20u                      ; isolated p-well of the series switch
-xrpw0 pw0 gbus vss rppd w=0.5u l=200u b=3                  ; 100 kohm to the source, p-well follows the RF
-xrnw0 vdd nw0 vss rppd w=0.5u l=200u b=3                   ; 100 kohm, isolation well follows the p-well
+xrpw0 pw0 gbus vss rppd w=0.5u l=40u b=4                   ; 100 kohm to the source, p-well follows the RF
+xrnw0 vdd nw0 vss rppd w=0.5u l=40u b=4                   ; 100 kohm, isolation well follows the p-well
 xrsg0 s0 sg0 vss rppd w=0.5u l=40u                         ; 20 kohm, switch gate follows the RF
 xsh0 g0 shg0 vss vss sg13_hv_nmos w=20u l=0.45u ng=4       ; shunt switch holds an off gate low
 xrsh0 s0b shg0 vss rppd w=0.5u l=40u                       ; 20 kohm shunt gate feed
@@ -27,8 +36,8 @@ xcg0 drain vcas d0 vss sg13_hv_nmos w=240u l=0.45u ng=40   ; cascode, same width
 * SEGMENT 1
 xss1 g1 sg1 gbus pw1 sg13_hv_nmos w=120u l=0.45u ng=20
 xiso1 pw1 nw1 vss isolbox w=40u l=20u
-xrpw1 pw1 gbus vss rppd w=0.5u l=200u b=3
-xrnw1 vdd nw1 vss rppd w=0.5u l=200u b=3
+xrpw1 pw1 gbus vss rppd w=0.5u l=40u b=4
+xrnw1 vdd nw1 vss rppd w=0.5u l=40u b=4
 xrsg1 s1 sg1 vss rppd w=0.5u l=40u
 xsh1 g1 shg1 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xrsh1 s1b shg1 vss rppd w=0.5u l=40u
@@ -45,8 +54,8 @@ xncs vcs sense_enb vss vss sg13_hv_nmos w=2u l=0.45u      ; pulls the sense casc
 * SEGMENT 2
 xss2 g2 sg2 gbus pw2 sg13_hv_nmos w=120u l=0.45u ng=20
 xiso2 pw2 nw2 vss isolbox w=40u l=20u
-xrpw2 pw2 gbus vss rppd w=0.5u l=200u b=3
-xrnw2 vdd nw2 vss rppd w=0.5u l=200u b=3
+xrpw2 pw2 gbus vss rppd w=0.5u l=40u b=4
+xrnw2 vdd nw2 vss rppd w=0.5u l=40u b=4
 xrsg2 s2 sg2 vss rppd w=0.5u l=40u
 xsh2 g2 shg2 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xrsh2 s2b shg2 vss rppd w=0.5u l=40u
@@ -56,17 +65,13 @@ xcg2 drain vcas d2 vss sg13_hv_nmos w=240u l=0.45u ng=40
 * SEGMENT 3
 xss3 g3 sg3 gbus pw3 sg13_hv_nmos w=120u l=0.45u ng=20
 xiso3 pw3 nw3 vss isolbox w=40u l=20u
-xrpw3 pw3 gbus vss rppd w=0.5u l=200u b=3
-xrnw3 vdd nw3 vss rppd w=0.5u l=200u b=3
+xrpw3 pw3 gbus vss rppd w=0.5u l=40u b=4
+xrnw3 vdd nw3 vss rppd w=0.5u l=40u b=4
 xrsg3 s3 sg3 vss rppd w=0.5u l=40u
 xsh3 g3 shg3 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xrsh3 s3b shg3 vss rppd w=0.5u l=40u
 xcs3 d3 g3 vss vss sg13_hv_nmos w=240u l=0.45u ng=40
 xcg3 drain vcas d3 vss sg13_hv_nmos w=240u l=0.45u ng=40
 
-* WIRE ESTIMATES
-xwbus gbus vss cparasitic c=150f            ; gate bus along the array
-xwdrain drain vss cparasitic c=120f         ; top-metal drain bus
-xwsense sense vss cparasitic c=20f
 
 .ends jiaseg_power_stage
