@@ -3,7 +3,7 @@ VENV := build/venv
 VPYTHON := $(VENV)/bin/python
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install build rf test logic clean layout layout-png
+.PHONY: all install build rf test logic clean layout layout-png stage-lvs
 
 all: rf
 
@@ -51,6 +51,25 @@ $(STAGE_GDS): layout/jiaseg_power_stage.tcl layout/ihp_fix.py
 layout-png: $(STAGE_GDS)
 	$(PYTHON_EXE) layout/png.py $(STAGE_GDS) doc/jiaseg_power_stage_layout.png
 
+# STAND-IN LVS
+# signoff's schematic reader does not know the kit's isolbox, so the kit's KLayout deck compares
+# the drawn stage with its schematic here, through layout/stage_lvs.lvs.
+STAGE_LVS := build/stage_lvs
+
+stage-lvs: $(STAGE_GDS)
+	rm -rf $(STAGE_LVS) && mkdir -p $(STAGE_LVS)
+	status=0; klayout -b -r layout/stage_lvs.lvs -rd run_mode=flat -rd topcell=jiaseg_power_stage \
+	  -rd input=$(abspath $(STAGE_GDS)) -rd source_netlist=$(abspath spice/jiaseg_power_stage.spice) \
+	  -rd report=$(abspath $(STAGE_LVS))/jiaseg_power_stage.lvsdb -rd log=$(abspath $(STAGE_LVS))/deck.log \
+	  -rd target_netlist=$(abspath $(STAGE_LVS))/jiaseg_power_stage.extracted.cir \
+	  > $(STAGE_LVS)/run.log 2>&1 || status=1; \
+	grep -v 'Memory Usage' $(STAGE_LVS)/run.log; \
+	if [ $$status -eq 0 ] && grep -q 'Congratulations! Netlists match' $(STAGE_LVS)/run.log; then \
+	  echo 'stage-lvs: the drawn stage matches its schematic'; \
+	else \
+	  echo 'stage-lvs: the drawn stage does not match its schematic (log: $(STAGE_LVS)/run.log)'; exit 1; \
+	fi
+
 # LOGIC TESTBENCH
 logic: build/jiaseg_trim_tb.vvp
 	vvp -n build/jiaseg_trim_tb.vvp
@@ -62,7 +81,8 @@ rf: install build
 # CHECKS
 test: install build layout
 	$(VPYTHON) -m pytest -q tests
-	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	status=0; $(MAKE) -s stage-lvs || status=1; \
+	for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status

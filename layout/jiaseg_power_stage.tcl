@@ -1,21 +1,3 @@
-# jiaseg_power_stage: the drawn power stage (spice/jiaseg_power_stage.spice is its schematic).
-#
-# Places the kit's Magic device generators (PDK_ROOT/ihp-sg13g2/libs.tech/magic) and wires them by
-# hand-placed rectangles and vias. Run from the project root in batch:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/jiaseg_power_stage.tcl
-# It writes build/gds/jiaseg_power_stage.magic.gds; layout/ihp_fix.py adds the layers that Magic does
-# not write and gives build/gds/jiaseg_power_stage.gds.
-#
-# Floor plan (um, y up). The array runs along x: dummy, segment 0, segment 1, sense replica,
-# segment 2, segment 3, dummy, then the cascode-gate capacitors. Segments 0 and 1 are the mirror
-# images of segments 3 and 2 about the sense replica at x = 0. From the bottom up:
-#   gate bus (Metal3 and Metal4) along the whole south side, fed from its middle (port gbus, Rb)
-#   supply line vdd (Metal2), then the resistor band: p-well, isolation-well and switch-gate resistors
-#   isolated p-well (isolbox) of each series switch, with the switch in it (source towards the bus)
-#   vss bus (Metal4, Metal5, TopMetal1) over the common-source row, with substrate taps
-#   common-source row (shunt switch beside each device), cascode row
-#   drain bus (TopMetal1 and TopMetal2) along the whole north side, port drain in its middle
-
 # SIZES (the schematic's; a change of value is one edit here)
 set L       0.45   ;# every MOS length
 set W_CS    6.0    ;# finger width of the common-source devices and cascodes (240u, ng=40)
@@ -30,15 +12,19 @@ set W_PCS   4.0    ;# sense-cascode pass pmos
 set W_NCS   2.0    ;# sense-cascode pull-down nmos
 set W_DUM   6.0    ;# dummies at both ends of the array
 set NF_DUM  4
-set RPW_W   0.5  ; set RPW_L  40.0 ; set RPW_NX 5   ;# p-well and isolation-well resistors, b=4
+set RPW_W   0.5  ; set RPW_L  40.4 ; set RPW_N  5    ;# p-well and isolation-well resistors, five bars each
 set RSG_W   0.5  ; set RSG_L  40.0                  ;# switch-gate resistors (series and shunt)
 set RB_W    2.0  ; set RB_L   3.6                   ;# Rb
 set RCAS_W  1.0  ; set RCAS_L 7.0                   ;# cascode-gate feed
 set CCAS    30.0                                    ;# each of the four cascode-gate cap_cmim (w = l)
-set ISO_W   40.0 ; set ISO_L  20.0                  ;# isolbox (nBuLay) of each series switch
+set ISO_W   40.0 ; set ISO_L  20.0                  ;# isolbox of each series switch, to the ring's outer edges
 set COV     90                                      ;# source and drain via coverage (%), clears the gate strips
 
 # PLACE
+# Array along x: dummy, segments 0 and 1, sense replica at x = 0, segments 2 and 3, dummy, then
+# the cascode-gate capacitors; segments 0 and 1 mirror 3 and 2. Rows from the south: gate bus,
+# vdd line, resistor band, isolated p-wells, vss bus over the common-source row, cascode row,
+# drain bus.
 set P       50.0   ;# segment pitch
 set XSEG    {-88.0 -38.0 38.0 88.0}
 set DSEG    {-1 -1 1 1}   ;# -1: drawn mirrored (segments 0 and 1)
@@ -159,7 +145,7 @@ set c_rep  [mk sg13_hv_nmos [list w $W_REP l $L nf $NF_REP doports 0 conn_gates 
 set c_ncs  [mk sg13_hv_nmos [list w $W_NCS l $L nf 1 doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 0]]
 set c_pcs  [mk sg13_hv_pmos [list w $W_PCS l $L nf 1 doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 1]]
 set c_dum  [mk sg13_hv_nmos [list w $W_DUM l $L nf $NF_DUM doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 0]]
-set c_rpw  [mk rppd [list w $RPW_W l $RPW_L nx $RPW_NX snake 1 bar 0 doports 0]]
+set c_rpw  [mk rppd [list w $RPW_W l $RPW_L bar 0 doports 0]]
 set c_rsg  [mk rppd [list w $RSG_W l $RSG_L bar 0 doports 0]]
 set c_rb   [mk rppd [list w $RB_W l $RB_L bar 0 doports 0]]
 set c_rcas [mk rppd [list w $RCAS_W l $RCAS_L bar 0 doports 0]]
@@ -170,11 +156,27 @@ set WCS  [mos_width $NF_CS]
 set WSS  [mos_width $NF_SS]
 set WSH  [mos_width $NF_SH]
 set WREP [mos_width $NF_REP]
-set WSNAKE [expr {$RPW_NX*$RPW_W + ($RPW_NX-1)*0.48 + 1.12}]   ;# 5.54 for 5 stripes of 0.5
-set SNAKE_TOP0 [expr {$RPW_L+1.445}] ; set SNAKE_TOP1 [expr {$RPW_L+1.815}] ;# its top pad, y
+set WBAR   [expr {$RPW_W + 1.12}]
+set WCHAIN [expr {$RPW_N*$WBAR}]
+set BAR_TOP0 [expr {$RPW_L+1.045}] ; set BAR_TOP1 [expr {$RPW_L+1.415}]   ;# top pad of a bar, y
 set WRSG [expr {$RSG_W + 1.12}]
 set PAD0 0.565 ; set PAD1 0.935                                ;# resistor end pads (Metal2), y
 proc rtop {l} {list [expr {$l+1.055}] [expr {$l+1.425}]}      ;# top pad of a straight resistor
+
+# Straight bars side by side from x0, in series through Metal2 joins at alternate ends: the first
+# bar's bottom pad and the last bar's top pad are the resistor's ends.
+proc chain {cell n wbar x0 y top0 top1} {
+    global PAD0 PAD1
+    for {set k 0} {$k < $n} {incr k} {put $cell [expr {$x0+$k*$wbar}] $y}
+    for {set k 0} {$k < $n-1} {incr k} {
+        set xa [expr {$x0+($k+0.5)*$wbar-0.18}] ; set xb [expr {$xa+$wbar+0.36}]
+        if {$k % 2 == 0} {
+            rect m2 $xa [expr {$y+$top0}] $xb [expr {$y+$top1}]
+        } else {
+            rect m2 $xa [expr {$y+$PAD0}] $xb [expr {$y+$PAD1}]
+        }
+    }
+}
 
 load jiaseg_power_stage -quiet
 select top cell
@@ -183,19 +185,29 @@ units microns
 # SEGMENTS
 foreach seg {0 1 2 3} xc $XSEG d $DSEG {
     # Resistor band. rpw (pw -> gbus) inner, rnw (vdd -> nw) outer; rsg, rsh beside the feed.
-    lput $xc $d $c_rpw -14.54 $WSNAKE $Y_RES
-    lput $xc $d $c_rpw   9.0  $WSNAKE $Y_RES
+    foreach lx [list [expr {-9.0-$WCHAIN}] 9.0] {
+        chain $c_rpw $RPW_N $WBAR [expr {$d > 0 ? $xc+$lx : $xc-$lx-$WCHAIN}] $Y_RES $BAR_TOP0 $BAR_TOP1
+    }
     lput $xc $d $c_rsg  -7.0  $WRSG  $Y_RES
     lput $xc $d $c_rsg   5.38 $WRSG  $Y_RES
     set ypad0 [expr {$Y_RES+$PAD0}] ; set ypad1 [expr {$Y_RES+$PAD1}]
     lassign [rtop $RSG_L] t0 t1
     set ytop0 [expr {$Y_RES+$t0}] ; set ytop1 [expr {$Y_RES+$t1}]
 
-    # Isolated p-well with the series switch in it (its guard ring is the p-well tap).
-    set x1 [gx $xc $d [expr {-$ISO_W/2}]] ; set x2 [gx $xc $d [expr {$ISO_W/2}]]
-    box values [expr {min($x1,$x2)}] $Y_ISO [expr {max($x1,$x2)}] [expr {$Y_ISO+$ISO_L}]
+    # Isolated p-well with the series switch in it (its guard ring is the p-well tap). The
+    # generator's ring reaches 0.805 um past the box it is given, 0.815 um at the top (below).
+    set iw [expr {$ISO_W-1.61}] ; set il [expr {$ISO_L-1.62}]
+    set x1 [gx $xc $d [expr {-$iw/2}]] ; set x2 [gx $xc $d [expr {$iw/2}]]
+    box values [expr {min($x1,$x2)}] $Y_ISO [expr {max($x1,$x2)}] [expr {$Y_ISO+$il}]
     sg13g2::hvdeep_nwell_draw
-    set yss [expr {$Y_ISO + ($ISO_L - ($W_SS+0.74))/2.0}]
+    # Widen the ring's top diffusion and its NWell by 10 nm outwards: Magic's output grows the
+    # thick oxide over that side to 0.85 um only, under the 0.86 um of TGO.f.
+    set ytop [expr {$Y_ISO+$il}]
+    box values [expr {min($x1,$x2)-0.185}] [expr {$ytop+0.185}] [expr {max($x1,$x2)+0.185}] [expr {$ytop+0.195}]
+    paint hvnsd
+    box values [expr {min($x1,$x2)-0.805}] [expr {$ytop+0.805}] [expr {max($x1,$x2)+0.805}] [expr {$ytop+0.815}]
+    paint nwell
+    set yss [expr {$Y_ISO + ($il - ($W_SS+0.74))/2.0}]
     lput $xc $d $c_ss [expr {-$WSS/2 - 0.36}] [expr {$WSS+0.72}] [expr {$yss-0.22}]
     set xss [expr {$d > 0 ? $xc-$WSS/2 : $xc-$WSS/2}]
     lassign [strap $xss $yss $NF_SS $W_SS lower] ssl0 ssl1
@@ -245,11 +257,12 @@ foreach seg {0 1 2 3} xc $XSEG d $DSEG {
     # sg: switch gate (bottom strip) down to its resistor.
     lrect $xc $d m2 [expr {-$WSS/2+0.15}] [expr {$yss-1.3}] -5.5 [expr {$yss+0.295}]
     lrect $xc $d m2 -6.37 $ytop0 -6.01 [expr {$yss-0.8}]
-    # The snakes have an odd number of stripes: one end pad at the bottom (at the cell's left),
-    # the other at the top (at its right). Segment-local x of each pad:
-    set rpw_bot [expr {$d > 0 ? -14.54+0.81 : -14.54+4.73}] ; set rpw_top [expr {$d > 0 ? -14.54+4.73 : -14.54+0.81}]
-    set rnw_bot [expr {$d > 0 ?   9.0+0.81 :   9.0+4.73}] ; set rnw_top [expr {$d > 0 ?   9.0+4.73 :   9.0+0.81}]
-    set sy0 [expr {$Y_RES+$SNAKE_TOP0}] ; set sy1 [expr {$Y_RES+$SNAKE_TOP1}]
+    # Chain ends: the bottom pad on the chain's west bar, the top pad on its east bar.
+    set lo [expr {-9.0-$WCHAIN+$WBAR/2}] ; set hi [expr {-9.0-$WBAR/2}]
+    if {$d > 0} {set rpw_bot $lo ; set rpw_top $hi} else {set rpw_bot $hi ; set rpw_top $lo}
+    set lo [expr {9.0+$WBAR/2}] ; set hi [expr {9.0+$WCHAIN-$WBAR/2}]
+    if {$d > 0} {set rnw_bot $lo ; set rnw_top $hi} else {set rnw_bot $hi ; set rnw_top $lo}
+    set sy0 [expr {$Y_RES+$BAR_TOP0}]
     # pw: the switch's guard ring to the top of the p-well resistor.
     set lring [expr {-$WSS/2-0.44}]
     lrect $xc $d m1 [expr {$lring-0.7}] [expr {$yss+2.5}] [expr {$lring+0.2}] [expr {$yss+3.5}]

@@ -19,14 +19,21 @@ xccas3 vcas vss cap_cmim w=30u l=30u
 * of off capacitance, or about 600 um. Smallest: about 120 um for some 40 ohm on at ss_cold,
 * against the 130 ohm of the segment's gate at 2.45 GHz. The width sits at the small end because
 * every micron adds junction capacitance to the gate bus.
-* The well resistors are five stripes of 40 um (b=4), some 200 um in all, which is the 100 kohm
-* meant: the first cut's l=200u b=3 gave four stripes of 200 um (about 420 kohm), which neither
-* matched its comment nor fitted the segment, and the kit's Magic generator draws an even number
-* of stripes with an end that fails the kit's rules.
+* Each well resistor is five straight bars of 40.4 um in series, 103 kohm at tt, the 100 kohm
+* meant: the kit's Magic generator bends an rppd with an end that fails the kit's rules, and the
+* bars come within 0.1% of the l=40u b=4 snake drawn before.
 xss0 g0 sg0 gbus pw0 sg13_hv_nmos w=120u l=0.45u ng=20    ; series switch, source on bus side
 xiso0 pw0 nw0 vss isolbox w=40u l=20u                      ; isolated p-well of the series switch
-xrpw0 pw0 gbus vss rppd w=0.5u l=40u b=4                   ; 100 kohm to the source, p-well follows the RF
-xrnw0 vdd nw0 vss rppd w=0.5u l=40u b=4                   ; 100 kohm, isolation well follows the p-well
+xrpw0_1 pw0 pw0_1 vss rppd w=0.5u l=40.4u                  ; 100 kohm to the source, p-well follows the RF
+xrpw0_2 pw0_1 pw0_2 vss rppd w=0.5u l=40.4u
+xrpw0_3 pw0_2 pw0_3 vss rppd w=0.5u l=40.4u
+xrpw0_4 pw0_3 pw0_4 vss rppd w=0.5u l=40.4u
+xrpw0_5 pw0_4 gbus vss rppd w=0.5u l=40.4u
+xrnw0_1 vdd nw0_1 vss rppd w=0.5u l=40.4u                  ; 100 kohm, isolation well follows the p-well
+xrnw0_2 nw0_1 nw0_2 vss rppd w=0.5u l=40.4u
+xrnw0_3 nw0_2 nw0_3 vss rppd w=0.5u l=40.4u
+xrnw0_4 nw0_3 nw0_4 vss rppd w=0.5u l=40.4u
+xrnw0_5 nw0_4 nw0 vss rppd w=0.5u l=40.4u
 xrsg0 s0 sg0 vss rppd w=0.5u l=40u                         ; 20 kohm, switch gate follows the RF
 xsh0 g0 shg0 vss vss sg13_hv_nmos w=20u l=0.45u ng=4       ; shunt switch holds an off gate low
 xrsh0 s0b shg0 vss rppd w=0.5u l=40u                       ; 20 kohm shunt gate feed
@@ -36,8 +43,16 @@ xcg0 drain vcas d0 vss sg13_hv_nmos w=240u l=0.45u ng=40   ; cascode, same width
 * SEGMENT 1
 xss1 g1 sg1 gbus pw1 sg13_hv_nmos w=120u l=0.45u ng=20
 xiso1 pw1 nw1 vss isolbox w=40u l=20u
-xrpw1 pw1 gbus vss rppd w=0.5u l=40u b=4
-xrnw1 vdd nw1 vss rppd w=0.5u l=40u b=4
+xrpw1_1 pw1 pw1_1 vss rppd w=0.5u l=40.4u
+xrpw1_2 pw1_1 pw1_2 vss rppd w=0.5u l=40.4u
+xrpw1_3 pw1_2 pw1_3 vss rppd w=0.5u l=40.4u
+xrpw1_4 pw1_3 pw1_4 vss rppd w=0.5u l=40.4u
+xrpw1_5 pw1_4 gbus vss rppd w=0.5u l=40.4u
+xrnw1_1 vdd nw1_1 vss rppd w=0.5u l=40.4u
+xrnw1_2 nw1_1 nw1_2 vss rppd w=0.5u l=40.4u
+xrnw1_3 nw1_2 nw1_3 vss rppd w=0.5u l=40.4u
+xrnw1_4 nw1_3 nw1_4 vss rppd w=0.5u l=40.4u
+xrnw1_5 nw1_4 nw1 vss rppd w=0.5u l=40.4u
 xrsg1 s1 sg1 vss rppd w=0.5u l=40u
 xsh1 g1 shg1 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xrsh1 s1b shg1 vss rppd w=0.5u l=40u
@@ -54,8 +69,16 @@ xncs vcs sense_enb vss vss sg13_hv_nmos w=2u l=0.45u      ; pulls the sense casc
 * SEGMENT 2
 xss2 g2 sg2 gbus pw2 sg13_hv_nmos w=120u l=0.45u ng=20
 xiso2 pw2 nw2 vss isolbox w=40u l=20u
-xrpw2 pw2 gbus vss rppd w=0.5u l=40u b=4
-xrnw2 vdd nw2 vss rppd w=0.5u l=40u b=4
+xrpw2_1 pw2 pw2_1 vss rppd w=0.5u l=40.4u
+xrpw2_2 pw2_1 pw2_2 vss rppd w=0.5u l=40.4u
+xrpw2_3 pw2_2 pw2_3 vss rppd w=0.5u l=40.4u
+xrpw2_4 pw2_3 pw2_4 vss rppd w=0.5u l=40.4u
+xrpw2_5 pw2_4 gbus vss rppd w=0.5u l=40.4u
+xrnw2_1 vdd nw2_1 vss rppd w=0.5u l=40.4u
+xrnw2_2 nw2_1 nw2_2 vss rppd w=0.5u l=40.4u
+xrnw2_3 nw2_2 nw2_3 vss rppd w=0.5u l=40.4u
+xrnw2_4 nw2_3 nw2_4 vss rppd w=0.5u l=40.4u
+xrnw2_5 nw2_4 nw2 vss rppd w=0.5u l=40.4u
 xrsg2 s2 sg2 vss rppd w=0.5u l=40u
 xsh2 g2 shg2 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xrsh2 s2b shg2 vss rppd w=0.5u l=40u
@@ -65,8 +88,16 @@ xcg2 drain vcas d2 vss sg13_hv_nmos w=240u l=0.45u ng=40
 * SEGMENT 3
 xss3 g3 sg3 gbus pw3 sg13_hv_nmos w=120u l=0.45u ng=20
 xiso3 pw3 nw3 vss isolbox w=40u l=20u
-xrpw3 pw3 gbus vss rppd w=0.5u l=40u b=4
-xrnw3 vdd nw3 vss rppd w=0.5u l=40u b=4
+xrpw3_1 pw3 pw3_1 vss rppd w=0.5u l=40.4u
+xrpw3_2 pw3_1 pw3_2 vss rppd w=0.5u l=40.4u
+xrpw3_3 pw3_2 pw3_3 vss rppd w=0.5u l=40.4u
+xrpw3_4 pw3_3 pw3_4 vss rppd w=0.5u l=40.4u
+xrpw3_5 pw3_4 gbus vss rppd w=0.5u l=40.4u
+xrnw3_1 vdd nw3_1 vss rppd w=0.5u l=40.4u
+xrnw3_2 nw3_1 nw3_2 vss rppd w=0.5u l=40.4u
+xrnw3_3 nw3_2 nw3_3 vss rppd w=0.5u l=40.4u
+xrnw3_4 nw3_3 nw3_4 vss rppd w=0.5u l=40.4u
+xrnw3_5 nw3_4 nw3 vss rppd w=0.5u l=40.4u
 xrsg3 s3 sg3 vss rppd w=0.5u l=40u
 xsh3 g3 shg3 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xrsh3 s3b shg3 vss rppd w=0.5u l=40u
