@@ -79,10 +79,9 @@ rf: install build
 	signoff sim signoff/jiaseg.toml rf --corner tt
 
 # CHECKS
-test: install build layout
+test: install build layout stage-lvs
 	$(VPYTHON) -m pytest -q tests
-	status=0; $(MAKE) -s stage-lvs || status=1; \
-	for config in $(SIGNOFF_CONFIGS); do \
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
