@@ -21,23 +21,19 @@ set ISO_W   40.0 ; set ISO_L  20.0                  ;# isolbox of each series sw
 set COV     90                                      ;# source and drain via coverage (%), clears the gate strips
 
 # PLACE
-# Array along x: dummy, segments 0 and 1, sense replica at x = 0, segments 2 and 3, dummy, then
-# the cascode-gate capacitors; segments 0 and 1 mirror 3 and 2. Rows from the south: gate bus,
-# vdd line, resistor band, isolated p-wells, vss bus over the common-source row, cascode row,
-# drain bus.
 set P       50.0   ;# segment pitch
-set XSEG    {-88.0 -38.0 38.0 88.0}
+set XSEG    {-88.0 -38.0 38.0 88.0}   ;# segment centres, sense replica at x = 0
 set DSEG    {-1 -1 1 1}   ;# -1: drawn mirrored (segments 0 and 1)
 set XDUM    118.0         ;# dummies at -XDUM .. and .. XDUM
-set Y_BUS0  0.0   ; set Y_BUS1 6.0
-set Y_VDD0  7.0   ; set Y_VDD1 8.0
-set Y_RES   9.0
-set Y_ISO   66.0
-set Y_VSS0  88.0  ; set Y_VSS1 97.22
-set Y_CS    94.0
-set Y_CG    104.0
-set Y_VCAS0 111.3 ; set Y_VCAS1 112.3
-set Y_DRN0  105.0 ; set Y_DRN1 117.0
+set Y_BUS0  0.0   ; set Y_BUS1 6.0     ;# gate bus
+set Y_VDD0  7.0   ; set Y_VDD1 8.0     ;# vdd line
+set Y_RES   9.0                      ;# resistor band
+set Y_ISO   66.0                     ;# isolated p-wells
+set Y_VSS0  88.0  ; set Y_VSS1 97.22   ;# vss bus over the common-source row
+set Y_CS    94.0                     ;# common-source row
+set Y_CG    104.0                    ;# cascode row
+set Y_VCAS0 111.3 ; set Y_VCAS1 112.3  ;# vcas line
+set Y_DRN0  105.0 ; set Y_DRN1 117.0  ;# drain bus
 set X_END   125.0         ;# ends of the buses
 set X_MIM   130.0         ;# first cascode-gate capacitor
 
@@ -195,7 +191,7 @@ foreach seg {0 1 2 3} xc $XSEG d $DSEG {
     set ytop0 [expr {$Y_RES+$t0}] ; set ytop1 [expr {$Y_RES+$t1}]
 
     # Isolated p-well with the series switch in it (its guard ring is the p-well tap). The
-    # generator's ring reaches 0.805 um past the box it is given, 0.815 um at the top (below).
+    # generator's ring reaches 0.805 um past the box it is given, and 10 nm more at the top.
     set iw [expr {$ISO_W-1.61}] ; set il [expr {$ISO_L-1.62}]
     set x1 [gx $xc $d [expr {-$iw/2}]] ; set x2 [gx $xc $d [expr {$iw/2}]]
     box values [expr {min($x1,$x2)}] $Y_ISO [expr {max($x1,$x2)}] [expr {$Y_ISO+$il}]

@@ -57,8 +57,9 @@ rf --corner tt`, schematic) gave P1dB 14.75 dBm (function_tt met there), drain e
 19.7%, PAE at P1dB 12.5%, second harmonic -17.6 dBc and 5.4 dB of small-signal gain; the PAE
 ratio was not measured, as the two-segment sweep did not reach the back-off output.
 
-Every figure above is from the schematic, simulated with junction areas and estimated wire loads;
-nothing is drawn or extracted yet. Rows not met stand in signoff/pending with their reason and best
+Every figure above is from the schematic, simulated with junction areas and estimated wire loads.
+The power stage is drawn (layout/jiaseg_power_stage.tcl): the kit's KLayout DRC deck finds no
+error, and `make stage-lvs` matches it with its schematic, but nothing is extracted yet. Rows not met stand in signoff/pending with their reason and best
 figure; the verdict of these runs is not SIGNOFF PASS.
 
 ## Definitions
@@ -132,7 +133,7 @@ everything that failed is listed in signoff/pending.
 
 ```
 make        # installs the Python packages, builds the logic, runs the rf bench at tt and prints its figures
-make test   # installs, builds, runs pytest and `signoff run` on every configuration in signoff/
+make test   # installs, builds, runs make stage-lvs, pytest and `signoff run` on every configuration in signoff/
 ```
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
