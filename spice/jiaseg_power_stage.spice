@@ -5,7 +5,12 @@ xrb vg gbus vss rppd w=2u l=1.8u           ; Rb 250 ohm, with 1/gm of the replic
 
 * CASCODE GATE
 xrcas vdd_pa vcas vss rppd w=1u l=7u       ; 2 kohm feed, no DC current
-xccas vcas vss cap_cmim w=60u l=60u        ; 5.4 pF, holds the cascode gate at RF ground
+* The kit's Magic generator draws a cap_cmim of at most 30 um a side, so the 60 um square of the
+* first cut is drawn as four 30 um squares in parallel: the same area, 5.4 pF with their edges.
+xccas0 vcas vss cap_cmim w=30u l=30u       ; 5.4 pF in all, holds the cascode gate at RF ground
+xccas1 vcas vss cap_cmim w=30u l=30u
+xccas2 vcas vss cap_cmim w=30u l=30u
+xccas3 vcas vss cap_cmim w=30u l=30u
 
 * SEGMENT 0
 * Series switch width, by hand at the worst corners. Largest: the isolation inequality
@@ -14,10 +19,21 @@ xccas vcas vss cap_cmim w=60u l=60u        ; 5.4 pF, holds the cascode gate at R
 * of off capacitance, or about 600 um. Smallest: about 120 um for some 40 ohm on at ss_cold,
 * against the 130 ohm of the segment's gate at 2.45 GHz. The width sits at the small end because
 * every micron adds junction capacitance to the gate bus.
+* Each well resistor is five straight bars of 40.4 um in series, 103 kohm at tt, the 100 kohm
+* meant: the kit's Magic generator bends an rppd with an end that fails the kit's rules, and the
+* bars come within 0.1% of the l=40u b=4 snake drawn before.
 xss0 g0 sg0 gbus pw0 sg13_hv_nmos w=120u l=0.45u ng=20    ; series switch, source on bus side
 xiso0 pw0 nw0 vss isolbox w=40u l=20u                      ; isolated p-well of the series switch
-xrpw0 pw0 gbus vss rppd w=0.5u l=200u b=3                  ; 100 kohm to the source, p-well follows the RF
-xrnw0 vdd nw0 vss rppd w=0.5u l=200u b=3                   ; 100 kohm, isolation well follows the p-well
+xrpw0_1 pw0 pw0_1 vss rppd w=0.5u l=40.4u                  ; 100 kohm to the source, p-well follows the RF
+xrpw0_2 pw0_1 pw0_2 vss rppd w=0.5u l=40.4u
+xrpw0_3 pw0_2 pw0_3 vss rppd w=0.5u l=40.4u
+xrpw0_4 pw0_3 pw0_4 vss rppd w=0.5u l=40.4u
+xrpw0_5 pw0_4 gbus vss rppd w=0.5u l=40.4u
+xrnw0_1 vdd nw0_1 vss rppd w=0.5u l=40.4u                  ; 100 kohm, isolation well follows the p-well
+xrnw0_2 nw0_1 nw0_2 vss rppd w=0.5u l=40.4u
+xrnw0_3 nw0_2 nw0_3 vss rppd w=0.5u l=40.4u
+xrnw0_4 nw0_3 nw0_4 vss rppd w=0.5u l=40.4u
+xrnw0_5 nw0_4 nw0 vss rppd w=0.5u l=40.4u
 xrsg0 s0 sg0 vss rppd w=0.5u l=40u                         ; 20 kohm, switch gate follows the RF
 xsh0 g0 shg0 vss vss sg13_hv_nmos w=20u l=0.45u ng=4       ; shunt switch holds an off gate low
 xrsh0 s0b shg0 vss rppd w=0.5u l=40u                       ; 20 kohm shunt gate feed
@@ -27,8 +43,16 @@ xcg0 drain vcas d0 vss sg13_hv_nmos w=240u l=0.45u ng=40   ; cascode, same width
 * SEGMENT 1
 xss1 g1 sg1 gbus pw1 sg13_hv_nmos w=120u l=0.45u ng=20
 xiso1 pw1 nw1 vss isolbox w=40u l=20u
-xrpw1 pw1 gbus vss rppd w=0.5u l=200u b=3
-xrnw1 vdd nw1 vss rppd w=0.5u l=200u b=3
+xrpw1_1 pw1 pw1_1 vss rppd w=0.5u l=40.4u
+xrpw1_2 pw1_1 pw1_2 vss rppd w=0.5u l=40.4u
+xrpw1_3 pw1_2 pw1_3 vss rppd w=0.5u l=40.4u
+xrpw1_4 pw1_3 pw1_4 vss rppd w=0.5u l=40.4u
+xrpw1_5 pw1_4 gbus vss rppd w=0.5u l=40.4u
+xrnw1_1 vdd nw1_1 vss rppd w=0.5u l=40.4u
+xrnw1_2 nw1_1 nw1_2 vss rppd w=0.5u l=40.4u
+xrnw1_3 nw1_2 nw1_3 vss rppd w=0.5u l=40.4u
+xrnw1_4 nw1_3 nw1_4 vss rppd w=0.5u l=40.4u
+xrnw1_5 nw1_4 nw1 vss rppd w=0.5u l=40.4u
 xrsg1 s1 sg1 vss rppd w=0.5u l=40u
 xsh1 g1 shg1 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xrsh1 s1b shg1 vss rppd w=0.5u l=40u
@@ -56,8 +80,16 @@ xncs vcs sense_enb vss vss sg13_hv_nmos w=2u l=0.45u      ; pulls the sense casc
 * SEGMENT 2
 xss2 g2 sg2 gbus pw2 sg13_hv_nmos w=120u l=0.45u ng=20
 xiso2 pw2 nw2 vss isolbox w=40u l=20u
-xrpw2 pw2 gbus vss rppd w=0.5u l=200u b=3
-xrnw2 vdd nw2 vss rppd w=0.5u l=200u b=3
+xrpw2_1 pw2 pw2_1 vss rppd w=0.5u l=40.4u
+xrpw2_2 pw2_1 pw2_2 vss rppd w=0.5u l=40.4u
+xrpw2_3 pw2_2 pw2_3 vss rppd w=0.5u l=40.4u
+xrpw2_4 pw2_3 pw2_4 vss rppd w=0.5u l=40.4u
+xrpw2_5 pw2_4 gbus vss rppd w=0.5u l=40.4u
+xrnw2_1 vdd nw2_1 vss rppd w=0.5u l=40.4u
+xrnw2_2 nw2_1 nw2_2 vss rppd w=0.5u l=40.4u
+xrnw2_3 nw2_2 nw2_3 vss rppd w=0.5u l=40.4u
+xrnw2_4 nw2_3 nw2_4 vss rppd w=0.5u l=40.4u
+xrnw2_5 nw2_4 nw2 vss rppd w=0.5u l=40.4u
 xrsg2 s2 sg2 vss rppd w=0.5u l=40u
 xsh2 g2 shg2 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xrsh2 s2b shg2 vss rppd w=0.5u l=40u
@@ -67,17 +99,21 @@ xcg2 drain vcas d2 vss sg13_hv_nmos w=240u l=0.45u ng=40
 * SEGMENT 3
 xss3 g3 sg3 gbus pw3 sg13_hv_nmos w=120u l=0.45u ng=20
 xiso3 pw3 nw3 vss isolbox w=40u l=20u
-xrpw3 pw3 gbus vss rppd w=0.5u l=200u b=3
-xrnw3 vdd nw3 vss rppd w=0.5u l=200u b=3
+xrpw3_1 pw3 pw3_1 vss rppd w=0.5u l=40.4u
+xrpw3_2 pw3_1 pw3_2 vss rppd w=0.5u l=40.4u
+xrpw3_3 pw3_2 pw3_3 vss rppd w=0.5u l=40.4u
+xrpw3_4 pw3_3 pw3_4 vss rppd w=0.5u l=40.4u
+xrpw3_5 pw3_4 gbus vss rppd w=0.5u l=40.4u
+xrnw3_1 vdd nw3_1 vss rppd w=0.5u l=40.4u
+xrnw3_2 nw3_1 nw3_2 vss rppd w=0.5u l=40.4u
+xrnw3_3 nw3_2 nw3_3 vss rppd w=0.5u l=40.4u
+xrnw3_4 nw3_3 nw3_4 vss rppd w=0.5u l=40.4u
+xrnw3_5 nw3_4 nw3 vss rppd w=0.5u l=40.4u
 xrsg3 s3 sg3 vss rppd w=0.5u l=40u
 xsh3 g3 shg3 vss vss sg13_hv_nmos w=20u l=0.45u ng=4
 xrsh3 s3b shg3 vss rppd w=0.5u l=40u
 xcs3 d3 g3 vss vss sg13_hv_nmos w=240u l=0.45u ng=40
 xcg3 drain vcas d3 vss sg13_hv_nmos w=240u l=0.45u ng=40
 
-* WIRE ESTIMATES
-xwbus gbus vss cparasitic c=150f            ; gate bus along the array
-xwdrain drain vss cparasitic c=120f         ; top-metal drain bus
-xwsense sense vss cparasitic c=20f
 
 .ends jiaseg_power_stage
