@@ -14,7 +14,7 @@ set W_DUM   6.0    ;# dummies at both ends of the array
 set NF_DUM  4
 set RPW_W   0.5  ; set RPW_L  40.4 ; set RPW_N  5    ;# p-well and isolation-well resistors, five bars each
 set RSG_W   0.5  ; set RSG_L  40.0                  ;# switch-gate resistors (series and shunt)
-set RB_W    2.0  ; set RB_L   3.6                   ;# Rb
+set RB_W    2.0  ; set RB_L   1.8                   ;# Rb
 set RCAS_W  1.0  ; set RCAS_L 7.0                   ;# cascode-gate feed
 set CCAS    30.0                                    ;# each of the four cascode-gate cap_cmim (w = l)
 set ISO_W   40.0 ; set ISO_L  20.0                  ;# isolbox of each series switch, to the ring's outer edges
@@ -385,7 +385,7 @@ rect m2 $xv [expr {$ym1+14.0}] [expr {$xv+1.0}] $Y_VCAS1
 
 # PORTS, in the order of the .subckt line
 pin gbus      m3 0.0 3.0
-pin vg        m2 3.56 [expr {$Y_RES+4.83}]
+pin vg        m2 3.56 [expr {$Y_RES+$RB_L+1.23}]
 pin drain     m7 0.0 [expr {($Y_DRN0+$Y_DRN1)/2}]
 pin vdd_pa    m2 0.0 64.5
 pin vdd       m2 0.0 [expr {($Y_VDD0+$Y_VDD1)/2}]
