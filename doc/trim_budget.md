@@ -66,10 +66,10 @@ extra diffusion ends; that choice is the stage's.
 Check on a scratch copy of this branch (commit 979af7f) whose power stage has only that change,
 the ten-instance sense replica; trim bench, 10 mismatch samples at each corner, schematic, -j 2:
 
-| Corner | Codes found | iq_error_pct, worst sample | The stage as it stands (commit 54afd6a) |
+| Corner | Codes found | iq_error_pct, worst sample | The stage as it stands (commit 54afd6a): worst, codes |
 |---|---|---|---|
-| tt | 94..119 | 2.54% (sample 8) | 6.4% in the last full run |
-| ss_hot | 100..121 | 2.01% | not run on this branch |
+| tt | 94..119 | 2.54% (sample 8) | 6.56% (codes 96..120) |
+| ss_hot | 100..121 | 2.01% | 4.25% (codes 102..121) |
 | ss_cold | 166..205 | 2.62% | 5.85% (codes 169..206) |
 | ff_hot | 37..52 | 2.97% (sample 6) | 6.70% (codes 39..53) |
 | ff_cold | 74..101 | 3.62% (sample 6) | 9.59% (codes 77..103) |
