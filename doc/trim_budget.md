@@ -24,7 +24,7 @@ trimsplit's crossing gives the comparator's and the search's share.
 | Term | By hand | From a run |
 |---|---|---|
 | Sense replica (60/0.45, one instance) against the four segments (240/0.45 each) | L: 2.8% for the replica, 1.4% for the mean of four segments; Vt: 1.1% and 0.3%; total 3.3% at ff_cold, 2.4% at tt | trimsplit, 30 samples: ratio_error_pct sigma 3.93%, mean +0.70%, worst -7.87 and +8.56% at ff_cold; sigma 2.79%, worst 6.29% at tt |
-| The same, sense replica drawn as ten one-finger 6/0.45 instances (power-stage change, below) | L: 0.9% for the replica; total 2.0% at ff_cold | trimsplit at ff_cold, 30 samples, scratch copy of the power stage: sigma 1.69%, worst 3.33% |
+| The same, sense replica drawn as ten one-finger 6/0.45 instances (power-stage change, below) | L: 0.9% for the replica; total 2.0% at ff_cold | trimsplit at ff_cold, 30 samples, power stage with only this change: sigma 1.69%, worst 3.33% |
 | The same, and each segment as four 60/0.45 instances | total 1.6% at ff_cold | same: sigma 1.35%, worst 2.61% |
 | Comparator offset | input pair 24/1 um: 2.0 mV; against a sense drop of 0.34 V (ff_cold) to 0.71 V (ss_hot), 0.6% to 0.3% | trim against trimsplit at ff_cold, 10 samples: found code less crossing -3.5 to +1.0 codes, that is the comparator and search -6.2 to +1.7 mV, -1.7 to +0.5% of current (mean -0.5%) |
 | DAC step (quantisation) | the search ends at the code below the crossing: 0 to -1 LSB, mean -0.5 LSB; 1 LSB = 1.5/256 of I_unit over I_DAC | trimsplit, nominal: iq_step_pct 0.34% (ss_cold, code 190) to 0.69% (ff_hot, code 48), 0.50% at ff_cold |
