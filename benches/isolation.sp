@@ -16,7 +16,7 @@ xcc dcc gcc 0 0 sg13_hv_nmos w=240u l=0.45u ng=40
 
 .control
 set root = "$ROOT"
-save v(rf_out) v(drive) i(vpa) v(vddd) v(xdut.vg) v(temp_sense) v(trim_done) v(trim_fault)
+save v(rf_out) v(drive) i(vpa) v(vddd) v(temp_sense) v(trim_done) v(trim_fault)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
 + v(xdut.xps.d0) v(xdut.xps.g0) v(xdut.xps.g1) v(xdut.xps.g2) v(xdut.xps.g3) i(vdcc) v(gcc)
 source $root/benches/trim_hold.ngs
@@ -44,9 +44,8 @@ source $root/benches/compression.ngs
 if $full_drive_found eq 1
   let step_peak = sqrt(400 * 10^(($full_drive - 30) / 10))
   let step_cycles = 150
-  alter vheld9 dc = 0
-  alter vheld10 dc = 0
-  alter vheld11 dc = 0
+  let segments_on = 1
+  source $root/benches/segments.ngs
   source $root/benches/drive.ngs
   let window_start = $drive_time - 50 * $period
   meas tran g1 max v(xdut.xps.g1) from=$&window_start to=$drive_time
@@ -57,7 +56,8 @@ if $full_drive_found eq 1
   set peak_one = "$&peak_one"
 
   let step_cycles = 100
-  alter vheld9 dc = $&corner_vddd
+  let segments_on = 2
+  source $root/benches/segments.ngs
   source $root/benches/drive.ngs
   let window_start = $drive_time - 50 * $period
   meas tran g2 max v(xdut.xps.g2) from=$&window_start to=$drive_time

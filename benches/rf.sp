@@ -13,7 +13,7 @@ save v(rf_out) v(drive) i(vpa) i(vdd) i(vddd) v(vdd) v(vdd_pa) v(vddd) v(temp_se
 + v(trim_done) v(trim_fault)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
 + v(xdut.xdrv.gi0) v(xdut.xdrv.dout) v(xdut.xps.sg0) v(xdut.xps.pw0) v(xdut.gbus)
-+ v(xdut.drain) v(xdut.xps.d0) v(xdut.xps.vcas) v(xdut.xps.g0) v(xdut.vg)
++ v(xdut.drain) v(xdut.xps.d0) v(xdut.xps.vcas) v(xdut.xps.g0)
 source $root/benches/trim_hold.ngs
 source $root/benches/compression.ngs
 
@@ -44,43 +44,18 @@ echo "cascode_vdg_peak_v = $&cascode_vdg"
 echo "segment_vdg_peak_v = $&segment_vdg"
 
 * BACK-OFF, FOUR SEGMENTS
-* Falling 1 dB steps from about 0.5 dB above the output 9 dB under the rough P1dB until one
-* lands below it, after one above it. The first follows the fall from full drive, after which the
-* driver's gate bias and V_G take tens of nanoseconds to return, and gets 150 cycles; the post interpolates the PAE of each setting to exactly 9 dB under the
-* measured P1dB.
+* The target is the output 9 dB under the rough P1dB. Steps fall 1 dB at a time from about 0.5 dB
+* above it until one has landed more than 0.5 dB above and one more than 0.5 dB below, since the
+* post's P1dB from fundamentals can differ from the rough one by a few tenths of a dB; the post
+* interpolates each setting's PAE to exactly 9 dB under its P1dB. The first step follows the fall
+* from full drive, after which the driver's gate bias and V_G take tens of nanoseconds to return,
+* and gets 150 cycles.
 let target = 9 - small_gain
 if $full_drive_found eq 1
   let target = $full_drive + small_gain - 1 - 9
 end
-let level = target - small_gain + 0.5
+let level = target - small_gain + 1
 let cycles = 150
-let count = 0
-let above = 0
-while count lt 4
-  let step_peak = sqrt(400 * 10^((level - 30) / 10))
-  let step_cycles = cycles
-  source $root/benches/drive.ngs
-  let count = count + 1
-  if step_output_dbm lt target
-    if above eq 1
-      break
-    end
-    let level = level + 2
-  else
-    let above = 1
-    let level = level - 1
-  end
-  let cycles = 40
-end
-set four_backoff_end = $drive_time
-
-* BACK-OFF, TWO SEGMENTS
-* Two segments need about twice the bus swing, so the first step rises again and gets 200 cycles;
-* it starts about 2 dB above the target and falls in 1 dB steps until one lands below it.
-alter vheld10 dc = 0
-alter vheld11 dc = 0
-let level = target - small_gain + 6.5
-let cycles = 200
 let count = 0
 let above = 0
 while count lt 5
@@ -88,14 +63,46 @@ while count lt 5
   let step_cycles = cycles
   source $root/benches/drive.ngs
   let count = count + 1
-  if step_output_dbm lt target
+  if step_output_dbm lt target - 0.5
+    if above eq 1
+      break
+    end
+    let level = level + 2
+    let cycles = 150
+  else
+    if step_output_dbm gt target + 0.5
+      let above = 1
+    end
+    let level = level - 1
+    let cycles = 40
+  end
+end
+set four_backoff_end = $drive_time
+
+* BACK-OFF, TWO SEGMENTS
+* Two segments need about twice the bus swing, so the first step rises again and gets 200 cycles.
+* It starts about 2 dB above the target, and the steps follow the same rule.
+let segments_on = 2
+source $root/benches/segments.ngs
+let level = target - small_gain + 6.5
+let cycles = 200
+let count = 0
+let above = 0
+while count lt 6
+  let step_peak = sqrt(400 * 10^((level - 30) / 10))
+  let step_cycles = cycles
+  source $root/benches/drive.ngs
+  let count = count + 1
+  if step_output_dbm lt target - 0.5
     if above eq 1
       break
     end
     let level = level + 2
     let cycles = 200
   else
-    let above = 1
+    if step_output_dbm gt target + 0.5
+      let above = 1
+    end
     let level = level - 1
     let cycles = 40
   end

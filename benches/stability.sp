@@ -23,15 +23,15 @@ echo "iq_held_error_pct = $&iq_held_error"
 * register holding the found code and the tester reference flowing.
 sp dec 40 0.1g 10g
 wrdata sp_four.txt s_1_1 s_1_2 s_2_1 s_2_2
-alter vheld10 dc = 0
-alter vheld11 dc = 0
+alter vheld10 pwl = [ 0 0 1 0 ]
+alter vheld11 pwl = [ 0 0 1 0 ]
 sp dec 40 0.1g 10g
 wrdata sp_two.txt s_1_1 s_1_2 s_2_1 s_2_2
-alter vheld9 dc = 0
+alter vheld9 pwl = [ 0 0 1 0 ]
 sp dec 40 0.1g 10g
 wrdata sp_one.txt s_1_1 s_1_2 s_2_1 s_2_2
 foreach link 9 10 11 12
-  alter vheld$link dc = $&corner_vddd
+  alter vheld$link pwl = [ 0 $&corner_vddd 1 $&corner_vddd ]
 end
 alter itest pwl = [ 0 0.6875m 1 0.6875m ]
 sp dec 40 0.1g 10g

@@ -90,34 +90,36 @@ xdut rf_in rf_out vdd_pa vdd vddd 0 iref_trim
 
 * HELD LOGIC LEVELS
 * After the trim, rlink cuts the logic off and these sources hold its outputs, so that the later
-* analyses of a deck run at the corner's temperature and supplies without it.
-vheld0 held0 0 dc 0
+* analyses of a deck run at the corner's temperature and supplies without it. They are set as
+* ramps, because a step in a held level during a transient stopped ngspice with a time step too
+* small.
+vheld0 held0 0 pwl(0 0 1 0)
 rheld0 held0 dac0 1e12
-vheld1 held1 0 dc 0
+vheld1 held1 0 pwl(0 0 1 0)
 rheld1 held1 dac1 1e12
-vheld2 held2 0 dc 0
+vheld2 held2 0 pwl(0 0 1 0)
 rheld2 held2 dac2 1e12
-vheld3 held3 0 dc 0
+vheld3 held3 0 pwl(0 0 1 0)
 rheld3 held3 dac3 1e12
-vheld4 held4 0 dc 0
+vheld4 held4 0 pwl(0 0 1 0)
 rheld4 held4 dac4 1e12
-vheld5 held5 0 dc 0
+vheld5 held5 0 pwl(0 0 1 0)
 rheld5 held5 dac5 1e12
-vheld6 held6 0 dc 0
+vheld6 held6 0 pwl(0 0 1 0)
 rheld6 held6 dac6 1e12
-vheld7 held7 0 dc 0
+vheld7 held7 0 pwl(0 0 1 0)
 rheld7 held7 dac7 1e12
-vheld8 held8 0 dc 0
+vheld8 held8 0 pwl(0 0 1 0)
 rheld8 held8 seg0 1e12
-vheld9 held9 0 dc 0
+vheld9 held9 0 pwl(0 0 1 0)
 rheld9 held9 seg1 1e12
-vheld10 held10 0 dc 0
+vheld10 held10 0 pwl(0 0 1 0)
 rheld10 held10 seg2 1e12
-vheld11 held11 0 dc 0
+vheld11 held11 0 pwl(0 0 1 0)
 rheld11 held11 seg3 1e12
-vheld12 held12 0 dc 0
+vheld12 held12 0 pwl(0 0 1 0)
 rheld12 held12 sense_en 1e12
-vheld13 held13 0 dc 0
+vheld13 held13 0 pwl(0 0 1 0)
 rheld13 held13 cmp_clk 1e12
 
 * CORNER READ-OUT

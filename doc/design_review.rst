@@ -177,10 +177,11 @@ run. These findings continue the numbering above.
        charge returns through Rb in 50 to 100 ns and a stepped sweep upwards reads the sag as
        compression (found while repairing finding 13).
      - serious
-     - V_G carries 4 pF instead of 20 pF, and the benches jump once above their range and measure on
-       falling steps. The slow recovery after a rise in drive remains; a buffer that can source
-       current into V_G is the circuit fix.
-     - rf and isolation benches, printed V_G of each step
+     - V_G carries 8 pF instead of 20 pF, Rb is 250 ohm, the driver's gate feed is 5 kohm from a
+       bias diode at 120 uA, and the benches jump once above their range and measure on falling
+       steps. The slow recovery after a rise in drive remains; a buffer that can source current
+       into V_G is the circuit fix.
+     - rf and isolation benches, whose sweeps fall from past compression
 
 Second review of the plan
 -------------------------

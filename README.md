@@ -20,47 +20,36 @@ temperature and supply range.
 
 ## Results
 
-The table is the signoff table of `signoff run signoff/jiaseg.toml` in the CI run (`bash .ci/run`
-on a clean clone) of commit 9cbfb65, at every corner of the specification and with ten mismatch
-samples where a row asks for them, all on the schematic. Its verdict was SIGNOFF FAIL. The rf runs
-at tt, ss_hot and ff_hot and the isolation run at ff_hot stopped with a time step too small near
-+10 to +11 dBm of drive, and any ngspice error voids a run, so the rf rows have no CI figure. Both
-planted faults were caught (2 of 2).
+The table is from `signoff run signoff/jiaseg.toml` in the work tree of commit 11fc1b9, stopped
+after its rf and isolation runs and some of its trim runs, and from single benches run with
+`signoff sim` on the same design; every figure is from the schematic, with junction areas and
+estimated wire loads. It is not a CI run. Worst figures over the five corners:
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
-| function_tt | at least 13 | - | dBm | - | not measured |
-| p1db | at least 13 | - | dBm | - | not measured |
-| de_p1db | at least 28 | - | % | - | not measured |
-| pae_backoff_ratio | at least 1.4 | - |  | - | not measured |
-| off_gate_margin | at least 100 | - | mV | - | not measured |
-| iq_trimmed | at most 10 | 8.3092 | % | ff_cold sample 3 | met on the schematic |
-| iq_untrimmed | no limit | 29.096 | % | tt sample 1 | measured on the schematic (stretch) |
-| idle_current | at most 20 | 14.307 | mA | tt | met on the schematic |
-| startup | at most 20 | 0 | us | tt | met on the schematic |
-| mu_stability | at least 1 | 1.0667 |  | ff_hot | met on the schematic |
-| model_p1db | at most 0.7 | - | dB | - | not measured |
-| logic_bench | at most 0 | 0 |  | tt | met |
-| logic_reset | at most 0 | 0 |  | tt | met |
-| flow_violations | at most 0 | - |  | - | not measured |
-| flow_setup_slack | at least 0 | - | ns | - | not measured |
-| flow_hold_slack | at least 0 | - | ns | - | not measured |
-| hd2_p1db | at most -30 | - | dBc | - | not measured (stretch) |
-| pae_p1db_tt | at least 35 | - | % | - | not measured (stretch) |
+| function_tt | at least 13 | 13.99 | dBm | tt | met |
+| p1db | at least 13 | 11.50 | dBm | ss_hot | missed (13.59 at ff_hot, 14.28 at ff_cold) |
+| de_p1db | at least 28 | 12.96 | % | ss_hot | missed (17.6 at tt) |
+| pae_backoff_ratio | at least 1.4 | 0.21 | | ss_hot | missed (0.70 at tt); not formed at ff_cold |
+| off_gate_margin | at least 100 | 560.3 | mV | tt | met at tt; the other corners' runs stopped at the segment switch, before the ramp fix |
+| iq_trimmed | at most 10 | 2.77 | % | tt sample | met at tt, other corners in doc/trim_budget.md |
+| idle_current | at most 20 | 18.8 | mA | tt sample | met |
+| mu_stability | at least 1 | 1.095 | | ff_hot, 0.1 GHz, trim mode | met |
+| startup | at most 20 | 9.5 | us | crossings | met |
+| dac_monotonic | at most 0 | 0 | | every corner | met |
+| driver_gate_drain | at most 3.0 | 2.52 | V | ff_hot | met |
+| switch_gate_bulk | at most 3.0 | 2.51 | V | ff_hot | met |
+| hd2_p1db | at most -30 | -15.97 | dBc | ss_hot | stretch, missed |
+| pae_p1db_tt | at least 35 | 14.1 | % | tt | stretch, missed |
 
-The first sweep of the rf bench on this design reached 14.4 dBm of output at +10 dBm of input at
-tt, with the gain 0.95 dB below its small-signal value of 5.4 dB (signoff sim, rf bench, tt,
-schematic, by hand from its log). Off-gate margins of 554 mV at tt and 564 mV at ss_hot were
-printed by the isolation runs of the same CI run. Commit f13315c keeps the two-segment sweep 2 dB
-below compression; it has not had a CI run. Its rf bench at tt (`signoff sim signoff/jiaseg.toml
-rf --corner tt`, schematic) gave P1dB 14.75 dBm (function_tt met there), drain efficiency at P1dB
-19.7%, PAE at P1dB 12.5%, second harmonic -17.6 dBc and 5.4 dB of small-signal gain; the PAE
-ratio was not measured, as the two-segment sweep did not reach the back-off output.
+Four-segment small-signal gain: 8.0 dB at tt, 4.7 dB at ss_hot, 6.6 dB at ff_hot and 10.9 dB at
+ff_cold (rf bench, same run). The crossings of the corners are in doc/crossings.md.
 
-Every figure above is from the schematic, simulated with junction areas and estimated wire loads.
-The power stage is drawn (layout/jiaseg_power_stage.tcl): the kit's KLayout DRC deck finds no
-error, and `make stage-lvs` matches it with its schematic, but nothing is extracted yet. Rows not met stand in signoff/pending with their reason and best
-figure; the verdict of these runs is not SIGNOFF PASS.
+The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png): the
+kit's KLayout DRC deck finds no error in `signoff run signoff/jiaseg_power_stage.toml`, its planted
+layout fault is caught, and `make stage-lvs` matches it with its schematic. signoff's own layout
+match cannot read the isolated p-wells, and nothing is extracted yet, so every bench still
+simulates the schematic. Rows not met stand in signoff/pending with their reason and best figure.
 
 ## Definitions
 
@@ -70,7 +59,7 @@ figure; the verdict of these runs is not SIGNOFF PASS.
 - PAE subtracts the source's available power from the output power before dividing by the same
   supply power.
 - P1dB is the output power at which the four-segment gain has fallen 1 dB below its small-signal
-  value at -25 dBm, interpolated in a stepped sweep of 0.5 dB.
+  value at -25 dBm, interpolated between settled 0.5 dB steps.
 - The PAE ratio compares two against four segments at the same output power, 9 dB below the
   four-segment P1dB.
 - The trim logic's own supply current is not in these figures: it runs in co-simulation and has no
@@ -145,11 +134,11 @@ make test   # installs, builds, runs make stage-lvs, pytest and `signoff run` on
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times, read off this machine's runs: the longest bench is rf, about 15 minutes of one core at
-tt (about 70 s of trim at steps of up to 1 ns, then about 0.9 us of RF at steps near 7 ps), against
-a budget of 5 minutes. The whole CI run of commit 9cbfb65 took 3507 s (58 minutes) on 8 cores,
-against an aim of 30 minutes; the ten mismatch samples of the trim bench at five corners and the
-rf and isolation benches at five corners take most of it.
+Run times, read off this machine's runs: the rf bench takes about 8 minutes of one core at tt
+(`signoff sim`, about 70 s of trim at steps of up to 1 ns, then about 0.6 us of RF) and the
+isolation bench about 7, against a budget of 6. The whole CI run of commit 9cbfb65 took 3507 s (58
+minutes) on 8 cores, against an aim of 30 minutes; no CI run of the present design is recorded
+here yet.
 
 ## Packages
 

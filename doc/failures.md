@@ -95,9 +95,10 @@ through Rb from V_G, which can source only the DAC current of about 0.28 mA. V_G
 by 40 to 70 mV and took 50 to 100 ns to recover, and the 20 pF on V_G slowed the recovery after a
 fall in drive too. A stepped sweep upwards read the sag as compression: the rf bench at tt found
 1 dB of compression at 10 dBm of output with rising 1 dB steps of 40 cycles, against 14 dBm once
-the sweep came down from above compression. V_G now carries 4 pF, and every sweep jumps once above
-its range with a long step and then falls, so that each measured step settles through the
-replica diode. The slow recovery after a rise in drive stays a property of the bias, noted in
+the sweep came down from above compression. The driver's gate bias, fed through 10 kohm from a
+bias diode at 30 uA, took as long to return after the gates' charge moved. V_G now carries 8 pF,
+Rb is 250 ohm, the slices' gates are fed through 5 kohm from a diode at 120 uA, and every sweep
+jumps once above its range with a long step and then falls, so that each measured step settles. The slow recovery after a rise in drive stays a property of the bias, noted in
 the design review.
 
 ## The co-simulated logic slowed the RF transient
