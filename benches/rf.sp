@@ -44,12 +44,12 @@ echo "cascode_vdg_peak_v = $&cascode_vdg"
 echo "segment_vdg_peak_v = $&segment_vdg"
 
 * BACK-OFF, FOUR SEGMENTS
-* The target is the output 9 dB under the rough P1dB. Steps fall 1 dB at a time from about 0.5 dB
-* above it until one has landed more than 0.5 dB above and one more than 0.5 dB below, since the
-* post's P1dB from fundamentals can differ from the rough one by a few tenths of a dB; the post
-* interpolates each setting's PAE to exactly 9 dB under its P1dB. The first step follows the fall
-* from full drive, after which the driver's gate bias and V_G take tens of nanoseconds to return,
-* and gets 150 cycles.
+* The target is the output 9 dB under the rough P1dB. Steps fall 1 dB at a time from about 1 dB
+* above it until one has landed more than 0.5 dB above and one more than 1 dB below. The post's
+* P1dB from fundamentals lies under this rough one from rms values, and at ff_cold a margin of
+* 0.5 dB left its back-off output below every step. The post interpolates each setting's PAE to
+* exactly 9 dB under its P1dB. The first step follows the fall from full drive, after which the
+* driver's gate bias and V_G take tens of nanoseconds to return, and gets 150 cycles.
 let target = 9 - small_gain
 if $full_drive_found eq 1
   let target = $full_drive + small_gain - 1 - 9
@@ -58,12 +58,12 @@ let level = target - small_gain + 1
 let cycles = 150
 let count = 0
 let above = 0
-while count lt 5
+while count lt 6
   let step_peak = sqrt(400 * 10^((level - 30) / 10))
   let step_cycles = cycles
   source $root/benches/drive.ngs
   let count = count + 1
-  if step_output_dbm lt target - 0.5
+  if step_output_dbm lt target - 1
     if above eq 1
       break
     end
@@ -88,12 +88,12 @@ let level = target - small_gain + 6.5
 let cycles = 200
 let count = 0
 let above = 0
-while count lt 6
+while count lt 7
   let step_peak = sqrt(400 * 10^((level - 30) / 10))
   let step_cycles = cycles
   source $root/benches/drive.ngs
   let count = count + 1
-  if step_output_dbm lt target - 0.5
+  if step_output_dbm lt target - 1
     if above eq 1
       break
     end

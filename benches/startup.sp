@@ -6,6 +6,10 @@ jiaseg startup bench: 100 us ramp of every supply, mid-scale code held
 rload rf_out 0 50
 rsource rf_in 0 50
 
+* A 1e12 ohm shunt at every node: with the reference held at zero current, floating nodes stopped
+* the ramp at ff_cold with a time step too small on the vddd branch, which voided the fault run.
+.option rshunt=1e12
+
 .control
 save v(xdut.vg) v(xdut.xbias.pbias) v(xdut.vdrv) v(xdut.xbias.degeneration) v(vdd_pa) v(vdd) v(vddd)
 

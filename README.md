@@ -20,36 +20,45 @@ temperature and supply range.
 
 ## Results
 
-The table is from `signoff run signoff/jiaseg.toml` in the work tree of commit 11fc1b9, stopped
-after its rf and isolation runs and some of its trim runs, and from single benches run with
-`signoff sim` on the same design; every figure is from the schematic, with junction areas and
-estimated wire loads. It is not a CI run. Worst figures over the five corners:
+The table is the signoff table of `bash .ci/run` on a clean clone of commit 0b057de with an empty
+HOME, at every corner of the specification and with ten mismatch samples where a row asks for
+them, all on the schematic with junction areas and estimated wire loads. The run took 1980 s. Its
+verdict was SIGNOFF FAIL, because the planted start-up fault made the startup bench stop with a
+time step too small at ff_cold instead of failing its row; the bench now carries a 1e12 ohm node
+shunt that lets the faulted ramp finish (doc/failures.md). The PAE ratio had no value at ff_cold,
+where the back-off steps missed their target; the deck's margin is now 1 dB.
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
-| function_tt | at least 13 | 13.99 | dBm | tt | met |
-| p1db | at least 13 | 11.50 | dBm | ss_hot | missed (13.59 at ff_hot, 14.28 at ff_cold) |
-| de_p1db | at least 28 | 12.96 | % | ss_hot | missed (17.6 at tt) |
-| pae_backoff_ratio | at least 1.4 | 0.21 | | ss_hot | missed (0.70 at tt); not formed at ff_cold |
-| off_gate_margin | at least 100 | 560.3 | mV | tt | met at tt; the other corners' runs stopped at the segment switch, before the ramp fix |
-| iq_trimmed | at most 10 | 2.77 | % | tt sample | met at tt, other corners in doc/trim_budget.md |
-| idle_current | at most 20 | 18.8 | mA | tt sample | met |
+| function_tt | at least 13 | 14.00 | dBm | tt | met |
+| p1db | at least 13 | 11.55 | dBm | ss_hot | missed (13.60 at ff_hot, 14.04 at ss_cold, 14.23 at ff_cold) |
+| de_p1db | at least 28 | 13.30 | % | ss_hot | missed (best 20.55 at ss_cold, 17.93 at tt) |
+| pae_backoff_ratio | at least 1.4 | 0.27 | | ss_hot | missed (0.72 at tt, best 0.77 at ss_cold); no value at ff_cold |
+| off_gate_margin | at least 100 | 407.9 | mV | ff_hot | met |
+| iq_trimmed | at most 10 | 5.53 | % | ff_cold sample 8 | met |
+| iq_untrimmed | no limit | 66.1 | % | | reported (stretch) |
+| idle_current | at most 20 | 18.19 | mA | tt | met |
+| startup | at most 20 | 9.51 | us | ss_hot | met |
 | mu_stability | at least 1 | 1.095 | | ff_hot, 0.1 GHz, trim mode | met |
-| startup | at most 20 | 9.5 | us | crossings | met |
-| dac_monotonic | at most 0 | 0 | | every corner | met |
-| driver_gate_drain | at most 3.0 | 2.52 | V | ff_hot | met |
-| switch_gate_bulk | at most 3.0 | 2.51 | V | ff_hot | met |
-| hd2_p1db | at most -30 | -15.97 | dBc | ss_hot | stretch, missed |
-| pae_p1db_tt | at least 35 | 14.1 | % | tt | stretch, missed |
+| model_p1db | at most 0.7 | - | dB | - | not built |
+| logic_bench | at most 0 | 0 | | tt | met |
+| logic_reset | at most 0 | 0 | | tt | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | | - | | - | not built |
+| hd2_p1db | at most -30 | -15.21 | dBc | ss_hot | missed (stretch) |
+| pae_p1db_tt | at least 35 | 14.69 | % | tt | missed (stretch) |
+| driver_gate_drain (own row) | at most 3.0 | 2.52 | V | ff_hot | met |
+| switch_gate_bulk (own row) | at most 3.0 | 2.32 | V | ff_hot | met |
+| dac_monotonic (own row) | at most 0 | 0 | | every corner, 2.3 V, -40 and 105 C | met |
 
-Four-segment small-signal gain: 8.0 dB at tt, 4.7 dB at ss_hot, 6.6 dB at ff_hot and 10.9 dB at
-ff_cold (rf bench, same run). The crossings of the corners are in doc/crossings.md.
+Four-segment small-signal gain in the same run: 8.4 dB at tt, 5.1 dB at ss_hot, 9.2 dB at ss_cold,
+7.0 dB at ff_hot and 11.2 dB at ff_cold. The crossings of the corners are in doc/crossings.md.
 
-The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png): the
-kit's KLayout DRC deck finds no error in `signoff run signoff/jiaseg_power_stage.toml`, its planted
-layout fault is caught, and `make stage-lvs` matches it with its schematic. signoff's own layout
-match cannot read the isolated p-wells, and nothing is extracted yet, so every bench still
-simulates the schematic. Rows not met stand in signoff/pending with their reason and best figure.
+The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png). In the
+same CI run, `signoff run signoff/jiaseg_power_stage.toml` found no DRC error and caught the planted
+layout fault, and `make stage-lvs` matched the drawing with its schematic. signoff's own layout match
+cannot read the isolated p-wells, and nothing is extracted yet, so every bench above still
+simulates the schematic of the stage. Rows not met stand in signoff/pending with their reason and
+best figure.
 
 ## Definitions
 
@@ -134,11 +143,10 @@ make test   # installs, builds, runs make stage-lvs, pytest and `signoff run` on
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times, read off this machine's runs: the rf bench takes about 8 minutes of one core at tt
-(`signoff sim`, about 70 s of trim at steps of up to 1 ns, then about 0.6 us of RF) and the
-isolation bench about 7, against a budget of 6. The whole CI run of commit 9cbfb65 took 3507 s (58
-minutes) on 8 cores, against an aim of 30 minutes; no CI run of the present design is recorded
-here yet.
+Run times, from the CI run named above: the whole run took 1980 s (33 minutes) on 8 cores, against
+an aim of 30 minutes. The longest benches are rf and isolation, about 8 to 10 minutes of one
+core each (about 70 s of trim at steps of up to 1 ns, then about 0.6 us of RF), against a budget
+of 6 minutes.
 
 ## Packages
 

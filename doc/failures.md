@@ -160,3 +160,11 @@ latch, and flipping several at every point of a dc sweep needed gmin stepping at
 minutes a run. The bench now keeps a copy of the top level whose bias block takes its bits from
 bench sources (the level shifters stay, with their inputs held), in the same instance order so that
 its mismatch samples match the trim bench's; a run takes 7 s.
+
+## The planted start-up fault stopped the bench instead of failing it
+
+With the start-up injector's gate grounded, the startup bench at ff_cold stopped at 8 us with a
+time step too small on the vddd branch (CI run of commit 0b057de), and a run that stops is no catch,
+so the fault run failed. The reference's nodes float at zero current, and a 5 ns maximum step
+stopped as well. A 1e12 ohm node shunt in the bench lets the faulted ramp finish (settling 70 us
+at ff_cold, against 20 us) and leaves the clean bench at its figure.

@@ -17,3 +17,6 @@ for 11 mA), so the driver is what runs out: at 2.3 V its 40 ohm pull-up drops ab
 mean current of full drive and clips the 1.1 V of drain swing that 0.9 V on the bus needs through
 the coupling cap. A lower pull-up resistance gives headroom but costs gain at every corner, and a
 wider stage lowers its knee but loads the bus. The row stays in signoff/pending.
+
+The CI run of commit 0b057de (clean clone, every corner) gave 14.00 dBm at tt, 11.55 dBm at ss_hot,
+14.04 dBm at ss_cold, 13.60 dBm at ff_hot and 14.23 dBm at ff_cold.
