@@ -3,7 +3,7 @@ VENV := build/venv
 VPYTHON := $(VENV)/bin/python
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install build rf test logic clean layout layout-png stage-lvs
+.PHONY: all install build rf test logic clean layout layout-png stage-lvs extract
 
 all: rf
 
@@ -70,6 +70,17 @@ stage-lvs: $(STAGE_GDS)
 	  echo 'stage-lvs: the drawn stage does not match its schematic (log: $(STAGE_LVS)/run.log)'; exit 1; \
 	fi
 
+# OWN EXTRACTION
+# Magic cannot extract the kit's isolbox, so the stage's 'extracted' for signoff is Magic's flat
+# netlist with an isolbox on each isolated p-well (layout/extract.py).
+STAGE_EXTRACTED := build/extracted/jiaseg_power_stage.own.spice
+
+extract: $(STAGE_EXTRACTED)
+
+$(STAGE_EXTRACTED): $(STAGE_GDS) layout/extract.py layout/extract.tcl spice/jiaseg_power_stage.spice
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/extract.py $(MAGICRC) $(STAGE_GDS) spice/jiaseg_power_stage.spice $@
+
 # LOGIC TESTBENCH
 logic: build/jiaseg_trim_tb.vvp
 	vvp -n build/jiaseg_trim_tb.vvp
@@ -79,7 +90,7 @@ rf: install build
 	signoff sim signoff/jiaseg.toml rf --corner tt
 
 # CHECKS
-test: install build layout stage-lvs
+test: install build layout stage-lvs extract
 	$(VPYTHON) -m pytest -q tests
 	status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \

@@ -90,7 +90,8 @@ proc pin {name layer x y} {
     port make
     select clear
 }
-# A label that names an inner net (the own extraction adds the isolbox devices by these names).
+# A label that names an inner net in the extraction: the wells, and the nets that the stage bench
+# probes.
 proc net {name layer x y} {
     box values [expr {$x-0.05}] [expr {$y-0.05}] [expr {$x+0.05}] [expr {$y+0.05}]
     label $name c $layer
@@ -235,6 +236,8 @@ foreach seg {0 1 2 3} xc $XSEG d $DSEG {
     lassign [strap $xcs $Y_CS $NF_CS $W_CS upper] a0 a1
     lassign [strap $xcs $Y_CG $NF_CS $W_CS lower] b0 b1
     rect m3 $xcs $a0 [expr {$xcs+$WCS}] $b1
+    net d$seg m3 $xc [expr {($a0+$b1)/2}]
+    net g$seg m3 $xc 90.0
     # drain: cascode drains up to the drain bus.
     lassign [strap $xcs $Y_CG $NF_CS $W_CS upper] a0 a1
     stack 3 6 $xcs $a0 [expr {$xcs+$WCS}] $a1

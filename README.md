@@ -47,9 +47,13 @@ ff_cold (rf bench, same run). The crossings of the corners are in doc/crossings.
 
 The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png): the
 kit's KLayout DRC deck finds no error in `signoff run signoff/jiaseg_power_stage.toml`, its planted
-layout fault is caught, and `make stage-lvs` matches it with its schematic. signoff's own layout
-match cannot read the isolated p-wells, and nothing is extracted yet, so every bench still
-simulates the schematic. Rows not met stand in signoff/pending with their reason and best figure.
+layout fault is caught, and `make stage-lvs` matches it with its schematic. Magic cannot extract the
+isolated p-wells, so `make extract` (layout/extract.py) adds an isolbox on each to Magic's netlist of
+the stage; signoff takes it as the stage's extracted netlist (pex passes, 1702 fF of wiring), and on
+it off_gate_margin is met at every corner, worst 374.6 mV at ff_hot and 532.7 mV at tt (same run, in
+the work tree). signoff's own layout match cannot read the isolated p-wells, and signoff/jiaseg.toml
+still simulates the stage's schematic. Rows not met stand in signoff/pending with their reason and
+best figure.
 
 ## Definitions
 
