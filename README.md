@@ -55,9 +55,13 @@ Four-segment small-signal gain in the same run: 8.4 dB at tt, 5.1 dB at ss_hot, 
 
 The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png). In the
 same CI run, `signoff run signoff/jiaseg_power_stage.toml` found no DRC error and caught the planted
-layout fault, and `make stage-lvs` matched the drawing with its schematic. signoff's own layout match
-cannot read the isolated p-wells, and nothing is extracted yet, so every bench above still
-simulates the schematic of the stage. Rows not met stand in signoff/pending with their reason and
+layout fault, and `make stage-lvs` matched the drawing with its schematic. Magic cannot extract the
+isolated p-wells, so `make extract` (layout/extract.py) now adds an isolbox on each to Magic's
+netlist of the stage, and signoff takes that as the stage's extracted netlist: in runs of this work
+tree (not CI) pex passed with 1702 fF of wiring, and the stage bench on the extracted stage gave an
+off-gate margin of 374.6 mV at ff_hot and 523 to 663 mV at the other corners. signoff's own layout
+match still cannot read the isolated p-wells. The macro's benches above still simulate the schematic
+of the stage. Rows not met stand in signoff/pending with their reason and
 best figure.
 
 ## Definitions
