@@ -198,9 +198,10 @@ Second review of the plan
    * - 23
      - Every row can pass on schematics, because no sign-off run uses an extracted power stage.
      - serious
-     - The power stage is drawn and has its own configuration of kind analog; until it passes DRC
-       and LVS and is extracted, core_layout and its rows stay in signoff/pending.
-     - signoff/jiaseg_power_stage.toml
+     - The power stage is drawn, DRC-clean and extracted, and its own configuration of kind analog
+       runs the stage bench on the extracted stage at every corner. The macro's configuration does
+       not take the extraction yet (core_layout in signoff/pending).
+     - signoff/jiaseg_power_stage.toml, stage bench, row off_gate_margin
    * - 24
      - The benches retrimmed at each corner's temperature, while the product keeps one code trimmed
        at 27 C.
