@@ -132,6 +132,7 @@ quickly only after a fall in drive (doc/failures.md). Python in jiaseg/ reduces 
 | trimsplit | the trim error taken apart at held codes (doc/trim_budget.md) | iq_cross_error_pct and its parts |
 | stability | trim at 27 C; S-parameters from 0.1 to 10 GHz with four, two and one segments and in trim mode | mu_min, with its frequency and setting |
 | startup | 100 us ramp of every supply at code 128, counted from 90% of every supply | settle_us |
+| stage | the drawn power stage alone, extracted, its bus driven through the driver's 40 ohm and 10 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |
 
 ## Sign-off
