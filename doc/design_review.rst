@@ -154,7 +154,7 @@ run. These findings continue the numbering above.
      - Compression now comes near +6.5 dBm of drive at tt, the RF part runs as its own transient
        with trapezoidal steps, and the sweep jumps above compression once and then falls, so that each
        step settles quickly.
-     - README run times from the CI run
+     - README run times from the CI run (2012 s on 8 cores for the run of commit 13c0517)
    * - 19
      - The bias DAC was not monotonic at 2.3 V and 105 C: the bit-7 steering switch left its mirror in
        triode.

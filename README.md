@@ -20,20 +20,18 @@ temperature and supply range.
 
 ## Results
 
-The table is the signoff table of `bash .ci/run` on a clean clone of commit 0b057de with an empty
+The table is the signoff table of `bash .ci/run` on a clean clone of commit 13c0517 with an empty
 HOME, at every corner of the specification and with ten mismatch samples where a row asks for
-them, all on the schematic with junction areas and estimated wire loads. The run took 1980 s. Its
-verdict was SIGNOFF FAIL, because the planted start-up fault made the startup bench stop with a
-time step too small at ff_cold instead of failing its row; the bench now carries a 1e12 ohm node
-shunt that lets the faulted ramp finish (doc/failures.md). The PAE ratio had no value at ff_cold,
-where the back-off steps missed their target; the deck's margin is now 1 dB.
+them, all on the schematic of the macro with junction areas and estimated wire loads. The run took
+2012 s and exited 0: SIGNOFF OPEN for both configurations, every failure listed in
+signoff/pending, and all three planted faults caught.
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
 | function_tt | at least 13 | 14.00 | dBm | tt | met |
 | p1db | at least 13 | 11.55 | dBm | ss_hot | missed (13.60 at ff_hot, 14.04 at ss_cold, 14.23 at ff_cold) |
 | de_p1db | at least 28 | 13.30 | % | ss_hot | missed (best 20.55 at ss_cold, 17.93 at tt) |
-| pae_backoff_ratio | at least 1.4 | 0.27 | | ss_hot | missed (0.72 at tt, best 0.77 at ss_cold); no value at ff_cold |
+| pae_backoff_ratio | at least 1.4 | 0.27 | | ss_hot | missed (0.72 at tt, best 0.88 at ff_cold) |
 | off_gate_margin | at least 100 | 407.9 | mV | ff_hot | met |
 | iq_trimmed | at most 10 | 5.53 | % | ff_cold sample 8 | met |
 | iq_untrimmed | no limit | 66.1 | % | | reported (stretch) |
@@ -56,11 +54,10 @@ Four-segment small-signal gain in the same run: 8.4 dB at tt, 5.1 dB at ss_hot, 
 The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png). In the
 same CI run, `signoff run signoff/jiaseg_power_stage.toml` found no DRC error and caught the planted
 layout fault, and `make stage-lvs` matched the drawing with its schematic. Magic cannot extract the
-isolated p-wells, so `make extract` (layout/extract.py) now adds an isolbox on each to Magic's
-netlist of the stage, and signoff takes that as the stage's extracted netlist: in runs of this work
-tree (not CI) pex passed with 1702 fF of wiring, and the stage bench on the extracted stage gave an
-off-gate margin of 374.6 mV at ff_hot and 523 to 663 mV at the other corners. signoff's own layout
-match still cannot read the isolated p-wells. The macro's benches above still simulate the schematic
+isolated p-wells, so `make extract` (layout/extract.py) adds an isolbox on each to Magic's netlist
+of the stage, and signoff takes that as the stage's extracted netlist: pex passed, and the stage
+bench on the extracted stage met off_gate_margin at every corner, worst 374.6 mV at ff_hot and
+best 662.6 mV. signoff's own layout match still cannot read the isolated p-wells (a 'tool:' row). The macro's benches above still simulate the schematic
 of the stage. Rows not met stand in signoff/pending with their reason and
 best figure.
 
@@ -148,8 +145,9 @@ make test   # installs, builds, runs make stage-lvs, pytest and `signoff run` on
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times, from the CI run named above: the whole run took 1980 s (33 minutes) on 8 cores, against
-an aim of 30 minutes. The longest benches are rf and isolation, about 8 to 10 minutes of one
+Run times, from the CI run named above: the whole run took 2012 s (34 minutes) on 8 cores, against
+an aim of 30 minutes; the macro's configuration took 1327 s for its rows and 190 s for its faults,
+the stage's 443 s for its row on the extracted stage. The longest benches are rf and isolation, about 8 to 10 minutes of one
 core each (about 70 s of trim at steps of up to 1 ns, then about 0.6 us of RF), against a budget
 of 6 minutes.
 

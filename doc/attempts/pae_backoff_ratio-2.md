@@ -22,3 +22,6 @@ rises from 10.8 to 13.9 mA while the stage's falls from 13.1 to 10.0 mA: 23.9 mA
 (hand runs). The two-segment chain also has about 4.8 dB less gain, so the input power that the
 PAE subtracts grows. The ratio stays below 1 with this driver. The row stays in
 signoff/pending.
+
+The CI run of commit 13c0517 (clean clone, every corner) gave 0.72 at tt, 0.27 at ss_hot, 0.77 at
+ss_cold, 0.56 at ff_hot and 0.88 at ff_cold.
