@@ -44,69 +44,26 @@ echo "cascode_vdg_peak_v = $&cascode_vdg"
 echo "segment_vdg_peak_v = $&segment_vdg"
 
 * BACK-OFF, FOUR SEGMENTS
-* The target is the output 9 dB under the rough P1dB. Steps fall 1 dB at a time from about 1 dB
-* above it until one has landed more than 0.5 dB above and one more than 1 dB below. The post's
-* P1dB from fundamentals lies under this rough one from rms values, and at ff_cold a margin of
-* 0.5 dB left its back-off output below every step. The post interpolates each setting's PAE to
-* exactly 9 dB under its P1dB. The first step follows the fall from full drive, after which the
-* driver's gate bias and V_G take tens of nanoseconds to return, and gets 150 cycles.
+* The target is the output 9 dB under the rough P1dB. The first step follows the fall from full
+* drive, after which the driver's gate bias and V_G take tens of nanoseconds to return, and gets
+* 150 cycles.
 let target = 9 - small_gain
 if $full_drive_found eq 1
   let target = $full_drive + small_gain - 1 - 9
 end
-let level = target - small_gain + 1
-let cycles = 150
-let count = 0
-let above = 0
-while count lt 6
-  let step_peak = sqrt(400 * 10^((level - 30) / 10))
-  let step_cycles = cycles
-  source $root/benches/drive.ngs
-  let count = count + 1
-  if step_output_dbm lt target - 1
-    if above eq 1
-      break
-    end
-    let level = level + 2
-    let cycles = 150
-  else
-    if step_output_dbm gt target + 0.5
-      let above = 1
-    end
-    let level = level - 1
-    let cycles = 40
-  end
-end
+let level = target - small_gain + 0.5
+let rise_cycles = 150
+source $root/benches/backoff.ngs
 set four_backoff_end = $drive_time
 
 * BACK-OFF, TWO SEGMENTS
-* Two segments need about twice the bus swing, so the first step rises again and gets 200 cycles.
-* It starts about 2 dB above the target, and the steps follow the same rule.
+* Two segments have about 4.3 dB less gain at tt. The first step rises to about 2 dB above the
+* target with 200 cycles and only sets the bias; the measured steps fall from there.
 let segments_on = 2
 source $root/benches/segments.ngs
 let level = target - small_gain + 6.5
-let cycles = 200
-let count = 0
-let above = 0
-while count lt 7
-  let step_peak = sqrt(400 * 10^((level - 30) / 10))
-  let step_cycles = cycles
-  source $root/benches/drive.ngs
-  let count = count + 1
-  if step_output_dbm lt target - 1
-    if above eq 1
-      break
-    end
-    let level = level + 2
-    let cycles = 200
-  else
-    if step_output_dbm gt target + 0.5
-      let above = 1
-    end
-    let level = level - 1
-    let cycles = 40
-  end
-end
+let rise_cycles = 200
+source $root/benches/backoff.ngs
 
 * RESULTS
 let psupply = -(v(vdd) * i(vdd) + v(vdd_pa) * i(vpa) + v(vddd) * i(vddd))

@@ -43,7 +43,7 @@ xbias vdd vss b0 b1 b2 b3 b4 b5 b6 b7 b0b b1b b2b b3b b4b b5b b6b b7b vg vdrv se
 xcmp vdd vddd vss sense iref_trim ck se cmp_out jiaseg_comparator
 
 * SIGNAL PATH
-xdrv rf_in gbus vdd vss vdrv s0 s1 s2 s3 s0b s1b s2b s3b jiaseg_driver
+xdrv rf_in gbus vdd vss vdrv jiaseg_driver
 xps gbus vg drain vdd_pa vdd vss s0 s1 s2 s3 s0b s1b s2b s3b sense seb jiaseg_power_stage
 xlm drain rf_out vdd_pa vss jiaseg_lmatch
 

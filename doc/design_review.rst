@@ -101,7 +101,9 @@ Review of the first cut
 -----------------------
 
 The first whole circuit was reviewed on its netlists, benches and the figures of its first full CI
-run. These findings continue the numbering above.
+run. These findings continue the numbering above: rows 13 to 18 are its serious findings 9 to 14,
+rows 19 to 21 its minor findings in their order, and row 22 and later rows were found here while
+repairing them.
 
 .. list-table::
    :header-rows: 1
@@ -199,9 +201,12 @@ Second review of the plan
      - Every row can pass on schematics, because no sign-off run uses an extracted power stage.
      - serious
      - The power stage is drawn, DRC-clean and extracted, and its own configuration of kind analog
-       runs the stage bench on the extracted stage at every corner. The macro's configuration does
-       not take the extraction yet (core_layout in signoff/pending).
-     - signoff/jiaseg_power_stage.toml, stage bench, row off_gate_margin
+       runs the stage bench on the extracted stage at every corner. In the macro's configuration
+       the stage has its layout and extraction, so every bench that holds it simulates the
+       extracted stage, whose parallel fingers are merged into one device each as the schematic's
+       ng is (layout/extract.py).
+     - signoff/jiaseg_power_stage.toml, stage bench, row off_gate_margin; every row of
+       signoff/jiaseg.toml on the extracted stage
    * - 24
      - The benches retrimmed at each corner's temperature, while the product keeps one code trimmed
        at 27 C.
@@ -217,3 +222,24 @@ Second review of the plan
        four-segment P1dB, and each PAE is interpolated to exactly that output; a setting that does
        not bracket it leaves the ratio unmeasured.
      - rf bench, row pae_backoff_ratio; tests/test_bench_rf.py
+
+Extracted power stage
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The extracted stage had 43 fF from each segment's drain to its cascode node, and with the
+       drain's coil the cascode became a Colpitts loop: mu 0.992 at 9.4 GHz at tt, with abs(S22)
+       of 1.008 (found when the macro's benches first took the extracted stage).
+     - serious
+     - Metal2 stripes of the common-source devices and cascodes drawn over the drains' upper half
+       and the sources' lower half only, 24 fF (doc/failures.md).
+     - stability bench on the extracted stage, row mu_stability at every corner

@@ -67,17 +67,29 @@ def by_input(table):
     return table[np.argsort(table[:, 0])]
 
 
+def after_falls(table, previous_input):
+    """The back-off steps whose drive fell from the step before; after a rise the bias is still
+    settling, because V_G can source only the DAC current."""
+    if len(table) == 0:
+        return table
+    inputs = np.concatenate([[previous_input], table[:, 0]])
+    return table[inputs[1:] <= inputs[:-1] + 0.01]
+
+
 def figures(directory):
     """All figures of the rf bench, as (name, value) pairs."""
     waves = read_wrdata(os.path.join(directory, "rf_sweeps.txt"), ["out", "psupply", "source"])
     start, small_end, sweep_end, four_end, two_end = read_marks(
         os.path.join(directory, "rf_marks.txt"))
     small = step_table(part(waves, start, small_end), cycles=SMALL_SIGNAL_CYCLES)
-    sweep = by_input(step_table(part(waves, small_end, sweep_end)))
-    four = step_table(part(waves, sweep_end, four_end))
-    two = step_table(part(waves, four_end, two_end))
+    sweep = step_table(part(waves, small_end, sweep_end))
     if len(small) != 1 or len(sweep) < 3:
         raise MeasurementError(f"{len(small)} small-signal and {len(sweep)} sweep steps found")
+    four_steps = step_table(part(waves, sweep_end, four_end))
+    four = after_falls(four_steps, sweep[-1, 0])
+    two = after_falls(step_table(part(waves, four_end, two_end)),
+                      four_steps[-1, 0] if len(four_steps) else sweep[-1, 0])
+    sweep = by_input(sweep)
 
     small_signal_gain = small[0, 1] - small[0, 0]
     input_p1db, output_p1db = rf.p1db(sweep[:, 0], sweep[:, 1], small_signal_gain)

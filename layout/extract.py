@@ -4,8 +4,6 @@ import shutil
 import subprocess
 import sys
 
-import klayout.db as db
-
 CELL = "jiaseg_power_stage"
 HERE = os.path.dirname(os.path.abspath(__file__))
 PREFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -17,6 +15,8 @@ def fail(message):
 
 def isolboxes(gds):
     """Each isolated p-well as (ring's outer box, nBuLay box), in um, from west to east."""
+    import klayout.db as db
+
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
@@ -95,6 +95,46 @@ def fold(body, ends):
     return folded
 
 
+def merge(body):
+    """Parallel fingers of one size as one MOS line with m, as the schematic's ng does.
+
+    Magic writes each gate finger as a device of its own, 454 for the stage, and ngspice spent
+    most of a bench's time in them. Fingers with the same nets, model and geometry are one device
+    with m fingers; a finger whose drain and source areas are equal is the same device either way
+    round. The sense replica's fingers (gate on gbus) stay apart: the schematic draws it as ten
+    instances so that the kit draws its width and length mismatch ten times, and so does this.
+    Dummies whose terminals are all one net are left out, as the sign-off's LVS leaves them out.
+    """
+    merged, order = {}, []
+    for line in body:
+        words = line.split()
+        mos = line[0] in "Xx" and any(word.startswith("sg13_hv_") for word in words)
+        if mos and not (len(words) > 5 and words[5].startswith("sg13_hv_")):
+            fail(f"a MOS line without four nets before its model: {line}")
+        if mos and len(set(words[1:5])) == 1:
+            continue  # a dummy with its four terminals on one net: no current, no load on another net
+        if not mos or words[2] == "gbus":
+            order.append(line)
+            continue
+        sizes = dict(word.split("=", 1) for word in words[6:])
+        drain, source = words[1], words[3]
+        if (sizes.get("ad"), sizes.get("pd")) == (sizes.get("as"), sizes.get("ps")) and source < drain:
+            drain, source = source, drain
+        key = (drain, words[2], source, words[4], words[5], tuple(sorted(sizes.items())))
+        if key not in merged:
+            merged[key] = [words[0], 0, words[6:]]
+            order.append(key)
+        merged[key][1] += 1
+    lines = []
+    for item in order:
+        if isinstance(item, str):
+            lines.append(item)
+            continue
+        name, count, sizes = merged[item]
+        lines.append(" ".join([name, *item[:5], *sizes] + ([f"m={count}"] if count > 1 else [])))
+    return lines
+
+
 def main(magicrc, gds, schematic, target):
     if os.path.exists(target):
         os.remove(target)
@@ -140,7 +180,7 @@ def main(magicrc, gds, schematic, target):
     _, on_device, _ = nets(body)
     if set(ends) & on_device:
         fail(f"a resistor body is on a device: {' '.join(sorted(set(ends) & on_device))}")
-    body = fold(body, ends)
+    body = merge(fold(body, ends))
     found, on_device, bulks = nets(body)
     if found - on_device:
         fail(f"nets that only capacitors reach: {' '.join(sorted(found - on_device))}")

@@ -90,8 +90,8 @@ proc pin {name layer x y} {
     port make
     select clear
 }
-# A label that names an inner net in the extraction: the wells, and the nets that the stage bench
-# probes.
+# A label that names an inner net in the extraction: the wells, and the nets that the macro's
+# benches and the stage bench probe.
 proc net {name layer x y} {
     box values [expr {$x-0.05}] [expr {$y-0.05}] [expr {$x+0.05}] [expr {$y+0.05}]
     label $name c $layer
@@ -116,6 +116,29 @@ proc stripe {w} {
     set h [expr {($w-0.15)*$COV/200.0 + 0.045}]
     list [expr {$yc-$h}] [expr {$yc+$h}]
 }
+# Metal2 stripes of the common-source devices and cascodes, drains over the upper half only and
+# sources over the lower half only. The generator's stripes over 90% of every column gave 43 fF
+# from each segment's drain to its cascode node, which turned the cascode into a Colpitts loop
+# (|S22| of 1.008 at 9.4 GHz, mu 0.992 at tt); these give 24 fF.
+proc half_stripes {x0 y0 nf w} {
+    lassign [stripe $w] s0 s1
+    set yc [expr {($w+0.74)/2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0+0.83*$k+0.15}]
+        # The kit's helper grows Metal2 0.045 um past the box at both ends: each stripe reaches
+        # 0.05 um past the ends of its strap's Via2 at the outer end and 0.14 um at the inner one.
+        if {$k % 2 == 0} {
+            set y1 [expr {$y0+$yc+0.205}] ; set y2 [expr {$y0+$s1-0.045}]
+        } else {
+            set y1 [expr {$y0+$s0+0.045}] ; set y2 [expr {$y0+$yc-0.205}]
+        }
+        box values [expr {$x-0.105}] $y1 [expr {$x+0.105}] $y2
+        # The helper reads the box in internal units, as the generators call it.
+        units internal
+        sg13g2::via1_draw horz 2
+        units microns
+    }
+}
 # Metal3 strap over the lower (sources) or upper (drains) half, with a Via2 on each such stripe.
 # The halves are 0.6 um apart (Metal3 next to a wide plate).
 proc strap {x0 y0 nf w half} {
@@ -135,7 +158,7 @@ proc strap {x0 y0 nf w half} {
 }
 
 # THE CELLS
-set c_cs   [mk sg13_hv_nmos [list w $W_CS  l $L nf $NF_CS  doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 0]]
+set c_cs   [mk sg13_hv_nmos [list w $W_CS  l $L nf $NF_CS  doports 0 conn_gates 1 viasrc 0 viadrn 0 guard 0]]
 set c_ss   [mk sg13_hv_nmos [list w $W_SS  l $L nf $NF_SS  doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 1]]
 set c_sh   [mk sg13_hv_nmos [list w $W_SH  l $L nf $NF_SH  doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 0]]
 set c_rep  [mk sg13_hv_nmos [list w $W_REP l $L nf $NF_REP doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 0]]
@@ -214,6 +237,8 @@ foreach seg {0 1 2 3} xc $XSEG d $DSEG {
     set xcs [expr {$xc-$WCS/2}]
     put $c_cs $xcs $Y_CS
     put $c_cs $xcs $Y_CG
+    half_stripes $xcs $Y_CS $NF_CS $W_CS
+    half_stripes $xcs $Y_CG $NF_CS $W_CS
     lput $xc $d $c_sh 18.5 $WSH $Y_CS
     set xsh [expr {$d > 0 ? $xc+18.5 : $xc-18.5-$WSH}]
 
@@ -256,6 +281,7 @@ foreach seg {0 1 2 3} xc $XSEG d $DSEG {
     # sg: switch gate (bottom strip) down to its resistor.
     lrect $xc $d m2 [expr {-$WSS/2+0.15}] [expr {$yss-1.3}] -5.5 [expr {$yss+0.295}]
     lrect $xc $d m2 -6.37 $ytop0 -6.01 [expr {$yss-0.8}]
+    net sg$seg m2 [gx $xc $d -6.0] [expr {$yss-0.5}]
     # Chain ends: the bottom pad on the chain's west bar, the top pad on its east bar.
     set lo [expr {-9.0-$WCHAIN+$WBAR/2}] ; set hi [expr {-9.0-$WBAR/2}]
     if {$d > 0} {set rpw_bot $lo ; set rpw_top $hi} else {set rpw_bot $hi ; set rpw_top $lo}
@@ -298,6 +324,7 @@ rect via3 [expr {$xr+0.06}] [expr {$a0+0.06}] [expr {$xr+$WREP-0.06}] [expr {$a1
 lassign [strap $xr $Y_CS $NF_REP $W_REP upper] a0 a1
 lassign [strap $xr $Y_CG $NF_REP $W_REP lower] b0 b1
 rect m3 $xr $a0 [expr {$xr+$WREP}] $b1
+net dr m3 0.0 [expr {($a0+$b1)/2}]
 lassign [strap $xr $Y_CG $NF_REP $W_REP upper] sen0 sen1
 # Gate from the bus, ahead of the switches.
 rect m3 -1.0 $Y_BUS0 1.0 93.6
@@ -362,6 +389,7 @@ rect m2 -$X_END $Y_VDD0 $X_END $Y_VDD1
 stack 4 6 -$X_END $Y_VSS0 $X_END $Y_VSS1
 # vcas line (Metal2) above the cascodes, out to the capacitors.
 rect m2 -105.0 $Y_VCAS0 [expr {$X_MIM+2*$CCAS+9.6}] $Y_VCAS1
+net vcas m2 -104.0 [expr {($Y_VCAS0+$Y_VCAS1)/2}]
 # Drain bus: TopMetal1 and TopMetal2 along the north side, the whole drain current of some 70 mA
 # peak: 12 um of each, against 15 and 16 mA/um.
 stack 6 7 -106.0 $Y_DRN0 106.0 $Y_DRN1

@@ -108,6 +108,11 @@ the RF steps fell to about 3 ps at full drive and the rf bench took over 10 minu
 The RF transient now runs with trapezoidal integration at reltol 3e-4, which read the same output
 within 0.02 dB in half the points (hand runs of the macro at tt with an XSPICE bridge added).
 
+With the extracted stage the rf bench took 11 minutes of one core at tt. ngspice's control variable
+xtrtol overrides the forced trtol, and the RF transient, which starts after the logic is cut off,
+now runs at the usual trtol of 7: in hand runs at tt the sweep's outputs moved by 0.02 dB and its RF
+part ran 1.7 times faster (207 s against 120 s for the small signal and the compression sweep).
+
 ## DC sweep after the RF transient lost its operating point
 
 The isolation bench's threshold sweep, run after the RF transient, stopped with "Transient op
@@ -168,3 +173,15 @@ time step too small on the vddd branch (CI run of commit 0b057de), and a run tha
 so the fault run failed. The reference's nodes float at zero current, and a 5 ns maximum step
 stopped as well. A 1e12 ohm node shunt in the bench lets the faulted ramp finish (settling 70 us
 at ff_cold, against 20 us) and leaves the clean bench at its figure.
+
+## The extracted cascode oscillated above the band
+
+With the macro's benches on the extracted stage, the stability bench at tt read mu 0.992 at 9.4 GHz,
+with |S22| of 1.008, where the schematic had read 1.46. Magic found 43 fF from each segment's drain
+to its cascode node: the kit's generator draws a Metal2 stripe over 90% of every source and drain
+column, so the cascode's drain stripes ran beside its source stripes and under the Metal3 plate of
+its source. That capacitance across the cascode, with the node's capacitance to ground, closes a
+Colpitts loop on the drain's coil. Removing it from the netlist by hand gave mu 1.105 at 10 GHz. The
+common-source devices and cascodes now carry Metal2 stripes drawn in the script, over the drains'
+upper half and the sources' lower half only; the coupling is 24 fF, and mu is 1.021 to 1.030 over
+the five corners (stability bench, one run at each corner, extracted stage).
