@@ -3,7 +3,7 @@ VENV := build/venv
 VPYTHON := $(VENV)/bin/python
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install build rf test logic clean layout layout-png stage-lvs extract
+.PHONY: all install build rf test logic flow clean layout layout-png stage-lvs extract
 
 all: rf
 
@@ -84,6 +84,29 @@ $(STAGE_EXTRACTED): $(STAGE_GDS) layout/extract.py layout/extract.tcl spice/jias
 # LOGIC TESTBENCH
 logic: build/jiaseg_trim_tb.vvp
 	vvp -n build/jiaseg_trim_tb.vvp
+
+# DIGITAL FLOW
+# The kit's cell models give every arc a delay of zero, so the final netlist is simulated without
+# timing, and Icarus ignores their specify blocks.
+FLOW_LOGS := build/flow/logs/ihp-sg13g2/jiaseg_trim/base
+FLOW_REPORTS := build/flow/reports/ihp-sg13g2/jiaseg_trim/base
+FLOW_NETLIST := build/flow/results/ihp-sg13g2/jiaseg_trim/base/6_final.v
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+GATE := build/gate
+
+flow: install
+	@sh flow/run.sh > build/flow.log 2>&1 || { tail -n 40 build/flow.log >&2; echo 'flow: the OpenROAD flow failed (log: build/flow.log)' >&2; exit 1; }
+	@$(VPYTHON) -m jiaseg.flow_figures $(FLOW_LOGS) $(FLOW_REPORTS)
+	@rm -rf $(GATE) && mkdir -p $(GATE)
+	@iverilog -g2012 -s jiaseg_trim_tb -o $(GATE)/jiaseg_trim_tb.vvp tb/jiaseg_trim_tb.sv $(FLOW_NETLIST) \
+	  $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v > $(GATE)/iverilog.log 2>&1 \
+	  || { cat $(GATE)/iverilog.log >&2; echo 'flow: the gate-level testbench does not compile' >&2; exit 1; }
+	@vvp -n $(GATE)/jiaseg_trim_tb.vvp > $(GATE)/vvp.log 2>&1 \
+	  || { cat $(GATE)/vvp.log >&2; echo 'flow: the gate-level simulation failed' >&2; exit 1; }
+	@grep '^FAIL' $(GATE)/vvp.log >&2 || true
+	@test "$$(grep -cE '^failures = [0-9]+$$' $(GATE)/vvp.log)" = 1 \
+	  || { cat $(GATE)/vvp.log >&2; echo 'flow: the gate-level testbench printed no failure count' >&2; exit 1; }
+	@sed -n 's/^failures = /gate_level_failures = /p' $(GATE)/vvp.log
 
 # MAIN JOB
 rf: install build

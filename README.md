@@ -90,6 +90,17 @@ best figure.
 
 The coil is a lumped element with its series loss and sits outside the drawn core.
 
+The trim logic is placed and routed by the kit's stock OpenROAD flow (flow/config.mk, with the
+tester's 2 MHz clock and I/O budgets in flow/jiaseg_trim.sdc), and its testbench runs on both the
+RTL and the final netlist. In a work-tree run of the flow bench (`signoff sim signoff/jiaseg.toml
+flow`, 2 cores, 80 s) every flow row was met: no routing, antenna, slew, capacitance or fanout
+violation, worst setup slack 148.97 ns at the slow corner and worst hold slack 0.076 ns at the
+fast corner. The hold figure is that of the comparator strobe (cmp_clk), the clock gated by busy,
+which lies on the clock network and so is left alone by the flow's hold repair.
+The bench does not run the kit's KLayout DRC deck. Run by hand on the same layout (`flow/run.sh
+drc`), it reported 15 errors, every one a density or fill-coverage rule (Activ, GatPoly, Metal1 to
+TopMetal2), which the block cannot meet without the chip's fill.
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -131,6 +142,7 @@ quickly only after a fall in drive (doc/failures.md). Python in jiaseg/ reduces 
 | startup | 100 us ramp of every supply at code 128, counted from 90% of every supply | settle_us |
 | stage | the drawn power stage alone, extracted, its bus driven through the driver's 40 ohm and 10 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |
+| flow | the trim logic through the stock OpenROAD flow (flow/run.sh) at the slow and fast library corners with a 5% derate; the same testbench on the final netlist with the kit's cell models | violations, setup_slack_ns, hold_slack_ns, gate_level_failures |
 
 ## Sign-off
 
@@ -141,6 +153,7 @@ everything that failed is listed in signoff/pending.
 ```
 make        # installs the Python packages, builds the logic, runs the rf bench at tt and prints its figures
 make test   # installs, builds, runs make stage-lvs, pytest and `signoff run` on every configuration in signoff/
+make flow   # the trim logic through the OpenROAD flow into build/flow, its figures and the gate-level testbench
 ```
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
@@ -155,4 +168,6 @@ of 6 minutes.
 
 The measurement code uses numpy, scipy and scikit-rf from PyPI, installed by the Makefile into a
 virtual environment under build/. The logic runs in the benches through ngspice's d_cosim with a
-Verilator model built by ngspice's vlnggen script; its testbench runs in Icarus Verilog.
+Verilator model built by ngspice's vlnggen script; its testbench runs in Icarus Verilog. The flow
+bench uses Yosys (with read_slang) and OpenROAD through the OpenROAD flow scripts at $FLOW_HOME,
+and the kit's cell models under $PDK_ROOT.
