@@ -44,25 +44,20 @@ echo "cascode_vdg_peak_v = $&cascode_vdg"
 echo "segment_vdg_peak_v = $&segment_vdg"
 
 * BACK-OFF, FOUR SEGMENTS
-* The target is the output 9 dB under the rough P1dB. The first step follows the fall from full
-* drive, after which the driver's gate bias and V_G take tens of nanoseconds to return, and gets
-* 150 cycles.
+* The target is the output 9 dB under the rough P1dB.
 let target = 9 - small_gain
 if $full_drive_found eq 1
   let target = $full_drive + small_gain - 1 - 9
 end
 let level = target - small_gain + 0.5
-let rise_cycles = 150
 source $root/benches/backoff.ngs
 set four_backoff_end = $drive_time
 
 * BACK-OFF, TWO SEGMENTS
-* Two segments have about 4.3 dB less gain at tt. The first step rises to about 2 dB above the
-* target with 200 cycles and only sets the bias; the measured steps fall from there.
+* Two segments have about 4 dB less gain at tt.
 let segments_on = 2
 source $root/benches/segments.ngs
-let level = target - small_gain + 6.5
-let rise_cycles = 200
+let level = target - small_gain + 4.5
 source $root/benches/backoff.ngs
 
 * RESULTS

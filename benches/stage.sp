@@ -26,9 +26,10 @@ xmatch drain rf_out vdd_pa 0 jiaseg_lmatch
 rload rf_out 0 50
 
 * GATE BIAS
-* A diode-connected fortieth of the four segments at a fortieth of the 11 mA quiescent current.
-ibias vdd vg {11m / 40}
-xbias vg vg 0 0 sg13_hv_nmos w=24u l=0.45u ng=4
+* A diode-connected tenth of the four segments at a tenth of the 11 mA quiescent current, as the
+* bias block's replica.
+ibias vdd vg {11m / 10}
+xbias vg vg 0 0 sg13_hv_nmos w=96u l=0.45u ng=16
 xcbias vg 0 cap_cmim w=72u l=72u
 
 * GATE DRIVE

@@ -179,11 +179,13 @@ repairing them.
        charge returns through Rb in 50 to 100 ns and a stepped sweep upwards reads the sag as
        compression (found while repairing finding 13).
      - serious
-     - V_G carries 8 pF instead of 20 pF, Rb is 250 ohm, the driver's gate feed is 5 kohm from a
-       bias diode at 120 uA, and the benches jump once above their range and measure on falling
-       steps. The slow recovery after a rise in drive remains; a buffer that can source current
-       into V_G is the circuit fix.
-     - rf and isolation benches, whose sweeps fall from past compression
+     - V_G carries 8 pF instead of 20 pF, Rb is 250 ohm, and the driver's gate feed is 5 kohm
+       from a bias diode at 120 uA. With the extracted stage, logged steps showed a settling time
+       constant near 25 ns after falls too, so the replica and the DAC now run at a tenth of the
+       stage's current instead of a fortieth: a 0.5 dB step is within 0.05 dB of settled after 40
+       cycles (doc/failures.md). The benches jump once above compression and then fall.
+     - rf, isolation and stage benches, whose steps last 40 cycles after a fall and 150 after
+       a rise
 
 Second review of the plan
 -------------------------

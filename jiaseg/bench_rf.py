@@ -67,15 +67,6 @@ def by_input(table):
     return table[np.argsort(table[:, 0])]
 
 
-def after_falls(table, previous_input):
-    """The back-off steps whose drive fell from the step before; after a rise the bias is still
-    settling, because V_G can source only the DAC current."""
-    if len(table) == 0:
-        return table
-    inputs = np.concatenate([[previous_input], table[:, 0]])
-    return table[inputs[1:] <= inputs[:-1] + 0.01]
-
-
 def figures(directory):
     """All figures of the rf bench, as (name, value) pairs."""
     waves = read_wrdata(os.path.join(directory, "rf_sweeps.txt"), ["out", "psupply", "source"])
@@ -85,10 +76,8 @@ def figures(directory):
     sweep = step_table(part(waves, small_end, sweep_end))
     if len(small) != 1 or len(sweep) < 3:
         raise MeasurementError(f"{len(small)} small-signal and {len(sweep)} sweep steps found")
-    four_steps = step_table(part(waves, sweep_end, four_end))
-    four = after_falls(four_steps, sweep[-1, 0])
-    two = after_falls(step_table(part(waves, four_end, two_end)),
-                      four_steps[-1, 0] if len(four_steps) else sweep[-1, 0])
+    four = step_table(part(waves, sweep_end, four_end))
+    two = step_table(part(waves, four_end, two_end))
     sweep = by_input(sweep)
 
     small_signal_gain = small[0, 1] - small[0, 0]

@@ -17,24 +17,20 @@ def dbm_of_source(source_peak):
     return 10 * np.log10(source_peak ** 2 / 400 / 1e-3)
 
 
-def write_case(directory, supply_four=0.1, supply_two=0.05, two_offsets=(-7, -9, -11), rise_supply=0.5):
-    # The two-segment run starts with a rise from the four-segment run's last level, whose supply
-    # (rise_supply) stands for a bias still settling; the post must leave that step out.
+def write_case(directory, supply_four=0.1, supply_two=0.05, two_offsets=(-9, -11)):
     points = 40
     compressed = reference_p1db()[2]
     runs = [
-        ([-25], 60, [supply_four]),
-        ([compressed + offset for offset in np.arange(2.0, -4.01, -0.5)], 30, [supply_four] * 13),
-        ([compressed + offset for offset in (-9, -11)], 30, [supply_four] * 2),
-        ([compressed + offset for offset in two_offsets], 30,
-         [rise_supply if later > earlier else supply_two
-          for earlier, later in zip((-11,) + tuple(two_offsets), two_offsets)]),
+        ([-25], 60, supply_four),
+        ([compressed + offset for offset in np.arange(2.0, -4.01, -0.5)], 30, supply_four),
+        ([compressed + offset for offset in (-9, -11)], 30, supply_four),
+        ([compressed + offset for offset in two_offsets], 30, supply_two),
     ]
     rows = []
     time = 0.0
     marks = [0.0]
-    for levels, cycles, supplies in runs:
-        for level, supply in zip(levels, supplies):
+    for levels, cycles, supply in runs:
+        for level in levels:
             peak = np.sqrt(0.4 * 10 ** (level / 10))
             t = time + np.arange(cycles * points) * PERIOD / points
             phase = 2 * np.pi * FREQUENCY * t
@@ -82,21 +78,6 @@ def test_two_segments_that_miss_the_backoff_output_leave_no_ratio(tmp_path):
     figures = dict(bench_rf.figures(str(tmp_path)))
     assert "pae_ratio" not in figures
     assert figures["p1db_dbm"] == pytest.approx(reference_p1db()[0], abs=0.05)
-
-
-def test_steps_after_a_rise_are_left_out(tmp_path):
-    # the same case with the unsettled step's supply far off reads the same ratio
-    write_case(tmp_path, rise_supply=0.5)
-    settled = dict(bench_rf.figures(str(tmp_path)))["pae_ratio"]
-    write_case(tmp_path, rise_supply=0.01)
-    assert dict(bench_rf.figures(str(tmp_path)))["pae_ratio"] == pytest.approx(settled, rel=1e-9)
-    assert settled == pytest.approx(2.0, rel=0.02)
-
-
-def test_rising_backoff_steps_leave_no_ratio(tmp_path):
-    # only the first step of a rising two-segment run follows a fall, so nothing is bracketed
-    write_case(tmp_path, two_offsets=(-11, -9, -7))
-    assert "pae_ratio" not in dict(bench_rf.figures(str(tmp_path)))
 
 
 def test_backoff_gains_of_both_settings(tmp_path):

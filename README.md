@@ -127,9 +127,11 @@ stability benches trim first at 27 C and 2.5 V in the corner's process and misma
 (benches/trim_hold.ngs), then cut the logic off, hold its outputs from bench sources and return to
 the corner's temperature and supplies, as the product is trimmed once and then used. Each prints the
 quiescent-current error with that held code. Their RF part is a transient of its own; a drive step
-is armed while the run is paused (benches/drive.ngs), and the four-segment sweep
-(benches/compression.ngs) jumps once above compression and then falls, because the bias settles
-quickly only after a fall in drive (doc/failures.md). Python in jiaseg/ reduces the waveforms.
+is armed while the run is paused (benches/drive.ngs). The four-segment sweep
+(benches/compression.ngs) jumps once above compression with 150 cycles and then falls in 0.5 dB
+steps of 40 cycles, and the back-off steps (benches/backoff.ngs) take 40 to 150 cycles by the size
+and sense of the change, each within 0.05 dB of settled (doc/failures.md). Python in jiaseg/
+reduces the waveforms.
 
 | Bench | What it runs | Figures |
 |---|---|---|

@@ -98,8 +98,18 @@ fall in drive too. A stepped sweep upwards read the sag as compression: the rf b
 the sweep came down from above compression. The driver's gate bias, fed through 10 kohm from a
 bias diode at 30 uA, took as long to return after the gates' charge moved. V_G now carries 8 pF,
 Rb is 250 ohm, the slices' gates are fed through 5 kohm from a diode at 120 uA, and every sweep
-jumps once above its range with a long step and then falls, so that each measured step settles. The slow recovery after a rise in drive stays a property of the bias, noted in
-the design review.
+jumps once above its range with a long step and then falls.
+
+With the extracted stage, hand runs at tt of one 2 dB rise and one 2 dB fall, logged every cycle,
+showed that the bias settled with a time constant near 25 ns after a fall as well as after a rise:
+V_G sagged from 0.88 to 0.56 V after the rise, the output came within 0.05 dB of settled only after
+about 220 cycles, and 40 cycles after the fall it still read 0.5 dB high. The sweeps' 40-cycle
+falls had therefore read P1dB about 0.35 dB low (14.14 against 14.49 dBm at tt with steps of 250
+and 100 cycles). Doubling the DAC current and the replica read as much faster as an ideal current
+beside them, so the replica now runs at a tenth of the stage's quiescent current instead of a
+fortieth, with DAC units of two 0.5/2 um fingers, which keep the gate area on pbias, and steering
+switches four times as wide. V_G then sags to 0.72 V, a 2 dB step settles to 0.05 dB in about 40
+cycles after a fall and 100 after a rise, and the idle current rises by about 0.8 mA.
 
 ## The co-simulated logic slowed the RF transient
 
