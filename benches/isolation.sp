@@ -35,6 +35,8 @@ set threshold = "$&threshold"
 let threshold_mv = 1000 * threshold
 echo "threshold_mv = $&threshold_mv"
 
+set jump_cycles = 100
+set fall_cycles = 40
 source $root/benches/compression.ngs
 
 * OFF SEGMENTS AT FULL DRIVE

@@ -15,6 +15,8 @@ save v(rf_out) v(drive) i(vpa) i(vdd) i(vddd) v(vdd) v(vdd_pa) v(vddd) v(temp_se
 + v(xdut.xdrv.gi0) v(xdut.xdrv.dout) v(xdut.xps.sg0) v(xdut.xps.pw0) v(xdut.gbus)
 + v(xdut.drain) v(xdut.xps.d0) v(xdut.xps.vcas) v(xdut.xps.g0)
 source $root/benches/trim_hold.ngs
+set jump_cycles = 150
+set fall_cycles = 60
 source $root/benches/compression.ngs
 
 * QUIESCENT CURRENT WITH THE HELD CODE

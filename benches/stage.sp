@@ -26,10 +26,10 @@ xmatch drain rf_out vdd_pa 0 jiaseg_lmatch
 rload rf_out 0 50
 
 * GATE BIAS
-* A diode-connected tenth of the four segments at a tenth of the 11 mA quiescent current, as the
+* A diode-connected 3/40 of the four segments at 3/40 of the 11 mA quiescent current, as the
 * bias block's replica.
-ibias vdd vg {11m / 10}
-xbias vg vg 0 0 sg13_hv_nmos w=96u l=0.45u ng=16
+ibias vdd vg {11m * 3 / 40}
+xbias vg vg 0 0 sg13_hv_nmos w=72u l=0.45u ng=12
 xcbias vg 0 cap_cmim w=72u l=72u
 
 * GATE DRIVE
@@ -62,6 +62,8 @@ echo "threshold_mv = $&threshold_mv"
 * FULL DRIVE
 * The macro's sweep: small signal, then down from past 1 dB of compression. Its levels are the
 * open-circuit peak in dBm of a 50 ohm source, here behind the driver's 40 ohm.
+set jump_cycles = 100
+set fall_cycles = 40
 source $root/benches/compression.ngs
 
 * OFF-SEGMENT GATES

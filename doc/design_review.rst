@@ -181,10 +181,10 @@ repairing them.
      - serious
      - V_G carries 8 pF instead of 20 pF, Rb is 250 ohm, and the driver's gate feed is 5 kohm
        from a bias diode at 120 uA. With the extracted stage, logged steps showed a settling time
-       constant near 25 ns after falls too, so the replica and the DAC now run at a tenth of the
-       stage's current instead of a fortieth: a 0.5 dB step is within 0.05 dB of settled after 40
+       constant near 25 ns after falls too, so the replica and the DAC now run at 3/40 of the
+       stage's current instead of 1/40: a 0.5 dB step is within 0.05 dB of settled after 60
        cycles (doc/failures.md). The benches jump once above compression and then fall.
-     - rf, isolation and stage benches, whose steps last 40 cycles after a fall and 150 after
+     - rf, isolation and stage benches, whose steps last 60 cycles after a fall and 150 after
        a rise
 
 Second review of the plan

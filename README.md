@@ -129,7 +129,7 @@ the corner's temperature and supplies, as the product is trimmed once and then u
 quiescent-current error with that held code. Their RF part is a transient of its own; a drive step
 is armed while the run is paused (benches/drive.ngs). The four-segment sweep
 (benches/compression.ngs) jumps once above compression with 150 cycles and then falls in 0.5 dB
-steps of 40 cycles, and the back-off steps (benches/backoff.ngs) take 40 to 150 cycles by the size
+steps of 60 cycles, and the back-off steps (benches/backoff.ngs) take 60 to 150 cycles by the size
 and sense of the change, each within 0.05 dB of settled (doc/failures.md). Python in jiaseg/
 reduces the waveforms.
 

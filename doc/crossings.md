@@ -5,7 +5,8 @@ passives' corner following the transistors'. The crossings below were run once b
 CI, on the shortest bench of each block: `signoff sim signoff/crossings/jiaseg_crossings.toml dac trim
 stability startup --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0`, schematic, on the tree of
 this file's commit, with the sense replica still one instance. Slow process at -40 C and 2.3 V is the
-locked ss_cold and was not repeated.
+locked ss_cold and was not repeated. These runs predate the bias block of 3/40 replica current
+(doc/failures.md) and were not repeated with it: its DAC currents, codes and idle current differ.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|

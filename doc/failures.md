@@ -106,10 +106,12 @@ V_G sagged from 0.88 to 0.56 V after the rise, the output came within 0.05 dB of
 about 220 cycles, and 40 cycles after the fall it still read 0.5 dB high. The sweeps' 40-cycle
 falls had therefore read P1dB about 0.35 dB low (14.14 against 14.49 dBm at tt with steps of 250
 and 100 cycles). Doubling the DAC current and the replica read as much faster as an ideal current
-beside them, so the replica now runs at a tenth of the stage's quiescent current instead of a
-fortieth, with DAC units of two 0.5/2 um fingers, which keep the gate area on pbias, and steering
-switches four times as wide. V_G then sags to 0.72 V, a 2 dB step settles to 0.05 dB in about 40
-cycles after a fall and 100 after a rise, and the idle current rises by about 0.8 mA.
+beside them, and four times the current settled twice as fast again, but put the idle current at
+19.2 to 20.2 mA over ten tt samples, against 20 mA, because the DAC dumps the current of every
+bit that is low. The replica now runs at 3/40 of the stage's quiescent current instead of 1/40,
+with DAC fingers of 0.5/1.55 um, which load pbias less than the first 0.5/4 um ones, and steering switches three
+times as wide; a 0.5 dB step settles to 0.05 dB in about 60 cycles after a fall and a large step
+in 150.
 
 ## The co-simulated logic slowed the RF transient
 

@@ -7,6 +7,11 @@ times the sense replica's current, give or take these terms. The diode replica t
 does not enter the trimmed error: the loop measures the sense replica, so the diode replica's
 mismatch moves only the code (and the untrimmed error).
 
+The runs named below were made with the replica at 1/40 of the stage's current; the replica
+now runs at 3/40 with a DAC three times stronger (doc/failures.md), which leaves the replica
+ratio and the comparator terms as they were and moves only the codes. The trim bench's figures
+from the latest CI run are in the README.
+
 Figures are one sigma unless marked. "By hand" uses the kit's mismatch cards
 (sg13g2_moshv_mismatch.lib: delvto 7 mV um / sqrt(W L), factuo 0.5% um / sqrt(W L), and dl and dw
 of 3 nm per instance, whatever its width and finger count; rsil: smm_rsh 1.2%) and the
