@@ -109,7 +109,7 @@ flow: install
 	@sed -n 's/^failures = /gate_level_failures = /p' $(GATE)/vvp.log
 
 # MAIN JOB
-rf: install build
+rf: install build layout extract
 	signoff sim signoff/jiaseg.toml rf --corner tt
 
 # CHECKS
