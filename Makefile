@@ -3,7 +3,7 @@ VENV := build/venv
 VPYTHON := $(VENV)/bin/python
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install build rf test logic flow clean layout layout-png stage-lvs extract
+.PHONY: all install build rf test logic flow clean layout layout-png stage-lvs extract curves iq-temp rf-record datasheet
 
 all: rf
 
@@ -111,6 +111,24 @@ flow: install
 # MAIN JOB
 rf: install build
 	signoff sim signoff/jiaseg.toml rf --corner tt
+
+# RECORD BENCHES
+# The datasheet's benches run longer than CI allows, so they are run by hand at tt into
+# $(RECORD), one core each. make datasheet reads them and the rf run's values table.
+RECORD ?= build/record
+VALUES ?= $(RECORD)/rf/spec/values.csv
+
+curves: install build layout extract
+	signoff sim signoff/jiaseg.toml curves --corner tt --out $(RECORD)/curves -j 1
+
+iq-temp: install build layout extract
+	signoff sim signoff/jiaseg.toml iq_temp --corner tt --out $(RECORD)/iq_temp -j 1
+
+rf-record: install build layout extract
+	signoff sim signoff/jiaseg.toml rf --corner tt --out $(RECORD)/rf -j 1
+
+datasheet: install
+	$(VPYTHON) -m jiaseg.datasheet --curves $(RECORD)/curves --iq-temp $(RECORD)/iq_temp --values $(VALUES)
 
 # CHECKS
 test: install build layout stage-lvs extract

@@ -1,0 +1,104 @@
+jiaseg curves bench: trim at 27 C, then gain and efficiency against drive with four, two and one segments
+
+.include $ROOT/spice/jiaseg.spice
+.include $ROOT/benches/tester.inc
+.include $ROOT/benches/drive.inc
+
+rsource drive rf_in 50
+rload rf_out 0 50
+
+.control
+set root = "$ROOT"
+save v(rf_out) v(drive) i(vpa) i(vdd) i(vddd) v(vdd) v(vdd_pa) v(vddd) v(temp_sense)
++ v(trim_done) v(trim_fault)
++ v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
+source $root/benches/trim_hold.ngs
+set period = 408.1632653e-12
+
+* SETTINGS
+* Each setting is a transient of its own, because the stepped source holds forty steps and the
+* three sweeps need about a hundred. The enables are held before the transient starts, and what
+* a setting carries into it is kept in variables, since its vectors stay in the old plot. The top
+* of each sweep aims at the output that the small-signal gain would give 3 dB over a rough P1dB
+* (14, 11 and 8 dBm for four, two and one segments).
+foreach segments_count 4 2 1
+  let segments_on = $segments_count
+  if segments_on eq 4
+    set setting = four
+    set linear_top = 17
+  end
+  if segments_on eq 2
+    set setting = two
+    set linear_top = 14
+  end
+  if segments_on eq 1
+    set setting = one
+    set linear_top = 11
+  end
+  foreach link 9 10 11
+    let will = (segments_on ge 2) * ($link eq 9) + (segments_on ge 4) * ($link ge 10)
+    let held_level = will * corner_vddd
+    alter vheld$link pwl = [ 0 $&held_level 1 $&held_level ]
+  end
+  foreach source_index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39
+    alter vrf$source_index sin = [ 0 0 2.45e9 0 ]
+  end
+  delete all
+  set drive_index = 0
+  set drive_peak = 0
+  set drive_time = 0
+
+* SMALL SIGNAL
+* 20 settling cycles from the start, then 49 cycles at -25 dBm, as in the rf bench.
+  let step_peak = sqrt(400 * 10^((-25 - 30) / 10))
+  let step_cycles = 69
+  source $root/benches/drive.ngs
+  let window_start = $drive_time - 49 * $period
+  meas tran small_output rms v(rf_out) from=$&window_start to=$drive_time
+  let small_gain = 10 * log10(small_output^2 / 50) + 30 + 25
+  set small_end = $drive_time
+
+* TOP OF THE SWEEP
+* One rise of 150 cycles, then up to three rises of 1 dB until the rough compression reaches
+* 2.5 dB, which is about 2 dB of drive past P1dB.
+  let level = $linear_top - small_gain
+  let count = 0
+  while count lt 4
+    set sweep_start = $drive_time
+    let step_peak = sqrt(400 * 10^((level - 30) / 10))
+    let step_cycles = 150
+    source $root/benches/drive.ngs
+    let compression = small_gain - (step_output_dbm - level)
+    echo "curves $setting: $&level dBm in, $&step_output_dbm dBm out, $&compression dB compressed"
+    let count = count + 1
+    if compression ge 2.5
+      break
+    end
+    if count lt 4
+      let level = level + 1
+    end
+  end
+
+* FALLING STEPS
+* A fall of more than 0.7 dB needs 100 cycles to settle within 0.05 dB and one of up to 0.7 dB
+* only 40 (benches/backoff.ngs), so the sweep falls in 0.5 dB steps, 17 dB in all, as far as the
+* forty sources reach.
+  let bottom = level - 17.25
+  let level = level - 0.5
+  while level gt bottom
+    if $drive_index ge 40
+      break
+    end
+    let step_peak = sqrt(400 * 10^((level - 30) / 10))
+    let step_cycles = 40
+    source $root/benches/drive.ngs
+    let level = level - 0.5
+  end
+  echo "curves $setting: small-signal gain $&small_gain dB, $drive_index steps to $drive_time s"
+
+  let psupply = -(v(vdd) * i(vdd) + v(vdd_pa) * i(vpa) + v(vddd) * i(vddd))
+  wrdata curves_$setting.txt v(rf_out) psupply v(drive)
+  echo "$setting 0 $small_end $sweep_start $drive_time" >> curves_marks.txt
+end
+.endc
+.end
