@@ -20,6 +20,7 @@ IQ_TABLE = "iq_temp.txt"
 IQ_HEADER = ["temp_c", "iq_vdd_pa_ma"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SEGMENTS = (4, 2, 1)
+TRIM_POINT = (27.0, 11.0)  # C and mA of the tester's trim
 BLOCKS = ("values", "curves", "iq_temp")
 
 
@@ -122,13 +123,31 @@ def read_iq_temp(run, corner="tt"):
     return points
 
 
+def read_trim_code(run, corner="tt"):
+    """The code that the search found at 27 C, from the deck's own log."""
+    path = os.path.join(bench_folder(run, "iq_temp", corner), "run.log")
+    try:
+        with open(path) as handle:
+            found = [line.split("=")[1].strip() for line in handle
+                     if line.startswith("trim_code = ")]
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error}") from error
+    if len(found) != 1:
+        raise InputError(f"{path}: {len(found)} trim_code lines, expected one")
+    code = number(found[0], path)
+    if code != int(code) or not 0 <= code <= 255:
+        raise InputError(f"{path}: trim code {found[0]}")
+    return int(code)
+
+
 def read_values(path):
-    """Rows of a sign-off run's values table as dicts, values as numbers."""
+    """Rows of a sign-off run's values table as dicts, with each value as printed and as a number."""
     rows = []
     for line, row in enumerate(read_csv(path, VALUES_HEADER), start=2):
         entry = dict(zip(VALUES_HEADER, row))
         if not entry["row"] or not entry["where"]:
             raise InputError(f"{path}:{line}: row or place is empty")
+        entry["figure"] = entry["value"]
         entry["value"] = number(entry["value"], f"{path}:{line}")
         rows.append(entry)
     return rows
@@ -156,7 +175,10 @@ def draw_curves(curves, path):
 
 def draw_iq_temp(points, path):
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
-    axes.plot([point[0] for point in points], [point[1] for point in points], marker="o")
+    axes.plot([point[0] for point in points], [point[1] for point in points], marker="o",
+              label="code held")
+    axes.plot(*TRIM_POINT, marker="x", color="black", linestyle="none", label="trim target")
+    axes.legend(fontsize="small")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Quiescent current, vdd_pa (mA)")
     axes.grid(True, alpha=0.4)
@@ -168,10 +190,10 @@ def draw_iq_temp(points, path):
 # TABLES
 
 def values_table(rows, source):
-    lines = [f"Rows of {source}.", "",
+    lines = [f"From the values table of {source}.", "",
              "| Row | Where | Figure | Unit | Netlist |", "|---|---|---|---|---|"]
     for row in rows:
-        lines.append(f"| {row['row']} | {row['where']} | {row['value']:.4g} | {row['unit']} "
+        lines.append(f"| {row['row']} | {row['where']} | {row['figure']} | {row['unit']} "
                      f"| {row['netlist']} |")
     return lines
 
@@ -187,8 +209,9 @@ def curves_table(summary, source):
     return lines
 
 
-def iq_table(points, source):
-    lines = [f"From {source}.", "", "| Temperature (C) | Quiescent current (mA) |", "|---|---|"]
+def iq_table(points, code, source):
+    lines = [f"From {source}, with code {code} held.", "",
+             "| Temperature (C) | Quiescent current (mA) |", "|---|---|"]
     lines += [f"| {temperature:g} | {current:.2f} |" for temperature, current in points]
     return lines
 
@@ -223,6 +246,7 @@ def main(argv=None):
         curves = read_curves(arguments.curves, arguments.corner)
         summary = read_summary(arguments.curves, arguments.corner)
         points = read_iq_temp(arguments.iq_temp, arguments.corner)
+        code = read_trim_code(arguments.iq_temp, arguments.corner)
         values = read_values(arguments.values)
         try:
             with open(arguments.doc) as handle:
@@ -235,7 +259,7 @@ def main(argv=None):
         text = fill(text, "curves", curves_table(
             summary, f"run {run_name(arguments.curves)} at {arguments.corner}"))
         text = fill(text, "iq_temp", iq_table(
-            points, f"run {run_name(arguments.iq_temp)} at {arguments.corner}"))
+            points, code, f"run {run_name(arguments.iq_temp)} at {arguments.corner}"))
     except InputError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -38,6 +38,7 @@ def test_known_summary_and_iq():
     summary = datasheet.read_summary(RUN)
     assert summary[2] == [4.0, 9.0, 15.0, 12.0]
     assert datasheet.read_iq_temp(RUN) == [(-40.0, 10.0), (20.0, 11.0), (80.0, 12.5)]
+    assert datasheet.read_trim_code(RUN) == 93
 
 
 def test_known_values():
@@ -54,6 +55,7 @@ def test_generator_fills_every_block_and_draws_both_plots(tmp_path):
     assert "| p1db | tt | 14.25 | dBm | extracted |" in text
     assert "| 2 | 4.00 | 9.00 | 15.00 | 12.00 |" in text
     assert "| 80 | 12.50 |" in text
+    assert "with code 93 held" in text
     assert text.count("written by jiaseg/datasheet.py") == 3
     height, width = imread(tmp_path / "images" / datasheet.CURVES_PNG).shape[:2]
     assert (width, height) == (800, 400)
@@ -64,6 +66,7 @@ def test_generator_fills_every_block_and_draws_both_plots(tmp_path):
     "spec/curves/tt/curves.csv",
     "spec/curves/tt/curves_summary.csv",
     "spec/iq_temp/tt/iq_temp.txt",
+    "spec/iq_temp/tt/run.log",
     "spec/values.csv",
 ])
 def test_missing_input_fails_and_writes_nothing(tmp_path, name):
@@ -85,6 +88,8 @@ def test_missing_input_fails_and_writes_nothing(tmp_path, name):
     ("spec/iq_temp/tt/iq_temp.txt", "80 12.5", "10 12.5"),
     ("spec/iq_temp/tt/iq_temp.txt", "20 11", "20 nan"),
     ("spec/iq_temp/tt/iq_temp.txt", "temp_c", "temperature"),
+    ("spec/iq_temp/tt/run.log", "trim_code = 93", "trim_code = 256"),
+    ("spec/iq_temp/tt/run.log", "trim_code = 93\n", ""),
     ("spec/values.csv", "14.25", "-"),
 ])
 def test_garbled_input_fails(tmp_path, name, old, new):
