@@ -17,22 +17,25 @@ set period = 408.1632653e-12
 
 * SETTINGS
 * Each setting is a transient of its own, because the stepped source holds forty steps and the
-* three sweeps need about a hundred. The enables are held before the transient starts, and what
+* three sweeps need up to about fifty. The enables are held before the transient starts, and what
 * a setting carries into it is kept in variables, since its vectors stay in the old plot. The top
-* of each sweep aims at the output that the small-signal gain would give 3 dB over a rough P1dB
-* (14, 11 and 8 dBm for four, two and one segments).
+* of each sweep aims at the output that the small-signal gain would give 4 dB over a rough P1dB
+* for four and two segments (14 and 11 dBm) and 3 dB over one for one segment (8 dBm).
 foreach segments_count 4 2 1
   let segments_on = $segments_count
   if segments_on eq 4
     set setting = four
-    set linear_top = 17
+    set wave_file = curves_four.txt
+    set linear_top = 18
   end
   if segments_on eq 2
     set setting = two
-    set linear_top = 14
+    set wave_file = curves_two.txt
+    set linear_top = 15
   end
   if segments_on eq 1
     set setting = one
+    set wave_file = curves_one.txt
     set linear_top = 11
   end
   foreach link 9 10 11
@@ -80,24 +83,29 @@ foreach segments_count 4 2 1
   end
 
 * FALLING STEPS
-* A fall of more than 0.7 dB needs 100 cycles to settle within 0.05 dB and one of up to 0.7 dB
-* only 40 (benches/backoff.ngs), so the sweep falls in 0.5 dB steps, 17 dB in all, as far as the
-* forty sources reach.
-  let bottom = level - 17.25
-  let level = level - 0.5
-  while level gt bottom
-    if $drive_index ge 40
-      break
-    end
+* Settled steps cost 40 cycles for a fall of up to 0.7 dB and 100 for one of up to 2.5 dB
+* (benches/backoff.ngs). The sweep takes six falls of 0.7 dB through compression and then five
+* of 2.5 dB, 16.7 dB in all in 740 cycles, where 0.5 dB steps would take 1360.
+  let fine_end = level - 4.5
+  let coarse_end = level - 17
+  let level = level - 0.7
+  while level gt fine_end
     let step_peak = sqrt(400 * 10^((level - 30) / 10))
     let step_cycles = 40
     source $root/benches/drive.ngs
-    let level = level - 0.5
+    let level = level - 0.7
+  end
+  let level = level + 0.7 - 2.5
+  while level gt coarse_end
+    let step_peak = sqrt(400 * 10^((level - 30) / 10))
+    let step_cycles = 100
+    source $root/benches/drive.ngs
+    let level = level - 2.5
   end
   echo "curves $setting: small-signal gain $&small_gain dB, $drive_index steps to $drive_time s"
 
   let psupply = -(v(vdd) * i(vdd) + v(vdd_pa) * i(vpa) + v(vddd) * i(vddd))
-  wrdata curves_$setting.txt v(rf_out) psupply v(drive)
+  wrdata $wave_file v(rf_out) psupply v(drive)
   echo "$setting 0 $small_end $sweep_start $drive_time" >> curves_marks.txt
 end
 .endc

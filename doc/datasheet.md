@@ -119,12 +119,12 @@ level shifters and match from their schematics.
 ## Typical curves
 
 The curves were run at tt on the extracted stage, after a trim at 27 C and 2.5 V (the curves
-bench). Each setting is swept downwards in output power in settled steps of 0.5 dB of drive, from
-about 2 dB of drive past its 1 dB compression to about 15 dB below it. A fall of 0.5 dB settles
-within 0.05 dB in 40 cycles, while a fall of 1 dB needs 100, so the half steps give twice the
-points for less time than whole ones. The first step of each setting is a rise and takes 150
-cycles. Each step is reduced over its last 10 cycles. Output power is the fundamental at the 50
-ohm load, and drain efficiency and PAE divide by the power of every supply (vdd, vdd_pa and vddd).
+bench). Each setting is swept downwards in settled steps of drive, from about 2 dB past its 1 dB
+compression to about 15 dB below it. The first step rises and takes 150 cycles. Six falls of 0.7 dB
+through compression take 40 cycles each and five falls of 2.5 dB below it take 100, so that every
+step reads within 0.05 dB of settled. Each step is reduced over its last 10 cycles. Output power is
+the fundamental at the 50 ohm load, and drain efficiency and PAE divide by the power of every
+supply (vdd, vdd_pa and vddd).
 
 ![Gain and PAE against output power](jiaseg_curves.png)
 
@@ -161,14 +161,15 @@ outside the drawn core, and the driver, bias, comparator and level shifters are 
 ## How the figures were made
 
 The record benches run longer than CI allows and are run by hand, one core each, at tt. Their run
-folders sit under RECORD, which was /work/runs_sheet for the figures above: curves, iq_temp and rf.
+folders sit under RECORD, which was /work/runs_sheet/record for the figures above: curves,
+iq_temp and rf.
 
 ```
 make install build layout extract
-make curves RECORD=/work/runs_sheet
-make iq-temp RECORD=/work/runs_sheet
-make rf-record RECORD=/work/runs_sheet
-make datasheet RECORD=/work/runs_sheet
+make curves RECORD=/work/runs_sheet/record
+make iq-temp RECORD=/work/runs_sheet/record
+make rf-record RECORD=/work/runs_sheet/record
+make datasheet RECORD=/work/runs_sheet/record
 ```
 
 Each of the first three calls `signoff sim signoff/jiaseg.toml BENCH --corner tt --out
