@@ -63,8 +63,12 @@ foreach segments_count 4 2 1
 
 * TOP OF THE SWEEP
 * One rise of 150 cycles, then up to three rises of 1 dB until the rough compression reaches
-* 2.5 dB, which is about 2 dB of drive past P1dB.
+* 2.5 dB, which is about 2 dB of drive past P1dB. The drive stays at or under 11.2 dBm, because
+* ngspice has stopped with a time step too small from about 11.5 dBm.
   let level = $linear_top - small_gain
+  if level gt 11.2
+    let level = 11.2
+  end
   let count = 0
   while count lt 4
     set sweep_start = $drive_time
@@ -77,9 +81,10 @@ foreach segments_count 4 2 1
     if compression ge 2.5
       break
     end
-    if count lt 4
-      let level = level + 1
+    if level gt 10.2
+      break
     end
+    let level = level + 1
   end
 
 * FALLING STEPS

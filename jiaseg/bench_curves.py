@@ -71,25 +71,34 @@ def figures(directory):
     curves = {setting: setting_curve(directory, setting, marks[setting]) for setting in SETTINGS}
     write_table(os.path.join(directory, TABLE), curves)
 
+    # A setting whose sweep does not bracket 1 dB of compression keeps its steps in the table and
+    # "none" in the summary, and the post then fails, so that the run does not pass unnoticed.
     results = []
     summary = []
+    short = []
     for setting, (small_signal_gain, sweep) in curves.items():
-        input_p1db, output_p1db = rf.p1db(sweep[:, 0], sweep[:, 1], small_signal_gain)
+        results += [(f"gain_{setting}_db", small_signal_gain), (f"steps_{setting}", float(len(sweep)))]
+        try:
+            input_p1db, output_p1db = rf.p1db(sweep[:, 0], sweep[:, 1], small_signal_gain)
+        except MeasurementError as error:
+            short.append(f"{setting}: {error}")
+            summary.append([SETTINGS[setting], f"{small_signal_gain:.3f}", "none", "none", "none"])
+            continue
         de_at_p1db, pae_at_p1db = [rf.interpolate_at(sweep[:, 0], sweep[:, column], input_p1db)
                                    for column in (3, 4)]
-        summary.append([SETTINGS[setting], small_signal_gain, output_p1db, de_at_p1db, pae_at_p1db])
+        summary.append([SETTINGS[setting]] + [f"{value:.3f}" for value in
+                                              (small_signal_gain, output_p1db, de_at_p1db, pae_at_p1db)])
         results += [
-            (f"gain_{setting}_db", small_signal_gain),
             (f"p1db_{setting}_dbm", output_p1db),
             (f"de_p1db_{setting}_pct", de_at_p1db),
             (f"pae_p1db_{setting}_pct", pae_at_p1db),
-            (f"steps_{setting}", float(len(sweep))),
         ]
     with open(os.path.join(directory, SUMMARY), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(SUMMARY_COLUMNS)
-        for row in summary:
-            writer.writerow([row[0]] + [f"{value:.3f}" for value in row[1:]])
+        writer.writerows(summary)
+    if short:
+        raise MeasurementError("no P1dB for " + "; ".join(short))
     return results
 
 

@@ -84,11 +84,17 @@ def read_curves(run, corner="tt"):
 
 
 def read_summary(run, corner="tt"):
-    """Small-signal gain, P1dB, and efficiencies at P1dB by segment count."""
+    """Small-signal gain, P1dB, and efficiencies at P1dB by segment count; None where the sweep
+    did not reach 1 dB of compression."""
     path = os.path.join(bench_folder(run, "curves", corner), SUMMARY)
     summary = {}
     for line, row in enumerate(read_csv(path, SUMMARY_COLUMNS), start=2):
-        values = [number(text, f"{path}:{line}") for text in row]
+        values = [number(text, f"{path}:{line}") for text in row[:2]]
+        reached = row[2:]
+        if reached == ["none"] * 3:
+            values += [None] * 3
+        else:
+            values += [number(text, f"{path}:{line}") for text in reached]
         segments = int(values[0])
         if segments not in SEGMENTS or segments != values[0] or segments in summary:
             raise InputError(f"{path}:{line}: {row[0]} segments")
@@ -204,8 +210,12 @@ def curves_table(summary, source):
              "| PAE at P1dB (%) |",
              "|---|---|---|---|---|"]
     for segments in SEGMENTS:
-        gain, p1db, drain_efficiency, pae = summary[segments]
-        lines.append(f"| {segments} | {gain:.2f} | {p1db:.2f} | {drain_efficiency:.2f} | {pae:.2f} |")
+        gain, *at_p1db = summary[segments]
+        if at_p1db[0] is None:
+            lines.append(f"| {segments} | {gain:.2f} | not reached | | |")
+        else:
+            lines.append(f"| {segments} | {gain:.2f} | " + " | ".join(f"{value:.2f}" for value in at_p1db)
+                         + " |")
     return lines
 
 

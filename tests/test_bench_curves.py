@@ -86,3 +86,22 @@ def test_garbled_marks_fail(tmp_path):
     marks = tmp_path / "curves_marks.txt"
     marks.write_text(marks.read_text().replace("two 0", "two zero"))
     assert bench_curves.main([str(tmp_path)]) == 1
+
+
+def test_setting_short_of_compression_keeps_its_steps_and_fails(tmp_path):
+    write_case(tmp_path)
+    marks = tmp_path / "curves_marks.txt"
+    lines = marks.read_text().splitlines()
+    # the one-segment sweep cut to its lowest three steps, all far below compression
+    words = lines[2].split()
+    end = float(words[4])
+    words[3] = f"{end - 3 * 30 * PERIOD - PERIOD / POINTS:.12e}"
+    lines[2] = " ".join(words)
+    marks.write_text("\n".join(lines) + "\n")
+    with pytest.raises(bench_curves.MeasurementError, match="one"):
+        bench_curves.figures(str(tmp_path))
+    with open(tmp_path / bench_curves.SUMMARY) as handle:
+        summary = list(csv.reader(handle))
+    assert summary[3][0] == "1" and summary[3][2:] == ["none"] * 3
+    with open(tmp_path / bench_curves.TABLE) as handle:
+        assert sum(row[0] == "1" for row in csv.reader(handle)) == 3

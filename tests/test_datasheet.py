@@ -85,6 +85,7 @@ def test_missing_input_fails_and_writes_nothing(tmp_path, name):
     ("spec/curves/tt/curves.csv", "2,6.000", "3,6.000"),
     ("spec/curves/tt/curves.csv", "segments,", "setting,"),
     ("spec/curves/tt/curves_summary.csv", "1,0.000,3.000,6.000,3.000\n", ""),
+    ("spec/curves/tt/curves_summary.csv", "1,0.000,3.000,6.000,3.000", "1,0.000,none,6.000,3.000"),
     ("spec/iq_temp/tt/iq_temp.txt", "80 12.5", "10 12.5"),
     ("spec/iq_temp/tt/iq_temp.txt", "20 11", "20 nan"),
     ("spec/iq_temp/tt/iq_temp.txt", "temp_c", "temperature"),
@@ -99,6 +100,15 @@ def test_garbled_input_fails(tmp_path, name, old, new):
     assert old in text
     path.write_text(text.replace(old, new))
     assert generate(run, doc, tmp_path / "images") == 1
+
+
+def test_setting_short_of_compression_reads_not_reached(tmp_path):
+    run, doc = copy_case(tmp_path)
+    path = run / "spec/curves/tt/curves_summary.csv"
+    path.write_text(path.read_text().replace("1,0.000,3.000,6.000,3.000", "1,0.000,none,none,none"))
+    assert datasheet.read_summary(run)[1] == [0.0, None, None, None]
+    assert generate(run, doc, tmp_path / "images") == 0
+    assert "| 1 | 0.00 | not reached | | |" in doc.read_text()
 
 
 def test_datasheet_without_a_block_fails(tmp_path):
