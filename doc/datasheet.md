@@ -121,10 +121,11 @@ level shifters and match from their schematics.
 The curves were run at tt on the extracted stage, after a trim at 27 C and 2.5 V (the curves
 bench). Each setting is swept downwards in settled steps of drive, from about 2 dB past its 1 dB
 compression to about 15 dB below it. The first step rises and takes 150 cycles. Six falls of 0.7 dB
-through compression take 40 cycles each and five falls of 2.5 dB below it take 100, so that every
-step reads within 0.05 dB of settled. Each step is reduced over its last 10 cycles. Output power is
-the fundamental at the 50 ohm load, and drain efficiency and PAE divide by the power of every
-supply (vdd, vdd_pa and vddd).
+through compression take 40 cycles each and five falls of 2.5 dB below it take 100. These are the
+lengths after which falls of those sizes read within 0.05 dB of settled in the other benches. The
+drive is kept at or under 11.2 dBm. Each step is reduced over its last 10 cycles, and its input is
+the available power measured from the source waveform. Output power is the fundamental at the 50
+ohm load, and drain efficiency and PAE divide by the power of every supply (vdd, vdd_pa and vddd).
 
 ![Gain and PAE against output power](jiaseg_curves.png)
 
@@ -155,8 +156,8 @@ table below.
 
 ![Layout of the power stage](jiaseg_power_stage_layout.png)
 
-The picture shows the drawn power stage (`make layout-png`). The coil is a lumped element and sits
-outside the drawn core, and the driver, bias, comparator and level shifters are not drawn yet.
+The picture shows the drawn power stage (`make layout-png`). Of the analog blocks only the power
+stage is drawn. The coil is a lumped element and sits outside the drawn core.
 
 ## How the figures were made
 
@@ -172,7 +173,8 @@ make rf-record RECORD=/work/runs_sheet/record
 make datasheet RECORD=/work/runs_sheet/record
 ```
 
-Each of the first three calls `signoff sim signoff/jiaseg.toml BENCH --corner tt --out
-RECORD/BENCH -j 1`. make datasheet reads RECORD/curves, RECORD/iq_temp and the values table of
+make curves, make iq-temp and make rf-record each call `signoff sim signoff/jiaseg.toml BENCH
+--corner tt --out RECORD/BENCH -j 1`. make rf-record exits non-zero, because rows of the
+specification miss at tt, while its values table is complete. make datasheet reads RECORD/curves, RECORD/iq_temp and the values table of
 RECORD/rf (VALUES sets another one), redraws both plots and rewrites the three generated tables.
 It stops with an error, and writes nothing, when a table is missing or cannot be read.
