@@ -114,6 +114,19 @@ schematic. In this run the power stage came from its extraction and the driver, 
 level shifters and match from their schematics.
 
 <!-- values begin -->
+<!-- written by jiaseg/datasheet.py (make datasheet); edit the generator, not this block -->
+From the values table of run rf.
+
+| Row | Where | Figure | Unit | Netlist |
+|---|---|---|---|---|
+| function_tt | tt | 14.5319 | dBm | schematic |
+| p1db | tt | 14.5319 | dBm | schematic |
+| de_p1db | tt | 18.1489 | % | schematic |
+| pae_backoff_ratio | tt | 0.6628 |  | schematic |
+| hd2_p1db | tt | -17.8481 | dBc | schematic |
+| pae_p1db_tt | tt | 13.9988 | % | schematic |
+| driver_gate_drain | tt | 2.15625 | V | schematic |
+| switch_gate_bulk | tt | 1.97776 | V | schematic |
 <!-- values end -->
 
 ## Typical curves
@@ -133,10 +146,20 @@ The plot is drawn by jiaseg/datasheet.py (`make datasheet`) from the curves run 
 below.
 
 <!-- curves begin -->
+<!-- written by jiaseg/datasheet.py (make datasheet); edit the generator, not this block -->
+From run curves at tt.
+
+| Segments | Small-signal gain (dB) | P1dB (dBm) | Drain efficiency at P1dB (%) | PAE at P1dB (%) |
+|---|---|---|---|---|
+| 4 | 7.41 | 14.59 | 18.25 | 14.07 |
+| 2 | 3.85 | 11.65 | 11.08 | 5.33 |
+| 1 | -0.76 | 7.78 | 5.38 | -2.69 |
 <!-- curves end -->
 
 The small-signal gain of each setting is taken at -25 dBm of available input power. P1dB and the
-efficiencies there are interpolated between the settled steps of the sweep.
+efficiencies there are interpolated between the settled steps of the sweep. The four-segment P1dB
+of the curves run differs from that of the rf run, whose sweep falls in 0.5 dB steps, by less than
+0.1 dB. With one segment the gain is below 0 dB, so its PAE is negative.
 
 ### Quiescent current over temperature
 
@@ -150,6 +173,22 @@ The plot is drawn by jiaseg/datasheet.py (`make datasheet`) from the iq_temp run
 table below.
 
 <!-- iq_temp begin -->
+<!-- written by jiaseg/datasheet.py (make datasheet); edit the generator, not this block -->
+From run iq_temp at tt, with code 100 held.
+
+| Temperature (C) | Quiescent current (mA) |
+|---|---|
+| -40 | 9.80 |
+| -25 | 10.02 |
+| -10 | 10.27 |
+| 5 | 10.55 |
+| 20 | 10.85 |
+| 35 | 11.17 |
+| 50 | 11.52 |
+| 65 | 11.88 |
+| 80 | 12.26 |
+| 95 | 12.66 |
+| 105 | 12.93 |
 <!-- iq_temp end -->
 
 ## Layout
@@ -178,3 +217,6 @@ make curves, make iq-temp and make rf-record each call `signoff sim signoff/jias
 specification miss at tt, while its values table is complete. make datasheet reads RECORD/curves, RECORD/iq_temp and the values table of
 RECORD/rf (VALUES sets another one), redraws both plots and rewrites the three generated tables.
 It stops with an error, and writes nothing, when a table is missing or cannot be read.
+
+The runs named above took 1506 s (curves), 91 s (iq_temp) and 446 s (rf), each on one core of a
+shared machine.
