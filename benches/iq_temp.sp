@@ -13,7 +13,7 @@ save i(vpa) v(vddd) v(temp_sense) v(trim_done) v(trim_fault)
 source $root/benches/trim_hold.ngs
 
 * HELD CODE OVER TEMPERATURE
-* Operating points at the corner's supplies; 105 C closes the 15 C grid from -40 C. Each
+* Operating points at the corner's supplies. 105 C closes the 15 C grid from -40 C. Each
 * operating point opens a plot of its own, so the extremes are kept in variables.
 echo "temp_c iq_vdd_pa_ma" > iq_temp.txt
 set iq_least = 1e9

@@ -84,7 +84,7 @@ def read_curves(run, corner="tt"):
 
 
 def read_summary(run, corner="tt"):
-    """Small-signal gain, P1dB, and efficiencies at P1dB by segment count; None where the sweep
+    """Small-signal gain, P1dB, and efficiencies at P1dB by segment count, None where the sweep
     did not reach 1 dB of compression."""
     path = os.path.join(bench_folder(run, "curves", corner), SUMMARY)
     summary = {}
@@ -234,7 +234,7 @@ def fill(text, block, lines):
         raise InputError(f"the datasheet needs exactly one '{begin}' before one '{end}'")
     head, rest = text.split(begin)
     _, tail = rest.split(end)
-    body = [f"<!-- written by {GENERATOR}; edit the generator, not this block -->"] + lines
+    body = [f"<!-- written by {GENERATOR}, which rewrites this block -->"] + lines
     return head + begin + "\n" + "\n".join(body) + "\n" + end + tail
 
 

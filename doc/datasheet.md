@@ -114,7 +114,7 @@ schematic. In this run the power stage came from its extraction and the driver, 
 level shifters and match from their schematics.
 
 <!-- values begin -->
-<!-- written by jiaseg/datasheet.py (make datasheet); edit the generator, not this block -->
+<!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->
 From the values table of run rf.
 
 | Row | Where | Figure | Unit | Netlist |
@@ -146,7 +146,7 @@ The plot is drawn by jiaseg/datasheet.py (`make datasheet`) from the curves run 
 below.
 
 <!-- curves begin -->
-<!-- written by jiaseg/datasheet.py (make datasheet); edit the generator, not this block -->
+<!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->
 From run curves at tt.
 
 | Segments | Small-signal gain (dB) | P1dB (dBm) | Drain efficiency at P1dB (%) | PAE at P1dB (%) |
@@ -173,7 +173,7 @@ The plot is drawn by jiaseg/datasheet.py (`make datasheet`) from the iq_temp run
 table below.
 
 <!-- iq_temp begin -->
-<!-- written by jiaseg/datasheet.py (make datasheet); edit the generator, not this block -->
+<!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->
 From run iq_temp at tt, with code 100 held.
 
 | Temperature (C) | Quiescent current (mA) |
