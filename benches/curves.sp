@@ -50,6 +50,7 @@ foreach segments_count 4 2 1
   set drive_index = 0
   set drive_peak = 0
   set drive_time = 0
+  set drive_cycles = 0
 
 * SMALL SIGNAL
 * 20 settling cycles from the start, then 49 cycles at -25 dBm, as in the rf bench.
