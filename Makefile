@@ -3,7 +3,7 @@ VENV := build/venv
 VPYTHON := $(VENV)/bin/python
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install build rf test logic clean layout layout-png stage-lvs extract
+.PHONY: all install build rf test logic clean layout layout-png stage-lvs extract model model-curves
 
 all: rf
 
@@ -16,7 +16,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # BUILD
-build: build/jiaseg_trim_tb.vvp build/cosim/jiaseg_trim_cosim.so
+build: build/jiaseg_trim_tb.vvp build/cosim/jiaseg_trim_cosim.so build/jiaseg_pa.osdi
 
 build/jiaseg_trim_tb.vvp: rtl/jiaseg_trim.sv tb/jiaseg_trim_tb.sv
 	@mkdir -p $(@D)
@@ -31,6 +31,22 @@ build/cosim/jiaseg_trim_cosim.so: rtl/jiaseg_trim_cosim.sv rtl/jiaseg_trim.sv
 	cp rtl/jiaseg_trim.sv build/cosim/jiaseg_trim.v
 	cd build/cosim && ngspice -b /usr/local/share/ngspice/scripts/vlnggen +systemverilogext+v jiaseg_trim_cosim.v jiaseg_trim.v > vlnggen.log 2>&1
 	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# ENVELOPE MODEL
+model: build/jiaseg_pa.osdi
+	@true
+
+build/jiaseg_pa.osdi: model/jiaseg_pa.va
+	@mkdir -p $(@D)
+	openvaf -o $@ $< > build/jiaseg_pa.openvaf.log 2>&1 || { cat build/jiaseg_pa.openvaf.log; exit 1; }
+
+# The model's curves in doc/ at tt: the model bench's own run, then the one- and two-segment
+# block runs in its folder (committed; remade by hand after a change of the blocks).
+MODEL_RUN := build/model_curves
+
+model-curves: install build/jiaseg_pa.osdi
+	signoff sim signoff/jiaseg.toml model --corner tt --out $(MODEL_RUN)
+	$(VPYTHON) -m jiaseg.model_curves $(MODEL_RUN)/spec/model/tt doc
 
 # LAYOUT
 # The drawn power stage: Magic in batch places the kit's generators (layout/jiaseg_power_stage.tcl),

@@ -1,0 +1,26 @@
+jiaseg model bench: transistor four-segment P1dB, trim at 27 C then the held code at the corner
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/jiaseg.spice
+.include $ROOT/benches/tester.inc
+.include $ROOT/benches/drive.inc
+
+rsource drive rf_in 50
+rload rf_out 0 50
+
+.control
+set root = "$ROOT"
+save v(rf_out) v(drive) i(vpa) i(vdd) i(vddd) v(vdd) v(vdd_pa) v(vddd) v(temp_sense)
++ v(trim_done) v(trim_fault)
++ v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
+source $root/benches/trim_hold.ngs
+source $root/benches/compression.ngs
+
+* RESULTS
+let psupply = -(v(vdd) * i(vdd) + v(vdd_pa) * i(vpa) + v(vddd) * i(vddd))
+wrdata macro_sweep.txt v(rf_out) psupply v(drive)
+echo 0 $small_end $sweep_end > macro_marks.txt
+quit 0
+.endc
+.end

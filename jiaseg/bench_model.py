@@ -1,0 +1,205 @@
+"""The model bench: block runs, the fit of jiaseg_pa, and its P1dB against the transistors."""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import envelope, rf
+from .bench_rf import SMALL_SIGNAL_CYCLES, by_input, part, step_table
+from .waves import MeasurementError, read_wrdata
+
+MODEL_OSDI = "build/jiaseg_pa.osdi"
+MODEL_STEP = 0.5e-3          # volts of input amplitude between points of the model sweep
+MODEL_TOP = 3.0              # highest input amplitude of the model sweep, 12.5 dBm available
+SPICE_TROUBLE = re.compile(r"error|cannot|failed|not found|no such|aborted", re.IGNORECASE)
+
+
+class Run:
+    """One run folder of the bench with the corner's header and cell netlist."""
+
+    def __init__(self, directory, header, netlist, root):
+        for path in (header, netlist):
+            if not os.path.isfile(path):
+                raise MeasurementError(f"missing {path}")
+        self.directory = directory
+        self.header = header
+        self.netlist = netlist
+        self.root = root
+
+    def fill(self, text):
+        for name, value in (("$SIGNOFF_HEADER", self.header), ("$SIGNOFF_NETLIST", self.netlist),
+                            ("$SIGNOFF_DIR", self.directory), ("$ROOT", self.root)):
+            text = text.replace(name, value)
+        return text
+
+    def copy_filled(self, bench_file):
+        """A copy of a bench file in the run folder, with its paths filled in."""
+        with open(os.path.join(self.root, bench_file)) as handle:
+            text = self.fill(handle.read())
+        target = os.path.join(self.directory, os.path.basename(bench_file))
+        with open(target, "w") as handle:
+            handle.write(text)
+        return target
+
+    def spiceinit(self):
+        """Kit and model OSDI libraries for the runs; the kit's come from the header's library."""
+        with open(self.header) as handle:
+            header = handle.read()
+        found = re.search(r"^\.lib\s+(\S+)/models/\S+", header, re.MULTILINE)
+        if found is None:
+            raise MeasurementError(f"{self.header}: no .lib line of the kit")
+        osdi_folder = os.path.join(found.group(1), "osdi")
+        model = os.path.join(self.root, MODEL_OSDI)
+        libraries = [os.path.join(osdi_folder, name)
+                     for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+        for path in libraries + [model]:
+            if not os.path.isfile(path):
+                raise MeasurementError(f"missing {path}")
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+        lines += [f"osdi {path}" for path in libraries + [model]]
+        with open(os.path.join(self.directory, ".spiceinit"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def ngspice(self, name, deck_text):
+        """Runs a deck in the run folder and fails on a non-zero exit or an error line."""
+        deck = os.path.join(self.directory, f"{name}.sp")
+        log = os.path.join(self.directory, f"{name}.log")
+        with open(deck, "w") as handle:
+            handle.write(deck_text)
+        with open(log, "w") as handle:
+            status = subprocess.run(["ngspice", "-b", deck], cwd=self.directory, stdout=handle,
+                                    stderr=subprocess.STDOUT).returncode
+        with open(log) as handle:
+            trouble = [line.strip() for line in handle if SPICE_TROUBLE.search(line)]
+        if status != 0 or trouble:
+            detail = trouble[0] if trouble else f"exit status {status}"
+            raise MeasurementError(f"ngspice run {name} failed ({log}): {detail}")
+        return log
+
+
+# BLOCK RUNS
+
+def segments_include(setting, path):
+    """Enable sources of the stage for one, two or four segments, in mission mode."""
+    lines = []
+    for segment in range(4):
+        on = segment < setting
+        lines.append(f"vs{segment} s{segment} 0 {'{vdd}' if on else 0}")
+        lines.append(f"vs{segment}b s{segment}b 0 {0 if on else '{vdd}'}")
+    lines += ["vsense sense 0 {vdd}", "vsenseb sense_enb 0 {vdd}"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def block_run(run, block, setting):
+    """Table of one block run (see envelope.block_steps) for a setting."""
+    name = f"{block}_{setting}"
+    folder = os.path.join(run.directory, name)
+    os.makedirs(folder, exist_ok=True)
+    segments_include(setting, os.path.join(folder, "segments.inc"))
+    inner = Run(folder, run.header, run.netlist, run.root)
+    inner.spiceinit()
+    with open(os.path.join(run.root, f"benches/model_{block}.sp")) as handle:
+        inner.ngspice(name, inner.fill(handle.read()))
+    sweep = os.path.join(folder, "block_sweep.txt")
+    if block == "driver":
+        waves = read_wrdata(sweep, ["drive", "out", "current"])
+        waves["reference"] = waves["drive"]
+    else:
+        waves = read_wrdata(sweep, ["drive", "reference", "out", "current"])
+    return envelope.block_steps(waves)
+
+
+def fit(run, setting):
+    """Fitted parameters of a setting and the largest AM-AM error of the fits in dB."""
+    driver = block_run(run, "driver", setting)
+    stage = block_run(run, "stage", setting)
+    np.savetxt(os.path.join(run.directory, f"driver_{setting}.txt"), driver,
+               header="source peak V, bus peak V, bus phase deg, driver current A")
+    np.savetxt(os.path.join(run.directory, f"stage_{setting}.txt"), stage,
+               header="bus peak V, output peak V, output phase deg, stage current A")
+    return envelope.fit_setting(driver, stage)
+
+
+# MODEL RUN
+
+def model_sweep(run, fits, setting):
+    """Input amplitude, output amplitude, phase and supply current of the compiled model."""
+    card = envelope.model_card("pa", fits)
+    start = envelope.source_peak(envelope.SMALL_SIGNAL_DBM)
+    deck = (f"jiaseg model bench: envelope model, {setting} segments\n\n{card}"
+            f"vin ain 0 dc 0\nvsup vsup 0 dc 2.5\n"
+            f"npa ain aout phase vsup 0 pa segments={setting}\n"
+            "raout aout 0 1g\nrphase phase 0 1g\n\n"
+            f".control\ndc vin {start:.9g} {MODEL_TOP} {MODEL_STEP}\n"
+            "let isupply = -i(vsup)\n"
+            "wrdata model_sweep.txt v(aout) v(phase) isupply\nquit 0\n.endc\n.end\n")
+    run.spiceinit()
+    run.ngspice(f"model_{setting}", deck)
+    waves = read_wrdata(os.path.join(run.directory, "model_sweep.txt"), ["out", "phase", "current"])
+    return waves["time"], waves["out"], waves["phase"], waves["current"]
+
+
+# TRANSISTOR SWEEP
+
+def transistor_p1db(run):
+    """Four-segment output P1dB of the macro with the trim at 27 C and the held code."""
+    run.copy_filled("benches/tester.inc")
+    with open(os.path.join(run.root, "benches/model_macro.sp")) as handle:
+        text = handle.read().replace("$ROOT/benches/tester.inc", "$SIGNOFF_DIR/tester.inc")
+    run.spiceinit()
+    run.ngspice("macro", run.fill(text))
+    waves = read_wrdata(os.path.join(run.directory, "macro_sweep.txt"), ["out", "psupply", "source"])
+    try:
+        with open(os.path.join(run.directory, "macro_marks.txt")) as handle:
+            start, small_end, sweep_end = [float(word) for word in handle.read().split()]
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read the marks of the macro run: {error}") from error
+    small = step_table(part(waves, start, small_end), cycles=SMALL_SIGNAL_CYCLES)
+    sweep = step_table(part(waves, small_end, sweep_end))
+    if len(small) != 1 or len(sweep) < 3:
+        raise MeasurementError(f"{len(small)} small-signal and {len(sweep)} sweep steps found")
+    sweep = by_input(sweep)
+    return rf.p1db(sweep[:, 0], sweep[:, 1], small[0, 1] - small[0, 0])[1]
+
+
+def figures(run, settings=(4,)):
+    """Fitted model and transistor P1dB of four segments, as (name, value) pairs."""
+    fits = {}
+    worst_fit = 0.0
+    for setting in settings:
+        fits[setting], error = fit(run, setting)
+        worst_fit = max(worst_fit, error)
+    with open(os.path.join(run.directory, "jiaseg_pa.model"), "w") as handle:
+        handle.write(envelope.model_card("pa", fits))
+    amplitude_in, amplitude_out, _, _ = model_sweep(run, fits, 4)
+    model = envelope.model_p1db(amplitude_in, amplitude_out)
+    transistor = transistor_p1db(run)
+    return [
+        ("model_p1db_dbm", model),
+        ("transistor_p1db_dbm", transistor),
+        ("p1db_error_db", envelope.p1db_error(model, transistor)),
+        ("fit_error_db", worst_fit),
+    ]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        directory = argv[0] if argv else os.environ["SIGNOFF_DIR"]
+        run = Run(os.path.abspath(directory), os.environ.get("SIGNOFF_HEADER", ""),
+                  os.environ.get("SIGNOFF_NETLIST", ""), os.getcwd())
+        results = figures(run)
+    except (KeyError, OSError, MeasurementError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
