@@ -1,4 +1,4 @@
-jiaseg model bench: driver block loaded by the four-segment stage, match and 50 ohm
+jiaseg model bench: driver block loaded by the stage, match and 50 ohm
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST

@@ -28,7 +28,7 @@ xcouple coupling gbus cap_cmim w=82u l=82u
 .control
 set root = "$ROOT"
 save v(drive) v(gbus) v(rf_out) i(vpa)
-set levels = ( -26 14 10 8 7 6 5 4 2 -2 -8 )
+set levels = ( -30 14 10 8 7 6 5 4 2 -2 -8 )
 source $root/benches/model_steps.ngs
 let istage = -i(vpa)
 wrdata block_sweep.txt v(drive) v(gbus) v(rf_out) istage

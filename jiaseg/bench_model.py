@@ -14,7 +14,8 @@ from .waves import MeasurementError, read_wrdata
 MODEL_OSDI = "build/jiaseg_pa.osdi"
 MODEL_STEP = 0.5e-3          # volts of input amplitude between points of the model sweep
 MODEL_TOP = 3.0              # highest input amplitude of the model sweep, 12.5 dBm available
-SPICE_TROUBLE = re.compile(r"error|cannot|failed|not found|no such|aborted", re.IGNORECASE)
+SPICE_TROUBLE = re.compile(r"\berror\b|cannot open|failed to load|no such file|timestep too small|aborted",
+                           re.IGNORECASE)
 
 
 class Run:
@@ -166,13 +167,10 @@ def transistor_p1db(run):
     return rf.p1db(sweep[:, 0], sweep[:, 1], small[0, 1] - small[0, 0])[1]
 
 
-def figures(run, settings=(4,)):
+def figures(run):
     """Fitted model and transistor P1dB of four segments, as (name, value) pairs."""
     fits = {}
-    worst_fit = 0.0
-    for setting in settings:
-        fits[setting], error = fit(run, setting)
-        worst_fit = max(worst_fit, error)
+    fits[4], fit_error = fit(run, 4)
     with open(os.path.join(run.directory, "jiaseg_pa.model"), "w") as handle:
         handle.write(envelope.model_card("pa", fits))
     amplitude_in, amplitude_out, _, _ = model_sweep(run, fits, 4)
@@ -182,7 +180,7 @@ def figures(run, settings=(4,)):
         ("model_p1db_dbm", model),
         ("transistor_p1db_dbm", transistor),
         ("p1db_error_db", envelope.p1db_error(model, transistor)),
-        ("fit_error_db", worst_fit),
+        ("fit_error_db", fit_error),
     ]
 
 
