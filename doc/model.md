@@ -1,0 +1,145 @@
+# Envelope model
+
+jiaseg_pa (model/jiaseg_pa.va) is a Verilog-A envelope model of the whole RF path at 2.45 GHz,
+from the 50 ohm source on rf_in to the 50 ohm load on rf_out. It maps the input amplitude to the
+amplitude and phase of the output fundamental and to the supply current, with one parameter set
+for each setting of one, two and four segments. It has no time dependence, so ngspice evaluates it
+in a DC sweep of the input amplitude. `make model` compiles it with OpenVAF into
+build/jiaseg_pa.osdi, which ngspice loads with `osdi`.
+
+| Terminal or parameter | Meaning |
+|---|---|
+| V(ain, vss) | open-circuit peak volts A_in of the 50 ohm source (available power A_in^2 / 400 ohm) |
+| V(aout, vss) | peak volts of the output fundamental on the 50 ohm load |
+| V(phase, vss) | phase of the output against the source, in degrees |
+| I(vsup, vss) | supply current drawn by the chain |
+| segments | instance parameter, 1, 2 or 4 |
+
+## Equations
+
+The driver and the stage each have a Rapp curve whose linear gain may expand before it
+compresses. Both are class AB, and the driver's bus swing rises about 0.6 dB above its small-signal
+gain before it clips, which a plain Rapp curve cannot follow. With e = 0 the curve is Rapp's.
+
+```
+x_bus = G_d A_in (1 + e_d A_in^2)                          driver, source to gate bus
+A_bus = x_bus / (1 + (x_bus / A_sat,d)^(2 p_d))^(1 / (2 p_d))
+x_out = G_s A_bus (1 + e_s A_bus^2)                        stage and match, bus to load
+A_out = x_out / (1 + (x_out / A_sat,s)^(2 p_s))^(1 / (2 p_s))
+phi   = phi_0 + phi_1 A_in^2 + phi_2 A_in^4                output phase, degrees
+I     = I_0 + k_1 A_out + k_2 A_out^2                      supply current
+```
+
+The parameters carry the setting as a suffix (g_driver_4, sat_stage_2, k2_1 and so on).
+
+## Fit
+
+Every parameter comes from two short block runs at the corner of the run. Neither uses the
+macro's compression sweep, and neither holds the bias block or the trim logic.
+
+- Driver run (benches/model_driver.sp). The driver is driven from 50 ohm and loaded by the stage
+  with the setting's segments on, the match and 50 ohm. Its vdrv comes from a replica diode (a
+  tenth of a slice) at the 120 uA of the bias block's driver mirror. The run gives the bus
+  amplitude and phase against the source, and the vdd current.
+- Stage run (benches/model_stage.sp). The stage, match and 50 ohm are driven through the driver's
+  output impedance as the stage bench models it: 40 ohm, the four slice loads in parallel, and the
+  10 pF coupling cap. The run gives the output amplitude and phase against the bus, and the vdd_pa
+  current.
+
+Both runs bias the stage with the stage bench's diode, a fortieth of the four segments at a
+fortieth of the 11 mA quiescent target, in place of the trimmed bias block. Both use the stepped
+source of the macro's benches (benches/drive.inc), one ngspice thread each, in
+benches/model_steps.ngs: a small-signal step of 40 cycles, a jump to the top for 120 cycles, and
+falling steps of 30 cycles, read over their last 10 (20 for the small-signal step). The driver
+steps from -25 dBm and then from 12 down to -8 dBm. The stage steps from -30 dBm, so that its
+bus amplitude lies below the driver's at every corner, and then from 14 down to -8 dBm.
+
+jiaseg/envelope.py fits each Rapp curve by least squares on the error in dB. It then chains the
+two runs. At each step of the driver run the stage's phase and current are interpolated at that
+step's bus amplitude, and added to the driver's, and the output amplitude comes from the stage
+fit. The phase polynomial is fitted against A_in^2 and the current polynomial against A_out. The
+fit fails when the driver's bus amplitudes fall outside the range of the stage run.
+
+The stage's AM-AM is taken from the stage run, not from the bus and output of the driver run. In
+a hand run at tt the stage inside the driver run gave about 1 dB more output at 4 dBm of drive
+for the same bus fundamental, most likely because the driver's harmonics on the bus add to the
+stage's fundamental. With the stage fitted from the driver run itself, the model came out 0.34 dB
+above the macro's P1dB, and 0.04 dB below it with the stage run (hand runs at tt, with more and
+longer steps than the bench's).
+
+## Model bench
+
+The model bench (`signoff sim signoff/jiaseg.toml model --corner CORNER`, jiaseg/bench_model.py)
+runs the two block runs for four segments, fits them, and sweeps the compiled model in steps of
+0.5 mV from -25 dBm to 2.5 V (11.9 dBm), inside the driver run's top step. It then runs the
+macro's four-segment sweep as the rf bench does (benches/model_macro.sp): the trim at 27 C and
+2.5 V, the held code at the corner, benches/trim_hold.ngs and benches/compression.ngs. Both
+P1dB figures are reduced by the rf bench's code and definition, 1 dB below the gain at -25 dBm.
+The bench prints:
+
+| Figure | Meaning |
+|---|---|
+| model_p1db_dbm | output P1dB of the fitted model |
+| transistor_p1db_dbm | output P1dB of the macro |
+| p1db_error_db | magnitude of the difference, judged by the row model_p1db (at most 0.7 dB) |
+| fit_error_db | largest error of the two Rapp fits at a step |
+
+The bench exits non-zero when an ngspice run exits non-zero or prints an error, when a waveform
+file is missing or garbled, or when a fit or a P1dB cannot be made. It fits four segments only,
+because the row compares four segments. The fitted card is left in the run folder as
+jiaseg_pa.model.
+
+## Results
+
+We ran the model bench by itself at three corners in the work tree, each with
+`signoff sim signoff/jiaseg.toml model --corner CORNER --out DIR`, on the extracted power stage.
+The tt row is the run that `make model-curves` starts, with the bench of the commit that adds this
+note. The ss_hot, ff_cold and fault runs used the bench of commit 4dbd86c, whose model sweep went
+on to 3 V, above every P1dB. The run times are wall-clock times of one core on a shared machine,
+with one other of our runs beside the ss_hot and ff_cold runs.
+
+| Corner | Model P1dB (dBm) | Transistor P1dB (dBm) | p1db_error_db | fit_error_db | Run time |
+|---|---|---|---|---|---|
+| tt | 14.423 | 14.268 | 0.155 | 0.097 | 6 min 12 s |
+| ss_hot | 11.454 | 11.714 | 0.260 | 0.095 | 7 min 10 s |
+| ff_cold | 15.512 | 15.490 | 0.022 | 0.108 | 8 min 14 s |
+
+The row model_p1db is met at all three. The corners ss_cold and ff_hot were not run. The two block
+runs take about 50 s each at tt, and the macro's trim and sweep about 5 minutes, so the bench runs
+at or just past its budget of 6 minutes at tt. The macro's part cannot be shortened without
+departing from the rf bench's sweep.
+
+## Curves
+
+![AM-AM, AM-PM and supply current of the model](model_curves.png)
+
+`make model-curves` runs the model bench at tt into build/model_curves, then the one- and
+two-segment block runs in the same folder, fits all three settings and draws the model's curves
+(jiaseg/model_curves.py). Its run of 10 minutes printed:
+
+| Segments | Gain (dB) | P1dB (dBm) | Phase change at P1dB (deg) | Idle current (mA) | Current at P1dB (mA) |
+|---|---|---|---|---|---|
+| 1 | -0.60 | 7.33 | 14.42 | 9.71 | 42.39 |
+| 2 | 4.12 | 11.36 | 9.09 | 12.70 | 50.23 |
+| 4 | 7.73 | 14.42 | 4.64 | 19.13 | 60.50 |
+
+The gain is that at -25 dBm, and the currents are those of vdd and vdd_pa together, with the
+0.4 mA of the two bias currents of the block runs. Only the four-segment figures are compared
+with the macro.
+
+## Planted fault
+
+The fault driver_load_long (tests/faults/driver_load_long.patch) draws the rppd load of every
+driver slice 30 um long in place of 12 um, so the slices pull the bus up through about 100 ohm.
+We applied it to a copy of the work tree and ran the rf bench and the model bench there at tt.
+
+| Run at tt | Model P1dB (dBm) | Transistor P1dB (dBm) | p1db_error_db |
+|---|---|---|---|
+| as designed | 14.423 | 14.268 | 0.155 |
+| driver_load_long | 10.919 | 11.858 | 0.938 |
+
+The rf bench put function_tt at 11.86 dBm against its limit of 13 dBm, and this is the row that
+the fault entry names, because its margin is wider and its bench runs at tt only. The model bench
+missed model_p1db as well, with the model below the macro. We did not take this difference apart.
+The weaker pull-up leaves more harmonics on the bus, so the effect described under Fit is the
+likely cause.
