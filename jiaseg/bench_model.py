@@ -14,8 +14,8 @@ from .waves import MeasurementError, read_wrdata
 MODEL_OSDI = "build/jiaseg_pa.osdi"
 MODEL_STEP = 0.5e-3          # volts of input amplitude between points of the model sweep
 MODEL_TOP = 2.5              # volts, 11.9 dBm available, inside the driver run's top step of 12 dBm
-SPICE_TROUBLE = re.compile(r"\berror\b|cannot open|failed to load|no such file|timestep too small|aborted",
-                           re.IGNORECASE)
+SPICE_TROUBLE = re.compile(r"\berror\b|cannot open|failed to load|no such file|timestep too small|aborted"
+                           r"|is not available|not a valid", re.IGNORECASE)
 
 
 class Run:
@@ -148,6 +148,8 @@ def model_sweep(run, fits, setting):
 
 def transistor_p1db(run):
     """Four-segment output P1dB of the macro with the trim at 27 C and the held code."""
+    # tester.inc names the logic's co-simulation library under $ROOT, which only signoff fills in
+    # for its own decks, so the macro deck takes a filled copy from the run folder.
     run.copy_filled("benches/tester.inc")
     with open(os.path.join(run.root, "benches/model_macro.sp")) as handle:
         text = handle.read().replace("$ROOT/benches/tester.inc", "$SIGNOFF_DIR/tester.inc")

@@ -121,3 +121,11 @@ def test_bench_fails_without_its_header(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing_cells.spice"))
     assert bench_model.main([str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_a_failing_ngspice_run_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    run = bench_model.Run(str(tmp_path), str(header), str(header), str(tmp_path))
+    with pytest.raises(MeasurementError):
+        run.ngspice("broken", "broken deck\nr1 a 0\nvx a 0 dc 1\n.control\nop\nprint v(nonode)\n.endc\n.end\n")
