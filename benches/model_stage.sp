@@ -14,11 +14,9 @@ xmatch drain rf_out vdd_pa 0 jiaseg_lmatch
 rload rf_out 0 50
 
 * GATE BIAS
-* A diode-connected fortieth of the four segments at a fortieth of the 11 mA quiescent current,
-* as in the stage bench, in place of the trimmed bias block.
-ibias vdd vg {11m / 40}
-xbias vg vg 0 0 sg13_hv_nmos w=24u l=0.45u ng=4
-xcbias vg 0 cap_cmim w=72u l=72u
+* The bias block in mission mode with the code that the macro's trim at 27 C found, held at the
+* corner as in the macro.
+.include $SIGNOFF_DIR/bias.inc
 
 * GATE DRIVE
 * The driver's output: its four 160 ohm loads in parallel and the 10 pF coupling cap.

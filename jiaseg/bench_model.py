@@ -90,17 +90,54 @@ def segments_include(setting, path):
         on = segment < setting
         lines.append(f"vs{segment} s{segment} 0 {'{vdd}' if on else 0}")
         lines.append(f"vs{segment}b s{segment}b 0 {0 if on else '{vdd}'}")
-    lines += ["vsense sense 0 {vdd}", "vsenseb sense_enb 0 {vdd}"]
+    lines.append("vsenseb sense_enb 0 {vdd}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
-def block_run(run, block, setting):
-    """Table of one block run (see envelope.block_steps) for a setting."""
+def bias_include(code, path):
+    """The bias block with a held code on the level-shifted bit lines, sense on the stage's."""
+    if not 0 <= code <= 255:
+        raise MeasurementError(f"trim code {code} lies outside 0 to 255")
+    lines = []
+    for bit in range(8):
+        on = (code >> bit) & 1
+        lines.append(f"vd{bit} d{bit} 0 {'{vdd}' if on else 0}")
+        lines.append(f"vd{bit}b d{bit}b 0 {0 if on else '{vdd}'}")
+    bits = " ".join(f"d{bit}" for bit in range(8))
+    complements = " ".join(f"d{bit}b" for bit in range(8))
+    lines.append(f"xbiasblock vdd 0 {bits} {complements} vg vdrv sense ref jiaseg_bias")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def trim_code(log):
+    """The code of the macro's trim at 27 C, from its run log; it must have finished cleanly."""
+    with open(log) as handle:
+        text = handle.read()
+    figures = {}
+    for name in ("trim_code", "trim_done_flag", "trim_fault_flag"):
+        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasurementError(f"{log}: {len(found)} lines of {name}, expected one")
+        try:
+            figures[name] = float(found[0])
+        except ValueError as error:
+            raise MeasurementError(f"{log}: {name} reads {found[0]}") from error
+    if figures["trim_done_flag"] != 1 or figures["trim_fault_flag"] != 0:
+        raise MeasurementError(f"{log}: the trim did not finish cleanly")
+    if figures["trim_code"] != int(figures["trim_code"]):
+        raise MeasurementError(f"{log}: trim code {figures['trim_code']} is not whole")
+    return int(figures["trim_code"])
+
+
+def block_run(run, block, setting, code):
+    """Table of one block run (see envelope.block_steps) for a setting and held code."""
     name = f"{block}_{setting}"
     folder = os.path.join(run.directory, name)
     os.makedirs(folder, exist_ok=True)
     segments_include(setting, os.path.join(folder, "segments.inc"))
+    bias_include(code, os.path.join(folder, "bias.inc"))
     inner = Run(folder, run.header, run.netlist, run.root)
     inner.spiceinit()
     with open(os.path.join(run.root, f"benches/model_{block}.sp")) as handle:
@@ -114,10 +151,10 @@ def block_run(run, block, setting):
     return envelope.block_steps(waves)
 
 
-def fit(run, setting):
+def fit(run, setting, code):
     """Fitted parameters of a setting and the largest AM-AM error of the fits in dB."""
-    driver = block_run(run, "driver", setting)
-    stage = block_run(run, "stage", setting)
+    driver = block_run(run, "driver", setting, code)
+    stage = block_run(run, "stage", setting, code)
     np.savetxt(os.path.join(run.directory, f"driver_{setting}.txt"), driver,
                header="source peak V, bus peak V, bus phase deg, driver current A")
     np.savetxt(os.path.join(run.directory, f"stage_{setting}.txt"), stage,
@@ -147,14 +184,15 @@ def model_sweep(run, fits, setting):
 # TRANSISTOR SWEEP
 
 def transistor_p1db(run):
-    """Four-segment output P1dB of the macro with the trim at 27 C and the held code."""
+    """Four-segment output P1dB of the macro with the trim at 27 C and the held code, and the
+    code."""
     # tester.inc names the logic's co-simulation library under $ROOT, which only signoff fills in
     # for its own decks, so the macro deck takes a filled copy from the run folder.
     run.copy_filled("benches/tester.inc")
     with open(os.path.join(run.root, "benches/model_macro.sp")) as handle:
         text = handle.read().replace("$ROOT/benches/tester.inc", "$SIGNOFF_DIR/tester.inc")
     run.spiceinit()
-    run.ngspice("macro", run.fill(text))
+    log = run.ngspice("macro", run.fill(text))
     waves = read_wrdata(os.path.join(run.directory, "macro_sweep.txt"), ["out", "psupply", "source"])
     try:
         with open(os.path.join(run.directory, "macro_marks.txt")) as handle:
@@ -166,23 +204,25 @@ def transistor_p1db(run):
     if len(small) != 1 or len(sweep) < 3:
         raise MeasurementError(f"{len(small)} small-signal and {len(sweep)} sweep steps found")
     sweep = by_input(sweep)
-    return rf.p1db(sweep[:, 0], sweep[:, 1], small[0, 1] - small[0, 0])[1]
+    return rf.p1db(sweep[:, 0], sweep[:, 1], small[0, 1] - small[0, 0])[1], trim_code(log)
 
 
 def figures(run):
-    """Fitted model and transistor P1dB of four segments, as (name, value) pairs."""
+    """Fitted model and transistor P1dB of four segments, as (name, value) pairs. The macro runs
+    first, because the block runs hold the code of its trim."""
+    transistor, code = transistor_p1db(run)
     fits = {}
-    fits[4], fit_error = fit(run, 4)
+    fits[4], fit_error = fit(run, 4, code)
     with open(os.path.join(run.directory, "jiaseg_pa.model"), "w") as handle:
         handle.write(envelope.model_card("pa", fits))
     amplitude_in, amplitude_out, _, _ = model_sweep(run, fits, 4)
     model = envelope.model_p1db(amplitude_in, amplitude_out)
-    transistor = transistor_p1db(run)
     return [
         ("model_p1db_dbm", model),
         ("transistor_p1db_dbm", transistor),
         ("p1db_error_db", envelope.p1db_error(model, transistor)),
         ("fit_error_db", fit_error),
+        ("held_code", code),
     ]
 
 

@@ -129,3 +129,22 @@ def test_a_failing_ngspice_run_fails(tmp_path):
     run = bench_model.Run(str(tmp_path), str(header), str(header), str(tmp_path))
     with pytest.raises(MeasurementError):
         run.ngspice("broken", "broken deck\nr1 a 0\nvx a 0 dc 1\n.control\nop\nprint v(nonode)\n.endc\n.end\n")
+
+
+def test_trim_code_from_the_macro_log():
+    assert bench_model.trim_code(CASES / "macro_trim.log") == 111
+
+
+@pytest.mark.parametrize("case", ["macro_trim_fault.log", "macro_trim_garbled.log", "missing.log"])
+def test_trim_code_refuses_a_bad_log(case):
+    with pytest.raises((MeasurementError, OSError)):
+        bench_model.trim_code(CASES / case)
+
+
+def test_bias_include_holds_the_code(tmp_path):
+    path = tmp_path / "bias.inc"
+    bench_model.bias_include(0b10000001, path)
+    lines = path.read_text().splitlines()
+    assert "vd0 d0 0 {vdd}" in lines and "vd7b d7b 0 0" in lines and "vd1 d1 0 0" in lines
+    with pytest.raises(MeasurementError):
+        bench_model.bias_include(256, path)

@@ -131,7 +131,7 @@ quickly only after a fall in drive (doc/failures.md). Python in jiaseg/ reduces 
 | startup | 100 us ramp of every supply at code 128, counted from 90% of every supply | settle_us |
 | stage | the drawn power stage alone, extracted, its bus driven through the driver's 40 ohm and 10 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |
-| model | driver loaded by the four-segment stage, and the stage and match behind the driver's 40 ohm and 10 pF, both with diode bias; the fit of the Verilog-A envelope model; the compiled model over input amplitude; the four-segment sweep of the macro with the trim at 27 C and the held code | model_p1db_dbm, transistor_p1db_dbm, p1db_error_db, fit_error_db |
+| model | trim at 27 C and the four-segment sweep of the macro with the held code; the driver loaded by the four-segment stage, and the stage and match behind the driver's 40 ohm and 10 pF, both biased by the bias block at that code; the fit of the Verilog-A envelope model; the compiled model over input amplitude | model_p1db_dbm, transistor_p1db_dbm, p1db_error_db, fit_error_db, held_code |
 
 ## Sign-off
 
