@@ -34,25 +34,25 @@ The parameters carry the setting as a suffix (g_driver_4, sat_stage_2, k2_1 and 
 
 ## Fit
 
-Every parameter comes from two short block runs at the corner of the run. Neither uses the
-macro's compression sweep, and neither holds the bias block or the trim logic.
+Every parameter comes from two short block runs at the corner of the run, neither of which uses
+the macro's compression sweep. Both bias the driver and the stage as the macro does after its
+trim. The bias block runs in mission mode, with the code that the macro's trim at 27 C found held
+on its bit lines, at the corner's temperature and supplies. The model bench therefore runs the
+macro first and reads the code from its log.
 
 - Driver run (benches/model_driver.sp). The driver is driven from 50 ohm and loaded by the stage
-  with the setting's segments on, the match and 50 ohm. Its vdrv comes from a replica diode (a
-  tenth of a slice) at the 120 uA of the bias block's driver mirror. The run gives the bus
-  amplitude and phase against the source, and the vdd current.
+  with the setting's segments on, the match and 50 ohm. The run gives the bus amplitude and phase
+  against the source, and the vdd current.
 - Stage run (benches/model_stage.sp). The stage, match and 50 ohm are driven through the driver's
   output impedance as the stage bench models it: 40 ohm, the four slice loads in parallel, and the
   10 pF coupling cap. The run gives the output amplitude and phase against the bus, and the vdd_pa
   current.
 
-Both runs bias the stage with the stage bench's diode, a fortieth of the four segments at a
-fortieth of the 11 mA quiescent target, in place of the trimmed bias block. Both use the stepped
-source of the macro's benches (benches/drive.inc), one ngspice thread each, in
-benches/model_steps.ngs: a small-signal step of 40 cycles, a jump to the top for 120 cycles, and
-falling steps of 30 cycles, read over their last 10 (20 for the small-signal step). The driver
-steps from -25 dBm and then from 12 down to -8 dBm. The stage steps from -30 dBm, so that its
-bus amplitude lies below the driver's at every corner, and then from 14 down to -8 dBm.
+Both runs use the stepped source of the macro's benches (benches/drive.inc), one ngspice thread
+each, in benches/model_steps.ngs: a small-signal step of 40 cycles, a jump to the top for 120
+cycles, and falling steps of 30 cycles, read over their last 10 (20 for the small-signal step).
+The driver steps from -25 dBm and then from 12 down to -8 dBm. The stage steps from -30 dBm, so
+that its bus amplitude lies below the driver's at every corner, and then from 14 down to -8 dBm.
 
 jiaseg/envelope.py fits each Rapp curve by least squares on the error in dB. It then chains the
 two runs. At each step of the driver run the stage's phase and current are interpolated at that
@@ -60,12 +60,19 @@ step's bus amplitude, and added to the driver's, and the output amplitude comes 
 fit. The phase polynomial is fitted against A_in^2 and the current polynomial against A_out. The
 fit fails when the driver's bus amplitudes fall outside the range of the stage run.
 
+A first cut biased both runs with replica diodes, as the stage bench does: a fortieth of the four
+segments at a fortieth of the 11 mA target, and a tenth of a driver slice at the 120 uA of the
+bias block's driver mirror. It met model_p1db at tt, ss_hot, ss_cold and ff_cold, but missed it
+at ff_hot by 0.784 dB, with the model above the macro. The diodes hold the quiescent current at
+its target at every temperature, while the held code lets it drift. With the bias block at the
+held code the error at ff_hot is 0.208 dB (Results).
+
 The stage's AM-AM is taken from the stage run, not from the bus and output of the driver run. In
 a hand run at tt the stage inside the driver run gave about 1 dB more output at 4 dBm of drive
 for the same bus fundamental, most likely because the driver's harmonics on the bus add to the
 stage's fundamental. With the stage fitted from the driver run itself, the model came out 0.34 dB
-above the macro's P1dB, and 0.04 dB below it with the stage run (hand runs at tt, with more and
-longer steps than the bench's).
+above the macro's P1dB, and 0.04 dB below it with the stage run (diode-biased hand runs at tt,
+with more and longer steps than the bench's).
 
 ## Model bench
 
@@ -83,6 +90,7 @@ The bench prints:
 | transistor_p1db_dbm | output P1dB of the macro |
 | p1db_error_db | magnitude of the difference, judged by the row model_p1db (at most 0.7 dB) |
 | fit_error_db | largest error of the two Rapp fits at a step |
+| held_code | code of the macro's trim, held in the block runs |
 
 The bench exits non-zero when an ngspice run exits non-zero or prints an error, when a waveform
 file is missing or garbled, or when a fit or a P1dB cannot be made. It fits four segments only,
@@ -91,52 +99,56 @@ jiaseg_pa.model.
 
 ## Results
 
-We ran the model bench by itself at three corners in the work tree, each with
-`signoff sim signoff/jiaseg.toml model --corner CORNER --out DIR`, on the extracted power stage.
-The tt row is the run that `make model-curves` starts, with the bench of the commit that adds this
-note. The ss_hot, ff_cold and fault runs used the bench of commit 4dbd86c, whose model sweep went
-on to 3 V, above every P1dB. The run times are wall-clock times of one core on a shared machine,
-with one other of our runs beside the ss_hot and ff_cold runs.
+We ran the model bench by itself at every corner in the work tree, each with
+`signoff sim signoff/jiaseg.toml model --corner CORNER --out DIR`, on the extracted power stage
+and with the bench of commit b1cafeb. The tt row is the run that `make model-curves` starts. The
+run times are wall-clock times of one core on a shared machine, with one other of our runs
+beside each. The last column is the first cut with diode-biased block runs (commits 4dbd86c to
+45ef86c, whose model sweep went on to 3 V at first, above every P1dB).
 
-| Corner | Model P1dB (dBm) | Transistor P1dB (dBm) | p1db_error_db | fit_error_db | Run time |
-|---|---|---|---|---|---|
-| tt | 14.423 | 14.268 | 0.155 | 0.097 | 6 min 12 s |
-| ss_hot | 11.454 | 11.714 | 0.260 | 0.095 | 7 min 10 s |
-| ff_cold | 15.512 | 15.490 | 0.022 | 0.108 | 8 min 14 s |
+| Corner | Held code | Model P1dB (dBm) | Transistor P1dB (dBm) | p1db_error_db | fit_error_db | Run time | First cut p1db_error_db |
+|---|---|---|---|---|---|---|---|
+| tt | 111 | 14.476 | 14.268 | 0.208 | 0.097 | 7 min 48 s | 0.155 |
+| ss_hot | 106 | 11.301 | 11.714 | 0.413 | 0.084 | 8 min 34 s | 0.260 |
+| ss_cold | 177 | 14.302 | 14.178 | 0.123 | 0.118 | 8 min 0 s | 0.594 |
+| ff_hot | 52 | 14.169 | 13.961 | 0.208 | 0.089 | 6 min 1 s | 0.784 |
+| ff_cold | 102 | 15.870 | 15.490 | 0.380 | 0.130 | 7 min 36 s | 0.022 |
 
-The row model_p1db is met at all three. The corners ss_cold and ff_hot were not run. The two block
-runs take about 50 s each at tt, and the macro's trim and sweep about 5 minutes, so the bench runs
-at or just past its budget of 6 minutes at tt. The macro's part cannot be shortened without
-departing from the rf bench's sweep.
+The row model_p1db is met at every corner. The block runs take about 50 s each at tt, and the
+macro's trim and sweep about 5 minutes, so the bench runs past its budget of 6 minutes at tt by
+one to two minutes on this machine. The macro's part cannot be shortened without departing from
+the rf bench's sweep.
 
 ## Curves
 
 ![AM-AM, AM-PM and supply current of the model](model_curves.png)
 
 `make model-curves` runs the model bench at tt into build/model_curves, then the one- and
-two-segment block runs in the same folder, fits all three settings and draws the model's curves
-(jiaseg/model_curves.py). Its run of 10 minutes printed:
+two-segment block runs in the same folder with the same held code, fits all three settings and
+draws the model's curves (jiaseg/model_curves.py). Its run of 14.6 minutes at commit b1cafeb
+printed:
 
 | Segments | Gain (dB) | P1dB (dBm) | Phase change at P1dB (deg) | Idle current (mA) | Current at P1dB (mA) |
 |---|---|---|---|---|---|
-| 1 | -0.60 | 7.33 | 14.42 | 9.71 | 42.39 |
-| 2 | 4.12 | 11.36 | 9.09 | 12.70 | 50.23 |
-| 4 | 7.73 | 14.42 | 4.64 | 19.13 | 60.50 |
+| 1 | -0.94 | 7.31 | 15.81 | 9.69 | 42.99 |
+| 2 | 3.71 | 11.38 | 10.61 | 12.52 | 51.33 |
+| 4 | 7.42 | 14.48 | 5.85 | 18.36 | 61.69 |
 
-The gain is that at -25 dBm, and the currents are those of vdd and vdd_pa together, with the
-0.4 mA of the two bias currents of the block runs. Only the four-segment figures are compared
-with the macro.
+The gain is that at -25 dBm, and the currents are those of vdd and vdd_pa together, with the bias
+block's. Only the four-segment figures are compared with the macro.
 
 ## Planted fault
 
 The fault driver_load_long (tests/faults/driver_load_long.patch) draws the rppd load of every
 driver slice 30 um long in place of 12 um, so the slices pull the bus up through about 100 ohm.
-We applied it to a copy of the work tree and ran the rf bench and the model bench there at tt.
+We applied it to a copy of the work tree and ran the rf bench and the model bench there at tt,
+the model bench first at commit 4dbd86c (diode-biased block runs) and again at commit b1cafeb.
 
 | Run at tt | Model P1dB (dBm) | Transistor P1dB (dBm) | p1db_error_db |
 |---|---|---|---|
-| as designed | 14.423 | 14.268 | 0.155 |
-| driver_load_long | 10.919 | 11.858 | 0.938 |
+| as designed, b1cafeb | 14.476 | 14.268 | 0.208 |
+| driver_load_long, 4dbd86c | 10.919 | 11.858 | 0.938 |
+| driver_load_long, b1cafeb | 10.802 | 11.858 | 1.056 |
 
 The rf bench put function_tt at 11.86 dBm against its limit of 13 dBm, and this is the row that
 the fault entry names, because its margin is wider and its bench runs at tt only. The model bench
