@@ -1,0 +1,35 @@
+jiaseg model bench: stage and match driven through the driver's output impedance
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/benches/drive.inc
+
+vpa vdd_pa 0 {vdd}
+vdd vdd 0 {vdd}
+
+* STAGE AND LOAD
+.include $SIGNOFF_DIR/segments.inc
+xps gbus vg drain vdd_pa vdd 0 s0 s1 s2 s3 s0b s1b s2b s3b sense sense_enb jiaseg_power_stage
+xmatch drain rf_out vdd_pa 0 jiaseg_lmatch
+rload rf_out 0 50
+
+* GATE BIAS
+* The bias block in mission mode with the code that the macro's trim at 27 C found, held at the
+* corner as in the macro.
+.include $SIGNOFF_DIR/bias.inc
+
+* GATE DRIVE
+* The driver's output: its four 160 ohm loads in parallel and the 10 pF coupling cap.
+rsource drive coupling 40
+xcouple coupling gbus cap_cmim w=82u l=82u
+
+.control
+set root = "$ROOT"
+save v(drive) v(gbus) v(rf_out) i(vpa)
+set levels = ( -30 14 10 8 7 6 5 4 2 -2 -8 )
+source $root/benches/model_steps.ngs
+let istage = -i(vpa)
+wrdata block_sweep.txt v(drive) v(gbus) v(rf_out) istage
+quit 0
+.endc
+.end

@@ -145,6 +145,7 @@ reduces the waveforms.
 | stage | the drawn power stage alone, extracted, its bus driven through the driver's 40 ohm and 10 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |
 | flow | the trim logic through the stock OpenROAD flow (flow/run.sh) at the slow and fast library corners with a 5% derate; the same testbench on the final netlist with the kit's cell models | violations, setup_slack_ns, hold_slack_ns, gate_level_failures |
+| model | trim at 27 C and the four-segment sweep of the macro with the held code; the driver loaded by the four-segment stage, and the stage and match behind the driver's 40 ohm and 10 pF, both biased by the bias block at that code; the fit of the Verilog-A envelope model; the compiled model over input amplitude | model_p1db_dbm, transistor_p1db_dbm, p1db_error_db, fit_error_db, held_code |
 
 ## Sign-off
 
