@@ -81,7 +81,7 @@ best figure.
 |---|---|---|
 | Driver | spice/jiaseg_driver.spice | four class-AB slices of 240 um with rppd loads, always on, per-slice input coupling, 10 pF output coupling |
 | Power stage | spice/jiaseg_power_stage.spice | four cascoded 240 um segments, series switch in an isolated p-well whose wells follow the RF, shunt switch, 1/16 sense replica, Rb, cascode-gate decoupling |
-| Bias | spice/jiaseg_bias.spice | beta multiplier with start-up, monotonic current-steering 8-bit DAC, diode replica, driver bias, two rsil sense resistors |
+| Bias | spice/jiaseg_bias.spice | beta multiplier with start-up, monotonic current-steering 8-bit DAC, diode replica at 3/40 of the stage's current, driver bias, two rsil sense resistors |
 | Comparator | spice/jiaseg_comparator.spice | clocked StrongARM, NOR latch, enable, output on vddd |
 | Level shifter | spice/jiaseg_level_shifter.spice | vddd to vdd, cross-coupled with 16:1 pull-downs |
 | Output match | spice/jiaseg_lmatch.spice | 4.7 nH coil with Q = 10 at 2.45 GHz, 15 pF DC block, 2 kohm bleed, supply decoupling |
@@ -128,8 +128,9 @@ stability benches trim first at 27 C and 2.5 V in the corner's process and misma
 the corner's temperature and supplies, as the product is trimmed once and then used. Each prints the
 quiescent-current error with that held code. Their RF part is a transient of its own; a drive step
 is armed while the run is paused (benches/drive.ngs). The four-segment sweep
-(benches/compression.ngs) jumps once above compression with 150 cycles and then falls in 0.5 dB
-steps of 60 cycles, and the back-off steps (benches/backoff.ngs) take 60 to 150 cycles by the size
+(benches/compression.ngs) jumps once above compression with 150 cycles and then falls, in 1 dB
+steps of 120 cycles while more than 2 dB compressed and in 0.5 dB steps of 60 cycles below, and
+the back-off steps (benches/backoff.ngs) take 60 to 150 cycles by the size
 and sense of the change, each within 0.05 dB of settled (doc/failures.md). Python in jiaseg/
 reduces the waveforms.
 
