@@ -89,15 +89,15 @@ foreach segments_count 4 2 1
   end
 
 * FALLING STEPS
-* Settled steps cost 40 cycles for a fall of up to 0.7 dB and 100 for one of up to 2.5 dB
+* Settled steps cost 60 cycles for a fall of up to 0.7 dB and 100 for one of up to 2.5 dB
 * (benches/backoff.ngs). The sweep takes six falls of 0.7 dB through compression and then five
-* of 2.5 dB, 16.7 dB in all in 740 cycles, where 0.5 dB steps would take 1360.
+* of 2.5 dB, 16.7 dB in all in 860 cycles, where 0.5 dB steps would take 2000.
   let fine_end = level - 4.5
   let coarse_end = level - 17
   let level = level - 0.7
   while level gt fine_end
     let step_peak = sqrt(400 * 10^((level - 30) / 10))
-    let step_cycles = 40
+    let step_cycles = 60
     source $root/benches/drive.ngs
     let level = level - 0.7
   end

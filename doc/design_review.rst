@@ -121,7 +121,8 @@ repairing them.
      - Slices widened from 96 um to 240 um at the same bias ratio (8.4 dB at tt). A driver biased for
        more gain no longer expands to make up the stage's early compression and moved the chain's 1 dB
        point below 13 dBm, so 12 dB was not reached (doc/attempts/gain-1.md and gain-2.md).
-     - rf bench, figure rf.gain_db at every corner
+     - rf bench, figure rf.gain_db at every corner (CI run of commit 432945b, extracted stage: 7.4 dB at tt, 3.9 at ss_hot, 8.2 at
+       ss_cold, 5.9 at ff_hot, 10.3 at ff_cold)
    * - 14
      - With two segments, disabled slices keep their loads on the shared drain and their gates take
        the full input, so two segments lose 9 dB of gain and the PAE ratio is near zero.
@@ -129,26 +130,29 @@ repairing them.
      - Both fixes were measured at tt: slices switched off at RF (gate shunted, load switched off)
        gave a PAE ratio of 0.24, every slice on in every setting gave 0.77 (hand runs of the macro,
        doc/attempts). Every slice now stays on; the row stays in signoff/pending.
-     - rf bench, row pae_backoff_ratio at every corner
+     - rf bench, row pae_backoff_ratio at every corner (CI run of commit 432945b, extracted stage: -0.06 at ss_hot to 0.82
+       at ff_cold, 0.66 at tt; pending)
    * - 15
      - The series switch's p-well was held by its junction to an isolation well tied to vdd, so
        gate to bulk reached 3.11 V (3.38 V at ff_cold) against the model card's 3.0 V.
      - serious
      - The isolation well is fed from vdd through 100 kohm and the p-well returns to the switch's
        source through 100 kohm, so both follow the RF.
-     - rf bench, row switch_gate_bulk at every corner
+     - rf bench, row switch_gate_bulk at every corner (CI run of commit 432945b, extracted stage: worst 2.29 V at ff_hot)
    * - 16
      - The off-gate margin was printed at ss_hot although the sweep never reached full drive.
      - serious
      - The isolation bench prints off_gate_margin_mv only when its sweep found the 1 dB point.
-     - isolation bench, row off_gate_margin at every corner
+     - isolation bench, row off_gate_margin at every corner (CI run of commit 432945b, extracted stage: worst 383.0 mV at
+       ff_hot)
    * - 17
      - Drain efficiency at P1dB is out of reach in this topology: the bus-charging current of the
        resistive driver equals the stage's own current, and the first cut was at 19.7%.
      - serious
      - None in the specified topology. The current split at P1dB is recorded in
        doc/attempts/de_p1db-4.md; the row stays in signoff/pending.
-     - rf bench, row de_p1db at every corner
+     - rf bench, row de_p1db at every corner (CI run of commit 432945b, extracted stage: 12.59%
+       at ss_hot to 21.19% at ff_cold; pending)
    * - 18
      - CI ran 58 minutes and the rf bench 15 minutes of one core, and drive near +10 dBm stopped
        ngspice with a time step too small.
@@ -156,24 +160,26 @@ repairing them.
      - Compression now comes near +6.5 dBm of drive at tt, the RF part runs as its own transient
        with trapezoidal steps, and the sweep jumps above compression once and then falls, so that each
        step settles quickly.
-     - README run times from the CI run (2012 s on 8 cores for the run of commit 13c0517)
+     - README run times from the CI run (CI run of commit 432945b: 3074 s on 8 cores with two
+       record runs beside it, rf bench 487 s of one core at tt; both still over their aims)
    * - 19
      - The bias DAC was not monotonic at 2.3 V and 105 C: the bit-7 steering switch left its mirror in
        triode.
      - minor
      - Steering and dump switches widened; a DAC bench sweeps every code at 2.3 V at -40 C and
        105 C.
-     - dac bench, row dac_monotonic at every corner
+     - dac bench, row dac_monotonic at every corner (CI run of commit 432945b: 0 falling steps
+       at every corner, 2.3 V, -40 and 105 C)
    * - 20
      - The driver's gate-drain voltage reached 2.96 V at ff_cold near P1dB.
      - minor
      - The gain repair lowers the input swing; the rf bench prints the peak.
-     - rf bench, row driver_gate_drain at every corner
+     - rf bench, row driver_gate_drain at every corner (CI run of commit 432945b, extracted stage: worst 2.61 V at ff_hot)
    * - 21
      - The start-up figure read 0 us because it counted from the end of the ramp.
      - minor
      - The settling time counts from the moment every supply passes 90% of its final value.
-     - startup bench, row startup
+     - startup bench, row startup (CI run of commit 432945b, extracted stage: worst 9.51 us at ss_hot)
    * - 22
      - V_G can source only the DAC current, about 0.28 mA, so after a rise in drive the coupling cap's
        charge returns through Rb in 50 to 100 ns and a stepped sweep upwards reads the sag as
@@ -244,4 +250,5 @@ Extracted power stage
      - serious
      - Metal2 stripes of the common-source devices and cascodes drawn over the drains' upper half
        and the sources' lower half only, 24 fF (doc/failures.md).
-     - stability bench on the extracted stage, row mu_stability at every corner
+     - stability bench on the extracted stage, row mu_stability at every corner (CI run of commit 432945b, extracted stage:
+       worst 1.021 at ss_hot, 10 GHz)

@@ -20,46 +20,50 @@ temperature and supply range.
 
 ## Results
 
-The table is the signoff table of `bash .ci/run` on a clean clone of commit 13c0517 with an empty
+The table is the signoff table of `bash .ci/run` on a clean clone of commit 432945b with an empty
 HOME, at every corner of the specification and with ten mismatch samples where a row asks for
-them, all on the schematic of the macro with junction areas and estimated wire loads. The run took
-2012 s and exited 0: SIGNOFF OPEN for both configurations, every failure listed in
-signoff/pending, and all three planted faults caught.
+them. Every bench that holds the power stage simulated its extraction (layout/extract.py); the
+driver, bias, comparator, level shifters and match are schematics with junction areas and
+estimated wire loads, which signoff marks as "schematic" for the whole run. The run exited 0 with
+SIGNOFF OPEN for both configurations, every failure listed in signoff/pending, and all four planted
+faults caught (see Run times below).
 
-| Row | Limit | Worst figure | Unit | Where | Status |
-|---|---|---|---|---|---|
-| function_tt | at least 13 | 14.00 | dBm | tt | met |
-| p1db | at least 13 | 11.55 | dBm | ss_hot | missed (13.60 at ff_hot, 14.04 at ss_cold, 14.23 at ff_cold) |
-| de_p1db | at least 28 | 13.30 | % | ss_hot | missed (best 20.55 at ss_cold, 17.93 at tt) |
-| pae_backoff_ratio | at least 1.4 | 0.27 | | ss_hot | missed (0.72 at tt, best 0.88 at ff_cold) |
-| off_gate_margin | at least 100 | 407.9 | mV | ff_hot | met |
-| iq_trimmed | at most 10 | 5.53 | % | ff_cold sample 8 | met |
-| iq_untrimmed | no limit | 66.1 | % | | reported (stretch) |
-| idle_current | at most 20 | 18.19 | mA | tt | met |
-| startup | at most 20 | 9.51 | us | ss_hot | met |
-| mu_stability | at least 1 | 1.095 | | ff_hot, 0.1 GHz, trim mode | met |
-| model_p1db | at most 0.7 | - | dB | - | not built |
-| logic_bench | at most 0 | 0 | | tt | met |
-| logic_reset | at most 0 | 0 | | tt | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | | - | | - | not built |
-| hd2_p1db | at most -30 | -15.21 | dBc | ss_hot | missed (stretch) |
-| pae_p1db_tt | at least 35 | 14.69 | % | tt | missed (stretch) |
-| driver_gate_drain (own row) | at most 3.0 | 2.52 | V | ff_hot | met |
-| switch_gate_bulk (own row) | at most 3.0 | 2.32 | V | ff_hot | met |
-| dac_monotonic (own row) | at most 0 | 0 | | every corner, 2.3 V, -40 and 105 C | met |
+| Row | Limit | Worst figure | Unit | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at least 13 | 14.52 | dBm | tt | extracted stage | met |
+| p1db | at least 13 | 11.50 | dBm | ss_hot | extracted stage | missed (14.00 at ff_hot, 14.46 at ss_cold, 16.01 at ff_cold) |
+| de_p1db | at least 28 | 12.59 | % | ss_hot | extracted stage | missed (best 21.19 at ff_cold, 18.30 at tt) |
+| pae_backoff_ratio | at least 1.4 | -0.06 | | ss_hot | extracted stage | missed (0.66 at tt, best 0.82 at ff_cold) |
+| off_gate_margin | at least 100 | 383.0 | mV | ff_hot | extracted stage | met |
+| iq_trimmed | at most 10 | 4.00 | % | ff_cold sample 1 | extracted stage | met |
+| iq_untrimmed | no limit | 53.6 | % | ff_hot sample 4 | extracted stage | reported (stretch) |
+| idle_current | at most 20 | 18.96 | mA | tt | extracted stage | met |
+| startup | at most 20 | 9.51 | us | ss_hot | extracted stage | met |
+| mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz | extracted stage | met |
+| model_p1db | at most 0.7 | 0.17 | dB | ss_hot | model against extracted stage | met |
+| logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
+| flow_violations | at most 0 | 0 | | flow | routed netlist | met |
+| flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
+| flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
+| hd2_p1db | at most -30 | -15.36 | dBc | ss_hot | extracted stage | missed (stretch) |
+| pae_p1db_tt | at least 35 | 14.10 | % | tt | extracted stage | missed (stretch) |
+| driver_gate_drain (own row) | at most 3.0 | 2.61 | V | ff_hot | extracted stage | met |
+| switch_gate_bulk (own row) | at most 3.0 | 2.29 | V | ff_hot | extracted stage | met |
+| dac_monotonic (own row) | at most 0 | 0 | | every corner, 2.3 V, -40 and 105 C | schematic (bias alone) | met |
+| flow_gate_level (own row) | at most 0 | 0 | | tt | routed netlist | met |
 
-Four-segment small-signal gain in the same run: 8.4 dB at tt, 5.1 dB at ss_hot, 9.2 dB at ss_cold,
-7.0 dB at ff_hot and 11.2 dB at ff_cold. The crossings of the corners are in doc/crossings.md.
+Four-segment small-signal gain in the same run: 7.4 dB at tt, 3.9 dB at ss_hot, 8.2 dB at ss_cold,
+5.9 dB at ff_hot and 10.3 dB at ff_cold. The trim codes found over corners and samples ran from 47
+to 221. The crossings of the corners in doc/crossings.md were run with the earlier bias block.
 
 The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png). In the
 same CI run, `signoff run signoff/jiaseg_power_stage.toml` found no DRC error and caught the planted
 layout fault, and `make stage-lvs` matched the drawing with its schematic. Magic cannot extract the
 isolated p-wells, so `make extract` (layout/extract.py) adds an isolbox on each to Magic's netlist
-of the stage, and signoff takes that as the stage's extracted netlist: pex passed, and the stage
-bench on the extracted stage met off_gate_margin at every corner, worst 374.6 mV at ff_hot and
-best 662.6 mV. signoff's own layout match still cannot read the isolated p-wells (a 'tool:' row). The macro's benches above still simulate the schematic
-of the stage. Rows not met stand in signoff/pending with their reason and
-best figure.
+of the stage and merges its parallel fingers, and signoff takes that as the stage's extracted
+netlist, both in the stage's own configuration and in the macro's. signoff's own layout match still
+cannot read the isolated p-wells (a 'tool:' row). Rows not met stand in signoff/pending with their
+reason and best figure. The datasheet is doc/datasheet.md.
 
 ## Definitions
 
@@ -162,11 +166,16 @@ make flow   # the trim logic through the OpenROAD flow into build/flow, its figu
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times, from the CI run named above: the whole run took 2012 s (34 minutes) on 8 cores, against
-an aim of 30 minutes; the macro's configuration took 1327 s for its rows and 190 s for its faults,
-the stage's 443 s for its row on the extracted stage. The longest benches are rf and isolation, about 8 to 10 minutes of one
-core each (about 70 s of trim at steps of up to 1 ns, then about 0.6 us of RF), against a budget
-of 6 minutes.
+Run times, from the CI run named above: the whole run took 3074 s (51 minutes) on 8 cores, against
+an aim of 30 minutes, and for its first half two record runs of one core each (make curves and make
+model-curves) shared the machine. The macro's configuration took 2486 s for its rows and 437 s
+for its faults, the stage's 84 s for its row on the extracted stage. In that run the rf bench took
+487 s of one core at tt (577 to 813 s at the other corners), the isolation bench 381 s at tt and
+the model bench 672 s at tt, against a budget of 6 minutes; alone at tt the rf bench took 393 s
+(hand run before the CI run, with three other jobs on the machine). Each bench trims for about
+50 s at steps of up to 1 ns; the RF part then needs steps long enough for the bias to settle
+after each change in drive (doc/failures.md). Not met: the 30 minute aim for CI and the 6 minute
+budget for the rf, isolation and model benches.
 
 ## Packages
 

@@ -72,61 +72,222 @@ then holds that code and returns to the corner, as the product is trimmed once a
 
 ## Results
 
-The table is the sign-off table of the CI run of commit 13c0517 (`bash .ci/run` on a clean clone),
+The table is the sign-off table of the CI run of commit 432945b (`bash .ci/run` on a clean clone),
 as the project README gives it under Results. It holds the worst figure over the five corners, with
-ten mismatch samples where a row asks for them. Every analog figure of that run was simulated on
-the schematic of the macro, with junction areas and estimated wire loads. The logic rows are RTL
-simulations in Icarus Verilog. The rows p1db, de_p1db and pae_backoff_ratio are open in the pending
-list of the specification.
+ten mismatch samples where a row asks for them. Every bench that holds the power stage simulated
+its extraction, and the other analog blocks their schematics with junction areas and estimated wire
+loads; signoff's own marking stays "schematic" while any cell is simulated from its schematic. The
+model row compares the Verilog-A model with the transistors, and the logic rows are RTL and
+routed-netlist simulations in Icarus Verilog. The rows p1db, de_p1db and pae_backoff_ratio are open
+in the pending list of the specification.
 
-| Row | Limit | Worst figure | Unit | Where | Status | Netlist |
+| Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 14.00 | dBm | tt | met | schematic |
-| p1db | at least 13 | 11.55 | dBm | ss_hot | missed (13.60 at ff_hot, 14.04 at ss_cold, 14.23 at ff_cold) | schematic |
-| de_p1db | at least 28 | 13.30 | % | ss_hot | missed (best 20.55 at ss_cold, 17.93 at tt) | schematic |
-| pae_backoff_ratio | at least 1.4 | 0.27 | | ss_hot | missed (0.72 at tt, best 0.88 at ff_cold) | schematic |
-| off_gate_margin | at least 100 | 407.9 | mV | ff_hot | met | schematic |
-| iq_trimmed | at most 10 | 5.53 | % | ff_cold sample 8 | met | schematic |
-| iq_untrimmed | no limit | 66.1 | % | | reported (stretch) | schematic |
-| idle_current | at most 20 | 18.19 | mA | tt | met | schematic |
-| startup | at most 20 | 9.51 | us | ss_hot | met | schematic |
-| mu_stability | at least 1 | 1.095 | | ff_hot, 0.1 GHz, trim mode | met | schematic |
-| model_p1db | at most 0.7 | - | dB | - | not built | model (not built) |
-| logic_bench | at most 0 | 0 | | tt | met | RTL |
-| logic_reset | at most 0 | 0 | | tt | met | RTL |
-| flow_violations, flow_setup_slack, flow_hold_slack | | - | | - | not built | |
-| hd2_p1db | at most -30 | -15.21 | dBc | ss_hot | missed (stretch) | schematic |
-| pae_p1db_tt | at least 35 | 14.69 | % | tt | missed (stretch) | schematic |
-| driver_gate_drain | at most 3.0 | 2.52 | V | ff_hot | met | schematic |
-| switch_gate_bulk | at most 3.0 | 2.32 | V | ff_hot | met | schematic |
-| dac_monotonic | at most 0 | 0 | | every corner, 2.3 V, -40 and 105 C | met | schematic |
+| function_tt | at least 13 | 14.52 | dBm | tt | extracted stage | met |
+| p1db | at least 13 | 11.50 | dBm | ss_hot | extracted stage | missed (14.00 at ff_hot, 14.46 at ss_cold, 16.01 at ff_cold) |
+| de_p1db | at least 28 | 12.59 | % | ss_hot | extracted stage | missed (best 21.19 at ff_cold, 18.30 at tt) |
+| pae_backoff_ratio | at least 1.4 | -0.06 | | ss_hot | extracted stage | missed (0.66 at tt, best 0.82 at ff_cold) |
+| off_gate_margin | at least 100 | 383.0 | mV | ff_hot | extracted stage | met |
+| iq_trimmed | at most 10 | 4.00 | % | ff_cold sample 1 | extracted stage | met |
+| iq_untrimmed | no limit | 53.6 | % | ff_hot sample 4 | extracted stage | reported (stretch) |
+| idle_current | at most 20 | 18.96 | mA | tt | extracted stage | met |
+| startup | at most 20 | 9.51 | us | ss_hot | extracted stage | met |
+| mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz | extracted stage | met |
+| model_p1db | at most 0.7 | 0.17 | dB | ss_hot | model against extracted stage | met |
+| logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
+| flow_violations | at most 0 | 0 | | flow | routed netlist | met |
+| flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
+| flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
+| hd2_p1db | at most -30 | -15.36 | dBc | ss_hot | extracted stage | missed (stretch) |
+| pae_p1db_tt | at least 35 | 14.10 | % | tt | extracted stage | missed (stretch) |
+| driver_gate_drain (own row) | at most 3.0 | 2.61 | V | ff_hot | extracted stage | met |
+| switch_gate_bulk (own row) | at most 3.0 | 2.29 | V | ff_hot | extracted stage | met |
+| dac_monotonic (own row) | at most 0 | 0 | | every corner, 2.3 V, -40 and 105 C | schematic (bias alone) | met |
+| flow_gate_level (own row) | at most 0 | 0 | | tt | routed netlist | met |
 
-The four-segment small-signal gain in the same run was 8.4 dB at tt, 5.1 dB at ss_hot, 9.2 dB at
-ss_cold, 7.0 dB at ff_hot and 11.2 dB at ff_cold.
+The four-segment small-signal gain in the same run was 7.4 dB at tt, 3.9 dB at ss_hot, 8.2 dB at
+ss_cold, 5.9 dB at ff_hot and 10.3 dB at ff_cold.
 
-### At tt with the extracted stage
+### Every corner
 
-Since that run, every bench simulates the power stage from its extraction. The rf bench was run
-once at tt on the tree of this datasheet, and the table below is written from its values table by
-the generator. It is not a sign-off run, as it covers one corner without mismatch samples. The
-netlist column is the run's own marking, which stays schematic while any cell is simulated from its
-schematic. In this run the power stage came from its extraction and the driver, bias, comparator,
-level shifters and match from their schematics.
+The table below is written by the generator from the values table of the same CI run
+(build/signoff/jiaseg/spec/values.csv of that clone).
 
 <!-- values begin -->
 <!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->
-From the values table of run rf.
+From the values table of run jiaseg.
 
 | Row | Where | Figure | Unit | Netlist |
 |---|---|---|---|---|
-| function_tt | tt | 14.5319 | dBm | schematic |
-| p1db | tt | 14.5319 | dBm | schematic |
-| de_p1db | tt | 18.1489 | % | schematic |
-| pae_backoff_ratio | tt | 0.6628 |  | schematic |
-| hd2_p1db | tt | -17.8481 | dBc | schematic |
-| pae_p1db_tt | tt | 13.9988 | % | schematic |
-| driver_gate_drain | tt | 2.15625 | V | schematic |
-| switch_gate_bulk | tt | 1.97776 | V | schematic |
+| function_tt | tt | 14.5189 | dBm | schematic |
+| p1db | tt | 14.5189 | dBm | schematic |
+| p1db | ss_hot | 11.4986 | dBm | schematic |
+| p1db | ss_cold | 14.4638 | dBm | schematic |
+| p1db | ff_hot | 13.9957 | dBm | schematic |
+| p1db | ff_cold | 16.0062 | dBm | schematic |
+| de_p1db | tt | 18.2965 | % | schematic |
+| de_p1db | ss_hot | 12.5905 | % | schematic |
+| de_p1db | ss_cold | 20.9584 | % | schematic |
+| de_p1db | ff_hot | 14.4957 | % | schematic |
+| de_p1db | ff_cold | 21.1932 | % | schematic |
+| pae_backoff_ratio | tt | 0.6587 |  | schematic |
+| pae_backoff_ratio | ss_hot | -0.0574 |  | schematic |
+| pae_backoff_ratio | ss_cold | 0.7305 |  | schematic |
+| pae_backoff_ratio | ff_hot | 0.4578 |  | schematic |
+| pae_backoff_ratio | ff_cold | 0.8245 |  | schematic |
+| off_gate_margin | tt | 532.019 | mV | schematic |
+| off_gate_margin | ss_hot | 538.608 | mV | schematic |
+| off_gate_margin | ss_cold | 657.985 | mV | schematic |
+| off_gate_margin | ff_hot | 383.021 | mV | schematic |
+| off_gate_margin | ff_cold | 509.198 | mV | schematic |
+| iq_trimmed | tt sample 1 | 2.523 | % | schematic |
+| iq_trimmed | tt sample 2 | 1.55527 | % | schematic |
+| iq_trimmed | tt sample 3 | 0.458091 | % | schematic |
+| iq_trimmed | tt sample 4 | 0.692909 | % | schematic |
+| iq_trimmed | tt sample 5 | 0.551636 | % | schematic |
+| iq_trimmed | tt sample 6 | 0.232182 | % | schematic |
+| iq_trimmed | tt sample 7 | 0.769636 | % | schematic |
+| iq_trimmed | tt sample 8 | 0.881727 | % | schematic |
+| iq_trimmed | tt sample 9 | 0.988727 | % | schematic |
+| iq_trimmed | tt sample 10 | 0.561091 | % | schematic |
+| iq_trimmed | ss_hot sample 1 | 1.33918 | % | schematic |
+| iq_trimmed | ss_hot sample 2 | 1.142 | % | schematic |
+| iq_trimmed | ss_hot sample 3 | 0.226182 | % | schematic |
+| iq_trimmed | ss_hot sample 4 | 0.306818 | % | schematic |
+| iq_trimmed | ss_hot sample 5 | 0.856818 | % | schematic |
+| iq_trimmed | ss_hot sample 6 | 0.0142727 | % | schematic |
+| iq_trimmed | ss_hot sample 7 | 0.790636 | % | schematic |
+| iq_trimmed | ss_hot sample 8 | 0.546182 | % | schematic |
+| iq_trimmed | ss_hot sample 9 | 0.806636 | % | schematic |
+| iq_trimmed | ss_hot sample 10 | 0.0767273 | % | schematic |
+| iq_trimmed | ss_cold sample 1 | 2.27809 | % | schematic |
+| iq_trimmed | ss_cold sample 2 | 1.33218 | % | schematic |
+| iq_trimmed | ss_cold sample 3 | 0.287818 | % | schematic |
+| iq_trimmed | ss_cold sample 4 | 0.542455 | % | schematic |
+| iq_trimmed | ss_cold sample 5 | 0.773 | % | schematic |
+| iq_trimmed | ss_cold sample 6 | 0.354273 | % | schematic |
+| iq_trimmed | ss_cold sample 7 | 0.903364 | % | schematic |
+| iq_trimmed | ss_cold sample 8 | 0.925273 | % | schematic |
+| iq_trimmed | ss_cold sample 9 | 0.972545 | % | schematic |
+| iq_trimmed | ss_cold sample 10 | 0.041 | % | schematic |
+| iq_trimmed | ff_hot sample 1 | 2.28845 | % | schematic |
+| iq_trimmed | ff_hot sample 2 | 1.46682 | % | schematic |
+| iq_trimmed | ff_hot sample 3 | 0.703091 | % | schematic |
+| iq_trimmed | ff_hot sample 4 | 0.372091 | % | schematic |
+| iq_trimmed | ff_hot sample 5 | 0.589 | % | schematic |
+| iq_trimmed | ff_hot sample 6 | 0.388636 | % | schematic |
+| iq_trimmed | ff_hot sample 7 | 0.435818 | % | schematic |
+| iq_trimmed | ff_hot sample 8 | 0.601 | % | schematic |
+| iq_trimmed | ff_hot sample 9 | 0.941455 | % | schematic |
+| iq_trimmed | ff_hot sample 10 | 0.377091 | % | schematic |
+| iq_trimmed | ff_cold sample 1 | 3.99727 | % | schematic |
+| iq_trimmed | ff_cold sample 2 | 2.01745 | % | schematic |
+| iq_trimmed | ff_cold sample 3 | 1.14 | % | schematic |
+| iq_trimmed | ff_cold sample 4 | 0.727636 | % | schematic |
+| iq_trimmed | ff_cold sample 5 | 0.745455 | % | schematic |
+| iq_trimmed | ff_cold sample 6 | 0.765909 | % | schematic |
+| iq_trimmed | ff_cold sample 7 | 0.683182 | % | schematic |
+| iq_trimmed | ff_cold sample 8 | 0.889909 | % | schematic |
+| iq_trimmed | ff_cold sample 9 | 1.20355 | % | schematic |
+| iq_trimmed | ff_cold sample 10 | 0.864455 | % | schematic |
+| iq_untrimmed | tt sample 1 | 0.606364 | % | schematic |
+| iq_untrimmed | tt sample 2 | 5.74473 | % | schematic |
+| iq_untrimmed | tt sample 3 | 4.08227 | % | schematic |
+| iq_untrimmed | tt sample 4 | 8.61564 | % | schematic |
+| iq_untrimmed | tt sample 5 | 4.45164 | % | schematic |
+| iq_untrimmed | tt sample 6 | 1.16536 | % | schematic |
+| iq_untrimmed | tt sample 7 | 0.334636 | % | schematic |
+| iq_untrimmed | tt sample 8 | 0.881727 | % | schematic |
+| iq_untrimmed | tt sample 9 | 6.19882 | % | schematic |
+| iq_untrimmed | tt sample 10 | 4.91155 | % | schematic |
+| iq_untrimmed | ss_hot sample 1 | 3.07336 | % | schematic |
+| iq_untrimmed | ss_hot sample 2 | 2.52191 | % | schematic |
+| iq_untrimmed | ss_hot sample 3 | 1.15882 | % | schematic |
+| iq_untrimmed | ss_hot sample 4 | 4.24682 | % | schematic |
+| iq_untrimmed | ss_hot sample 5 | 0.856818 | % | schematic |
+| iq_untrimmed | ss_hot sample 6 | 1.72273 | % | schematic |
+| iq_untrimmed | ss_hot sample 7 | 2.22327 | % | schematic |
+| iq_untrimmed | ss_hot sample 8 | 3.502 | % | schematic |
+| iq_untrimmed | ss_hot sample 9 | 2.67555 | % | schematic |
+| iq_untrimmed | ss_hot sample 10 | 1.88845 | % | schematic |
+| iq_untrimmed | ss_cold sample 1 | 28.7015 | % | schematic |
+| iq_untrimmed | ss_cold sample 2 | 22.6993 | % | schematic |
+| iq_untrimmed | ss_cold sample 3 | 24.2226 | % | schematic |
+| iq_untrimmed | ss_cold sample 4 | 21.036 | % | schematic |
+| iq_untrimmed | ss_cold sample 5 | 24.1858 | % | schematic |
+| iq_untrimmed | ss_cold sample 6 | 27.0328 | % | schematic |
+| iq_untrimmed | ss_cold sample 7 | 27.8755 | % | schematic |
+| iq_untrimmed | ss_cold sample 8 | 28.8666 | % | schematic |
+| iq_untrimmed | ss_cold sample 9 | 22.5074 | % | schematic |
+| iq_untrimmed | ss_cold sample 10 | 23.365 | % | schematic |
+| iq_untrimmed | ff_hot sample 1 | 42.552 | % | schematic |
+| iq_untrimmed | ff_hot sample 2 | 49.2745 | % | schematic |
+| iq_untrimmed | ff_hot sample 3 | 47.5185 | % | schematic |
+| iq_untrimmed | ff_hot sample 4 | 53.5739 | % | schematic |
+| iq_untrimmed | ff_hot sample 5 | 48.0536 | % | schematic |
+| iq_untrimmed | ff_hot sample 6 | 44.4208 | % | schematic |
+| iq_untrimmed | ff_hot sample 7 | 43.5479 | % | schematic |
+| iq_untrimmed | ff_hot sample 8 | 42.0776 | % | schematic |
+| iq_untrimmed | ff_hot sample 9 | 49.9957 | % | schematic |
+| iq_untrimmed | ff_hot sample 10 | 48.2315 | % | schematic |
+| iq_untrimmed | ff_cold sample 1 | 9.76045 | % | schematic |
+| iq_untrimmed | ff_cold sample 2 | 16.987 | % | schematic |
+| iq_untrimmed | ff_cold sample 3 | 15.0373 | % | schematic |
+| iq_untrimmed | ff_cold sample 4 | 21.6492 | % | schematic |
+| iq_untrimmed | ff_cold sample 5 | 16.2699 | % | schematic |
+| iq_untrimmed | ff_cold sample 6 | 12.1405 | % | schematic |
+| iq_untrimmed | ff_cold sample 7 | 10.8312 | % | schematic |
+| iq_untrimmed | ff_cold sample 8 | 9.76745 | % | schematic |
+| iq_untrimmed | ff_cold sample 9 | 17.9305 | % | schematic |
+| iq_untrimmed | ff_cold sample 10 | 15.8902 | % | schematic |
+| idle_current | tt | 18.96 | mA | schematic |
+| startup | tt | 9.442 | us | schematic |
+| startup | ss_hot | 9.509 | us | schematic |
+| startup | ss_cold | 9.48 | us | schematic |
+| startup | ff_hot | 9.422 | us | schematic |
+| startup | ff_cold | 9.382 | us | schematic |
+| mu_stability | tt | 1.026 |  | schematic |
+| mu_stability | ss_hot | 1.0207 |  | schematic |
+| mu_stability | ss_cold | 1.0229 |  | schematic |
+| mu_stability | ff_hot | 1.0285 |  | schematic |
+| mu_stability | ff_cold | 1.0298 |  | schematic |
+| model_p1db | tt | 0.0542 | dB | schematic |
+| model_p1db | ss_hot | 0.17 | dB | schematic |
+| model_p1db | ss_cold | 0.147 | dB | schematic |
+| model_p1db | ff_hot | 0.0683 | dB | schematic |
+| model_p1db | ff_cold | 0.0366 | dB | schematic |
+| logic_bench | tt | 0.0 |  | configured |
+| logic_reset | tt | 0.0 |  | configured |
+| flow_violations | tt | 0.0 |  | configured |
+| flow_setup_slack | tt | 148.9706 | ns | configured |
+| flow_hold_slack | tt | 0.0762 | ns | configured |
+| hd2_p1db | tt | -17.8205 | dBc | schematic |
+| hd2_p1db | ss_hot | -15.3629 | dBc | schematic |
+| hd2_p1db | ss_cold | -17.395 | dBc | schematic |
+| hd2_p1db | ff_hot | -17.9992 | dBc | schematic |
+| hd2_p1db | ff_cold | -19.0987 | dBc | schematic |
+| pae_p1db_tt | tt | 14.1041 | % | schematic |
+| driver_gate_drain | tt | 2.19819 | V | schematic |
+| driver_gate_drain | ss_hot | 2.35489 | V | schematic |
+| driver_gate_drain | ss_cold | 1.84726 | V | schematic |
+| driver_gate_drain | ff_hot | 2.61325 | V | schematic |
+| driver_gate_drain | ff_cold | 2.28641 | V | schematic |
+| switch_gate_bulk | tt | 2.00462 | V | schematic |
+| switch_gate_bulk | ss_hot | 1.76132 | V | schematic |
+| switch_gate_bulk | ss_cold | 1.72258 | V | schematic |
+| switch_gate_bulk | ff_hot | 2.28634 | V | schematic |
+| switch_gate_bulk | ff_cold | 2.18651 | V | schematic |
+| dac_monotonic | tt temp=-40 vdd=2.3 | 0.0 |  | schematic |
+| dac_monotonic | tt temp=105 vdd=2.3 | 0.0 |  | schematic |
+| dac_monotonic | ss_hot temp=-40 vdd=2.3 | 0.0 |  | schematic |
+| dac_monotonic | ss_hot temp=105 vdd=2.3 | 0.0 |  | schematic |
+| dac_monotonic | ss_cold temp=-40 vdd=2.3 | 0.0 |  | schematic |
+| dac_monotonic | ss_cold temp=105 vdd=2.3 | 0.0 |  | schematic |
+| dac_monotonic | ff_hot temp=-40 vdd=2.3 | 0.0 |  | schematic |
+| dac_monotonic | ff_hot temp=105 vdd=2.3 | 0.0 |  | schematic |
+| dac_monotonic | ff_cold temp=-40 vdd=2.3 | 0.0 |  | schematic |
+| dac_monotonic | ff_cold temp=105 vdd=2.3 | 0.0 |  | schematic |
+| flow_gate_level | tt | 0.0 |  | configured |
 <!-- values end -->
 
 ## Typical curves
@@ -134,7 +295,7 @@ From the values table of run rf.
 The curves were run at tt on the extracted stage, after a trim at 27 C and 2.5 V (the curves
 bench). Each setting is swept downwards in settled steps of drive, from about 2 dB past its 1 dB
 compression to about 15 dB below it. The first step rises and takes 150 cycles. Six falls of 0.7 dB
-through compression take 40 cycles each and five falls of 2.5 dB below it take 100. These are the
+through compression take 60 cycles each and five falls of 2.5 dB below it take 100. These are the
 lengths after which falls of those sizes read within 0.05 dB of settled in the other benches. The
 drive is kept at or under 11.2 dBm. Each step is reduced over its last 10 cycles, and its input is
 the available power measured from the source waveform. Output power is the fundamental at the 50
@@ -151,9 +312,9 @@ From run curves at tt.
 
 | Segments | Small-signal gain (dB) | P1dB (dBm) | Drain efficiency at P1dB (%) | PAE at P1dB (%) |
 |---|---|---|---|---|
-| 4 | 7.41 | 14.59 | 18.25 | 14.07 |
-| 2 | 3.85 | 11.65 | 11.08 | 5.33 |
-| 1 | -0.76 | 7.78 | 5.38 | -2.69 |
+| 4 | 7.40 | 14.52 | 18.31 | 14.11 |
+| 2 | 3.84 | 11.60 | 11.14 | 5.34 |
+| 1 | -0.77 | 7.74 | 5.42 | -2.75 |
 <!-- curves end -->
 
 The small-signal gain of each setting is taken at -25 dBm of available input power. P1dB and the
@@ -174,21 +335,21 @@ table below.
 
 <!-- iq_temp begin -->
 <!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->
-From run iq_temp at tt, with code 100 held.
+From run iq_temp at tt, with code 123 held.
 
 | Temperature (C) | Quiescent current (mA) |
 |---|---|
-| -40 | 9.80 |
-| -25 | 10.02 |
-| -10 | 10.27 |
-| 5 | 10.55 |
-| 20 | 10.85 |
-| 35 | 11.17 |
-| 50 | 11.52 |
-| 65 | 11.88 |
-| 80 | 12.26 |
-| 95 | 12.66 |
-| 105 | 12.93 |
+| -40 | 9.79 |
+| -25 | 10.01 |
+| -10 | 10.26 |
+| 5 | 10.53 |
+| 20 | 10.83 |
+| 35 | 11.15 |
+| 50 | 11.49 |
+| 65 | 11.84 |
+| 80 | 12.22 |
+| 95 | 12.60 |
+| 105 | 12.87 |
 <!-- iq_temp end -->
 
 ## Layout
@@ -201,22 +362,23 @@ stage is drawn. The coil is a lumped element and sits outside the drawn core.
 ## How the figures were made
 
 The record benches run longer than CI allows and are run by hand, one core each, at tt. Their run
-folders sit under RECORD, which was /work/runs_sheet/record for the figures above: curves,
-iq_temp and rf.
+folders sit under RECORD, which was build/record of the work tree at commit 432945b (with the
+curves bench's 0.7 dB falls at 60 cycles) for the figures above: curves and iq_temp. The values
+table is that of the CI run of commit 432945b.
 
 ```
 make install build layout extract
-make curves RECORD=/work/runs_sheet/record
-make iq-temp RECORD=/work/runs_sheet/record
-make rf-record RECORD=/work/runs_sheet/record
-make datasheet RECORD=/work/runs_sheet/record
+make curves RECORD=build/record
+make iq-temp RECORD=build/record
+make datasheet RECORD=build/record VALUES=CI_CLONE/build/signoff/jiaseg/spec/values.csv
 ```
 
-make curves, make iq-temp and make rf-record each call `signoff sim signoff/jiaseg.toml BENCH
---corner tt --out RECORD/BENCH -j 1`. make rf-record exits non-zero, because rows of the
-specification miss at tt, while its values table is complete. make datasheet reads RECORD/curves, RECORD/iq_temp and the values table of
-RECORD/rf (VALUES sets another one), redraws both plots and rewrites the three generated tables.
-It stops with an error, and writes nothing, when a table is missing or cannot be read.
+make curves and make iq-temp each call `signoff sim signoff/jiaseg.toml BENCH --corner tt --out
+RECORD/BENCH -j 1` (make rf-record does the same for the rf bench, and exits non-zero because rows
+of the specification miss at tt). make datasheet reads RECORD/curves, RECORD/iq_temp and the
+values table that VALUES names (by default that of RECORD/rf), redraws both plots and rewrites the
+three generated tables. It stops with an error, and writes nothing, when a table is missing or
+cannot be read.
 
-The runs named above took 1506 s (curves), 91 s (iq_temp) and 446 s (rf), each on one core of a
-shared machine.
+The record runs took 1882 s (curves) and 77 s (iq_temp), each on one core of a machine that was
+running the CI job beside them.

@@ -99,7 +99,9 @@ jiaseg_pa.model.
 
 ## Results
 
-We ran the model bench by itself at every corner in the work tree, each with
+The table below is from the first cut of the bench, with the replica bias at 1/40 of the stage's
+current; the CI figures with the present bias are in the README. We ran the model bench by itself
+at every corner in the work tree, each with
 `signoff sim signoff/jiaseg.toml model --corner CORNER --out DIR`, on the extracted power stage
 and with the bench of commit b1cafeb. The tt row is the run that `make model-curves` starts. The
 run times are wall-clock times of one core on a shared machine, with one other of our runs
@@ -125,14 +127,14 @@ the rf bench's sweep.
 
 `make model-curves` runs the model bench at tt into build/model_curves, then the one- and
 two-segment block runs in the same folder with the same held code, fits all three settings and
-draws the model's curves (jiaseg/model_curves.py). Its run of 14.6 minutes at commit b1cafeb
-printed:
+draws the model's curves (jiaseg/model_curves.py). Its run at commit 432945b (the bias replica
+at 3/40), `make model-curves MODEL_RUN=build/record/model`, held code 123 and printed:
 
 | Segments | Gain (dB) | P1dB (dBm) | Phase change at P1dB (deg) | Idle current (mA) | Current at P1dB (mA) |
 |---|---|---|---|---|---|
-| 1 | -0.94 | 7.31 | 15.81 | 9.69 | 42.99 |
-| 2 | 3.71 | 11.38 | 10.61 | 12.52 | 51.33 |
-| 4 | 7.42 | 14.48 | 5.85 | 18.36 | 61.69 |
+| 1 | -1.00 | 7.56 | 15.88 | 10.42 | 44.52 |
+| 2 | 3.65 | 11.60 | 10.68 | 13.27 | 53.17 |
+| 4 | 7.34 | 14.46 | 6.10 | 19.17 | 62.54 |
 
 The gain is that at -25 dBm, and the currents are those of vdd and vdd_pa together, with the bias
 block's. Only the four-segment figures are compared with the macro.
