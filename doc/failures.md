@@ -197,3 +197,19 @@ Colpitts loop on the drain's coil. Removing it from the netlist by hand gave mu 
 common-source devices and cascodes now carry Metal2 stripes drawn in the script, over the drains'
 upper half and the sources' lower half only; the coupling is 24 fF, and mu is 1.021 to 1.030 over
 the five corners (stability bench, one run at each corner, extracted stage).
+
+## Drive steps drifted off the cycle grid
+
+benches/drive.ngs kept the end of each step as a time in a control variable, which holds six
+digits, and added the next step to it. Over 1729 cycles the sines' starts moved 16 ps off the cycle
+grid, so the stacked steps no longer added in phase and a long sweep's steps landed up to 1 dB off
+their aim (found in the curves bench's first run). The step ends are now kept as a whole count of
+cycles and each time is formed from it afresh.
+
+## The rf bench ran past its time-out at ff_cold
+
+In the clean-clone CI run of commit d8994d8, with other jobs loading the machine to 11, the rf
+bench at ff_cold had not finished after its 20 minutes, so every rf row lacked that corner. The
+sweep there climbed twice from a jump that started short of compression and fell in 0.5 dB steps
+to 0.7 dB. The jump now starts 0.5 dB higher, falls are 1 dB while more than 2 dB compressed, the
+sweep stops under 0.85 dB, and the rf and isolation benches get 30 minutes.
