@@ -7,7 +7,7 @@ rload rf_out 0 50
 rsource rf_in 0 50
 
 .control
-set root = "$ROOT"
+setcs root = "$ROOT"
 save i(vpa) v(vddd) v(temp_sense) v(trim_done) v(trim_fault)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
 source $root/benches/trim_hold.ngs

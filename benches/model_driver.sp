@@ -24,7 +24,7 @@ rload rf_out 0 50
 .include $SIGNOFF_DIR/bias.inc
 
 .control
-set root = "$ROOT"
+setcs root = "$ROOT"
 save v(drive) v(gbus) v(rf_out) i(vdd)
 set levels = ( -25 12 9 7 6 5 4 2 -2 -8 )
 source $root/benches/model_steps.ngs

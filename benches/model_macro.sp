@@ -10,7 +10,7 @@ rsource drive rf_in 50
 rload rf_out 0 50
 
 .control
-set root = "$ROOT"
+setcs root = "$ROOT"
 save v(rf_out) v(drive) i(vpa) i(vdd) i(vddd) v(vdd) v(vdd_pa) v(vddd) v(temp_sense)
 + v(trim_done) v(trim_fault)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)

@@ -24,7 +24,7 @@ rsource drive coupling 40
 xcouple coupling gbus cap_cmim w=82u l=82u
 
 .control
-set root = "$ROOT"
+setcs root = "$ROOT"
 save v(drive) v(gbus) v(rf_out) i(vpa)
 set levels = ( -30 14 10 8 7 6 5 4 2 -2 -8 )
 source $root/benches/model_steps.ngs

@@ -8,7 +8,7 @@ vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
-set root = "$ROOT"
+setcs root = "$ROOT"
 save v(vddd) v(temp_sense) v(trim_done) v(trim_fault) i(vpa)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
 source $root/benches/trim_hold.ngs

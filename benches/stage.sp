@@ -44,7 +44,7 @@ vgcc gcc 0 dc 0
 xthreshold dcc gcc 0 0 sg13_hv_nmos w=240u l=0.45u ng=40
 
 .control
-set root = "$ROOT"
+setcs root = "$ROOT"
 save v(rf_out) v(drive) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.d0) i(vdcc) v(gcc)
 
 * CONSTANT-CURRENT THRESHOLD

@@ -213,3 +213,11 @@ bench at ff_cold had not finished after its 20 minutes, so every rf row lacked t
 sweep there climbed twice from a jump that started short of compression and fell in 0.5 dB steps
 to 0.7 dB. The jump now starts 0.5 dB higher, falls are 1 dB while more than 2 dB compressed, the
 sweep stops under 0.85 dB, and the rf and isolation benches get 30 minutes.
+
+## Benches failed in a project path with capitals
+
+A clean-clone CI run of commit 1e6f165 in a mktemp folder (/tmp/tmp.QsA27Fp8va) failed every bench
+that sources a control script: ngspice lowers the case of a `set` line, so `set root = "$ROOT"`
+named /tmp/tmp.qsa27fp8va, which does not exist. Every earlier CI clone had a lower-case path. The
+decks now use `setcs`, which keeps the case; the stage and stability benches then ran at tt from
+/tmp/CaseClone.
