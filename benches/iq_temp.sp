@@ -2,15 +2,25 @@ jiaseg iq_temp bench: trim at 27 C and 2.5 V, then the four-segment quiescent cu
 
 .include $ROOT/spice/jiaseg.spice
 .include $ROOT/benches/tester.inc
+.param trim_vddd=1.2
 
 rload rf_out 0 50
 rsource rf_in 0 50
 
 .control
 setcs root = "$ROOT"
-save i(vpa) v(vddd) v(temp_sense) v(trim_done) v(trim_fault)
+save i(vpa) v(vdd) v(vddd) v(temp_sense) v(trim_done) v(trim_fault)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
+
+* TRIM AT 27 C
+* option temp is ignored inside a sourced script, so the changes of temperature around the trim
+* stand here. The corner's temperature is read first, from the bench resistor.
+op
+let corner_temp = 27 + (v(temp_sense) - 1) / 1m
+set corner_temp = "$&corner_temp"
+option temp=27
 source $root/benches/trim_hold.ngs
+option temp=$corner_temp
 
 * HELD CODE OVER TEMPERATURE
 * Operating points at the corner's supplies. 105 C closes the 15 C grid from -40 C. Each

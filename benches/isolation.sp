@@ -2,6 +2,7 @@ jiaseg isolation bench: off-segment gates at full drive against the constant-cur
 
 .include $ROOT/spice/jiaseg.spice
 .include $ROOT/benches/tester.inc
+.param trim_vddd=1.2
 .include $ROOT/benches/drive.inc
 
 rsource drive rf_in 50
@@ -16,16 +17,27 @@ xcc dcc gcc 0 0 sg13_hv_nmos w=240u l=0.45u ng=40
 
 .control
 setcs root = "$ROOT"
-save v(rf_out) v(drive) i(vpa) v(vddd) v(temp_sense) v(trim_done) v(trim_fault)
+save v(rf_out) v(drive) i(vpa) v(vdd) v(vddd) v(temp_sense) v(trim_done) v(trim_fault)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
 + v(xdut.xps.d0) v(xdut.xps.g0) v(xdut.xps.g1) v(xdut.xps.g2) v(xdut.xps.g3) i(vdcc) v(gcc)
+
+* TRIM AT 27 C
+* option temp is ignored inside a sourced script, so the changes of temperature around the trim
+* stand here. The corner's temperature is read first, from the bench resistor.
+op
+let corner_temp = 27 + (v(temp_sense) - 1) / 1m
+set corner_temp = "$&corner_temp"
+option temp=27
 source $root/benches/trim_hold.ngs
+option temp=$corner_temp
 
 * CONSTANT-CURRENT THRESHOLD
 * 100 nA times W/L at the quiescent drain voltage of the segments, before the RF transient.
 op
 let iq_held_error = 100 * abs(-i(vpa) / 11m - 1)
 echo "iq_held_error_pct = $&iq_held_error"
+let run_temp = 27 + (v(temp_sense) - 1) / 1m
+echo "run_temp_c = $&run_temp"
 let drain = v(xdut.xps.d0)
 alter vdcc dc = $&drain
 dc vgcc 0.2 1.2 2m

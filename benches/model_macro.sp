@@ -4,6 +4,7 @@ jiaseg model bench: transistor four-segment P1dB, trim at 27 C then the held cod
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/jiaseg.spice
 .include $ROOT/benches/tester.inc
+.param trim_vddd=1.2
 .include $ROOT/benches/drive.inc
 
 rsource drive rf_in 50
@@ -14,7 +15,17 @@ setcs root = "$ROOT"
 save v(rf_out) v(drive) i(vpa) i(vdd) i(vddd) v(vdd) v(vdd_pa) v(vddd) v(temp_sense)
 + v(trim_done) v(trim_fault)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
+
+* TRIM AT 27 C
+* option temp is ignored inside a sourced script, so the changes of temperature around the trim
+* stand here. The corner's temperature is read first, from the bench resistor.
+op
+let corner_temp = 27 + (v(temp_sense) - 1) / 1m
+set corner_temp = "$&corner_temp"
+option temp=27
 source $root/benches/trim_hold.ngs
+option temp=$corner_temp
+
 set jump_cycles = 150
 set fall_cycles = 60
 source $root/benches/compression.ngs

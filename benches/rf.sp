@@ -2,6 +2,7 @@ jiaseg rf bench: trim at 27 C, then four-segment compression and the back-off PA
 
 .include $ROOT/spice/jiaseg.spice
 .include $ROOT/benches/tester.inc
+.param trim_vddd=1.2
 .include $ROOT/benches/drive.inc
 
 rsource drive rf_in 50
@@ -14,13 +15,26 @@ save v(rf_out) v(drive) i(vpa) i(vdd) i(vddd) v(vdd) v(vdd_pa) v(vddd) v(temp_se
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
 + v(xdut.xdrv.gi0) v(xdut.xdrv.dout) v(xdut.xps.sg0) v(xdut.xps.pw0) v(xdut.gbus)
 + v(xdut.drain) v(xdut.xps.d0) v(xdut.xps.vcas) v(xdut.xps.g0)
+
+* TRIM AT 27 C
+* option temp is ignored inside a sourced script, so the changes of temperature around the trim
+* stand here. The corner's temperature is read first, from the bench resistor.
+op
+let corner_temp = 27 + (v(temp_sense) - 1) / 1m
+set corner_temp = "$&corner_temp"
+option temp=27
 source $root/benches/trim_hold.ngs
+option temp=$corner_temp
+
 set jump_cycles = 150
 set fall_cycles = 60
 source $root/benches/compression.ngs
 
 * QUIESCENT CURRENT WITH THE HELD CODE
 meas tran iq_held avg i(vpa) from=0 to=$small_end
+meas tran run_sense avg v(temp_sense) from=0 to=$small_end
+let run_temp = 27 + (run_sense - 1) / 1m
+echo "run_temp_c = $&run_temp"
 let iq_held_error = 100 * abs(-iq_held / 11m - 1)
 echo "iq_held_error_pct = $&iq_held_error"
 

@@ -2,6 +2,7 @@ jiaseg stability bench: S-parameters from 0.1 to 10 GHz in every setting after t
 
 .include $ROOT/spice/jiaseg.spice
 .include $ROOT/benches/tester.inc
+.param trim_vddd=1.2
 
 * PORTS
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
@@ -9,14 +10,25 @@ vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 setcs root = "$ROOT"
-save v(vddd) v(temp_sense) v(trim_done) v(trim_fault) i(vpa)
+save v(vdd) v(vddd) v(temp_sense) v(trim_done) v(trim_fault) i(vpa)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
+
+* TRIM AT 27 C
+* option temp is ignored inside a sourced script, so the changes of temperature around the trim
+* stand here. The corner's temperature is read first, from the bench resistor.
+op
+let corner_temp = 27 + (v(temp_sense) - 1) / 1m
+set corner_temp = "$&corner_temp"
+option temp=27
 source $root/benches/trim_hold.ngs
+option temp=$corner_temp
 
 * QUIESCENT CURRENT WITH THE HELD CODE
 op
 let iq_held_error = 100 * abs(-i(vpa) / 11m - 1)
 echo "iq_held_error_pct = $&iq_held_error"
+let run_temp = 27 + (v(temp_sense) - 1) / 1m
+echo "run_temp_c = $&run_temp"
 
 * SETTINGS
 * Four, two and one segment in mission mode, then trim mode with the sense path on, the search

@@ -2,6 +2,7 @@ jiaseg startup bench: 100 us ramp of every supply, mid-scale code held
 
 .include $ROOT/spice/jiaseg.spice
 .include $ROOT/benches/tester.inc
+.param trim_vddd={vddd}
 
 rload rf_out 0 50
 rsource rf_in 0 50

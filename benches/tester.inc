@@ -6,17 +6,18 @@ vddd vddd 0 {vddd}
 * TESTER
 * iref_trim carries the four-segment quiescent target of 11 mA over the sense ratio of 16. The
 * tester asserts trim mode for the search, then drops it with the reference and holds the code
-* it read on code_in.
+* it read on code_in. Its levels and the bridges' are trim_vddd, which each deck sets: 1.2 V where
+* the trim runs at 27 C and 2.5 V, the corner's vddd where it runs at the corner.
 .param iq_target=11m
 .param itarget={iq_target / 16}
 .param trim_end=6.5u
 itest iref_trim 0 pwl(0 {itarget} {trim_end} {itarget} {trim_end + 100n} 0)
-vclk clk_src 0 pulse(0 {vddd} 250n 200p 200p 249.8n 500n)
+vclk clk_src 0 pulse(0 {trim_vddd} 250n 200p 200p 249.8n 500n)
 rclk clk_src clk 50
 cclk clk 0 20f
-vrst rst_n 0 pwl(0 0 200n 0 200.2n {vddd})
-vtrim trim_en 0 pwl(0 0 300n 0 300.2n {vddd} {trim_end} {vddd} {trim_end + 0.2n} 0)
-vsel1 seg_sel1 0 dc {vddd}
+vrst rst_n 0 pwl(0 0 200n 0 200.2n {trim_vddd})
+vtrim trim_en 0 pwl(0 0 300n 0 300.2n {trim_vddd} {trim_end} {trim_vddd} {trim_end + 0.2n} 0)
+vsel1 seg_sel1 0 dc {trim_vddd}
 vsel0 seg_sel0 0 dc 0
 
 * CODE HELD BY THE TESTER
@@ -51,7 +52,7 @@ abridge_in [clk rst_n trim_en seg_sel1 seg_sel0
 + code_in7 code_in6 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 cmp_out]
 + [clk_d rst_n_d trim_en_d seg_sel1_d seg_sel0_d
 + code_in7_d code_in6_d code_in5_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d cmp_out_d] adc
-.model adc adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
+.model adc adc_bridge(in_low={trim_vddd/2} in_high={trim_vddd/2} rise_delay=1p fall_delay=1p)
 atrim [clk_d rst_n_d trim_en_d seg_sel1_d seg_sel0_d
 + code_in7_d code_in6_d code_in5_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d cmp_out_d]
 + [dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d seg3_d seg2_d seg1_d seg0_d sense_en_d cmp_clk_d
@@ -64,7 +65,7 @@ abridge_out [dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d seg3_d seg2
 + [logic7 logic6 logic5 logic4 logic3 logic2 logic1 logic0 logic11 logic10 logic9 logic8 logic12 logic13
 + code_out7 code_out6 code_out5 code_out4 code_out3 code_out2 code_out1 code_out0
 + trim_done trim_fault] dac
-.model dac dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p)
+.model dac dac_bridge(out_low=0 out_high={trim_vddd} out_undef={trim_vddd/2} t_rise=100p t_fall=100p)
 
 * LOGIC TO MACRO
 * Bench wiring from the bridges to the macro pins; the stability bench swaps it for held levels

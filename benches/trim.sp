@@ -2,6 +2,7 @@ jiaseg trim bench: trim with the logic, then mission mode without signal
 
 .include $ROOT/spice/jiaseg.spice
 .include $ROOT/benches/tester.inc
+.param trim_vddd={vddd}
 
 rload rf_out 0 50
 rsource rf_in 0 50

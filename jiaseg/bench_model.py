@@ -14,6 +14,8 @@ from .waves import MeasurementError, read_wrdata
 MODEL_OSDI = "build/jiaseg_pa.osdi"
 MODEL_STEP = 0.5e-3          # volts of input amplitude between points of the model sweep
 MODEL_TOP = 2.5              # volts, 11.9 dBm available, inside the driver run's top step of 12 dBm
+TRIM_TEMP_C = 27
+TRIM_TEMP_TOLERANCE_C = 0.5
 SPICE_TROUBLE = re.compile(r"\berror\b|cannot open|failed to load|no such file|timestep too small|aborted"
                            r"|is not available|not a valid", re.IGNORECASE)
 
@@ -112,11 +114,12 @@ def bias_include(code, path):
 
 
 def trim_code(log):
-    """The code of the macro's trim at 27 C, from its run log; it must have finished cleanly."""
+    """The code of the macro's trim and the temperature read during it, from its run log. The trim
+    must have finished cleanly at 27 C."""
     with open(log) as handle:
         text = handle.read()
     figures = {}
-    for name in ("trim_code", "trim_done_flag", "trim_fault_flag"):
+    for name in ("trim_temp_c", "trim_code", "trim_done_flag", "trim_fault_flag"):
         found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
         if len(found) != 1:
             raise MeasurementError(f"{log}: {len(found)} lines of {name}, expected one")
@@ -124,11 +127,13 @@ def trim_code(log):
             figures[name] = float(found[0])
         except ValueError as error:
             raise MeasurementError(f"{log}: {name} reads {found[0]}") from error
+    if abs(figures["trim_temp_c"] - TRIM_TEMP_C) > TRIM_TEMP_TOLERANCE_C:
+        raise MeasurementError(f"{log}: the trim ran at {figures['trim_temp_c']} C, not {TRIM_TEMP_C} C")
     if figures["trim_done_flag"] != 1 or figures["trim_fault_flag"] != 0:
         raise MeasurementError(f"{log}: the trim did not finish cleanly")
     if figures["trim_code"] != int(figures["trim_code"]):
         raise MeasurementError(f"{log}: trim code {figures['trim_code']} is not whole")
-    return int(figures["trim_code"])
+    return int(figures["trim_code"]), figures["trim_temp_c"]
 
 
 def block_run(run, block, setting, code):
@@ -184,8 +189,8 @@ def model_sweep(run, fits, setting):
 # TRANSISTOR SWEEP
 
 def transistor_p1db(run):
-    """Four-segment output P1dB of the macro with the trim at 27 C and the held code, and the
-    code."""
+    """Four-segment output P1dB of the macro with the trim at 27 C and the held code, the code and
+    the trim's temperature."""
     # tester.inc names the logic's co-simulation library under $ROOT, which only signoff fills in
     # for its own decks, so the macro deck takes a filled copy from the run folder.
     run.copy_filled("benches/tester.inc")
@@ -204,13 +209,14 @@ def transistor_p1db(run):
     if len(small) != 1 or len(sweep) < 3:
         raise MeasurementError(f"{len(small)} small-signal and {len(sweep)} sweep steps found")
     sweep = by_input(sweep)
-    return rf.p1db(sweep[:, 0], sweep[:, 1], small[0, 1] - small[0, 0])[1], trim_code(log)
+    code, trim_temp = trim_code(log)
+    return rf.p1db(sweep[:, 0], sweep[:, 1], small[0, 1] - small[0, 0])[1], code, trim_temp
 
 
 def figures(run):
     """Fitted model and transistor P1dB of four segments, as (name, value) pairs. The macro runs
     first, because the block runs hold the code of its trim."""
-    transistor, code = transistor_p1db(run)
+    transistor, code, trim_temp = transistor_p1db(run)
     fits = {}
     fits[4], fit_error = fit(run, 4, code)
     with open(os.path.join(run.directory, "jiaseg_pa.model"), "w") as handle:
@@ -223,6 +229,7 @@ def figures(run):
         ("p1db_error_db", envelope.p1db_error(model, transistor)),
         ("fit_error_db", fit_error),
         ("held_code", code),
+        ("trim_temp_c", trim_temp),
     ]
 
 

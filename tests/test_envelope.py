@@ -132,10 +132,11 @@ def test_a_failing_ngspice_run_fails(tmp_path):
 
 
 def test_trim_code_from_the_macro_log():
-    assert bench_model.trim_code(CASES / "macro_trim.log") == 111
+    assert bench_model.trim_code(CASES / "macro_trim.log") == (111, 27.02)
 
 
-@pytest.mark.parametrize("case", ["macro_trim_fault.log", "macro_trim_garbled.log", "missing.log"])
+@pytest.mark.parametrize("case", ["macro_trim_fault.log", "macro_trim_garbled.log", "macro_trim_hot.log",
+                                  "macro_trim_no_temp.log", "missing.log"])
 def test_trim_code_refuses_a_bad_log(case):
     with pytest.raises((MeasurementError, OSError)):
         bench_model.trim_code(CASES / case)
