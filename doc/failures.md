@@ -221,3 +221,18 @@ that sources a control script: ngspice lowers the case of a `set` line, so `set 
 named /tmp/tmp.qsa27fp8va, which does not exist. Every earlier CI clone had a lower-case path. The
 decks now use `setcs`, which keeps the case; the stage and stability benches then ran at tt from
 /tmp/CaseClone.
+
+## The trim "at 27 C" ran at the corner's temperature
+
+benches/trim_hold.ngs set `option temp=27` before the trim and the corner's temperature after it,
+but ngspice ignores that option inside a sourced script, so the trim ran at the corner. In the CI
+run of commit 22febec the nominal trims found code 122 at ss_hot and 196 at ss_cold, where one
+process trimmed at 27 C must give one code, and every hot and cold figure of the rf, isolation,
+stability and model benches was taken with a bias re-trimmed at the corner. The two changes of
+temperature now stand in each deck's own control section around the sourced trim. The trim reads
+its temperature and vdd from the circuit (a 1 kohm bench resistor of 1000 ppm/K fed by 1 mA) and
+prints them as trim_temp_c and trim_vdd_v, and it ends the run, so that the bench prints no
+figure, when the temperature is not within 0.5 C of 27. The tester's levels and the bridges'
+follow a deck parameter, trim_vddd, which is 1.2 V in these decks. Hand runs of the iq_temp bench
+at commit e44c25a then found code 162 at both ss_hot and ss_cold and 88 at both ff_hot and
+ff_cold, each at trim_temp_c = 27, and the rf bench at ss_hot read run_temp_c = 105 in its RF part.
