@@ -6,15 +6,28 @@
 * first cut's 16 reference fingers put the trim codes from 12 (ff_hot) to 149 (ss_cold), only 12
 * from the bottom. With the replica at 3/40, fingers of 1.33 um put the nominal codes at 33
 * (ff_hot) to 163 (ss_cold); 1.55 um raises them into the middle of the range.
+* The degeneration is rppd and rsil in series. With rppd alone I0 rose about 0.2%/K, and the held
+* code let the quiescent current drift from -11% at -40 C to +17% at 105 C. rsil's +3100 ppm/K
+* over about half of the resistance cancels that rise. The held-code quiescent current then stays
+* within 2.5% of its value at the trim, 27 C and 2.5 V, from -40 to 105 C in runs of the macro at
+* tt, ss and ff with the code held at each corner's supply.
+* The NMOS pair is 4 um long, twice the first cut, because the drain of xnwide follows vdd and its
+* channel-length modulation gave I0 most of its supply dependence.
 xpmirror nbias pbias vdd vdd sg13_hv_pmos w=10u l=4u ng=20 ; 20 unit fingers
 xpdiode pbias pbias vdd vdd sg13_hv_pmos w=10u l=4u ng=20 ; 20 unit fingers
-xndiode nbias nbias vss vss sg13_hv_nmos w=4u l=2u ng=1 ; about 0.2 V overdrive
-xnwide pbias nbias degeneration vss sg13_hv_nmos w=16u l=2u ng=4 ; 4x ndiode
-xrbias degeneration vss vss rppd w=1u l=59u ; sets I0 to 8.6 uA
+xndiode nbias nbias vss vss sg13_hv_nmos w=8u l=4u ng=1 ; long channel, low output conductance
+xnwide pbias nbias degeneration vss sg13_hv_nmos w=32u l=4u ng=4 ; 4x ndiode
+xrbias degeneration tempco vss rppd w=1u l=25.3u ; 6.6 kohm at +170 ppm/K
+xrtempco tempco vss vss rsil w=1u l=49u b=20 ; 7.3 kohm at +3100 ppm/K, I0 of 8.6 uA with xrbias
 
 * START-UP
-xpstart start vss vdd vdd sg13_hv_pmos w=0.5u l=40u ; weak pull-up, under 1 uA
-xnsense start nbias vss vss sg13_hv_nmos w=2u l=0.45u ; overpowers pull-up
+* Once the reference runs, xnsense returns the pull-up's current into the degeneration resistor
+* rather than to vss. That current grows with vdd and lowers I0 by about 3% for 0.2 V more supply,
+* which offsets the power stage's own rise of about 3% (its mirror drains follow vdd_pa through the
+* cascode). The pull-up's length sets this share, and its fall with temperature is part of what
+* the rsil share cancels.
+xpstart start vss vdd vdd sg13_hv_pmos w=0.5u l=25u ; pull-up, 0.6 to 1.5 uA
+xnsense start nbias degeneration vss sg13_hv_nmos w=2u l=0.45u ; overpowers pull-up
 xnkick pbias start vss vss sg13_hv_nmos w=1u l=0.45u ; pulls pbias off vdd
 
 * CURRENT DAC
