@@ -8,9 +8,10 @@
 * (ff_hot) to 163 (ss_cold); 1.55 um raises them into the middle of the range.
 * The degeneration is rppd and rsil in series. With rppd alone I0 rose about 0.2%/K, and the held
 * code let the quiescent current drift from -11% at -40 C to +17% at 105 C. rsil's +3100 ppm/K
-* over about half of the resistance cancels that rise. The held-code quiescent current then stays
-* within 2.5% of its value at the trim, 27 C and 2.5 V, from -40 to 105 C in runs of the macro at
-* tt, ss and ff with the code held at each corner's supply.
+* over about half of the resistance cancels that rise. With the code trimmed at 27 C and 2.5 V and
+* then held, the quiescent current now reads 11.01 to 11.26 mA from -40 to 105 C at tt, at ss and
+* 2.3 V, and at ff and 2.7 V. The trim bench finds codes 76 (ff_cold), 124 (tt) and 166 (ss_cold),
+* and 66 to 181 over three mismatch samples at each of these corners.
 * The NMOS pair is 4 um long, twice the first cut, because the drain of xnwide follows vdd and its
 * channel-length modulation gave I0 most of its supply dependence.
 xpmirror nbias pbias vdd vdd sg13_hv_pmos w=10u l=4u ng=20 ; 20 unit fingers
@@ -26,7 +27,7 @@ xrtempco tempco vss vss rsil w=1u l=49u b=20 ; 7.3 kohm at +3100 ppm/K, I0 of 8.
 * which offsets the power stage's own rise of about 3% (its mirror drains follow vdd_pa through the
 * cascode). The pull-up's length sets this share, and its fall with temperature is part of what
 * the rsil share cancels.
-xpstart start vss vdd vdd sg13_hv_pmos w=0.5u l=25u ; pull-up, 0.6 to 1.5 uA
+xpstart start vss vdd vdd sg13_hv_pmos w=0.5u l=25u ; pull-up, 0.6 to 1.5 uA over the corners
 xnsense start nbias degeneration vss sg13_hv_nmos w=2u l=0.45u ; overpowers pull-up
 xnkick pbias start vss vss sg13_hv_nmos w=1u l=0.45u ; pulls pbias off vdd
 
