@@ -7,6 +7,11 @@ jiaseg iq_temp bench: trim at 27 C and 2.5 V, then the four-segment quiescent cu
 rload rf_out 0 50
 rsource rf_in 0 50
 
+* A 1e12 ohm shunt at every node. Without it the operating point of the held code failed on a
+* singular matrix in the power stage at -25 C (ff, earlier reference) and at 65 C (one ss mismatch
+* sample), and the bench printed no figure.
+.option rshunt=1e12
+
 .control
 setcs root = "$ROOT"
 save i(vpa) v(vdd) v(vddd) v(temp_sense) v(trim_done) v(trim_fault)
