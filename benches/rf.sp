@@ -12,6 +12,8 @@ setcs root = "$ROOT"
 save v(rf_out) v(drive) i(vpa) i(vdd) i(vddd) v(vdd) v(vdd_pa) v(vddd) v(temp_sense)
 + v(trim_done) v(trim_fault)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
++ v(logic0) v(logic1) v(logic2) v(logic3) v(logic4) v(logic5) v(logic6)
++ v(logic7) v(logic8) v(logic9) v(logic10) v(logic11) v(logic12) v(logic13)
 + v(xdut.xdrv.gi0) v(xdut.xdrv.dout) v(xdut.xps.sg0) v(xdut.xps.pw0) v(xdut.gbus)
 + v(xdut.drain) v(xdut.xps.d0) v(xdut.xps.vcas) v(xdut.xps.g0)
 source $root/benches/trim_hold.ngs

@@ -11,6 +11,8 @@ vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 setcs root = "$ROOT"
 save v(vddd) v(temp_sense) v(trim_done) v(trim_fault) i(vpa)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
++ v(logic0) v(logic1) v(logic2) v(logic3) v(logic4) v(logic5) v(logic6)
++ v(logic7) v(logic8) v(logic9) v(logic10) v(logic11) v(logic12) v(logic13)
 source $root/benches/trim_hold.ngs
 
 * QUIESCENT CURRENT WITH THE HELD CODE

@@ -19,6 +19,14 @@ vtrim trim_en 0 pwl(0 0 300n 0 300.2n {vddd} {trim_end} {vddd} {trim_end + 0.2n}
 vsel1 seg_sel1 0 dc {vddd}
 vsel0 seg_sel0 0 dc 0
 
+* PRIMING
+* d_cosim can drop the first 1 of each logic output (rtl/jiaseg_trim_cosim.sv). Until reset
+* release the shell drives every output with prime_level: high 40 to 80 ns, low, high 120 to
+* 160 ns, low. benches/logic_check.ngs reads each output's node at 155 ns and 195 ns.
+vprime prime 0 pwl(0 {vddd} 200n {vddd} 200.2n 0)
+vprime_level prime_level 0 pwl(0 0 40n 0 40.2n {vddd} 80n {vddd} 80.2n 0
++ 120n 0 120.2n {vddd} 160n {vddd} 160.2n 0)
+
 * CODE HELD BY THE TESTER
 * rhold links code_out to code_in; rforce and vforce can take over for a set code.
 rhold7 code_out7 code_in7 1k
@@ -47,12 +55,12 @@ vforce1 force1 0 dc 0
 vforce0 force0 0 dc 0
 
 * TRIM LOGIC
-abridge_in [clk rst_n trim_en seg_sel1 seg_sel0
+abridge_in [prime prime_level clk rst_n trim_en seg_sel1 seg_sel0
 + code_in7 code_in6 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 cmp_out]
-+ [clk_d rst_n_d trim_en_d seg_sel1_d seg_sel0_d
++ [prime_d prime_level_d clk_d rst_n_d trim_en_d seg_sel1_d seg_sel0_d
 + code_in7_d code_in6_d code_in5_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d cmp_out_d] adc
 .model adc adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
-atrim [clk_d rst_n_d trim_en_d seg_sel1_d seg_sel0_d
+atrim [prime_d prime_level_d clk_d rst_n_d trim_en_d seg_sel1_d seg_sel0_d
 + code_in7_d code_in6_d code_in5_d code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d cmp_out_d]
 + [dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d seg3_d seg2_d seg1_d seg0_d sense_en_d cmp_clk_d
 + code_out7_d code_out6_d code_out5_d code_out4_d code_out3_d code_out2_d code_out1_d code_out0_d

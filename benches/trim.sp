@@ -7,14 +7,18 @@ rload rf_out 0 50
 rsource rf_in 0 50
 
 .control
+setcs root = "$ROOT"
 save i(vpa) i(vdd) i(vddd) v(vddd) v(trim_done) v(trim_fault)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
++ v(logic0) v(logic1) v(logic2) v(logic3) v(logic4) v(logic5) v(logic6)
++ v(logic7) v(logic8) v(logic9) v(logic10) v(logic11) v(logic12) v(logic13)
 
 * TRIM, THEN THE FOUND CODE
 * One transient, since the co-simulated logic cannot restart in a second one. The tester holds
 * the found code from 6.5 us; the quiescent current is taken over the last 0.2 us of 7.6 us.
 stop when time > 7.6u
 tran 1n 8.6u 0 1n
+source $root/benches/logic_check.ngs
 let high = v(vddd)[0] / 2
 meas tran done find v(trim_done) at=6.6u
 meas tran fault find v(trim_fault) at=6.6u

@@ -181,6 +181,9 @@ budget for the rf, isolation and model benches.
 
 The measurement code uses numpy, scipy and scikit-rf from PyPI, installed by the Makefile into a
 virtual environment under build/. The logic runs in the benches through ngspice's d_cosim with a
-Verilator model built by ngspice's vlnggen script; its testbench runs in Icarus Verilog. The flow
+Verilator model built by ngspice's vlnggen script; its testbench runs in Icarus Verilog. d_cosim
+can drop the first change of an output, so the co-simulation shell takes every output high and low
+twice during reset, and each trim transient stops its bench when an output's node misses a level
+(engineering note on the trim's reproducibility). The flow
 bench uses Yosys (with read_slang) and OpenROAD through the OpenROAD flow scripts at $FLOW_HOME,
 and the kit's cell models under $PDK_ROOT.
