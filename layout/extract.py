@@ -135,6 +135,24 @@ def merge(body):
     return lines
 
 
+def order_capacitors(body):
+    """The capacitors after the devices, sorted by their nets and value and numbered afresh.
+
+    Magic writes the stage's capacitors in another order, under other numbers, in each build, with
+    the same values. Each capacitor's two nets go in name order, so that the netlist of a layout is
+    the same text in every build.
+    """
+    devices, capacitors = [], []
+    for line in body:
+        if line[0] not in "Cc":
+            devices.append(line)
+            continue
+        words = line.split()
+        capacitors.append((*sorted(words[1:3]), *words[3:]))
+    capacitors.sort()
+    return devices + [" ".join((f"C{index}", *words)) for index, words in enumerate(capacitors)]
+
+
 def main(magicrc, gds, schematic, target):
     if os.path.exists(target):
         os.remove(target)
@@ -180,7 +198,7 @@ def main(magicrc, gds, schematic, target):
     _, on_device, _ = nets(body)
     if set(ends) & on_device:
         fail(f"a resistor body is on a device: {' '.join(sorted(set(ends) & on_device))}")
-    body = merge(fold(body, ends))
+    body = order_capacitors(merge(fold(body, ends)))
     found, on_device, bulks = nets(body)
     if found - on_device:
         fail(f"nets that only capacitors reach: {' '.join(sorted(found - on_device))}")

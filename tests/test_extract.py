@@ -52,3 +52,12 @@ def test_shorted_dummy_is_dropped_and_resistors_kept():
 def test_mos_line_missing_a_net_fails():
     with pytest.raises(SystemExit):
         extract.merge([f"X1 d0 g0 vss sg13_hv_nmos {FINGER}"])
+
+
+def test_capacitors_take_one_order_whatever_magic_wrote():
+    device = f"X1 d0 g0 vss vss sg13_hv_nmos {FINGER}"
+    first = ["C0 d0 vss 1.5f", device, "C1 g0 d0 0.2f", "C2_0 a_1# vss 0.1f **FLOATING"]
+    second = ["C7 vss a_1# 0.1f **FLOATING", "C3 d0 g0 0.2f", device, "C5 vss d0 1.5f"]
+    expected = [device, "C0 a_1# vss 0.1f **FLOATING", "C1 d0 g0 0.2f", "C2 d0 vss 1.5f"]
+    assert extract.order_capacitors(first) == expected
+    assert extract.order_capacitors(second) == expected
