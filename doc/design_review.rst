@@ -221,8 +221,9 @@ Second review of the plan
      - serious
      - The rf, isolation and stability benches trim at 27 C and 2.5 V in the corner's process and
        mismatch sample and then hold the code at the corner, and print the quiescent-current error
-       with that code. The trim bench keeps its trim at the corner.
-     - figure iq_held_error_pct of the rf, isolation and stability benches
+       with that code. The trim bench keeps its trim at the corner. This fix did not hold: the
+       temperature change sat in a sourced script, where ngspice ignores it (row 27).
+     - row 27
    * - 25
      - The PAE ratio had no four-segment point at 9 dB back-off and did not match output powers.
      - serious
@@ -252,3 +253,79 @@ Extracted power stage
        and the sources' lower half only, 24 fF (doc/failures.md).
      - stability bench on the extracted stage, row mu_stability at every corner (CI run of commit 432945b, extracted stage:
        worst 1.021 at ss_hot, 10 GHz)
+
+Review of the built specification
+---------------------------------
+
+The whole specification, built with the power stage drawn and extracted, was reviewed on its
+netlists, benches, attempt records and a clean-clone CI run of commit 22febec. Rows 27 to 32 are its
+findings 15 to 20 in their order, and row 33 its minor findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The trim "at 27 C" ran at the corner's temperature: the nominal trims found 122 at ss_hot and
+       196 at ss_cold in one process, because ngspice ignores option temp in a sourced script. With
+       the code of a true 27 C trim held, the quiescent current drifted from -11% at -40 C to +17%
+       at 105 C at tt, and from -15% to +14% in the slow process at 2.3 V (iq_temp bench, hand runs
+       of commit e44c25a).
+     - serious
+     - The temperature changes stand in each deck's own control section around the sourced trim,
+       which prints trim_temp_c and trim_vdd_v read from the circuit and ends the run when it did
+       not run within 0.5 C of 27 C. The reference's degeneration is rppd and rsil in series, about
+       half each, with a longer NMOS pair and the start-up current returned into the resistor, so
+       that the held-code quiescent current stays within 2.4% of target over -40 to 105 C and 2.3
+       to 2.7 V (iq_temp bench at tt, ss and ff, hand runs on the bias change, doc/failures.md).
+     - rf, isolation, stability and model benches at every corner (trim_temp_c, paired codes);
+       own row iq_held on rf.iq_held_error_pct at every corner
+   * - 28
+     - One deck trimmed to different codes from run to run (stability bench at ss_cold: 214, 196,
+       125 and 69 in clones of one commit). ngspice's d_cosim code model compares each output with
+       a record that it never initialises and drops the first 1 of an output whenever the stale
+       record holds it. With the heap filled to force this, the old co-simulation shell trimmed
+       to code 0 with every logic node but one held at 0 V.
+     - serious
+     - The co-simulation shell (not the product's RTL) takes every output high and low twice during
+       reset, and each trim transient checks that all 24 bridged nodes reached both levels, or ends
+       the run. Magic's extracted capacitors are sorted, so every build writes one netlist. The
+       code model's fault stands in signoff/pending as a 'tool:' row with this check standing in.
+     - benches/logic_check.ngs in every trim transient (logic_nodes_reached); ten trims at ss_cold
+       giving one code (engineering note on the trim's reproducibility); tests/test_extract.py
+   * - 29
+     - P1dB at ss_hot had one recorded attempt aimed at it (11.50 dBm in the CI run of commit
+       432945b).
+     - serious
+     - Not made yet. With the bias of rows 27 and 28 it reads 11.79 dBm (rf bench at ss_hot, hand
+       run on the bias change); the row stays in signoff/pending.
+     - rf bench, row p1db at every corner
+   * - 30
+     - The coil's Q of 10 at 2.45 GHz sat wholly in its DC path (7.2 ohm in series).
+     - serious
+     - Not made yet.
+     - rf bench at ss_hot, stability bench
+   * - 31
+     - The PAE ratio had two records, and a bound from the design's own currents puts it near 1.2.
+     - serious
+     - Not made yet; the row stays in signoff/pending.
+     - rf bench, row pae_backoff_ratio at every corner
+   * - 32
+     - CI took 51 minutes on 8 cores; the isolation and model benches repeat the compression sweep.
+     - serious
+     - In part: the trim's transient no longer ends at a stop cleared by delete all, which had also
+       cleared the decks' save lists, so the RF transients no longer save every node of the macro.
+       The isolation bench still repeats the sweep.
+     - README run times from the CI run
+   * - 33
+     - Minor: the cascode's and segment's peak voltages had no row; the bias feed and Rb were sized
+       for the benches' steps; doc/crossings.md and doc/trim_budget.md predated the bias.
+     - minor
+     - doc/crossings.md and doc/trim_budget.md were rerun on the flattened bias. The stress rows and
+       the bias feed are not made yet.
+     - doc/crossings.md, doc/trim_budget.md

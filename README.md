@@ -85,7 +85,7 @@ reason and best figure. The datasheet is doc/datasheet.md.
 |---|---|---|
 | Driver | spice/jiaseg_driver.spice | four class-AB slices of 240 um with rppd loads, always on, per-slice input coupling, 10 pF output coupling |
 | Power stage | spice/jiaseg_power_stage.spice | four cascoded 240 um segments, series switch in an isolated p-well whose wells follow the RF, shunt switch, 1/16 sense replica, Rb, cascode-gate decoupling |
-| Bias | spice/jiaseg_bias.spice | beta multiplier with start-up, monotonic current-steering 8-bit DAC, diode replica at 3/40 of the stage's current, driver bias, two rsil sense resistors |
+| Bias | spice/jiaseg_bias.spice | beta multiplier over rppd and rsil in series (flat over temperature) with start-up, monotonic current-steering 8-bit DAC, diode replica at 3/40 of the stage's current, driver bias, two rsil sense resistors |
 | Comparator | spice/jiaseg_comparator.spice | clocked StrongARM, NOR latch, enable, output on vddd |
 | Level shifter | spice/jiaseg_level_shifter.spice | vddd to vdd, cross-coupled with 16:1 pull-downs |
 | Output match | spice/jiaseg_lmatch.spice | 4.7 nH coil with Q = 10 at 2.45 GHz, 15 pF DC block, 2 kohm bleed, supply decoupling |
@@ -126,11 +126,15 @@ TopMetal2), which the block cannot meet without the chip's fill.
 ## Benches
 
 Benches are plain ngspice decks in benches/, sharing the tester, the co-simulated logic and the macro
-through benches/tester.inc, and the stepped source through benches/drive.inc. The rf, isolation and
-stability benches trim first at 27 C and 2.5 V in the corner's process and mismatch sample
-(benches/trim_hold.ngs), then cut the logic off, hold its outputs from bench sources and return to
-the corner's temperature and supplies, as the product is trimmed once and then used. Each prints the
-quiescent-current error with that held code. Their RF part is a transient of its own; a drive step
+through benches/tester.inc, and the stepped source through benches/drive.inc. The rf, isolation,
+stability and model benches trim first at 27 C and 2.5 V (vddd 1.2 V) in the corner's process and mismatch
+sample (benches/trim_hold.ngs), then cut the logic off, hold its outputs from bench sources and
+return to the corner's temperature and supplies, as the product is trimmed once and then used.
+ngspice ignores a change of temperature inside a sourced script, so the two changes stand in each
+deck's own control section. Each of these benches prints trim_temp_c and trim_vdd_v, read from the
+circuit during the trim, and ends before any figure when the trim did not run within 0.5 C of
+27 C. Each prints the quiescent-current error with the held code (iq_held_error_pct) and the
+temperature of its later analyses (run_temp_c). Their RF part is a transient of its own; a drive step
 is armed while the run is paused (benches/drive.ngs). The four-segment sweep
 (benches/compression.ngs) jumps once above compression with 150 cycles and then falls, in 1 dB
 steps of 120 cycles while more than 2 dB compressed and in 0.5 dB steps of 60 cycles below, and

@@ -236,3 +236,34 @@ figure, when the temperature is not within 0.5 C of 27. The tester's levels and 
 follow a deck parameter, trim_vddd, which is 1.2 V in these decks. Hand runs of the iq_temp bench
 at commit e44c25a then found code 162 at both ss_hot and ss_cold and 88 at both ff_hot and
 ff_cold, each at trim_temp_c = 27, and the rf bench at ss_hot read run_temp_c = 105 in its RF part.
+
+## Held-code quiescent current drifted with the reference
+
+With the code of a true 27 C trim held, the stage's quiescent current followed the beta
+multiplier's I0, which rose about 0.2%/K over its rppd resistor: -11% at -40 C to +17% at 105 C at
+tt, and -15% to +14% in the slow process at 2.3 V (iq_temp bench, hand runs of commit e44c25a).
+The supply added about 3.6% for 0.2 V. The degeneration is now rppd and rsil in series, about half
+each, the NMOS pair is 4 um long, and the start-up pull-up's current returns into the degeneration
+resistor once the reference runs, so that I0 falls with vdd as much as the stage's own current
+rises. The held-code current then stays within 2.4% of 11 mA over -40 to 105 C at each corner's
+supply (iq_temp bench at tt, ss_hot and ff_hot, hand runs on the bias change). Two tries failed on
+the way. Stacked PMOS diodes to equalise the mirror's two sides need about 1.09 V of source-gate
+voltage each at 8.6 uA, which put xnwide in triode at 2.5 V, so I0 halved and the code reached 255.
+A cascoded replica was ruled out by hand, because its input sits about 0.8 V above V_G and the DAC's
+bit mirrors would lose their headroom at 2.3 V. The driver's bias, mirrored from the same
+reference, is now flat over temperature too, and the small-signal gain at ss_hot fell from 4.6 to
+3.6 dB (rf bench at ss_hot, hand runs before and after).
+
+## Held-code operating points did not converge in the iq_temp bench
+
+The iq_temp bench's operating points at -25 C in the fast process, and at 65 C in one slow
+mismatch sample, failed on floating nodes of the power stage and then stopped with a time step too
+small in an isolated p-well's diode, so the bench printed no figure. A 1e12 ohm shunt at every node
+(`.option rshunt=1e12`, as the startup bench has) lets each converge, and the converging runs gave
+the same figures to four digits with it.
+
+## RF transients saved every node
+
+The trim ended its transient at a stop and then cleared it with `delete all`, which also clears the
+deck's save list, so the RF transient after it saved every node of the macro. The trim's transient
+now ends at 5.6 us without a stop.

@@ -7,10 +7,9 @@ times the sense replica's current, give or take these terms. The diode replica t
 does not enter the trimmed error: the loop measures the sense replica, so the diode replica's
 mismatch moves only the code (and the untrimmed error).
 
-The runs named below were made with the replica at 1/40 of the stage's current; the replica
-now runs at 3/40 with a DAC three times stronger (doc/failures.md), which leaves the replica
-ratio and the comparator terms as they were and moves only the codes. The trim bench's figures
-from the latest CI run are in the README.
+The budget below was worked on the earlier bias (replica at 1/40 of the stage's current, rppd-only
+reference). The section "Rerun on the flattened bias" at the end gives the same runs on the present
+bias; the terms and their sizes stand.
 
 Figures are one sigma unless marked. "By hand" uses the kit's mismatch cards
 (sg13g2_moshv_mismatch.lib: delvto 7 mV um / sqrt(W L), factuo 0.5% um / sqrt(W L), and dl and dw
@@ -79,3 +78,30 @@ Check on the bias block of commit 979af7f with only that change to the power sta
 The added instances change the order of the mismatch draws, so these samples are not those of the
 right-hand column; compare the spreads. The worst of fifty samples is then 3.6%, inside the aim of
 6% with room for the 1% of layout in the budget.
+
+## Rerun on the flattened bias
+
+The trimsplit bench at every corner (nominal) and the trim and trimsplit benches at ff_cold with
+ten mismatch samples were rerun on commit 7feb1de, which has the flattened reference, the replica
+at 3/40, the trim at 27 C in fact and the primed co-simulation, with the extracted power stage
+(`signoff sim signoff/jiaseg.toml trimsplit --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0`
+and `signoff sim signoff/jiaseg.toml trimsplit trim --corner ff_cold --samples 10`).
+
+| Corner, nominal | Crossing code | ratio_error_pct | iq_step_pct | Quiescent current at code 128 |
+|---|---|---|---|---|
+| tt | 124.2 | +0.20% | 0.44% | 11.21 mA |
+| ss_hot | 167.8 | +0.29% | 0.37% | 9.39 mA |
+| ss_cold | 166.1 | +0.18% | 0.38% | 9.44 mA |
+| ff_hot | 76.5 | +0.21% | 0.57% | 14.20 mA |
+| ff_cold | 76.6 | +0.14% | 0.55% | 14.11 mA |
+
+The reference is now nearly flat over temperature, so the hot and cold crossings of one process
+lie within two codes of each other, where the rppd-only reference put them 60 to 90 codes apart.
+
+At ff_cold over ten samples the trim found codes 66 to 89 and the worst iq_error_pct was 6.92%
+(sample 9). Trimsplit gives that sample a sense-replica ratio error of +7.07% and a crossing at code
+78.2, against the found code 78, so the comparator and the search took none of it. Over the ten
+samples the found code lies 0.4 codes above to 3.4 codes below the crossing. The worst term is still
+the sense replica's channel-length draw against the segments', as above; the new devices of the
+reference changed the order of the mismatch draws, so these samples are not those of the earlier
+tables. The 10% limit is met with 3.1% to spare at this corner.

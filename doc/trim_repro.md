@@ -68,7 +68,7 @@ the first clock edge at 250 ns, so the trim's timing is unchanged (code stored a
 
 benches/logic_check.ngs is sourced right after the trim transient of the trim bench and of
 benches/trim_hold.ngs. It reads the 24 bridged nodes (logic0 to logic13, code_out0 to code_out7,
-trim_done, trim_fault) at 155 ns and 195 ns against 90% and 10% of the corner's vddd, prints
+trim_done, trim_fault) at 155 ns and 195 ns against 90% and 10% of the bridges' high level (trim_vddd), prints
 logic_nodes_reached, and ends the run with exit status 1, before any figure, when a node missed a
 level or a measure failed. The decks save the logic nodes for it.
 
@@ -84,26 +84,27 @@ include the tester.
 ## Record at ss_cold
 
 Ten runs of `signoff sim signoff/jiaseg.toml trim --corner ss_cold --samples 0 --out
-build/runs/rN -j 1`, nominal, on commit 06e0033. Other jobs shared the machine throughout.
+build/repro/rN -j 1`, nominal, on commit 7feb1de (the flattened bias reference and the primed
+shell). Runs r1 to r5 were started together in the background, and r6 to r10 by hand beside them,
+so that up to ten ngspice runs shared the 8 cores.
 
 | Run | Started | Environment | logic_nodes_reached | trim_code |
 |---|---|---|---|---|
-| r1 | three together in the background | as it comes | 24 | 210 |
-| r2 | three together in the background | as it comes | 24 | 210 |
-| r3 | three together in the background | as it comes | 24 | 210 |
-| r4 | two together in the background, beside the stability bench | as it comes | 24 | 210 |
-| r5 | two together in the background, beside the stability bench | as it comes | 24 | 210 |
-| r6 | by hand | one extra variable of 1,000 characters | 24 | 210 |
-| r7 | by hand | one extra variable of 10,000 characters | 24 | 210 |
-| r8 | by hand | one extra variable of 100,000 characters | 24 | 210 |
-| r9 | by hand | MALLOC_PERTURB_=165 | 24 | 210 |
-| r10 | by hand | 200 extra variables of 37 characters | 24 | 210 |
+| r1 to r5 | five together in the background | as it comes | 24 | 166 |
+| r6 | by hand, with r1 to r5 | one extra variable of 1,000 characters | 24 | 166 |
+| r7 | by hand, with r1 to r5 | one extra variable of 100,000 characters | 24 | 166 |
+| r8 | by hand, with r1 to r5 | MALLOC_PERTURB_=165 | 24 | 166 |
+| r9 | by hand | 200 extra variables of 37 characters | 24 | 166 |
+| r10 | by hand | an environment of six variables and an empty HOME | 24 | 166 |
 
-Every run gave iq_error_pct = 0.133 (iq_ma = 11.015) and idd_ma = 17.094.
+Every run gave iq_error_pct = 0.133 and idd_ma = 18.005. An earlier set of ten runs on commit
+06e0033, with the rppd-only reference, gave code 210 in every run, with the same kinds of start
+and environment.
 
 ## Settling and overdrive at ss_cold
 
-A copy of the trim bench's deck in the run folder (build/runs/hand/new_plain) saved the sense node
+These figures were taken on commit 06e0033, with the rppd-only reference, where the trim at ss_cold
+found code 210. A copy of the trim bench's deck in the run folder (build/runs/hand/new_plain) saved the sense node
 (xdut.sense, the bias block's sense), the reference (iref_trim, the bias block's ref), the
 comparator's strobe and its output, at -40 C, vdd 2.3 V and vddd 1.08 V. It trimmed to 210 as the
 ten runs did. The DAC changes on the rising clock edge, and the comparator strobes 250 ns later.
