@@ -1,4 +1,4 @@
-jiaseg isolation bench: off-segment gates at full drive against the constant-current threshold
+jiaseg isolation bench: off-segment gates and device stress at full drive in every setting
 
 .include $ROOT/spice/jiaseg.spice
 .include $ROOT/benches/tester.inc
@@ -22,6 +22,7 @@ save v(rf_out) v(drive) i(vpa) v(vdd) v(vddd) v(temp_sense) v(trim_done) v(trim_
 + v(logic0) v(logic1) v(logic2) v(logic3) v(logic4) v(logic5) v(logic6)
 + v(logic7) v(logic8) v(logic9) v(logic10) v(logic11) v(logic12) v(logic13)
 + v(xdut.xps.d0) v(xdut.xps.g0) v(xdut.xps.g1) v(xdut.xps.g2) v(xdut.xps.g3) i(vdcc) v(gcc)
++ v(xdut.drain)
 
 * TRIM AT 27 C
 * option temp is ignored inside a sourced script, so the changes of temperature around the trim
@@ -49,41 +50,72 @@ set threshold = "$&threshold"
 let threshold_mv = 1000 * threshold
 echo "threshold_mv = $&threshold_mv"
 
-set jump_cycles = 100
-set fall_cycles = 40
-source $root/benches/compression.ngs
+* FULL DRIVE
+* One fixed drive for every corner, the datasheet's maximum input power of 11 dBm, which lies above
+* the four-segment 1 dB compression drive of every corner (6.5 to 10.0 dBm). A small-signal step
+* first gives the reference, so that the bench shows the compression it reached and measures
+* nothing short of 1 dB.
+set period = 408.1632653e-12
+set drive_index = 0
+set drive_peak = 0
+set drive_time = 0
+set drive_cycles = 0
+let step_peak = sqrt(400 * 10^((-25 - 30) / 10))
+let step_cycles = 69
+source $root/benches/drive.ngs
+let window_start = $drive_time - 49 * $period
+meas tran small_output rms v(rf_out) from=$&window_start to=$drive_time
+let small_gain = 10 * log10(small_output^2 / 50) + 30 + 25
+set small_gain = "$&small_gain"
+let full_drive = 11
+let step_peak = sqrt(400 * 10^((full_drive - 30) / 10))
 
-* OFF SEGMENTS AT FULL DRIVE
-* One segment for 150 cycles, then two for 100, at the drive that compressed four segments by
-* 1 dB; the gate peaks are taken over the last 50 cycles. One segment needs a larger bus swing,
-* which settles slowly, as in the compression sweep. Without full drive nothing is measured.
-if $full_drive_found eq 1
-  let step_peak = sqrt(400 * 10^(($full_drive - 30) / 10))
-  let step_cycles = 150
-  let segments_on = 1
-  source $root/benches/segments.ngs
-  source $root/benches/drive.ngs
-  let window_start = $drive_time - 50 * $period
-  meas tran g1 max v(xdut.xps.g1) from=$&window_start to=$drive_time
-  meas tran g2 max v(xdut.xps.g2) from=$&window_start to=$drive_time
-  meas tran g3 max v(xdut.xps.g3) from=$&window_start to=$drive_time
-  let higher = (g1 + g2 + abs(g1 - g2)) / 2
-  let peak_one = (higher + g3 + abs(higher - g3)) / 2
-  set peak_one = "$&peak_one"
+* FOUR SEGMENTS
+let step_cycles = 150
+source $root/benches/drive.ngs
+let compression = $small_gain - (step_output_dbm - full_drive)
+set compression = "$&compression"
+echo "full_drive_dbm = $&full_drive"
+echo "full_drive_compression_db = $&compression"
+source $root/benches/stress.ngs
+set cascode_four = "$&cascode_vds"
+set segment_four = "$&segment_vdg"
 
-  let step_cycles = 100
-  let segments_on = 2
-  source $root/benches/segments.ngs
-  source $root/benches/drive.ngs
-  let window_start = $drive_time - 50 * $period
-  meas tran g2 max v(xdut.xps.g2) from=$&window_start to=$drive_time
-  meas tran g3 max v(xdut.xps.g3) from=$&window_start to=$drive_time
-  let peak_two = (g2 + g3 + abs(g2 - g3)) / 2
-  set peak_two = "$&peak_two"
-end
+* ONE SEGMENT
+* One segment needs a larger bus swing, which settles slowly, so it takes 150 cycles; the gate
+* peaks are taken over the last 50 cycles of each setting.
+let step_cycles = 150
+let segments_on = 1
+source $root/benches/segments.ngs
+source $root/benches/drive.ngs
+let window_start = $drive_time - 50 * $period
+meas tran g1 max v(xdut.xps.g1) from=$&window_start to=$drive_time
+meas tran g2 max v(xdut.xps.g2) from=$&window_start to=$drive_time
+meas tran g3 max v(xdut.xps.g3) from=$&window_start to=$drive_time
+let higher = (g1 + g2 + abs(g1 - g2)) / 2
+let peak_one = (higher + g3 + abs(higher - g3)) / 2
+set peak_one = "$&peak_one"
+source $root/benches/stress.ngs
+set cascode_one = "$&cascode_vds"
+set segment_one = "$&segment_vdg"
 
-* MARGIN
-if $full_drive_found eq 1
+* TWO SEGMENTS
+let step_cycles = 100
+let segments_on = 2
+source $root/benches/segments.ngs
+source $root/benches/drive.ngs
+let window_start = $drive_time - 50 * $period
+meas tran g2 max v(xdut.xps.g2) from=$&window_start to=$drive_time
+meas tran g3 max v(xdut.xps.g3) from=$&window_start to=$drive_time
+let peak_two = (g2 + g3 + abs(g2 - g3)) / 2
+set peak_two = "$&peak_two"
+source $root/benches/stress.ngs
+set cascode_two = "$&cascode_vds"
+set segment_two = "$&segment_vdg"
+
+* RESULTS
+* Nothing is printed below 1 dB of compression, since the bench then did not reach full drive.
+if $compression ge 1
   let peak_gate = ($peak_one + $peak_two + abs($peak_one - $peak_two)) / 2
   let margin = 1000 * ($threshold - peak_gate)
   let peak_one_mv = 1000 * $peak_one
@@ -91,6 +123,18 @@ if $full_drive_found eq 1
   echo "peak_off_gate_one_mv = $&peak_one_mv"
   echo "peak_off_gate_two_mv = $&peak_two_mv"
   echo "off_gate_margin_mv = $&margin"
+  let cascode_higher = ($cascode_one + $cascode_two + abs($cascode_one - $cascode_two)) / 2
+  let cascode_peak = (cascode_higher + $cascode_four + abs(cascode_higher - $cascode_four)) / 2
+  let segment_higher = ($segment_one + $segment_two + abs($segment_one - $segment_two)) / 2
+  let segment_peak = (segment_higher + $segment_four + abs(segment_higher - $segment_four)) / 2
+  echo "cascode_vds_one_v = $cascode_one"
+  echo "cascode_vds_two_v = $cascode_two"
+  echo "cascode_vds_four_v = $cascode_four"
+  echo "segment_vdg_one_v = $segment_one"
+  echo "segment_vdg_two_v = $segment_two"
+  echo "segment_vdg_four_v = $segment_four"
+  echo "cascode_vds_peak_v = $&cascode_peak"
+  echo "segment_vdg_peak_v = $&segment_peak"
 end
 .endc
 .end
