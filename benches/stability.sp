@@ -35,20 +35,34 @@ echo "run_temp_c = $&run_temp"
 * SETTINGS
 * Four, two and one segment in mission mode, then trim mode with the sense path on, the search
 * register holding the found code and the tester reference flowing.
+* Each setting runs twice, with the coil's model and with the former series model (7.2 ohm in
+* series, nothing across), and the post takes the lesser mu of the two at each frequency, so no
+* margin comes from the choice of coil model.
 sp dec 40 0.1g 10g
 wrdata sp_four.txt s_1_1 s_1_2 s_2_1 s_2_2
+source $root/benches/series_coil.ngs
+wrdata sp_four_series.txt s_1_1 s_1_2 s_2_1 s_2_2
+
 alter vheld10 pwl = [ 0 0 1 0 ]
 alter vheld11 pwl = [ 0 0 1 0 ]
 sp dec 40 0.1g 10g
 wrdata sp_two.txt s_1_1 s_1_2 s_2_1 s_2_2
+source $root/benches/series_coil.ngs
+wrdata sp_two_series.txt s_1_1 s_1_2 s_2_1 s_2_2
+
 alter vheld9 pwl = [ 0 0 1 0 ]
 sp dec 40 0.1g 10g
 wrdata sp_one.txt s_1_1 s_1_2 s_2_1 s_2_2
+source $root/benches/series_coil.ngs
+wrdata sp_one_series.txt s_1_1 s_1_2 s_2_1 s_2_2
+
 foreach link 9 10 11 12
   alter vheld$link pwl = [ 0 $&corner_vddd 1 $&corner_vddd ]
 end
 alter itest pwl = [ 0 0.6875m 1 0.6875m ]
 sp dec 40 0.1g 10g
 wrdata sp_trim.txt s_1_1 s_1_2 s_2_1 s_2_2
+source $root/benches/series_coil.ngs
+wrdata sp_trim_series.txt s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Least mu-factor of the stability bench over its settings."""
+"""Least mu-factor of the stability bench over its settings and both coil models."""
 
 import os
 import sys
@@ -35,7 +35,8 @@ def main(argv=None):
     directory = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
         runs = {setting: read_sp(os.path.join(directory, f"sp_{setting}.txt")) for setting in SETTINGS}
-        mu, setting, frequency = least_mu(runs)
+        series = {setting: read_sp(os.path.join(directory, f"sp_{setting}_series.txt")) for setting in SETTINGS}
+        mu, setting, frequency = least_mu(runs, series)
     except MeasurementError as error:
         print(f"stability bench: {error}", file=sys.stderr)
         return 1

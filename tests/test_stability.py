@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jiaseg.stability import least_mu, mu_factor, network
+from jiaseg.stability import least_mu, lesser_mu, mu_factor, network
 from jiaseg.waves import MeasurementError
 
 
@@ -89,3 +89,64 @@ def test_read_sp_short_band_fails():
     from jiaseg.bench_stability import read_sp
     with pytest.raises(MeasurementError):
         read_sp("tests/cases/sp_short_band.txt")
+
+
+# WORSE OF TWO COIL MODELS
+
+def test_lesser_mu_takes_the_worse_model_at_each_frequency_in_either_order():
+    frequency = np.array([1e9, 5e9])
+    first = matched_isolator(2)
+    first[0, 0, 1] = 0.1
+    first[1, 0, 1] = 0.4
+    second = matched_isolator(2)
+    second[0, 0, 1] = 0.3
+    second[1, 0, 1] = 0.2
+    for a, b in (((frequency, first), (frequency, second)), ((frequency, second), (frequency, first))):
+        at, mu = lesser_mu(a, b)
+        assert list(at) == [1e9, 5e9]
+        assert mu == pytest.approx([1 / 0.6, 1 / 0.8])
+
+
+def test_least_mu_judges_the_worse_model_in_either_order():
+    frequency = np.array([1e9, 5e9])
+    stable = matched_isolator(2)
+    stable[:, 0, 1] = 0.1
+    weak = matched_isolator(2)
+    weak[0, 0, 1] = 0.1
+    weak[1, 0, 1] = 0.45
+    for runs, others in (({"four": (frequency, stable)}, {"four": (frequency, weak)}),
+                         ({"four": (frequency, weak)}, {"four": (frequency, stable)})):
+        mu, setting, at = least_mu(runs, others)
+        assert (setting, at) == ("four", 5e9)
+        assert mu == pytest.approx(1 / 0.9)
+
+
+def test_lesser_mu_with_a_missing_model_fails():
+    frequency = np.array([1e9, 5e9])
+    with pytest.raises(MeasurementError):
+        lesser_mu((frequency, matched_isolator(2)), None)
+    with pytest.raises(MeasurementError):
+        lesser_mu(None, (frequency, matched_isolator(2)))
+
+
+def test_least_mu_with_a_setting_missing_from_one_model_fails():
+    frequency = np.array([1e9, 5e9])
+    run = (frequency, matched_isolator(2))
+    with pytest.raises(MeasurementError):
+        least_mu({"four": run, "two": run}, {"four": run})
+
+
+def test_lesser_mu_of_different_frequencies_fails():
+    with pytest.raises(MeasurementError):
+        lesser_mu((np.array([1e9, 5e9]), matched_isolator(2)), (np.array([1e9, 6e9]), matched_isolator(2)))
+
+
+def test_bench_post_without_the_series_runs_fails(tmp_path):
+    import shutil
+    from jiaseg.bench_stability import SETTINGS, main
+    for setting in SETTINGS:
+        shutil.copy("tests/cases/sp_matched_gain.txt", tmp_path / f"sp_{setting}.txt")
+    assert main([str(tmp_path)]) == 1
+    for setting in SETTINGS:
+        shutil.copy("tests/cases/sp_matched_gain.txt", tmp_path / f"sp_{setting}_series.txt")
+    assert main([str(tmp_path)]) == 0

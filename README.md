@@ -88,11 +88,13 @@ reason and best figure. The datasheet is doc/datasheet.md.
 | Bias | spice/jiaseg_bias.spice | beta multiplier over rppd and rsil in series (flat over temperature) with start-up, monotonic current-steering 8-bit DAC, diode replica at 3/40 of the stage's current, driver bias, two rsil sense resistors |
 | Comparator | spice/jiaseg_comparator.spice | clocked StrongARM, NOR latch, enable, output on vddd |
 | Level shifter | spice/jiaseg_level_shifter.spice | vddd to vdd, cross-coupled with 16:1 pull-downs |
-| Output match | spice/jiaseg_lmatch.spice | 4.7 nH coil with Q = 10 at 2.45 GHz, 15 pF DC block, 2 kohm bleed, supply decoupling |
+| Output match | spice/jiaseg_lmatch.spice | 4.7 nH coil with Q = 10 at 2.45 GHz (2.6 ohm DC, 1.13 kohm across), 15 pF DC block, 2 kohm bleed, supply decoupling |
 | Top level | spice/jiaseg.spice | wires only |
 | Trim logic | rtl/jiaseg_trim.sv | search, code mux, segment decode, trim_done, trim_fault |
 
-The coil is a lumped element with its series loss and sits outside the drawn core.
+The coil is a lumped element outside the drawn core. Its model carries the DC resistance of a
+TopMetal2 spiral and the rest of its loss across it, and the stability bench also judges the
+former series model.
 
 The trim logic is placed and routed by the kit's stock OpenROAD flow (flow/config.mk, with the
 tester's 2 MHz clock and I/O budgets in flow/jiaseg_trim.sdc), and its testbench runs on both the
@@ -149,7 +151,7 @@ reduces the waveforms.
 | trim | trim at the corner; trimmed code held; code 128 held | iq_error_pct, iq_untrimmed_error_pct, idd_ma |
 | dac | every code at 2.3 V, bias block alone | falling_steps |
 | trimsplit | the trim error taken apart at held codes (doc/trim_budget.md) | iq_cross_error_pct and its parts |
-| stability | trim at 27 C; S-parameters from 0.1 to 10 GHz with four, two and one segments and in trim mode | mu_min, with its frequency and setting |
+| stability | trim at 27 C; S-parameters from 0.1 to 10 GHz with four, two and one segments and in trim mode, each with the coil's model and the former series model | mu_min, the lesser of the two models, with its frequency and setting |
 | startup | 100 us ramp of every supply at code 128, counted from 90% of every supply | settle_us |
 | stage | the drawn power stage alone, extracted, its bus driven through the driver's 40 ohm and 10 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |
