@@ -302,13 +302,17 @@ findings 15 to 20 in their order, and row 33 its minor findings.
      - P1dB at ss_hot had one recorded attempt aimed at it (11.50 dBm in the CI run of commit
        432945b).
      - serious
-     - Not made yet. With the bias of rows 27 and 28 it reads 11.79 dBm (rf bench at ss_hot, hand
-       run on the bias change); the row stays in signoff/pending.
+     - Three more records (doc/attempts, p1db attempts 4 to 6). A 25 ohm driver pull-up with the
+       new coil model meets it at ss_hot (13.13 dBm) but breaks driver_gate_drain at ff_hot
+       (3.18 V), so the driver was left at 40 ohm. With the new coil alone it reads 11.99 dBm
+       (rf bench at ss_hot, run p1db5r_ss_hot); the row stays in signoff/pending.
      - rf bench, row p1db at every corner
    * - 30
      - The coil's Q of 10 at 2.45 GHz sat wholly in its DC path (7.2 ohm in series).
      - serious
-     - Not made yet.
+     - The coil carries the 2.6 ohm of a TopMetal2 spiral at 105 C and 1.13 kohm across it, Q 10.00
+       at 2.45 GHz. The stability bench judges the lesser mu of this and the series model: 1.0261
+       at tt and 1.0211 at ss_hot, trim mode, 10 GHz (runs stab_tt and stab_ss_hot).
      - rf bench at ss_hot, stability bench
    * - 31
      - The PAE ratio had two records, and a bound from the design's own currents puts it near 1.2.

@@ -267,3 +267,19 @@ the same figures to four digits with it.
 The trim ended its transient at a stop and then cleared it with `delete all`, which also clears the
 deck's save list, so the RF transient after it saved every node of the macro. The trim's transient
 now ends at 5.6 us without a stop.
+
+## The compression sweep stopped short of the post's 1 dB point
+
+With the new coil model and the present driver, the rf bench at ss_hot (run p1db5_ss_hot) printed
+no P1dB. The deck steers the sweep by rms output, which holds the harmonics, and stopped falling
+at 0.84 dB of compression by that measure, while the post's fundamental read 1.00 dB at the same
+step, so the sweep had no point under 1 dB. The sweep now falls until it is under 0.6 dB, which
+costs at most one 60-cycle step.
+
+## A lower driver pull-up broke the driver's gate-drain row
+
+A 25 ohm pull-up with 20 pF of coupling gave the driver enough headroom at 2.3 V (p1db 12.85 dBm,
+and 13.13 dBm with the new coil, at ss_hot), but cost 0.9 dB of gain. The sweep then needs about
+1 dB more input, the slice's gate swings further below ground while its drain reaches 2.7 V, and
+the gate-drain peak at ff_hot rose from 2.61 V to 3.18 V against the card's 3.0 V (runs
+p1db4_ff_hot and p1db6_ff_hot). The driver was left at 40 ohm (doc/attempts, p1db attempts 4 and 6).
