@@ -33,3 +33,6 @@ and stab_ss_hot on commit 39cfce6, with the lesser mu of this and the series mod
 The new model gives the lesser mu at 56 of the 81 frequencies, 0.1 to 2.4 GHz, where its Q is
 higher than the series model's. The least mu falls at 10 GHz with the series model, whose Q
 there is 41 against 3.7.
+
+The trim bench at tt on commit 1e32565 (run trim_tt, ten samples) gives an idle current of
+18.99 mA with this coil, against the limit of 20 mA.
