@@ -317,7 +317,9 @@ findings 15 to 20 in their order, and row 33 its minor findings.
    * - 31
      - The PAE ratio had two records, and a bound from the design's own currents puts it near 1.2.
      - serious
-     - Not made yet; the row stays in signoff/pending.
+     - A third record (doc/attempts, PAE ratio attempt 3) works the bound from runs at tt: at most
+       about 1.01, and about 1.1 with more of the idle current in the stage; a trial at an 11.8 mA
+       target read 0.69 against 0.66 and was not kept. The row stays in signoff/pending.
      - rf bench, row pae_backoff_ratio at every corner
    * - 32
      - CI took 51 minutes on 8 cores; the isolation and model benches repeat the compression sweep.
