@@ -326,12 +326,16 @@ findings 15 to 20 in their order, and row 33 its minor findings.
      - serious
      - In part: the trim's transient no longer ends at a stop cleared by delete all, which had also
        cleared the decks' save lists, so the RF transients no longer save every node of the macro.
-       The isolation bench still repeats the sweep.
+       The isolation bench drives at a fixed 11 dBm, above every corner's compression drive, with
+       one settled step per setting instead of the sweep. The model bench still repeats the
+       macro's sweep, which is its transistor figure.
      - README run times from the CI run
    * - 33
      - Minor: the cascode's and segment's peak voltages had no row; the bias feed and Rb were sized
        for the benches' steps; doc/crossings.md and doc/trim_budget.md predated the bias.
      - minor
-     - doc/crossings.md and doc/trim_budget.md were rerun on the flattened bias. The stress rows and
-       the bias feed are not made yet.
-     - doc/crossings.md, doc/trim_budget.md
+     - doc/crossings.md and doc/trim_budget.md were rerun on the flattened bias. Own rows
+       cascode_drain_source and segment_drain_gate hold the always-on segment's peaks with one, two
+       and four segments at the isolation bench's 11 dBm. The bias feed and Rb are not resized yet.
+     - doc/crossings.md, doc/trim_budget.md; isolation bench, rows cascode_drain_source and
+       segment_drain_gate at every corner

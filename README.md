@@ -147,7 +147,7 @@ reduces the waveforms.
 | Bench | What it runs | Figures |
 |---|---|---|
 | rf | trim at 27 C; small signal at -25 dBm; four segments from past compression down in 0.5 dB steps; four and two segments in steps that bracket the output 9 dB under P1dB | gain_db, p1db_dbm, de_p1db_pct, pae_p1db_pct, hd2_p1db_dbc, both back-off gains and PAEs, pae_ratio, peak device voltages |
-| isolation | trim at 27 C; threshold sweep of a segment device; the same sweep to full drive; one and two segments at that drive | off_gate_margin_mv, printed only when full drive was found |
+| isolation | trim at 27 C; threshold sweep of a segment device; a small-signal step, then four, one and two segments at a fixed 11 dBm, one settled step each | off_gate_margin_mv and the on segment's cascode_vds_peak_v and segment_vdg_peak_v over the three settings, printed only when 11 dBm compressed four segments by 1 dB or more |
 | trim | trim at the corner; trimmed code held; code 128 held | iq_error_pct, iq_untrimmed_error_pct, idd_ma |
 | dac | every code at 2.3 V, bias block alone | falling_steps |
 | trimsplit | the trim error taken apart at held codes (doc/trim_budget.md) | iq_cross_error_pct and its parts |

@@ -283,3 +283,12 @@ and 13.13 dBm with the new coil, at ss_hot), but cost 0.9 dB of gain. The sweep 
 1 dB more input, the slice's gate swings further below ground while its drain reaches 2.7 V, and
 the gate-drain peak at ff_hot rose from 2.61 V to 3.18 V against the card's 3.0 V (runs
 p1db4_ff_hot and p1db6_ff_hot). The driver was left at 40 ohm (doc/attempts, p1db attempts 4 and 6).
+
+## The planted start-up fault stopped applying
+
+The clean-clone CI run of commit 629a2ae ended SIGNOFF FAIL, in 3343 s with helper runs beside it,
+because the planted fault startup_injector_grounded is a patch against the bias block's lines and
+its hunk no longer matched the flattened reference (patch exited with 1). Every row of that run
+had its figure, and the two other planted faults were caught. The patch now follows the present
+lines; applied to a copy, it held the reference off and the startup bench read 70 us at tt and
+ff_cold against the row's 20 us (hand run of `signoff sim ... startup` on the patched copy).
