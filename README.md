@@ -20,41 +20,43 @@ temperature and supply range.
 
 ## Results
 
-The table is the signoff table of `bash .ci/run` on a clean clone of commit 432945b with an empty
-HOME, at every corner of the specification and with ten mismatch samples where a row asks for
-them. Every bench that holds the power stage simulated its extraction (layout/extract.py); the
-driver, bias, comparator, level shifters and match are schematics with junction areas and
-estimated wire loads, which signoff marks as "schematic" for the whole run. The run exited 0 with
-SIGNOFF OPEN for both configurations, every failure listed in signoff/pending, and all four planted
-faults caught (see Run times below).
+The table gives the figures of the clean-clone `bash .ci/run` of commit 3d64df6 with an empty HOME
+(shared/ beside it), read from its run folders, at every corner of the specification and with ten
+mismatch samples where a row asks for them. That run had not finished its planted faults and the
+stage's configuration when this table was written, so its verdict and wall time are not given
+here; the run before it, of commit 629a2ae, ended SIGNOFF FAIL in 3343 s because the planted
+start-up fault no longer applied (doc/failures.md), with every row measured. The flow and logic
+rows are those of the run of 629a2ae. Every bench that holds the power stage simulated its
+extraction (layout/extract.py); the driver, bias, comparator, level shifters and match are
+schematics with junction areas and estimated wire loads.
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 14.52 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 11.50 | dBm | ss_hot | extracted stage | missed (14.00 at ff_hot, 14.46 at ss_cold, 16.01 at ff_cold) |
-| de_p1db | at least 28 | 12.59 | % | ss_hot | extracted stage | missed (best 21.19 at ff_cold, 18.30 at tt) |
-| pae_backoff_ratio | at least 1.4 | -0.06 | | ss_hot | extracted stage | missed (0.66 at tt, best 0.82 at ff_cold) |
-| off_gate_margin | at least 100 | 383.0 | mV | ff_hot | extracted stage | met |
-| iq_trimmed | at most 10 | 4.00 | % | ff_cold sample 1 | extracted stage | met |
-| iq_untrimmed | no limit | 53.6 | % | ff_hot sample 4 | extracted stage | reported (stretch) |
-| idle_current | at most 20 | 18.96 | mA | tt | extracted stage | met |
-| startup | at most 20 | 9.51 | us | ss_hot | extracted stage | met |
-| mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz | extracted stage | met |
-| model_p1db | at most 0.7 | 0.17 | dB | ss_hot | model against extracted stage | met |
-| logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
-| flow_violations | at most 0 | 0 | | flow | routed netlist | met |
-| flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
-| flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
-| hd2_p1db | at most -30 | -15.36 | dBc | ss_hot | extracted stage | missed (stretch) |
-| pae_p1db_tt | at least 35 | 14.10 | % | tt | extracted stage | missed (stretch) |
-| driver_gate_drain (own row) | at most 3.0 | 2.61 | V | ff_hot | extracted stage | met |
-| switch_gate_bulk (own row) | at most 3.0 | 2.29 | V | ff_hot | extracted stage | met |
-| dac_monotonic (own row) | at most 0 | 0 | | every corner, 2.3 V, -40 and 105 C | schematic (bias alone) | met |
-| flow_gate_level (own row) | at most 0 | 0 | | tt | routed netlist | met |
+| function_tt | at least 13 | 14.95 | dBm | tt | extracted stage | met |
+| p1db | at least 13 | 11.99 | dBm | ss_hot | extracted stage | missed (14.64 at ss_cold, 14.70 at ff_hot, 16.46 at ff_cold) |
+| de_p1db | at least 28 | 13.57 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 22.78 at ff_cold, 19.60 at tt) |
+| pae_backoff_ratio | at least 1.4 | -0.11 | | ss_hot | extracted stage | missed (0.66 at tt, best 0.83 at ff_cold) |
+| off_gate_margin | at least 100 | 379.4 | mV | ff_hot | extracted stage | met |
+| iq_trimmed | at most 10 | 6.95 | % | ff_cold sample 9 | extracted stage | met |
+| idle_current | at most 20 | 18.99 | mA | tt | extracted stage | met |
+| startup | at most 20 | 9.54 | us | worst corner | extracted stage | met |
+| mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz, trim mode, series coil model | extracted stage | met |
+| model_p1db | at most 0.7 | 0.19 | dB | worst corner | model against extracted stage | met |
+| logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met (run of 629a2ae) |
+| flow_violations | at most 0 | 0 | | flow | routed netlist | met (run of 629a2ae) |
+| flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met (run of 629a2ae) |
+| flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met (run of 629a2ae) |
+| driver_gate_drain (own row) | at most 3.0 | 2.70 | V | ff_hot | extracted stage | met |
+| cascode_drain_source (own row) | at most 3.0 | 2.87 | V | ff_cold | extracted stage | met |
+| segment_drain_gate (own row) | at most 3.0 | 2.12 | V | ff_cold | extracted stage | met |
+| iq_held (own row) | at most 10 | 2.41 | % | ss_cold | extracted stage | met |
 
-Four-segment small-signal gain in the same run: 7.4 dB at tt, 3.9 dB at ss_hot, 8.2 dB at ss_cold,
-5.9 dB at ff_hot and 10.3 dB at ff_cold. The trim codes found over corners and samples ran from 47
-to 221. The crossings of the corners in doc/crossings.md were run with the earlier bias block.
+The held-code rows and the trim: every bench that trims at 27 C printed trim_temp_c = 27, and the
+nominal codes were 124 at tt, 172 at both ss_hot and ss_cold, and 80 at both ff_hot and ff_cold.
+The trim bench's codes over corners and samples ran from 66 to 184. Four-segment small-signal gain:
+7.4 dB at tt, 3.6 dB at ss_hot, 9.0 dB at ss_cold, 5.4 dB at ff_hot and 10.6 dB at ff_cold. The
+isolation bench's 11 dBm compressed four segments by 1.36 dB at ff_hot and by 2.1 to 4.5 dB at the
+other corners. The crossings in doc/crossings.md were run on commit 7feb1de.
 
 The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png). In the
 same CI run, `signoff run signoff/jiaseg_power_stage.toml` found no DRC error and caught the planted
@@ -172,16 +174,13 @@ make flow   # the trim logic through the OpenROAD flow into build/flow, its figu
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times, from the CI run named above: the whole run took 3074 s (51 minutes) on 8 cores, against
-an aim of 30 minutes, and for its first half two record runs of one core each (make curves and make
-model-curves) shared the machine. The macro's configuration took 2486 s for its rows and 437 s
-for its faults, the stage's 84 s for its row on the extracted stage. In that run the rf bench took
-487 s of one core at tt (577 to 813 s at the other corners), the isolation bench 381 s at tt and
-the model bench 672 s at tt, against a budget of 6 minutes; alone at tt the rf bench took 393 s
-(hand run before the CI run, with three other jobs on the machine). Each bench trims for about
-50 s at steps of up to 1 ns; the RF part then needs steps long enough for the bias to settle
-after each change in drive (doc/failures.md). Not met: the 30 minute aim for CI and the 6 minute
-budget for the rf, isolation and model benches.
+Run times: the clean-clone run of commit 629a2ae took 3343 s (56 minutes) on 8 cores, against an
+aim of 30 minutes, with up to three helper jobs of one to three ngspice runs each on the machine
+beside it. In that run the rf bench took 465 to 739 s of one core, the isolation bench (then still
+repeating the sweep) 356 to 975 s and the model bench 505 to 672 s, against a budget of 6 minutes,
+each read from its run folder's file times. The isolation bench now drives one fixed step per
+setting, and took 320 s alone at tt by hand before that change. Not met: the 30 minute aim for CI
+and the 6 minute budget for the rf, isolation and model benches.
 
 ## Packages
 
