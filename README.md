@@ -22,9 +22,9 @@ temperature and supply range.
 
 The table gives the figures of the clean-clone `bash .ci/run` of commit 3d64df6 with an empty HOME
 (shared/ beside it), read from its run folders, at every corner of the specification and with ten
-mismatch samples where a row asks for them. That run had not finished its planted faults and the
-stage's configuration when this table was written, so its verdict and wall time are not given
-here; the run before it, of commit 629a2ae, ended SIGNOFF FAIL in 3343 s because the planted
+mismatch samples where a row asks for them. Its macro configuration ended SIGNOFF OPEN, every failure in
+signoff/pending, with the spec rows in 2208 s and all three planted faults caught in 524 s; the
+stage's configuration and the run's wall time had not finished when this was written; the run before it, of commit 629a2ae, ended SIGNOFF FAIL in 3343 s because the planted
 start-up fault no longer applied (doc/failures.md), with every row measured. The flow and logic
 rows are those of the run of 629a2ae. Every bench that holds the power stage simulated its
 extraction (layout/extract.py); the driver, bias, comparator, level shifters and match are
