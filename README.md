@@ -24,7 +24,8 @@ The table gives the figures of the clean-clone `bash .ci/run` of commit 3d64df6 
 (shared/ beside it), read from its run folders, at every corner of the specification and with ten
 mismatch samples where a row asks for them. Its macro configuration ended SIGNOFF OPEN, every failure in
 signoff/pending, with the spec rows in 2208 s and all three planted faults caught in 524 s; the
-stage's configuration and the run's wall time had not finished when this was written; the run before it, of commit 629a2ae, ended SIGNOFF FAIL in 3343 s because the planted
+stage's configuration ended SIGNOFF OPEN (the 'tool:' LVS row), and the run exited 0 in 2920 s
+(49 minutes) on 8 cores with no other job on the machine; the run before it, of commit 629a2ae, ended SIGNOFF FAIL in 3343 s because the planted
 start-up fault no longer applied (doc/failures.md), with every row measured. The flow and logic
 rows are those of the run of 629a2ae. Every bench that holds the power stage simulated its
 extraction (layout/extract.py); the driver, bias, comparator, level shifters and match are
@@ -174,7 +175,7 @@ make flow   # the trim logic through the OpenROAD flow into build/flow, its figu
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit 629a2ae took 3343 s (56 minutes) on 8 cores, against an
+Run times: the clean-clone run of commit 3d64df6 took 2920 s (49 minutes), and that of 629a2ae 3343 s (56 minutes) on 8 cores, against an
 aim of 30 minutes, with up to three helper jobs of one to three ngspice runs each on the machine
 beside it. In that run the rf bench took 465 to 739 s of one core, the isolation bench (then still
 repeating the sweep) 356 to 975 s and the model bench 505 to 672 s, against a budget of 6 minutes,
