@@ -1,3 +1,9 @@
+* MAXIMUM INPUT POWER
+* The datasheet's maximum input power (available power of the 50 ohm source, dBm). It lies at or
+* above the four-segment 1 dB compression drive of every corner, so every device-stress row is held
+* at a drive the part may see at any corner (isolation bench).
+.csparam max_input_dbm=11
+
 * STEPPED DRIVE
 * Forty sines in series between drive and ground. Each is armed while the run is paused and starts
 * on a whole cycle with its step's increment, so the drive changes amplitude without a phase step.

@@ -22,7 +22,7 @@ save v(rf_out) v(drive) i(vpa) v(vdd) v(vddd) v(temp_sense) v(trim_done) v(trim_
 + v(logic0) v(logic1) v(logic2) v(logic3) v(logic4) v(logic5) v(logic6)
 + v(logic7) v(logic8) v(logic9) v(logic10) v(logic11) v(logic12) v(logic13)
 + v(xdut.xps.d0) v(xdut.xps.g0) v(xdut.xps.g1) v(xdut.xps.g2) v(xdut.xps.g3) i(vdcc) v(gcc)
-+ v(xdut.drain)
++ v(xdut.drain) v(xdut.xdrv.gi0) v(xdut.xdrv.dout) v(xdut.xps.sg0) v(xdut.xps.pw0) v(xdut.gbus)
 
 * TRIM AT 27 C
 * option temp is ignored inside a sourced script, so the changes of temperature around the trim
@@ -37,10 +37,10 @@ option temp=$corner_temp
 * CONSTANT-CURRENT THRESHOLD
 * 100 nA times W/L at the quiescent drain voltage of the segments, before the RF transient.
 op
+let run_temp = 27 + (v(temp_sense) - 1) / 1m
+source $root/benches/temp_return.ngs
 let iq_held_error = 100 * abs(-i(vpa) / 11m - 1)
 echo "iq_held_error_pct = $&iq_held_error"
-let run_temp = 27 + (v(temp_sense) - 1) / 1m
-echo "run_temp_c = $&run_temp"
 let drain = v(xdut.xps.d0)
 alter vdcc dc = $&drain
 dc vgcc 0.2 1.2 2m
@@ -51,10 +51,10 @@ let threshold_mv = 1000 * threshold
 echo "threshold_mv = $&threshold_mv"
 
 * FULL DRIVE
-* One fixed drive for every corner, the datasheet's maximum input power of 11 dBm, which lies above
-* the four-segment 1 dB compression drive of every corner (6.5 to 10.0 dBm). A small-signal step
-* first gives the reference, so that the bench shows the compression it reached and measures
-* nothing short of 1 dB.
+* One fixed drive for every corner, the datasheet's maximum input power (max_input_dbm, in
+* benches/drive.inc), which lies at or above the four-segment 1 dB compression drive of every
+* corner. A small-signal step first gives the reference, so that the bench shows the compression
+* it reached and measures nothing short of 1 dB.
 set period = 408.1632653e-12
 set drive_index = 0
 set drive_peak = 0
@@ -67,7 +67,7 @@ let window_start = $drive_time - 49 * $period
 meas tran small_output rms v(rf_out) from=$&window_start to=$drive_time
 let small_gain = 10 * log10(small_output^2 / 50) + 30 + 25
 set small_gain = "$&small_gain"
-let full_drive = 11
+let full_drive = max_input_dbm
 let step_peak = sqrt(400 * 10^((full_drive - 30) / 10))
 
 * FOUR SEGMENTS
@@ -80,6 +80,9 @@ echo "full_drive_compression_db = $&compression"
 source $root/benches/stress.ngs
 set cascode_four = "$&cascode_vds"
 set segment_four = "$&segment_vdg"
+set driver_four = "$&driver_vgd"
+set switch_four = "$&switch_vgb"
+set gbus_four = "$&gbus_min"
 
 * ONE SEGMENT
 * One segment needs a larger bus swing, which settles slowly, so it takes 150 cycles; the gate
@@ -98,6 +101,9 @@ set peak_one = "$&peak_one"
 source $root/benches/stress.ngs
 set cascode_one = "$&cascode_vds"
 set segment_one = "$&segment_vdg"
+set driver_one = "$&driver_vgd"
+set switch_one = "$&switch_vgb"
+set gbus_one = "$&gbus_min"
 
 * TWO SEGMENTS
 let step_cycles = 100
@@ -112,6 +118,9 @@ set peak_two = "$&peak_two"
 source $root/benches/stress.ngs
 set cascode_two = "$&cascode_vds"
 set segment_two = "$&segment_vdg"
+set driver_two = "$&driver_vgd"
+set switch_two = "$&switch_vgb"
+set gbus_two = "$&gbus_min"
 
 * RESULTS
 * Nothing is printed below 1 dB of compression, since the bench then did not reach full drive.
@@ -135,6 +144,24 @@ if $compression ge 1
   echo "segment_vdg_four_v = $segment_four"
   echo "cascode_vds_peak_v = $&cascode_peak"
   echo "segment_vdg_peak_v = $&segment_peak"
+  let driver_higher = ($driver_one + $driver_two + abs($driver_one - $driver_two)) / 2
+  let driver_peak = (driver_higher + $driver_four + abs(driver_higher - $driver_four)) / 2
+  let switch_higher = ($switch_one + $switch_two + abs($switch_one - $switch_two)) / 2
+  let switch_peak = (switch_higher + $switch_four + abs(switch_higher - $switch_four)) / 2
+  let gbus_lower = ($gbus_one + $gbus_two - abs($gbus_one - $gbus_two)) / 2
+  let gbus_least = (gbus_lower + $gbus_four - abs(gbus_lower - $gbus_four)) / 2
+  echo "driver_vgd_one_v = $driver_one"
+  echo "driver_vgd_two_v = $driver_two"
+  echo "driver_vgd_four_v = $driver_four"
+  echo "switch_vgb_one_v = $switch_one"
+  echo "switch_vgb_two_v = $switch_two"
+  echo "switch_vgb_four_v = $switch_four"
+  echo "gbus_min_one_v = $gbus_one"
+  echo "gbus_min_two_v = $gbus_two"
+  echo "gbus_min_four_v = $gbus_four"
+  echo "driver_vgd_peak_v = $&driver_peak"
+  echo "switch_vgb_peak_v = $&switch_peak"
+  echo "gbus_min_v = $&gbus_least"
 end
 .endc
 .end

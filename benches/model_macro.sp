@@ -31,6 +31,9 @@ option temp=$corner_temp
 set jump_cycles = 150
 set fall_cycles = 60
 source $root/benches/compression.ngs
+meas tran run_sense avg v(temp_sense) from=0 to=$small_end
+let run_temp = 27 + (run_sense - 1) / 1m
+source $root/benches/temp_return.ngs
 
 * RESULTS
 let psupply = -(v(vdd) * i(vdd) + v(vdd_pa) * i(vpa) + v(vddd) * i(vddd))

@@ -36,12 +36,14 @@ source $root/benches/compression.ngs
 meas tran iq_held avg i(vpa) from=0 to=$small_end
 meas tran run_sense avg v(temp_sense) from=0 to=$small_end
 let run_temp = 27 + (run_sense - 1) / 1m
-echo "run_temp_c = $&run_temp"
+source $root/benches/temp_return.ngs
 let iq_held_error = 100 * abs(-iq_held / 11m - 1)
 echo "iq_held_error_pct = $&iq_held_error"
 
-* DEVICE STRESS
-* Peaks over the whole four-segment sweep, which starts past 1 dB of compression.
+* DEVICE STRESS OVER THE SWEEP, FOR INFORMATION
+* Peaks over the whole four-segment sweep, whose top step depends on the corner's gain. The rows
+* hold the stress at the datasheet's maximum input power in the isolation bench; these are printed
+* under other names so that the two can be compared.
 let driver_dg = v(xdut.xdrv.dout) - v(xdut.xdrv.gi0)
 let driver_gd = v(xdut.xdrv.gi0) - v(xdut.xdrv.dout)
 let switch_gb = v(xdut.xps.sg0) - v(xdut.xps.pw0)
@@ -55,11 +57,11 @@ meas tran cascode_vds max cascode_ds from=$small_end to=$sweep_end
 meas tran cascode_vdg max cascode_dg from=$small_end to=$sweep_end
 meas tran segment_vdg max segment_dg from=$small_end to=$sweep_end
 let driver_gate_drain = (driver_vdg + driver_vgd + abs(driver_vdg - driver_vgd)) / 2
-echo "driver_vgd_peak_v = $&driver_gate_drain"
-echo "switch_vgb_peak_v = $&switch_vgb"
-echo "cascode_vds_peak_v = $&cascode_vds"
-echo "cascode_vdg_peak_v = $&cascode_vdg"
-echo "segment_vdg_peak_v = $&segment_vdg"
+echo "sweep_driver_vgd_peak_v = $&driver_gate_drain"
+echo "sweep_switch_vgb_peak_v = $&switch_vgb"
+echo "sweep_cascode_vds_peak_v = $&cascode_vds"
+echo "sweep_cascode_vdg_peak_v = $&cascode_vdg"
+echo "sweep_segment_vdg_peak_v = $&segment_vdg"
 
 * BACK-OFF, FOUR SEGMENTS
 * The target is the output 9 dB under the rough P1dB.

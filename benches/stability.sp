@@ -27,10 +27,10 @@ option temp=$corner_temp
 
 * QUIESCENT CURRENT WITH THE HELD CODE
 op
+let run_temp = 27 + (v(temp_sense) - 1) / 1m
+source $root/benches/temp_return.ngs
 let iq_held_error = 100 * abs(-i(vpa) / 11m - 1)
 echo "iq_held_error_pct = $&iq_held_error"
-let run_temp = 27 + (v(temp_sense) - 1) / 1m
-echo "run_temp_c = $&run_temp"
 
 * SETTINGS
 * Four, two and one segment in mission mode, then trim mode with the sense path on, the search

@@ -13,6 +13,7 @@ rsource rf_in 0 50
 
 .control
 save v(xdut.vg) v(xdut.xbias.pbias) v(xdut.vdrv) v(xdut.xbias.degeneration) v(vdd_pa) v(vdd) v(vddd)
++ v(xdut.xbias.start)
 
 * FINAL LEVELS
 op
@@ -34,7 +35,17 @@ alter vsel1 pwl = [ 0 0 100u $&vddd_final ]
 alter vrst pwl = [ 0 0 100u 0 100.1u $&vddd_final ]
 alter vtrim pwl = [ 0 0 1 0 ]
 alter itest pwl = [ 0 0 1 0 ]
-tran 10n 160u 0 10n
+* Steps of up to 50 ns read the settling time within 25 ns of 10 ns steps (hand runs at tt).
+tran 10n 160u 0 50n
+* START-UP NODE AFTER SETTLING
+* In normal operation xnsense sinks the start-up pull-up in triode, so the start node sits a few
+* tens of millivolts above the degeneration node and the kick device is off. A start node that
+* settles high would keep the kick on and the reference high while the settling time looks right.
+meas tran start_settled avg v(xdut.xbias.start) from=150u to=160u
+meas tran degeneration_settled avg v(xdut.xbias.degeneration) from=150u to=160u
+let start_over = 1000 * (start_settled - degeneration_settled)
+echo "start_v = $&start_settled"
+echo "start_over_degeneration_mv = $&start_over"
 * the post script counts settling from the moment every supply is past 90% of its final value
 wrdata startup.txt v(xdut.vg) v(xdut.xbias.pbias) v(xdut.vdrv) v(xdut.xbias.degeneration)
 + v(vdd_pa) v(vdd) v(vddd)

@@ -17,8 +17,10 @@ save i(vpa) i(vdd) i(vddd) v(vddd) v(trim_done) v(trim_fault)
 * TRIM, THEN THE FOUND CODE
 * One transient, since the co-simulated logic cannot restart in a second one. The tester holds
 * the found code from 6.5 us; the quiescent current is taken over the last 0.2 us of 7.6 us.
+* Steps are held under 20 ns rather than 1 ns: the code, the held current and the mid-scale current
+* read the same (hand runs at tt, sample 1) in two thirds of the time.
 stop when time > 7.6u
-tran 1n 8.6u 0 1n
+tran 1n 8.6u 0 20n
 source $root/benches/logic_check.ngs
 let high = v(vddd)[0] / 2
 meas tran done find v(trim_done) at=6.6u
