@@ -38,9 +38,14 @@ set iq_most = 0
 foreach temperature -40 -25 -10 5 20 35 50 65 80 95 105
   option temp=$temperature
   op
+  let point_temp = 27 + (v(temp_sense) - 1) / 1m
+  if abs(point_temp - $temperature) gt 0.5
+    echo "iq_temp: the point asked at $temperature C ran at $&point_temp C, so this bench prints no figure"
+    quit 1
+  end
   let iq_ma = -1000 * i(vpa)
-  echo "iq_temp: $temperature C, $&iq_ma mA"
-  echo "$temperature $&iq_ma" >> iq_temp.txt
+  echo "iq_temp: $&point_temp C, $&iq_ma mA"
+  echo "$&point_temp $&iq_ma" >> iq_temp.txt
   if iq_ma lt $iq_least
     set iq_least = "$&iq_ma"
   end

@@ -222,7 +222,7 @@ def curves_table(summary, source):
 def iq_table(points, code, source):
     lines = [f"From {source}, with code {code} held.", "",
              "| Temperature (C) | Quiescent current (mA) |", "|---|---|"]
-    lines += [f"| {temperature:g} | {current:.2f} |" for temperature, current in points]
+    lines += [f"| {temperature:.1f} | {current:.2f} |" for temperature, current in points]
     return lines
 
 

@@ -54,7 +54,7 @@ def test_generator_fills_every_block_and_draws_both_plots(tmp_path):
     assert "old" not in text
     assert "| p1db | tt | 14.25 | dBm | extracted |" in text
     assert "| 2 | 4.00 | 9.00 | 15.00 | 12.00 |" in text
-    assert "| 80 | 12.50 |" in text
+    assert "| 80.0 | 12.50 |" in text
     assert "with code 93 held" in text
     assert text.count("written by jiaseg/datasheet.py") == 3
     height, width = imread(tmp_path / "images" / datasheet.CURVES_PNG).shape[:2]

@@ -34,3 +34,69 @@ ss_hot with wcs passives), because I0 follows the degeneration resistance, and b
 inside the range. The no-signal supply current passes 20 mA at 105 C with 2.3 V and bcs passives in
 both process corners, where the specification sets no limit. The rf bench, whose P1dB misses at
 ss_hot, was not run at the crossings.
+
+## Held code at skewed process, split resistors and split supplies
+
+The product trims its bias code once, at 27 C and 2.5 V, and holds it. The own row iq_held asks
+the four-segment quiescent current with that code within 10% of 11 mA at every corner. We ran it
+at three crossings that the corners above leave out:
+
+- The kit's skewed transistors: mos_sf (slow n, fast p) and mos_fs, sections of both
+  cornerMOShv.lib and cornerMOSlv.lib. signoff's process key takes sf and fs and loads these
+  sections from both files, so no deck of our own was needed.
+- rsil and rppd at opposite ends. The kit's res corner moves rppd, rsil and rhigh together, as the
+  sheet resistances of res_bcs and res_wcs in cornerRES.lib. Our two corners take res = bcs or wcs
+  and set rsh_rsil to the other end as a corner parameter. ngspice keeps the last .param, which a
+  probe with one resistor of each kind confirmed: rsil followed the parameter and rppd its section.
+- vdd and vdd_pa apart, 2.3 V and 2.7 V both ways, at tt.
+
+The bench iq_cross (benches/iq_cross.sp) trims at 27 C and 2.5 V in the corner's process and
+passives, holds the code in mission mode, sets vdd_pa to the corner's parameter and takes the
+operating point at -40 C and at 105 C. Each point prints the temperature read from the bench
+resistor and both supplies read at their nodes. At a corner with split supplies it then steps
+vdd_pa away from vdd, 50 mV at a time to 0.8 V, at both temperatures. The corners
+(signoff/crossings/jiaseg_crossings.toml) start at 27 C, keep typical capacitors and bipolars,
+and keep vddd with vdd as the locked corners do. This configuration has no layout keys, so the
+power stage is its schematic with wire estimates.
+
+Each row is one run of `signoff sim signoff/crossings/jiaseg_crossings.toml iq_cross --corner NAME
+--samples 0 --out build/crossings_runs/NAME -j 1`, with NAME the row's corner, on commit a2ec776
+plus the work tree (the bench and the corners, not yet committed). The bench prints the error as
+a magnitude; the sign here follows the held current it prints beside it.
+
+| Corner (NAME) | Process | Resistors, ohm/sq | vdd, vdd_pa | Code | Error at -40 C | Error at 105 C |
+|---|---|---|---|---|---|---|
+| sf_held | sf | typical | 2.5 V, 2.5 V | 123 | +1.54% (11.17 mA) | +1.90% (11.21 mA) |
+| fs_held | fs | typical | 2.5 V, 2.5 V | 124 | +2.14% (11.24 mA) | +1.65% (11.18 mA) |
+| rsil_high_rppd_low | tt | rsil 7.98, rppd 234 | 2.5 V, 2.5 V | 134 | +4.05% (11.45 mA) | -0.15% (10.98 mA) |
+| rsil_low_rppd_high | tt | rsil 6.02, rppd 286 | 2.5 V, 2.5 V | 113 | -0.63% (10.93 mA) | +3.69% (11.41 mA) |
+| vdd_low_pa_high | tt | typical | 2.3 V, 2.7 V | 124 | +8.82% (11.97 mA) | +6.50% (11.72 mA) |
+| vdd_high_pa_low | tt | typical | 2.7 V, 2.3 V | 124 | -5.17% (10.43 mA) | -2.81% (10.69 mA) |
+
+Every trim printed logic_nodes_reached = 24, trim_temp_c = 27 and trim_vdd_v = 2.5, with done set
+and no fault. Every held point read -40 C or 105 C at the bench resistor and the corner's supplies
+at the nodes. No operating point fell back to a transient one.
+
+| vdd held at | vdd_pa | 10% crossed at -40 C | 10% crossed at 105 C |
+|---|---|---|---|
+| 2.3 V | above vdd | 0.47 V apart (+9.66% at 0.45 V, +10.50% at 0.50 V) | 0.69 V apart (+9.56% at 0.65 V, +10.16% at 0.70 V) |
+| 2.7 V | below vdd | 0.70 V apart (-9.92% at 0.70 V, -10.72% at 0.75 V) | not within 0.8 V (-7.81% at 0.80 V) |
+
+No case misses 10%. The closest is vdd at 2.3 V with vdd_pa at 2.7 V and -40 C, at +8.8%, which
+leaves 1.2 points.
+
+- The skewed corners move the code by one step at most (123 and 124, against 124 at tt), and the
+  held current stays within 2.2% of target.
+- Splitting the resistors moves the code by about ten steps and tilts the held current over
+  temperature, since the rppd to rsil ratio sets the reference's temperature coefficient. A high
+  rsil share reads high at -40 C (+4.0%), a high rppd share reads high at 105 C (+3.7%).
+- With split supplies the two supply terms add instead of cancelling. A lower vdd raises I0
+  through the start-up's return current, and a higher vdd_pa raises the stage's current through
+  its cascode; the sweep gives about 1.6 to 1.7% for each 0.1 V of vdd_pa at -40 C. -40 C is the
+  worse temperature in both directions.
+- At tt the held current therefore tolerates vdd_pa about 0.47 V above vdd and about 0.70 V below
+  it (estimated: interpolated between the sweep's 50 mV steps at -40 C, with vdd at the end of
+  its range). The supplies' range allows at most 0.4 V between them, so every split within the
+  range holds at tt. The sweep's points beyond the range serve only this estimate.
+- A split combined with a resistor or process corner was not run. The resistor split alone adds
+  +4.0% at -40 C in the direction of the +8.8% above, so that combination could pass 10%.
