@@ -116,8 +116,8 @@ TopMetal2), which the block cannot meet without the chip's fill.
 |---|---|---|---|
 | rf_in | input | RF | 50 ohm source, AC-coupled inside |
 | rf_out | output | RF | 50 ohm load, after the L-match |
-| vdd_pa | supply | 2.3 to 2.7 V | power stage through the coil, cascode gates |
-| vdd | supply | 2.3 to 2.7 V | driver, bias, comparator, level shifters |
+| vdd_pa | supply | 2.3 to 2.7 V | power stage through the coil, cascode gates; one supply with vdd |
+| vdd | supply | 2.3 to 2.7 V | driver, bias, comparator, level shifters; one supply with vdd_pa |
 | vddd | supply | 1.08 to 1.32 V | trim logic, low side of the level shifters |
 | vss | ground | | common ground |
 | iref_trim | input | current | tester reference in trim mode, 11 mA / 16 |
@@ -139,7 +139,8 @@ ngspice ignores a change of temperature inside a sourced script, so the two chan
 deck's own control section. Each of these benches prints trim_temp_c and trim_vdd_v, read from the
 circuit during the trim, and ends before any figure when the trim did not run within 0.5 C of
 27 C. Each prints the quiescent-current error with the held code (iq_held_error_pct) and the
-temperature of its later analyses (run_temp_c). Their RF part is a transient of its own; a drive step
+temperature of its later analyses (run_temp_c), and ends before any figure when that is not within
+0.5 C of the corner's temperature read before the trim (benches/temp_return.ngs). Their RF part is a transient of its own; a drive step
 is armed while the run is paused (benches/drive.ngs). The four-segment sweep
 (benches/compression.ngs) jumps once above compression with 150 cycles and then falls, in 1 dB
 steps of 120 cycles while more than 2 dB compressed and in 0.5 dB steps of 60 cycles below, and
@@ -149,13 +150,13 @@ reduces the waveforms.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| rf | trim at 27 C; small signal at -25 dBm; four segments from past compression down in 0.5 dB steps; four and two segments in steps that bracket the output 9 dB under P1dB | gain_db, p1db_dbm, de_p1db_pct, pae_p1db_pct, hd2_p1db_dbc, both back-off gains and PAEs, pae_ratio, peak device voltages |
-| isolation | trim at 27 C; threshold sweep of a segment device; a small-signal step, then four, one and two segments at a fixed 11 dBm, one settled step each | off_gate_margin_mv and the on segment's cascode_vds_peak_v and segment_vdg_peak_v over the three settings, printed only when 11 dBm compressed four segments by 1 dB or more |
+| rf | trim at 27 C; small signal at -25 dBm; four segments from past compression down in 0.5 dB steps; four and two segments in steps that bracket the output 9 dB under P1dB | gain_db, p1db_dbm, p1db_input_dbm, de_p1db_pct, pae_p1db_pct, hd2_p1db_dbc, both back-off gains and PAEs, pae_ratio; the sweep's peak device voltages as information (sweep_*) |
+| isolation | trim at 27 C; threshold sweep of a segment device; a small-signal step, then four, one and two segments at the maximum input power (max_input_dbm in benches/drive.inc), one settled step each | off_gate_margin_mv and the stress peaks over the three settings (driver_vgd_peak_v, switch_vgb_peak_v, cascode_vds_peak_v, segment_vdg_peak_v) with the gate bus's least value gbus_min_v, each also per setting; printed only when that drive compressed four segments by 1 dB or more |
 | trim | trim at the corner; trimmed code held; code 128 held | iq_error_pct, iq_untrimmed_error_pct, idd_ma |
 | dac | every code at 2.3 V, bias block alone | falling_steps |
 | trimsplit | the trim error taken apart at held codes (doc/trim_budget.md) | iq_cross_error_pct and its parts |
 | stability | trim at 27 C; S-parameters from 0.1 to 10 GHz with four, two and one segments and in trim mode, each with the coil's model and the former series model | mu_min, the lesser of the two models, with its frequency and setting |
-| startup | 100 us ramp of every supply at code 128, counted from 90% of every supply | settle_us |
+| startup | 100 us ramp of every supply at code 128, counted from 90% of every supply | settle_us; start_v and start_over_degeneration_mv, the start-up node after settling |
 | stage | the drawn power stage alone, extracted, its bus driven through the driver's 40 ohm and 10 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |
 | flow | the trim logic through the stock OpenROAD flow (flow/run.sh) at the slow and fast library corners with a 5% derate; the same testbench on the final netlist with the kit's cell models | violations, setup_slack_ns, hold_slack_ns, gate_level_failures |
@@ -168,7 +169,8 @@ the repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOF
 everything that failed is listed in signoff/pending.
 
 ```
-make        # installs the Python packages, builds the logic, runs the rf bench at tt and prints its figures
+make        # installs the Python packages, builds the logic, runs the rf bench at tt and prints its figures;
+            # exits 0 when every row of the bench got a figure, naming the rows that miss
 make test   # installs, builds, runs make stage-lvs, pytest and `signoff run` on every configuration in signoff/
 make flow   # the trim logic through the OpenROAD flow into build/flow, its figures and the gate-level testbench
 ```

@@ -70,6 +70,24 @@ process sits at low supply and fast process at high supply, with the passives an
 The trim always runs at 27 C and 2.5 V in the corner's process and mismatch sample. Every bench
 then holds that code and returns to the corner, as the product is trimmed once and then used.
 
+### Supplies
+
+vdd and vdd_pa are one 2.3 to 2.7 V supply, brought in on two pins so that the stage's RF current
+stays out of the bias's supply wiring. The held quiescent current assumes that they move together, because
+the bias's supply term cancels the stage's. Split at tt with the 27 C code held, the error reached
++8.8% with vdd at 2.3 V and vdd_pa at 2.7 V and -5.2% the other way, both at -40 C, and 10% is
+crossed at about 0.47 V (vdd_pa above vdd) and 0.70 V (below), estimated from 50 mV steps
+(doc/crossings.md). With the resistors at opposite corners the current moves by up to 4% more
+in the same direction, which was not run together with a split. We therefore allow at most
+0.2 V between vdd and vdd_pa.
+
+### Maximum input power
+
+The maximum input power is 11 dBm of available power from the 50 ohm source. It lies at or above
+the four-segment 1 dB compression drive of every corner, whose highest is at ff_hot (the rf bench's
+p1db_input_dbm). Every device-stress row is held at this drive with four, one and two segments, in
+settled steps, against the model card's 3.0 V (the isolation bench).
+
 ## Results
 
 The table is the sign-off table of the CI run of commit 432945b (`bash .ci/run` on a clean clone),
