@@ -328,14 +328,20 @@ findings 15 to 20 in their order, and row 33 its minor findings.
        cleared the decks' save lists, so the RF transients no longer save every node of the macro.
        The isolation bench drives at a fixed 11 dBm, above every corner's compression drive, with
        one settled step per setting instead of the sweep. The model bench still repeats the
-       macro's sweep, which is its transistor figure.
-     - README run times from the CI run
+       macro's sweep, which is its transistor figure. Not met: the clean-clone CI run of commit
+       0c18c56 took 48 minutes; its spec rows need about 13,300 core-seconds, at least 28 minutes
+       on 8 cores, and the rf, isolation and model benches take more than 6 minutes of one core.
+     - README run times from the clean-clone CI run of commit 0c18c56
    * - 33
      - Minor: the cascode's and segment's peak voltages had no row; the bias feed and Rb were sized
        for the benches' steps; doc/crossings.md and doc/trim_budget.md predated the bias.
      - minor
      - doc/crossings.md and doc/trim_budget.md were rerun on the flattened bias. Own rows
        cascode_drain_source and segment_drain_gate hold the always-on segment's peaks with one, two
-       and four segments at the isolation bench's 11 dBm. The bias feed and Rb are not resized yet.
+       and four segments at the isolation bench's 11 dBm. The bias feed and Rb are not resized:
+       a hand run of the stability bench at tt put Rb's 250 ohm at about 0.19 dB of four-segment
+       S21 at 2.51 GHz against 2.5 kohm, with mu unchanged at 1.026, and the trim needs the gate
+       bus to settle within about 30 ns, which holds Rb at or below about 2.7 kohm. This stays
+       open.
      - doc/crossings.md, doc/trim_budget.md; isolation bench, rows cascode_drain_source and
        segment_drain_gate at every corner

@@ -20,14 +20,14 @@ temperature and supply range.
 
 ## Results
 
-The table gives the figures of the clean-clone `bash .ci/run` of commit 3d64df6 with an empty HOME
-(shared/ beside it), read from its run folders, at every corner of the specification and with ten
-mismatch samples where a row asks for them. Its macro configuration ended SIGNOFF OPEN, every failure in
-signoff/pending, with the spec rows in 2208 s and all three planted faults caught in 524 s; the
-stage's configuration ended SIGNOFF OPEN (the 'tool:' LVS row), and the run exited 0 in 2920 s
-(49 minutes) on 8 cores with no other job on the machine; the run before it, of commit 629a2ae, ended SIGNOFF FAIL in 3343 s because the planted
-start-up fault no longer applied (doc/failures.md), with every row measured. The flow and logic
-rows are those of the run of 629a2ae. Every bench that holds the power stage simulated its
+The table gives the figures of the clean-clone `bash .ci/run` of commit 0c18c56 with an empty HOME
+(no shared/ beside it, so no lock was compared), read from its run folders, at every corner of the
+specification and with ten mismatch samples where a row asks for them. Its macro configuration
+ended SIGNOFF OPEN, every failure in signoff/pending, with the spec rows in 2180 s and all three
+planted faults caught in 484 s; the stage's configuration ended SIGNOFF OPEN (the 'tool:' LVS row),
+and the run exited 0 in 2873 s (48 minutes) on 8 cores with no other job on the machine until its
+planted faults, when single-thread hand runs were started beside it at the lowest priority. The
+flow and logic rows were met in the same run. Every bench that holds the power stage simulated its
 extraction (layout/extract.py); the driver, bias, comparator, level shifters and match are
 schematics with junction areas and estimated wire loads.
 
@@ -43,13 +43,14 @@ schematics with junction areas and estimated wire loads.
 | startup | at most 20 | 9.54 | us | worst corner | extracted stage | met |
 | mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz, trim mode, series coil model | extracted stage | met |
 | model_p1db | at most 0.7 | 0.19 | dB | worst corner | model against extracted stage | met |
-| logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met (run of 629a2ae) |
-| flow_violations | at most 0 | 0 | | flow | routed netlist | met (run of 629a2ae) |
-| flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met (run of 629a2ae) |
-| flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met (run of 629a2ae) |
-| driver_gate_drain (own row) | at most 3.0 | 2.70 | V | ff_hot | extracted stage | met |
-| cascode_drain_source (own row) | at most 3.0 | 2.87 | V | ff_cold | extracted stage | met |
-| segment_drain_gate (own row) | at most 3.0 | 2.12 | V | ff_cold | extracted stage | met |
+| logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
+| flow_violations | at most 0 | 0 | | flow | routed netlist | met |
+| flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
+| flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
+| driver_gate_drain (own row) | at most 3.0 | 2.73 | V | ff_hot, one segment | extracted stage | met |
+| switch_gate_bulk (own row) | at most 3.0 | 2.40 | V | ff_cold, one segment | extracted stage | met |
+| cascode_drain_source (own row) | at most 3.0 | 2.87 | V | ff_cold, four segments | extracted stage | met |
+| segment_drain_gate (own row) | at most 3.0 | 2.12 | V | ff_cold, one segment | extracted stage | met |
 | iq_held (own row) | at most 10 | 2.41 | % | ss_cold | extracted stage | met |
 
 The held-code rows and the trim: every bench that trims at 27 C printed trim_temp_c = 27, and the
@@ -177,13 +178,18 @@ make flow   # the trim logic through the OpenROAD flow into build/flow, its figu
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit 3d64df6 took 2920 s (49 minutes), and that of 629a2ae 3343 s (56 minutes) on 8 cores, against an
-aim of 30 minutes, with up to three helper jobs of one to three ngspice runs each on the machine
-beside it. In that run the rf bench took 465 to 739 s of one core, the isolation bench (then still
-repeating the sweep) 356 to 975 s and the model bench 505 to 672 s, against a budget of 6 minutes,
-each read from its run folder's file times. The isolation bench now drives one fixed step per
-setting, and took 320 s alone at tt by hand before that change. Not met: the 30 minute aim for CI
-and the 6 minute budget for the rf, isolation and model benches.
+Run times: the clean-clone run of commit 0c18c56 took 2873 s (48 minutes) on 8 cores: 2180 s for
+the macro's spec rows, 484 s for its planted faults (the longest, driver_load_long, reruns the rf
+bench at tt, 481 s) and about 200 s to install, build, draw, extract, match and test. Read from the
+run folders' file times with eight runs at once, the longest benches were the model bench at
+ff_cold (991 s; 607 to 991 s over the corners), the rf bench at ff_cold (848 s; 436 to 848 s) and
+the isolation bench (342 to 459 s); one trim run took 73 s on average. Summed over the run folders
+the spec rows need about 13,300 core-seconds (trim 3711, model 3676, rf 2967, isolation 2044,
+startup 497, stability 323), so 8 cores need at least about 28 minutes for them alone. Not met:
+the 30 minute aim for CI, and the 6 minute budget for the rf, isolation and model benches. The rf
+and model benches each run the four-segment sweep after a trim transient, and the model bench adds
+runs of the driver and of the stage alone; the sweep's settled steps are what P1dB is judged on,
+and no shorter form of it has been run against them.
 
 ## Packages
 
