@@ -1,8 +1,9 @@
 * MAXIMUM INPUT POWER
 * The datasheet's maximum input power (available power of the 50 ohm source, dBm). It lies at or
 * above the four-segment 1 dB compression drive of every corner, so every device-stress row is held
-* at a drive the part may see at any corner (isolation bench).
-.csparam max_input_dbm=11
+* at a drive the part may see at any corner (isolation bench). The highest compression drive is
+* ff_hot's, 12.2 dBm (rf bench, p1db attempt 7).
+.csparam max_input_dbm=13
 
 * STEPPED DRIVE
 * Forty sines in series between drive and ground. Each is armed while the run is paused and starts

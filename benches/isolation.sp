@@ -83,6 +83,8 @@ set segment_four = "$&segment_vdg"
 set driver_four = "$&driver_vgd"
 set switch_four = "$&switch_vgb"
 set gbus_four = "$&gbus_min"
+set gate_low_four = "$&driver_gate_low"
+set gate_mean_four = "$&driver_gate_mean"
 
 * ONE SEGMENT
 * One segment needs a larger bus swing, which settles slowly, so it takes 150 cycles; the gate
@@ -104,6 +106,8 @@ set segment_one = "$&segment_vdg"
 set driver_one = "$&driver_vgd"
 set switch_one = "$&switch_vgb"
 set gbus_one = "$&gbus_min"
+set gate_low_one = "$&driver_gate_low"
+set gate_mean_one = "$&driver_gate_mean"
 
 * TWO SEGMENTS
 let step_cycles = 100
@@ -121,6 +125,8 @@ set segment_two = "$&segment_vdg"
 set driver_two = "$&driver_vgd"
 set switch_two = "$&switch_vgb"
 set gbus_two = "$&gbus_min"
+set gate_low_two = "$&driver_gate_low"
+set gate_mean_two = "$&driver_gate_mean"
 
 * RESULTS
 * Nothing is printed below 1 dB of compression, since the bench then did not reach full drive.
@@ -159,6 +165,12 @@ if $compression ge 1
   echo "gbus_min_one_v = $gbus_one"
   echo "gbus_min_two_v = $gbus_two"
   echo "gbus_min_four_v = $gbus_four"
+  echo "driver_gate_low_one_v = $gate_low_one"
+  echo "driver_gate_low_two_v = $gate_low_two"
+  echo "driver_gate_low_four_v = $gate_low_four"
+  echo "driver_gate_mean_one_v = $gate_mean_one"
+  echo "driver_gate_mean_two_v = $gate_mean_two"
+  echo "driver_gate_mean_four_v = $gate_mean_four"
   echo "driver_vgd_peak_v = $&driver_peak"
   echo "switch_vgb_peak_v = $&switch_peak"
   echo "gbus_min_v = $&gbus_least"

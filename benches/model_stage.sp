@@ -19,9 +19,9 @@ rload rf_out 0 50
 .include $SIGNOFF_DIR/bias.inc
 
 * GATE DRIVE
-* The driver's output: its four 160 ohm loads in parallel and the 10 pF coupling cap.
-rsource drive coupling 40
-xcouple coupling gbus cap_cmim w=82u l=82u
+* The driver's output: its four 120 ohm loads in parallel and the 16 pF coupling cap.
+rsource drive coupling 30
+xcouple coupling gbus cap_cmim w=104u l=104u
 
 .control
 setcs root = "$ROOT"

@@ -33,9 +33,9 @@ xbias vg vg 0 0 sg13_hv_nmos w=72u l=0.45u ng=12
 xcbias vg 0 cap_cmim w=72u l=72u
 
 * GATE DRIVE
-* The driver's output: 40 ohm and the 10 pF coupling cap.
-rsource drive coupling 40
-xcouple coupling gbus cap_cmim w=82u l=82u
+* The driver's output: 30 ohm and the 16 pF coupling cap.
+rsource drive coupling 30
+xcouple coupling gbus cap_cmim w=104u l=104u
 
 * THRESHOLD DEVICE
 * A copy of one segment's common-source device, swept alone at the segments' quiescent drain.
@@ -61,7 +61,7 @@ echo "threshold_mv = $&threshold_mv"
 
 * FULL DRIVE
 * The macro's sweep: small signal, then down from past 1 dB of compression. Its levels are the
-* open-circuit peak in dBm of a 50 ohm source, here behind the driver's 40 ohm.
+* open-circuit peak in dBm of a 50 ohm source, here behind the driver's 30 ohm.
 set jump_cycles = 100
 set fall_cycles = 40
 source $root/benches/compression.ngs

@@ -345,3 +345,62 @@ findings 15 to 20 in their order, and row 33 its minor findings.
        open.
      - doc/crossings.md, doc/trim_budget.md; isolation bench, rows cascode_drain_source and
        segment_drain_gate at every corner
+
+Review of the held bias and the last attempts
+---------------------------------------------
+
+The held bias, the coil model, the stress rows and the attempt records p1db 4 to 6 and PAE ratio 3
+were reviewed on a clean-clone CI run of commit 97137d0. Rows 34 and 35 are its findings 21 and 22,
+and row 36 its minor findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The device-stress rows of the rf bench were taken at whatever drive its sweep reached (about
+       12.9 dBm at ff_hot with 25 ohm, 7.5 dBm at ss_cold), and no maximum input power was stated;
+       the gate bus's least value and the switch's gate-bulk were never taken with one or two
+       segments.
+     - serious
+     - The datasheet states one maximum input power, 13 dBm, at or above every corner's
+       four-segment 1 dB compression drive (highest 12.21 dBm at ff_hot). The isolation bench
+       drives at it with four, one and two segments, one settled step each, and holds every stress
+       row (driver gate-drain, switch gate-bulk, cascode drain-source, segment drain-gate) with the
+       gate bus's least value and the driver gate's low point and mean printed, per setting and
+       as peaks. The rf sweep's peaks stay printed as information (sweep_*). The limits stay 3.0 V.
+     - isolation bench at every corner, rows driver_gate_drain, switch_gate_bulk,
+       cascode_drain_source, segment_drain_gate; README results from the CI run
+   * - 35
+     - p1db-6's analysis did not show P1dB at ss_hot out of reach: it interpolated stress taken at
+       different drives, and a pull-up near 30 ohm with a clamp on the slice gates was not tried.
+     - serious
+     - Attempt 7 (doc/attempts, p1db attempt 7): a 30 ohm pull-up, 16 pF of coupling and a
+       threshold-tracking NMOS clamp on each slice gate. P1dB at ss_hot reads 13.03 dBm in its hand
+       run, met by 0.03 dB; without the clamps 12.79 dBm. The clamps hold the gate's low point at
+       -0.43 V at ss_hot (-0.95 V without) and lift its mean by 0.30 V; every stress row holds at
+       13 dBm (worst 2.90 V, the cascode at ff_cold). The change is kept; the gain falls by 0.85 dB
+       at ss_hot and the PAE ratio, out of reach in the lock, from 0.66 to 0.51 at tt.
+     - rf bench, rows p1db and function_tt at every corner; isolation bench, the stress rows;
+       stability bench, mu_stability; trim bench, idle_current
+   * - 36
+     - Minor: no bench read where the start-up node settles; the supplies vdd and vdd_pa were
+       listed as separate pins; the temperature coefficient rests on the rsil:rppd ratio that the
+       corners move together; a failed return to the corner's temperature still printed figures;
+       the PAE ratio's bound was checked independently.
+     - minor
+     - The startup bench prints start_v and start_over_degeneration_mv after settling (0.125 to
+       0.174 V and 8.7 to 16.7 mV in the CI run of commit 0c18c56). doc/crossings.md adds the sf
+       and fs MOS corners, the two resistors at opposite corners and vdd and vdd_pa split, once
+       each at -40 and 105 C with the held code (commit beeefa3). The datasheet says the two pins
+       are one supply and what split the held quiescent current tolerates within 10%. The rf,
+       isolation, stability and model benches end before any figure when run_temp_c is not
+       within 0.5 C of the corner's (benches/temp_return.ngs). The PAE ratio's bound needs no
+       change; the row stands out of reach in the lock.
+     - startup bench at every corner; doc/crossings.md; benches/temp_return.ngs in the four
+       benches

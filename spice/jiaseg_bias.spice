@@ -35,7 +35,7 @@ xnkick pbias start vss vss sg13_hv_nmos w=1u l=0.45u ; pulls pbias off vdd
 * Every bit mirror stays on and its current is steered to vg or dumped, so pbias sees a fixed gate
 * load and does not kick when a bit changes.
 * The replica runs at 3/40 of the stage's quiescent current, three times the first cut's. A rise
-* in drive pulls the driver's drain down by up to 0.9 V, and the 10 pF coupling capacitor's charge
+* in drive pulls the driver's drain down by up to 0.9 V, and the coupling capacitor's charge
 * must return through Rb from vg, which can source only the DAC current: at 1/40 the bus settled
 * with a time constant near 25 ns, and 40 cycles after a 2 dB fall the output still read 0.5 dB
 * high (hand runs at tt). Four times the current settled twice as fast but put the idle current

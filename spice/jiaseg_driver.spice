@@ -7,28 +7,45 @@
 xci0 rf_in gi0 cap_cmim w=30u l=30u                  ; 1.35 pF, about three times the slice gate
 xrg0 vdrv gi0 vss rppd w=0.5u l=10u                 ; 5 kohm, the gate settles in about 9 ns after a drive step
 xm0 dout gi0 vss vss sg13_hv_nmos w=240u l=0.45u ng=40   ; 10x the bias diode, about 1.5 mA idle
-xrl0 vdd dout vss rppd w=20u l=12u                   ; 160 ohm, four give the 40 ohm pull-up that charges the bus
+xrl0 vdd dout vss rppd w=20u l=8.9u                  ; 120 ohm, four give 30 ohm: at 2.3 V the drain keeps the headroom the stage needs (p1db attempt 7)
 
 xci1 rf_in gi1 cap_cmim w=30u l=30u
 xrg1 vdrv gi1 vss rppd w=0.5u l=10u
 xm1 dout gi1 vss vss sg13_hv_nmos w=240u l=0.45u ng=40
-xrl1 vdd dout vss rppd w=20u l=12u
+xrl1 vdd dout vss rppd w=20u l=8.9u
 
 xci2 rf_in gi2 cap_cmim w=30u l=30u
 xrg2 vdrv gi2 vss rppd w=0.5u l=10u
 xm2 dout gi2 vss vss sg13_hv_nmos w=240u l=0.45u ng=40
-xrl2 vdd dout vss rppd w=20u l=12u
+xrl2 vdd dout vss rppd w=20u l=8.9u
 
 xci3 rf_in gi3 cap_cmim w=30u l=30u
 xrg3 vdrv gi3 vss rppd w=0.5u l=10u
 xm3 dout gi3 vss vss sg13_hv_nmos w=240u l=0.45u ng=40
-xrl3 vdd dout vss rppd w=20u l=12u
+xrl3 vdd dout vss rppd w=20u l=8.9u
+
+* GATE CLAMPS
+* At full drive a slice's gate swings below ground while its drain rises to vdd, which sets the
+* slice's gate-drain stress. Each clamp starts to conduct from vss when its slice gate falls below
+* about -0.15 V, where the slice is already off, and the charge it returns lifts the gate's mean.
+* vcl sits below the clamps' threshold by what a diode at a small fraction of its threshold current
+* gives, so the point of turn-on follows the threshold over the corners. At ss_hot and the maximum
+* input power the clamps hold the gate's low point at -0.43 V against -0.95 V without them, and lift
+* its mean from 0.82 V to 1.12 V (isolation bench, p1db attempt 7).
+xpcl vcl vss vdd vdd sg13_hv_pmos w=0.5u l=100u      ; 0.15 to 0.4 uA over the corners
+xncl vcl vcl vss vss sg13_hv_nmos w=120u l=0.45u ng=24   ; about 1/100 of its threshold current
+xccl vcl vss cap_cmim w=52u l=52u                    ; 4 pF, holds vcl against the clamps' gate charge
+xk0 gi0 vcl vss vss sg13_hv_nmos w=80u l=0.45u ng=16 ; 2/3 of the diode, under 0.4 uA and 2 mV on the gate feed at rest
+xk1 gi1 vcl vss vss sg13_hv_nmos w=80u l=0.45u ng=16
+xk2 gi2 vcl vss vss sg13_hv_nmos w=80u l=0.45u ng=16
+xk3 gi3 vcl vss vss sg13_hv_nmos w=80u l=0.45u ng=16
 
 * OUTPUT COUPLING
-xcc dout gbus cap_cmim w=82u l=82u                   ; 10 pF to the gate bus
+xcc dout gbus cap_cmim w=104u l=104u                 ; 16 pF, 4 ohm at 2.45 GHz, small beside the 30 ohm pull-up
 
 * WIRE ESTIMATES
 xwin rf_in vss cparasitic c=60f
 xwout dout vss cparasitic c=90f
+xwcl vcl vss cparasitic c=20f
 
 .ends jiaseg_driver

@@ -83,10 +83,10 @@ in the same direction, which was not run together with a split. We therefore all
 
 ### Maximum input power
 
-The maximum input power is 11 dBm of available power from the 50 ohm source. It lies at or above
-the four-segment 1 dB compression drive of every corner, whose highest is at ff_hot (the rf bench's
-p1db_input_dbm). Every device-stress row is held at this drive with four, one and two segments, in
-settled steps, against the model card's 3.0 V (the isolation bench).
+The maximum input power is 13 dBm of available power from the 50 ohm source. It lies at or above
+the four-segment 1 dB compression drive of every corner, whose highest is 12.21 dBm at ff_hot (the
+rf bench's p1db_input_dbm, p1db attempt 7). Every device-stress row is held at this drive with four,
+one and two segments, in settled steps, against the model card's 3.0 V (the isolation bench).
 
 ## Results
 

@@ -292,3 +292,18 @@ its hunk no longer matched the flattened reference (patch exited with 1). Every 
 had its figure, and the two other planted faults were caught. The patch now follows the present
 lines; applied to a copy, it held the reference off and the startup bench read 70 us at tt and
 ff_cold against the row's 20 us (hand run of `signoff sim ... startup` on the patched copy).
+
+## The isolation bench printed no stress figure at ff_hot after the driver change
+
+With the 30 ohm driver the chain has less gain, and its four-segment 1 dB compression drive at
+ff_hot rose from 10.25 to 12.21 dBm (rf bench, p1db attempt 7). At a maximum input power of 12 dBm
+the isolation bench compressed four segments at ff_hot by only 0.73 dB, so, as written, it printed
+no off-gate margin or stress figure there and those rows were unmeasured. The maximum input power
+is now 13 dBm, which compressed four segments by 1.59 to 5.51 dB at the five corners.
+
+## Without its clamps the 30 ohm driver missed p1db at ss_hot
+
+A 30 ohm pull-up with 16 pF of coupling alone gave 12.79 dBm at ss_hot (rf bench on a copy without
+the clamps), and the slice gate swung to -0.95 V at 13 dBm, taking its gate-drain to 2.74 V there.
+The slices' gate clamps hold the low point at -0.43 V and lift the gate's mean by 0.30 V, which
+gave 13.03 dBm (p1db attempt 7).
