@@ -28,7 +28,7 @@ def curves(run):
             fits[setting], _ = envelope.fit_setting(np.loadtxt(tables[0], ndmin=2),
                                                     np.loadtxt(tables[1], ndmin=2))
         else:
-            code = bench_model.trim_code(os.path.join(run.directory, "macro.log"))
+            code, _ = bench_model.trim_code(os.path.join(run.directory, "macro.log"))
             fits[setting], _ = bench_model.fit(run, setting, code)
     sweeps = {setting: bench_model.model_sweep(run, fits, setting) for setting in envelope.SETTINGS}
     with open(os.path.join(run.directory, "jiaseg_pa.model"), "w") as handle:

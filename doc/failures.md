@@ -307,3 +307,10 @@ A 30 ohm pull-up with 16 pF of coupling alone gave 12.79 dBm at ss_hot (rf bench
 the clamps), and the slice gate swung to -0.95 V at 13 dBm, taking its gate-drain to 2.74 V there.
 The slices' gate clamps hold the low point at -0.43 V and lift the gate's mean by 0.30 V, which
 gave 13.03 dBm (p1db attempt 7).
+
+## `make model-curves` stopped with a type error
+
+When the model bench began to read the trim's temperature with its code, bench_model.trim_code
+returned both, and jiaseg/model_curves.py, which no test runs, still took the pair as the code: the
+one- and two-segment block runs stopped at the bias include ('<=' between int and tuple) when the
+curves were redrawn after p1db attempt 7. It now takes the code alone.

@@ -142,8 +142,11 @@ block's. Only the four-segment figures are compared with the macro.
 ## Planted fault
 
 The fault driver_load_long (tests/faults/driver_load_long.patch) draws the rppd load of every
-driver slice 30 um long in place of 12 um, so the slices pull the bus up through about 100 ohm.
-We applied it to a copy of the work tree and ran the rf bench and the model bench there at tt,
+driver slice 30 um long in place of its length, so the slices pull the bus up through about
+100 ohm. Its runs below were made with the 40 ohm driver (12 um loads). With the 30 ohm driver of
+p1db attempt 7 (8.9 um loads, gate clamps) the patch was applied again to a copy of commit
+a2142a3's tree and the rf bench at tt read function_tt 12.11 dBm against 13; the model bench was
+not run on that copy. We applied it to a copy of the work tree and ran the rf bench and the model bench there at tt,
 the model bench first at commit 4dbd86c (diode-biased block runs) and again at commit b1cafeb.
 
 | Run at tt | Model P1dB (dBm) | Transistor P1dB (dBm) | p1db_error_db |
