@@ -314,3 +314,10 @@ When the model bench began to read the trim's temperature with its code, bench_m
 returned both, and jiaseg/model_curves.py, which no test runs, still took the pair as the code: the
 one- and two-segment block runs stopped at the bias include ('<=' between int and tuple) when the
 curves were redrawn after p1db attempt 7. It now takes the code alone.
+
+## The trim transient with ngspice's usual truncation tolerance hung
+
+To shorten CI, the trim bench's transient was tried with xtrtol=7 in place of the trtol of 1 that
+the co-simulated logic forces (trim bench at tt, ten samples, on a copy of commit a2142a3). It took
+about half the points (4,600 against 8,300) and gave the same code and error in eight samples, but
+samples 1 and 2 had not finished after 15 minutes. Not kept: the trim transients keep trtol 1.
