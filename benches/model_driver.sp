@@ -26,7 +26,7 @@ rload rf_out 0 50
 .control
 setcs root = "$ROOT"
 save v(drive) v(gbus) v(rf_out) i(vdd)
-set levels = ( -25 12 9 7 6 5 4 2 -2 -8 )
+set levels = ( -25 14 12 9 7 6 5 4 2 -2 -8 )
 source $root/benches/model_steps.ngs
 let idrive = -i(vdd)
 wrdata block_sweep.txt v(drive) v(gbus) idrive

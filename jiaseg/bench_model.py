@@ -13,7 +13,7 @@ from .waves import MeasurementError, read_wrdata
 
 MODEL_OSDI = "build/jiaseg_pa.osdi"
 MODEL_STEP = 0.5e-3          # volts of input amplitude between points of the model sweep
-MODEL_TOP = 2.5              # volts, 11.9 dBm available, inside the driver run's top step of 12 dBm
+MODEL_TOP = 3.15             # volts, 13.95 dBm available, inside the driver run's top step of 14 dBm
 TRIM_TEMP_C = 27
 TRIM_TEMP_TOLERANCE_C = 0.5
 SPICE_TROUBLE = re.compile(r"\berror\b|cannot open|failed to load|no such file|timestep too small|aborted"

@@ -321,3 +321,11 @@ To shorten CI, the trim bench's transient was tried with xtrtol=7 in place of th
 the co-simulated logic forces (trim bench at tt, ten samples, on a copy of commit a2142a3). It took
 about half the points (4,600 against 8,300) and gave the same code and error in eight samples, but
 samples 1 and 2 had not finished after 15 minutes. Not kept: the trim transients keep trtol 1.
+
+## The model bench printed no figure at ff_hot after the driver change
+
+The clean-clone CI run of commit a2142a3 ended SIGNOFF FAIL: model_p1db had no figure at ff_hot,
+because the compiled model's sweep stopped at 11.9 dBm of input (inside the driver run's top step
+of 12 dBm), while the 30 ohm driver moved ff_hot's compression drive to 12.21 dBm; the model's
+sweep ended 0.83 dB compressed. The driver run now starts its falling steps at 14 dBm and the
+model's sweep runs to 13.95 dBm, above every corner's compression drive and the maximum input power.

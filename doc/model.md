@@ -51,7 +51,7 @@ macro first and reads the code from its log.
 Both runs use the stepped source of the macro's benches (benches/drive.inc), one ngspice thread
 each, in benches/model_steps.ngs: a small-signal step of 40 cycles, a jump to the top for 120
 cycles, and falling steps of 30 cycles, read over their last 10 (20 for the small-signal step).
-The driver steps from -25 dBm and then from 12 down to -8 dBm. The stage steps from -30 dBm, so
+The driver steps from -25 dBm and then from 14 down to -8 dBm. The stage steps from -30 dBm, so
 that its bus amplitude lies below the driver's at every corner, and then from 14 down to -8 dBm.
 
 jiaseg/envelope.py fits each Rapp curve by least squares on the error in dB. It then chains the
@@ -78,9 +78,9 @@ with more and longer steps than the bench's).
 
 The model bench (`signoff sim signoff/jiaseg.toml model --corner CORNER`, jiaseg/bench_model.py)
 runs the two block runs for four segments, fits them, and sweeps the compiled model in steps of
-0.5 mV from -25 dBm to 2.5 V (11.9 dBm), inside the driver run's top step. It then runs the
-macro's four-segment sweep as the rf bench does (benches/model_macro.sp): the trim at 27 C and
-2.5 V, the held code at the corner, benches/trim_hold.ngs and benches/compression.ngs. Both
+0.5 mV from -25 dBm to 3.15 V (13.95 dBm), inside the driver run's top step of 14 dBm and above
+every corner's compression drive (12.21 dBm at ff_hot is the highest). It then runs the macro's
+four-segment sweep as the rf bench does (benches/model_macro.sp): the trim at 27 C and 2.5 V, the held code at the corner, benches/trim_hold.ngs and benches/compression.ngs. Both
 P1dB figures are reduced by the rf bench's code and definition, 1 dB below the gain at -25 dBm.
 The bench prints:
 
