@@ -77,11 +77,12 @@ foreach segments_count 4 2 1
 
 * TOP OF THE SWEEP
 * One rise of 150 cycles, then up to three rises of 1 dB until the rough compression reaches
-* 2.5 dB, which is about 2 dB of drive past P1dB. The drive stays at or under 11.2 dBm, because
-* ngspice has stopped with a time step too small from about 11.5 dBm.
+* 2.5 dB, which is about 2 dB of drive past P1dB. The drive stays at or under 14 dBm, 1 dB over
+* the maximum input power; the 30 ohm driver's lower gain moved every setting's compression up
+* by about 2 dB of drive (p1db attempt 7).
   let level = $linear_top - small_gain
-  if level gt 11.2
-    let level = 11.2
+  if level gt 14
+    let level = 14
   end
   let count = 0
   while count lt 4
@@ -95,7 +96,7 @@ foreach segments_count 4 2 1
     if compression ge 2.5
       break
     end
-    if level gt 10.2
+    if level gt 13
       break
     end
     let level = level + 1
