@@ -305,7 +305,8 @@ findings 15 to 20 in their order, and row 33 its minor findings.
      - Three more records (doc/attempts, p1db attempts 4 to 6). A 25 ohm driver pull-up with the
        new coil model meets it at ss_hot (13.13 dBm) but breaks driver_gate_drain at ff_hot
        (3.18 V), so the driver was left at 40 ohm. With the new coil alone it reads 11.99 dBm
-       (rf bench at ss_hot, run p1db5r_ss_hot); the row stays in signoff/pending.
+       (rf bench at ss_hot, run p1db5r_ss_hot); the row stayed in signoff/pending until attempt 7
+       met it (row 35).
      - rf bench, row p1db at every corner
    * - 30
      - The coil's Q of 10 at 2.45 GHz sat wholly in its DC path (7.2 ohm in series).
@@ -329,9 +330,10 @@ findings 15 to 20 in their order, and row 33 its minor findings.
        The isolation bench drives at a fixed 11 dBm, above every corner's compression drive, with
        one settled step per setting instead of the sweep. The model bench still repeats the
        macro's sweep, which is its transistor figure. Not met: the clean-clone CI run of commit
-       0c18c56 took 48 minutes; its spec rows need about 13,300 core-seconds, at least 28 minutes
-       on 8 cores, and the rf, isolation and model benches take more than 6 minutes of one core.
-     - README run times from the clean-clone CI run of commit 0c18c56
+       cd640f3 took 42 minutes (0c18c56 48 minutes); its spec rows need about 11,400
+       core-seconds, at least 24 minutes on 8 cores, and the rf, isolation and model benches take
+       more than 6 minutes of one core.
+     - README run times from the clean-clone CI run of commit cd640f3
    * - 33
      - Minor: the cascode's and segment's peak voltages had no row; the bias feed and Rb were sized
        for the benches' steps; doc/crossings.md and doc/trim_budget.md predated the bias.
@@ -382,7 +384,8 @@ and row 36 its minor findings.
      - serious
      - Attempt 7 (doc/attempts, p1db attempt 7): a 30 ohm pull-up, 16 pF of coupling and a
        threshold-tracking NMOS clamp on each slice gate. P1dB at ss_hot reads 13.03 dBm in its hand
-       run, met by 0.03 dB; without the clamps 12.79 dBm. The clamps hold the gate's low point at
+       run and in the clean-clone CI run of commit cd640f3, met by 0.03 dB; without the clamps
+       12.79 dBm. The clamps hold the gate's low point at
        -0.43 V at ss_hot (-0.95 V without) and lift its mean by 0.30 V; every stress row holds at
        13 dBm (worst 2.90 V, the cascode at ff_cold). The change is kept; the gain falls by 0.85 dB
        at ss_hot and the PAE ratio, out of reach in the lock, from 0.66 to 0.51 at tt.

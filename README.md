@@ -23,9 +23,9 @@ temperature and supply range.
 The table gives the figures of the clean-clone `bash .ci/run` of commit cd640f3 with an empty HOME
 (no shared/ beside it, so no lock was compared), read from its run folders, at every corner of the
 specification and with ten mismatch samples where a row asks for them. Its macro configuration
-ended SIGNOFF OPEN, every failure in signoff/pending, with the spec rows in CI3SPEC s and all three
-planted faults caught in CI3FAULTS s; the stage's configuration ended SIGNOFF OPEN (the 'tool:' LVS
-row), and the run exited 0 in CI3WALL s (CI3MIN minutes) on 8 cores, with single-thread record runs
+ended SIGNOFF OPEN, every failure in signoff/pending, with the spec rows in 1904 s and all three
+planted faults caught in 426 s; the stage's configuration ended SIGNOFF OPEN (the 'tool:' LVS
+row), and the run exited 0 in 2495 s (42 minutes) on 8 cores, with single-thread record runs
 (the curves bench) beside it at the lowest priority. Every bench that holds the power stage simulated its
 extraction (layout/extract.py); the driver, bias, comparator, level shifters and match are
 schematics with junction areas and estimated wire loads. The driver is that of p1db attempt 7
@@ -42,7 +42,7 @@ schematics with junction areas and estimated wire loads. The driver is that of p
 | idle_current | at most 20 | 18.98 | mA | tt | extracted stage | met |
 | startup | at most 20 | 9.53 | us | ss_hot, ss_cold | extracted stage | met |
 | mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz, trim mode | extracted stage | met |
-| model_p1db | at most 0.7 | CI3MODEL | dB | CI3MODELWHERE | model against extracted stage | met |
+| model_p1db | at most 0.7 | 0.40 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
@@ -187,18 +187,21 @@ make flow   # the trim logic through the OpenROAD flow into build/flow, its figu
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit 0c18c56 took 2873 s (48 minutes) on 8 cores: 2180 s for
-the macro's spec rows, 484 s for its planted faults (the longest, driver_load_long, reruns the rf
-bench at tt, 481 s) and about 200 s to install, build, draw, extract, match and test. Read from the
-run folders' file times with eight runs at once, the longest benches were the model bench at
-ff_cold (991 s; 607 to 991 s over the corners), the rf bench at ff_cold (848 s; 436 to 848 s) and
-the isolation bench (342 to 459 s); one trim run took 73 s on average. Summed over the run folders
-the spec rows need about 13,300 core-seconds (trim 3711, model 3676, rf 2967, isolation 2044,
-startup 497, stability 323), so 8 cores need at least about 28 minutes for them alone. Not met:
-the 30 minute aim for CI, and the 6 minute budget for the rf, isolation and model benches. The rf
-and model benches each run the four-segment sweep after a trim transient, and the model bench adds
+Run times: the clean-clone run of commit cd640f3 took 2495 s (42 minutes) on 8 cores: 1904 s for
+the macro's spec rows, 426 s for its planted faults (the longest, driver_load_long, reruns the rf
+bench at tt) and about 165 s to install, build, draw, extract, match and test, with the stage's own
+configuration. Read from the run folders' file times with eight runs at once, the longest benches
+were the model bench at ff_cold (937 s; 598 to 937 s over the corners), the rf bench at ff_cold
+(745 s; 446 to 745 s) and the isolation bench (298 to 384 s); one trim run took 52 s on average.
+Summed over the run folders the spec rows need about 11,400 core-seconds (model 3545, rf 2722,
+trim 2673, isolation 1691, startup 406, stability 271), so 8 cores need at least about 24 minutes
+for them alone. The runs of commits a2142a3 and 0c18c56 took 2649 s and 2873 s. Not met: the 30
+minute aim for CI, and the 6 minute budget for the rf, isolation and model benches. The rf and
+model benches each run the four-segment sweep after a trim transient, and the model bench adds
 runs of the driver and of the stage alone; the sweep's settled steps are what P1dB is judged on,
-and no shorter form of it has been run against them.
+and no shorter form of it has been run against them. A trim transient with ngspice's usual
+truncation tolerance took half the points but did not finish in two of ten samples
+(doc/failures.md).
 
 ## Packages
 

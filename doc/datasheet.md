@@ -90,41 +90,45 @@ one and two segments, in settled steps, against the model card's 3.0 V (the isol
 
 ## Results
 
-The table is the sign-off table of the CI run of commit 432945b (`bash .ci/run` on a clean clone),
+The table is the sign-off table of the CI run of commit cd640f3 (`bash .ci/run` on a clean clone),
 as the project README gives it under Results. It holds the worst figure over the five corners, with
 ten mismatch samples where a row asks for them. Every bench that holds the power stage simulated
 its extraction, and the other analog blocks their schematics with junction areas and estimated wire
 loads; signoff's own marking stays "schematic" while any cell is simulated from its schematic. The
 model row compares the Verilog-A model with the transistors, and the logic rows are RTL and
-routed-netlist simulations in Icarus Verilog. The rows p1db, de_p1db and pae_backoff_ratio are open
-in the pending list of the specification.
+routed-netlist simulations in Icarus Verilog. The rows de_p1db and pae_backoff_ratio are open in
+the pending list of the specification, both out of reach in the lock with their records.
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 14.52 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 11.50 | dBm | ss_hot | extracted stage | missed (14.00 at ff_hot, 14.46 at ss_cold, 16.01 at ff_cold) |
-| de_p1db | at least 28 | 12.59 | % | ss_hot | extracted stage | missed (best 21.19 at ff_cold, 18.30 at tt) |
-| pae_backoff_ratio | at least 1.4 | -0.06 | | ss_hot | extracted stage | missed (0.66 at tt, best 0.82 at ff_cold) |
-| off_gate_margin | at least 100 | 383.0 | mV | ff_hot | extracted stage | met |
-| iq_trimmed | at most 10 | 4.00 | % | ff_cold sample 1 | extracted stage | met |
-| iq_untrimmed | no limit | 53.6 | % | ff_hot sample 4 | extracted stage | reported (stretch) |
-| idle_current | at most 20 | 18.96 | mA | tt | extracted stage | met |
-| startup | at most 20 | 9.51 | us | ss_hot | extracted stage | met |
-| mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz | extracted stage | met |
-| model_p1db | at most 0.7 | 0.17 | dB | ss_hot | model against extracted stage | met |
+| function_tt | at least 13 | 15.91 | dBm | tt | extracted stage | met |
+| p1db | at least 13 | 13.03 | dBm | ss_hot | extracted stage | met, by 0.03 dB (15.34 at ss_cold, 15.86 at ff_hot, 17.33 at ff_cold) |
+| de_p1db | at least 28 | 13.89 | % | ss_hot | extracted stage | missed, out of reach (best 23.44 at ff_cold, 19.92 at tt) |
+| pae_backoff_ratio | at least 1.4 | -0.59 | | ss_hot | extracted stage | missed, out of reach (0.51 at tt, best 0.73 at ff_cold) |
+| off_gate_margin | at least 100 | 366.6 | mV | ff_hot | extracted stage | met |
+| iq_trimmed | at most 10 | 4.85 | % | ff_cold sample 10 | extracted stage | met |
+| iq_untrimmed | no limit | 32.8 | % | ff_cold sample 4 | extracted stage | reported (stretch) |
+| idle_current | at most 20 | 18.98 | mA | tt | extracted stage | met |
+| startup | at most 20 | 9.53 | us | ss_hot, ss_cold | extracted stage | met |
+| mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz, trim mode | extracted stage | met |
+| model_p1db | at most 0.7 | 0.40 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
 | flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
-| hd2_p1db | at most -30 | -15.36 | dBc | ss_hot | extracted stage | missed (stretch) |
-| pae_p1db_tt | at least 35 | 14.10 | % | tt | extracted stage | missed (stretch) |
-| driver_gate_drain (own row) | at most 3.0 | 2.61 | V | ff_hot | extracted stage | met |
-| switch_gate_bulk (own row) | at most 3.0 | 2.29 | V | ff_hot | extracted stage | met |
+| hd2_p1db | at most -30 | -15.28 | dBc | ss_hot | extracted stage | missed (stretch) |
+| pae_p1db_tt | at least 35 | 14.48 | % | tt | extracted stage | missed (stretch) |
+| driver_gate_drain (own row) | at most 3.0 | 2.64 | V | ff_hot | extracted stage | met |
+| switch_gate_bulk (own row) | at most 3.0 | 2.53 | V | ff_cold | extracted stage | met |
+| cascode_drain_source (own row) | at most 3.0 | 2.90 | V | ff_cold | extracted stage | met |
+| segment_drain_gate (own row) | at most 3.0 | 2.12 | V | ff_hot | extracted stage | met |
+| iq_held (own row) | at most 10 | 2.38 | % | ss_cold | extracted stage | met |
 | dac_monotonic (own row) | at most 0 | 0 | | every corner, 2.3 V, -40 and 105 C | schematic (bias alone) | met |
 | flow_gate_level (own row) | at most 0 | 0 | | tt | routed netlist | met |
 
-The four-segment small-signal gain in the same run was 7.4 dB at tt, 3.9 dB at ss_hot, 8.2 dB at
-ss_cold, 5.9 dB at ff_hot and 10.3 dB at ff_cold.
+The stress rows are held at the maximum input power of 13 dBm with four, one and two segments. The
+four-segment small-signal gain in the same run was 6.6 dB at tt, 2.8 dB at ss_hot, 8.3 dB at
+ss_cold, 4.6 dB at ff_hot and 9.9 dB at ff_cold.
 
 ### Every corner
 
@@ -315,7 +319,7 @@ bench). Each setting is swept downwards in settled steps of drive, from about 2 
 compression to about 15 dB below it. The first step rises and takes 150 cycles. Six falls of 0.7 dB
 through compression take 60 cycles each and five falls of 2.5 dB below it take 100. These are the
 lengths after which falls of those sizes read within 0.05 dB of settled in the other benches. The
-drive is kept at or under 11.2 dBm. Each step is reduced over its last 10 cycles, and its input is
+drive is kept at or under 14 dBm, 1 dB over the maximum input power. Each step is reduced over its last 10 cycles, and its input is
 the available power measured from the source waveform. Output power is the fundamental at the 50
 ohm load, and drain efficiency and PAE divide by the power of every supply (vdd, vdd_pa and vddd).
 
