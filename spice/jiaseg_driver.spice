@@ -32,10 +32,10 @@ xrl3 vdd dout vss rppd w=20u l=8.9u
 * gives, so the point of turn-on follows the threshold over the corners. At ss_hot and the maximum
 * input power the clamps hold the gate's low point at -0.43 V against -0.95 V without them, and lift
 * its mean from 0.82 V to 1.12 V (isolation bench, p1db attempt 7).
-xpcl vcl vss vdd vdd sg13_hv_pmos w=0.5u l=100u      ; 0.15 to 0.4 uA over the corners
-xncl vcl vcl vss vss sg13_hv_nmos w=120u l=0.45u ng=24   ; about 1/100 of its threshold current
+xpcl vcl vss vdd vdd sg13_hv_pmos w=0.5u l=25u       ; 0.6 to 1.5 uA: at 0.15 to 0.4 uA the operating point failed at ff, 2.3 V, 105 C
+xncl vcl vcl vss vss sg13_hv_nmos w=480u l=0.45u ng=96   ; about 1/100 of its threshold current; four times the width for four times the current keeps vcl
 xccl vcl vss cap_cmim w=52u l=52u                    ; 4 pF, holds vcl against the clamps' gate charge
-xk0 gi0 vcl vss vss sg13_hv_nmos w=80u l=0.45u ng=16 ; 2/3 of the diode, under 0.4 uA and 2 mV on the gate feed at rest
+xk0 gi0 vcl vss vss sg13_hv_nmos w=80u l=0.45u ng=16 ; 1/6 of the diode, under 0.3 uA and 2 mV on the gate feed at rest
 xk1 gi1 vcl vss vss sg13_hv_nmos w=80u l=0.45u ng=16
 xk2 gi2 vcl vss vss sg13_hv_nmos w=80u l=0.45u ng=16
 xk3 gi3 vcl vss vss sg13_hv_nmos w=80u l=0.45u ng=16

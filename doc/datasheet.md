@@ -141,164 +141,179 @@ From the values table of run jiaseg.
 
 | Row | Where | Figure | Unit | Netlist |
 |---|---|---|---|---|
-| function_tt | tt | 14.5189 | dBm | schematic |
-| p1db | tt | 14.5189 | dBm | schematic |
-| p1db | ss_hot | 11.4986 | dBm | schematic |
-| p1db | ss_cold | 14.4638 | dBm | schematic |
-| p1db | ff_hot | 13.9957 | dBm | schematic |
-| p1db | ff_cold | 16.0062 | dBm | schematic |
-| de_p1db | tt | 18.2965 | % | schematic |
-| de_p1db | ss_hot | 12.5905 | % | schematic |
-| de_p1db | ss_cold | 20.9584 | % | schematic |
-| de_p1db | ff_hot | 14.4957 | % | schematic |
-| de_p1db | ff_cold | 21.1932 | % | schematic |
-| pae_backoff_ratio | tt | 0.6587 |  | schematic |
-| pae_backoff_ratio | ss_hot | -0.0574 |  | schematic |
-| pae_backoff_ratio | ss_cold | 0.7305 |  | schematic |
-| pae_backoff_ratio | ff_hot | 0.4578 |  | schematic |
-| pae_backoff_ratio | ff_cold | 0.8245 |  | schematic |
-| off_gate_margin | tt | 532.019 | mV | schematic |
-| off_gate_margin | ss_hot | 538.608 | mV | schematic |
-| off_gate_margin | ss_cold | 657.985 | mV | schematic |
-| off_gate_margin | ff_hot | 383.021 | mV | schematic |
-| off_gate_margin | ff_cold | 509.198 | mV | schematic |
-| iq_trimmed | tt sample 1 | 2.523 | % | schematic |
-| iq_trimmed | tt sample 2 | 1.55527 | % | schematic |
-| iq_trimmed | tt sample 3 | 0.458091 | % | schematic |
-| iq_trimmed | tt sample 4 | 0.692909 | % | schematic |
-| iq_trimmed | tt sample 5 | 0.551636 | % | schematic |
-| iq_trimmed | tt sample 6 | 0.232182 | % | schematic |
-| iq_trimmed | tt sample 7 | 0.769636 | % | schematic |
-| iq_trimmed | tt sample 8 | 0.881727 | % | schematic |
-| iq_trimmed | tt sample 9 | 0.988727 | % | schematic |
-| iq_trimmed | tt sample 10 | 0.561091 | % | schematic |
-| iq_trimmed | ss_hot sample 1 | 1.33918 | % | schematic |
-| iq_trimmed | ss_hot sample 2 | 1.142 | % | schematic |
-| iq_trimmed | ss_hot sample 3 | 0.226182 | % | schematic |
-| iq_trimmed | ss_hot sample 4 | 0.306818 | % | schematic |
-| iq_trimmed | ss_hot sample 5 | 0.856818 | % | schematic |
-| iq_trimmed | ss_hot sample 6 | 0.0142727 | % | schematic |
-| iq_trimmed | ss_hot sample 7 | 0.790636 | % | schematic |
-| iq_trimmed | ss_hot sample 8 | 0.546182 | % | schematic |
-| iq_trimmed | ss_hot sample 9 | 0.806636 | % | schematic |
-| iq_trimmed | ss_hot sample 10 | 0.0767273 | % | schematic |
-| iq_trimmed | ss_cold sample 1 | 2.27809 | % | schematic |
-| iq_trimmed | ss_cold sample 2 | 1.33218 | % | schematic |
-| iq_trimmed | ss_cold sample 3 | 0.287818 | % | schematic |
-| iq_trimmed | ss_cold sample 4 | 0.542455 | % | schematic |
-| iq_trimmed | ss_cold sample 5 | 0.773 | % | schematic |
-| iq_trimmed | ss_cold sample 6 | 0.354273 | % | schematic |
-| iq_trimmed | ss_cold sample 7 | 0.903364 | % | schematic |
-| iq_trimmed | ss_cold sample 8 | 0.925273 | % | schematic |
-| iq_trimmed | ss_cold sample 9 | 0.972545 | % | schematic |
-| iq_trimmed | ss_cold sample 10 | 0.041 | % | schematic |
-| iq_trimmed | ff_hot sample 1 | 2.28845 | % | schematic |
-| iq_trimmed | ff_hot sample 2 | 1.46682 | % | schematic |
-| iq_trimmed | ff_hot sample 3 | 0.703091 | % | schematic |
-| iq_trimmed | ff_hot sample 4 | 0.372091 | % | schematic |
-| iq_trimmed | ff_hot sample 5 | 0.589 | % | schematic |
-| iq_trimmed | ff_hot sample 6 | 0.388636 | % | schematic |
-| iq_trimmed | ff_hot sample 7 | 0.435818 | % | schematic |
-| iq_trimmed | ff_hot sample 8 | 0.601 | % | schematic |
-| iq_trimmed | ff_hot sample 9 | 0.941455 | % | schematic |
-| iq_trimmed | ff_hot sample 10 | 0.377091 | % | schematic |
-| iq_trimmed | ff_cold sample 1 | 3.99727 | % | schematic |
-| iq_trimmed | ff_cold sample 2 | 2.01745 | % | schematic |
-| iq_trimmed | ff_cold sample 3 | 1.14 | % | schematic |
-| iq_trimmed | ff_cold sample 4 | 0.727636 | % | schematic |
-| iq_trimmed | ff_cold sample 5 | 0.745455 | % | schematic |
-| iq_trimmed | ff_cold sample 6 | 0.765909 | % | schematic |
-| iq_trimmed | ff_cold sample 7 | 0.683182 | % | schematic |
-| iq_trimmed | ff_cold sample 8 | 0.889909 | % | schematic |
-| iq_trimmed | ff_cold sample 9 | 1.20355 | % | schematic |
-| iq_trimmed | ff_cold sample 10 | 0.864455 | % | schematic |
-| iq_untrimmed | tt sample 1 | 0.606364 | % | schematic |
-| iq_untrimmed | tt sample 2 | 5.74473 | % | schematic |
-| iq_untrimmed | tt sample 3 | 4.08227 | % | schematic |
-| iq_untrimmed | tt sample 4 | 8.61564 | % | schematic |
-| iq_untrimmed | tt sample 5 | 4.45164 | % | schematic |
-| iq_untrimmed | tt sample 6 | 1.16536 | % | schematic |
-| iq_untrimmed | tt sample 7 | 0.334636 | % | schematic |
-| iq_untrimmed | tt sample 8 | 0.881727 | % | schematic |
-| iq_untrimmed | tt sample 9 | 6.19882 | % | schematic |
-| iq_untrimmed | tt sample 10 | 4.91155 | % | schematic |
-| iq_untrimmed | ss_hot sample 1 | 3.07336 | % | schematic |
-| iq_untrimmed | ss_hot sample 2 | 2.52191 | % | schematic |
-| iq_untrimmed | ss_hot sample 3 | 1.15882 | % | schematic |
-| iq_untrimmed | ss_hot sample 4 | 4.24682 | % | schematic |
-| iq_untrimmed | ss_hot sample 5 | 0.856818 | % | schematic |
-| iq_untrimmed | ss_hot sample 6 | 1.72273 | % | schematic |
-| iq_untrimmed | ss_hot sample 7 | 2.22327 | % | schematic |
-| iq_untrimmed | ss_hot sample 8 | 3.502 | % | schematic |
-| iq_untrimmed | ss_hot sample 9 | 2.67555 | % | schematic |
-| iq_untrimmed | ss_hot sample 10 | 1.88845 | % | schematic |
-| iq_untrimmed | ss_cold sample 1 | 28.7015 | % | schematic |
-| iq_untrimmed | ss_cold sample 2 | 22.6993 | % | schematic |
-| iq_untrimmed | ss_cold sample 3 | 24.2226 | % | schematic |
-| iq_untrimmed | ss_cold sample 4 | 21.036 | % | schematic |
-| iq_untrimmed | ss_cold sample 5 | 24.1858 | % | schematic |
-| iq_untrimmed | ss_cold sample 6 | 27.0328 | % | schematic |
-| iq_untrimmed | ss_cold sample 7 | 27.8755 | % | schematic |
-| iq_untrimmed | ss_cold sample 8 | 28.8666 | % | schematic |
-| iq_untrimmed | ss_cold sample 9 | 22.5074 | % | schematic |
-| iq_untrimmed | ss_cold sample 10 | 23.365 | % | schematic |
-| iq_untrimmed | ff_hot sample 1 | 42.552 | % | schematic |
-| iq_untrimmed | ff_hot sample 2 | 49.2745 | % | schematic |
-| iq_untrimmed | ff_hot sample 3 | 47.5185 | % | schematic |
-| iq_untrimmed | ff_hot sample 4 | 53.5739 | % | schematic |
-| iq_untrimmed | ff_hot sample 5 | 48.0536 | % | schematic |
-| iq_untrimmed | ff_hot sample 6 | 44.4208 | % | schematic |
-| iq_untrimmed | ff_hot sample 7 | 43.5479 | % | schematic |
-| iq_untrimmed | ff_hot sample 8 | 42.0776 | % | schematic |
-| iq_untrimmed | ff_hot sample 9 | 49.9957 | % | schematic |
-| iq_untrimmed | ff_hot sample 10 | 48.2315 | % | schematic |
-| iq_untrimmed | ff_cold sample 1 | 9.76045 | % | schematic |
-| iq_untrimmed | ff_cold sample 2 | 16.987 | % | schematic |
-| iq_untrimmed | ff_cold sample 3 | 15.0373 | % | schematic |
-| iq_untrimmed | ff_cold sample 4 | 21.6492 | % | schematic |
-| iq_untrimmed | ff_cold sample 5 | 16.2699 | % | schematic |
-| iq_untrimmed | ff_cold sample 6 | 12.1405 | % | schematic |
-| iq_untrimmed | ff_cold sample 7 | 10.8312 | % | schematic |
-| iq_untrimmed | ff_cold sample 8 | 9.76745 | % | schematic |
-| iq_untrimmed | ff_cold sample 9 | 17.9305 | % | schematic |
-| iq_untrimmed | ff_cold sample 10 | 15.8902 | % | schematic |
-| idle_current | tt | 18.96 | mA | schematic |
-| startup | tt | 9.442 | us | schematic |
-| startup | ss_hot | 9.509 | us | schematic |
-| startup | ss_cold | 9.48 | us | schematic |
-| startup | ff_hot | 9.422 | us | schematic |
-| startup | ff_cold | 9.382 | us | schematic |
-| mu_stability | tt | 1.026 |  | schematic |
-| mu_stability | ss_hot | 1.0207 |  | schematic |
-| mu_stability | ss_cold | 1.0229 |  | schematic |
-| mu_stability | ff_hot | 1.0285 |  | schematic |
+| function_tt | tt | 15.9064 | dBm | schematic |
+| p1db | tt | 15.9064 | dBm | schematic |
+| p1db | ss_hot | 13.0257 | dBm | schematic |
+| p1db | ss_cold | 15.3386 | dBm | schematic |
+| p1db | ff_hot | 15.8612 | dBm | schematic |
+| p1db | ff_cold | 17.3286 | dBm | schematic |
+| de_p1db | tt | 19.9235 | % | schematic |
+| de_p1db | ss_hot | 13.893 | % | schematic |
+| de_p1db | ss_cold | 22.3575 | % | schematic |
+| de_p1db | ff_hot | 16.2287 | % | schematic |
+| de_p1db | ff_cold | 23.4443 | % | schematic |
+| pae_backoff_ratio | tt | 0.5128 |  | schematic |
+| pae_backoff_ratio | ss_hot | -0.5861 |  | schematic |
+| pae_backoff_ratio | ss_cold | 0.6504 |  | schematic |
+| pae_backoff_ratio | ff_hot | 0.1886 |  | schematic |
+| pae_backoff_ratio | ff_cold | 0.7328 |  | schematic |
+| off_gate_margin | tt | 517.609 | mV | schematic |
+| off_gate_margin | ss_hot | 523.5 | mV | schematic |
+| off_gate_margin | ss_cold | 646.445 | mV | schematic |
+| off_gate_margin | ff_hot | 366.591 | mV | schematic |
+| off_gate_margin | ff_cold | 490.005 | mV | schematic |
+| iq_trimmed | tt sample 1 | 0.706273 | % | schematic |
+| iq_trimmed | tt sample 2 | 1.07264 | % | schematic |
+| iq_trimmed | tt sample 3 | 0.364364 | % | schematic |
+| iq_trimmed | tt sample 4 | 1.71291 | % | schematic |
+| iq_trimmed | tt sample 5 | 0.843909 | % | schematic |
+| iq_trimmed | tt sample 6 | 1.38791 | % | schematic |
+| iq_trimmed | tt sample 7 | 0.506455 | % | schematic |
+| iq_trimmed | tt sample 8 | 0.967636 | % | schematic |
+| iq_trimmed | tt sample 9 | 2.08964 | % | schematic |
+| iq_trimmed | tt sample 10 | 3.63755 | % | schematic |
+| iq_trimmed | ss_hot sample 1 | 0.478364 | % | schematic |
+| iq_trimmed | ss_hot sample 2 | 0.642455 | % | schematic |
+| iq_trimmed | ss_hot sample 3 | 0.346182 | % | schematic |
+| iq_trimmed | ss_hot sample 4 | 1.34155 | % | schematic |
+| iq_trimmed | ss_hot sample 5 | 0.330636 | % | schematic |
+| iq_trimmed | ss_hot sample 6 | 0.874091 | % | schematic |
+| iq_trimmed | ss_hot sample 7 | 0.262545 | % | schematic |
+| iq_trimmed | ss_hot sample 8 | 0.598273 | % | schematic |
+| iq_trimmed | ss_hot sample 9 | 1.41045 | % | schematic |
+| iq_trimmed | ss_hot sample 10 | 2.50027 | % | schematic |
+| iq_trimmed | ss_cold sample 1 | 1.09545 | % | schematic |
+| iq_trimmed | ss_cold sample 2 | 1.05427 | % | schematic |
+| iq_trimmed | ss_cold sample 3 | 0.281636 | % | schematic |
+| iq_trimmed | ss_cold sample 4 | 1.47836 | % | schematic |
+| iq_trimmed | ss_cold sample 5 | 0.674273 | % | schematic |
+| iq_trimmed | ss_cold sample 6 | 1.18473 | % | schematic |
+| iq_trimmed | ss_cold sample 7 | 0.365091 | % | schematic |
+| iq_trimmed | ss_cold sample 8 | 1.05827 | % | schematic |
+| iq_trimmed | ss_cold sample 9 | 1.77245 | % | schematic |
+| iq_trimmed | ss_cold sample 10 | 3.42691 | % | schematic |
+| iq_trimmed | ff_hot sample 1 | 0.850455 | % | schematic |
+| iq_trimmed | ff_hot sample 2 | 0.768818 | % | schematic |
+| iq_trimmed | ff_hot sample 3 | 0.682455 | % | schematic |
+| iq_trimmed | ff_hot sample 4 | 1.56873 | % | schematic |
+| iq_trimmed | ff_hot sample 5 | 1.11536 | % | schematic |
+| iq_trimmed | ff_hot sample 6 | 1.60218 | % | schematic |
+| iq_trimmed | ff_hot sample 7 | 0.385545 | % | schematic |
+| iq_trimmed | ff_hot sample 8 | 1.17764 | % | schematic |
+| iq_trimmed | ff_hot sample 9 | 2.33891 | % | schematic |
+| iq_trimmed | ff_hot sample 10 | 3.97982 | % | schematic |
+| iq_trimmed | ff_cold sample 1 | 1.33636 | % | schematic |
+| iq_trimmed | ff_cold sample 2 | 1.56009 | % | schematic |
+| iq_trimmed | ff_cold sample 3 | 0.530182 | % | schematic |
+| iq_trimmed | ff_cold sample 4 | 1.91709 | % | schematic |
+| iq_trimmed | ff_cold sample 5 | 1.38291 | % | schematic |
+| iq_trimmed | ff_cold sample 6 | 1.82864 | % | schematic |
+| iq_trimmed | ff_cold sample 7 | 0.345091 | % | schematic |
+| iq_trimmed | ff_cold sample 8 | 2.08373 | % | schematic |
+| iq_trimmed | ff_cold sample 9 | 2.66845 | % | schematic |
+| iq_trimmed | ff_cold sample 10 | 4.84545 | % | schematic |
+| iq_untrimmed | tt sample 1 | 2.40782 | % | schematic |
+| iq_untrimmed | tt sample 2 | 4.76427 | % | schematic |
+| iq_untrimmed | tt sample 3 | 3.68155 | % | schematic |
+| iq_untrimmed | tt sample 4 | 4.81664 | % | schematic |
+| iq_untrimmed | tt sample 5 | 0.593545 | % | schematic |
+| iq_untrimmed | tt sample 6 | 1.38591 | % | schematic |
+| iq_untrimmed | tt sample 7 | 4.46655 | % | schematic |
+| iq_untrimmed | tt sample 8 | 4.29409 | % | schematic |
+| iq_untrimmed | tt sample 9 | 1.34091 | % | schematic |
+| iq_untrimmed | tt sample 10 | 3.60473 | % | schematic |
+| iq_untrimmed | ss_hot sample 1 | 17.5919 | % | schematic |
+| iq_untrimmed | ss_hot sample 2 | 12.5783 | % | schematic |
+| iq_untrimmed | ss_hot sample 3 | 13.3224 | % | schematic |
+| iq_untrimmed | ss_hot sample 4 | 12.8335 | % | schematic |
+| iq_untrimmed | ss_hot sample 5 | 15.5618 | % | schematic |
+| iq_untrimmed | ss_hot sample 6 | 15.0837 | % | schematic |
+| iq_untrimmed | ss_hot sample 7 | 18.9933 | % | schematic |
+| iq_untrimmed | ss_hot sample 8 | 18.4715 | % | schematic |
+| iq_untrimmed | ss_hot sample 9 | 14.9642 | % | schematic |
+| iq_untrimmed | ss_hot sample 10 | 13.1466 | % | schematic |
+| iq_untrimmed | ss_cold sample 1 | 18.0977 | % | schematic |
+| iq_untrimmed | ss_cold sample 2 | 11.1652 | % | schematic |
+| iq_untrimmed | ss_cold sample 3 | 12.3394 | % | schematic |
+| iq_untrimmed | ss_cold sample 4 | 11.6531 | % | schematic |
+| iq_untrimmed | ss_cold sample 5 | 15.1783 | % | schematic |
+| iq_untrimmed | ss_cold sample 6 | 14.6799 | % | schematic |
+| iq_untrimmed | ss_cold sample 7 | 20.3203 | % | schematic |
+| iq_untrimmed | ss_cold sample 8 | 19.4678 | % | schematic |
+| iq_untrimmed | ss_cold sample 9 | 14.6045 | % | schematic |
+| iq_untrimmed | ss_cold sample 10 | 12.2471 | % | schematic |
+| iq_untrimmed | ff_hot sample 1 | 24.3216 | % | schematic |
+| iq_untrimmed | ff_hot sample 2 | 31.8018 | % | schematic |
+| iq_untrimmed | ff_hot sample 3 | 30.8833 | % | schematic |
+| iq_untrimmed | ff_hot sample 4 | 32.4505 | % | schematic |
+| iq_untrimmed | ff_hot sample 5 | 27.336 | % | schematic |
+| iq_untrimmed | ff_hot sample 6 | 28.6019 | % | schematic |
+| iq_untrimmed | ff_hot sample 7 | 22.4816 | % | schematic |
+| iq_untrimmed | ff_hot sample 8 | 21.9352 | % | schematic |
+| iq_untrimmed | ff_hot sample 9 | 28.4004 | % | schematic |
+| iq_untrimmed | ff_hot sample 10 | 30.6202 | % | schematic |
+| iq_untrimmed | ff_cold sample 1 | 21.9502 | % | schematic |
+| iq_untrimmed | ff_cold sample 2 | 32.2006 | % | schematic |
+| iq_untrimmed | ff_cold sample 3 | 30.6992 | % | schematic |
+| iq_untrimmed | ff_cold sample 4 | 32.8261 | % | schematic |
+| iq_untrimmed | ff_cold sample 5 | 26.3108 | % | schematic |
+| iq_untrimmed | ff_cold sample 6 | 27.6743 | % | schematic |
+| iq_untrimmed | ff_cold sample 7 | 18.9643 | % | schematic |
+| iq_untrimmed | ff_cold sample 8 | 18.5344 | % | schematic |
+| iq_untrimmed | ff_cold sample 9 | 27.3004 | % | schematic |
+| iq_untrimmed | ff_cold sample 10 | 30.1595 | % | schematic |
+| idle_current | tt | 18.9794 | mA | schematic |
+| startup | tt | 9.467 | us | schematic |
+| startup | ss_hot | 9.526 | us | schematic |
+| startup | ss_cold | 9.526 | us | schematic |
+| startup | ff_hot | 9.426 | us | schematic |
+| startup | ff_cold | 9.426 | us | schematic |
+| mu_stability | tt | 1.0265 |  | schematic |
+| mu_stability | ss_hot | 1.0213 |  | schematic |
+| mu_stability | ss_cold | 1.024 |  | schematic |
+| mu_stability | ff_hot | 1.0286 |  | schematic |
 | mu_stability | ff_cold | 1.0298 |  | schematic |
-| model_p1db | tt | 0.0542 | dB | schematic |
-| model_p1db | ss_hot | 0.17 | dB | schematic |
-| model_p1db | ss_cold | 0.147 | dB | schematic |
-| model_p1db | ff_hot | 0.0683 | dB | schematic |
-| model_p1db | ff_cold | 0.0366 | dB | schematic |
+| model_p1db | tt | 0.3243 | dB | schematic |
+| model_p1db | ss_hot | 0.4025 | dB | schematic |
+| model_p1db | ss_cold | 0.206 | dB | schematic |
+| model_p1db | ff_hot | 0.2212 | dB | schematic |
+| model_p1db | ff_cold | 0.0311 | dB | schematic |
 | logic_bench | tt | 0.0 |  | configured |
 | logic_reset | tt | 0.0 |  | configured |
 | flow_violations | tt | 0.0 |  | configured |
 | flow_setup_slack | tt | 148.9706 | ns | configured |
 | flow_hold_slack | tt | 0.0762 | ns | configured |
-| hd2_p1db | tt | -17.8205 | dBc | schematic |
-| hd2_p1db | ss_hot | -15.3629 | dBc | schematic |
-| hd2_p1db | ss_cold | -17.395 | dBc | schematic |
-| hd2_p1db | ff_hot | -17.9992 | dBc | schematic |
-| hd2_p1db | ff_cold | -19.0987 | dBc | schematic |
-| pae_p1db_tt | tt | 14.1041 | % | schematic |
-| driver_gate_drain | tt | 2.19819 | V | schematic |
-| driver_gate_drain | ss_hot | 2.35489 | V | schematic |
-| driver_gate_drain | ss_cold | 1.84726 | V | schematic |
-| driver_gate_drain | ff_hot | 2.61325 | V | schematic |
-| driver_gate_drain | ff_cold | 2.28641 | V | schematic |
-| switch_gate_bulk | tt | 2.00462 | V | schematic |
-| switch_gate_bulk | ss_hot | 1.76132 | V | schematic |
-| switch_gate_bulk | ss_cold | 1.72258 | V | schematic |
-| switch_gate_bulk | ff_hot | 2.28634 | V | schematic |
-| switch_gate_bulk | ff_cold | 2.18651 | V | schematic |
+| hd2_p1db | tt | -18.3106 | dBc | schematic |
+| hd2_p1db | ss_hot | -15.2787 | dBc | schematic |
+| hd2_p1db | ss_cold | -18.3728 | dBc | schematic |
+| hd2_p1db | ff_hot | -17.1182 | dBc | schematic |
+| hd2_p1db | ff_cold | -19.4512 | dBc | schematic |
+| pae_p1db_tt | tt | 14.4756 | % | schematic |
+| driver_gate_drain | tt | 2.32693 | V | schematic |
+| driver_gate_drain | ss_hot | 2.20098 | V | schematic |
+| driver_gate_drain | ss_cold | 2.23045 | V | schematic |
+| driver_gate_drain | ff_hot | 2.64313 | V | schematic |
+| driver_gate_drain | ff_cold | 2.49705 | V | schematic |
+| switch_gate_bulk | tt | 2.20479 | V | schematic |
+| switch_gate_bulk | ss_hot | 1.83509 | V | schematic |
+| switch_gate_bulk | ss_cold | 1.86797 | V | schematic |
+| switch_gate_bulk | ff_hot | 2.4774 | V | schematic |
+| switch_gate_bulk | ff_cold | 2.53163 | V | schematic |
+| cascode_drain_source | tt | 2.54145 | V | schematic |
+| cascode_drain_source | ss_hot | 2.10815 | V | schematic |
+| cascode_drain_source | ss_cold | 2.55157 | V | schematic |
+| cascode_drain_source | ff_hot | 2.44606 | V | schematic |
+| cascode_drain_source | ff_cold | 2.89649 | V | schematic |
+| segment_drain_gate | tt | 1.65746 | V | schematic |
+| segment_drain_gate | ss_hot | 1.23559 | V | schematic |
+| segment_drain_gate | ss_cold | 1.18831 | V | schematic |
+| segment_drain_gate | ff_hot | 2.12334 | V | schematic |
+| segment_drain_gate | ff_cold | 2.12036 | V | schematic |
+| iq_held | tt | 0.131273 | % | schematic |
+| iq_held | ss_hot | 1.83873 | % | schematic |
+| iq_held | ss_cold | 2.37809 | % | schematic |
+| iq_held | ff_hot | 2.23882 | % | schematic |
+| iq_held | ff_cold | 2.12591 | % | schematic |
 | dac_monotonic | tt temp=-40 vdd=2.3 | 0.0 |  | schematic |
 | dac_monotonic | tt temp=105 vdd=2.3 | 0.0 |  | schematic |
 | dac_monotonic | ss_hot temp=-40 vdd=2.3 | 0.0 |  | schematic |
@@ -334,9 +349,9 @@ From run curves at tt.
 
 | Segments | Small-signal gain (dB) | P1dB (dBm) | Drain efficiency at P1dB (%) | PAE at P1dB (%) |
 |---|---|---|---|---|
-| 4 | 7.40 | 14.52 | 18.31 | 14.11 |
-| 2 | 3.84 | 11.60 | 11.14 | 5.34 |
-| 1 | -0.77 | 7.74 | 5.42 | -2.75 |
+| 4 | 6.63 | 15.95 | 20.00 | 14.53 |
+| 2 | 2.77 | 12.91 | 11.57 | 3.87 |
+| 1 | -2.08 | 8.76 | 5.15 | -5.33 |
 <!-- curves end -->
 
 The small-signal gain of each setting is taken at -25 dBm of available input power. P1dB and the
@@ -357,21 +372,21 @@ table below.
 
 <!-- iq_temp begin -->
 <!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->
-From run iq_temp at tt, with code 123 held.
+From run iq_temp at tt, with code 124 held.
 
 | Temperature (C) | Quiescent current (mA) |
 |---|---|
-| -40 | 9.79 |
-| -25 | 10.01 |
-| -10 | 10.26 |
-| 5 | 10.53 |
-| 20 | 10.83 |
-| 35 | 11.15 |
-| 50 | 11.49 |
-| 65 | 11.84 |
-| 80 | 12.22 |
-| 95 | 12.60 |
-| 105 | 12.87 |
+| -40.0 | 11.22 |
+| -25.0 | 11.12 |
+| -10.0 | 11.06 |
+| 5.0 | 11.02 |
+| 20.0 | 11.01 |
+| 35.0 | 11.02 |
+| 50.0 | 11.05 |
+| 65.0 | 11.08 |
+| 80.0 | 11.13 |
+| 95.0 | 11.18 |
+| 105.0 | 11.22 |
 <!-- iq_temp end -->
 
 ## Layout
@@ -384,9 +399,9 @@ stage is drawn. The coil is a lumped element and sits outside the drawn core.
 ## How the figures were made
 
 The record benches run longer than CI allows and are run by hand, one core each, at tt. Their run
-folders sit under RECORD, which was build/record of the work tree at commit 432945b (with the
-curves bench's 0.7 dB falls at 60 cycles) for the figures above: curves and iq_temp. The values
-table is that of the CI run of commit 432945b.
+folders sit under RECORD, which was build/record of a work tree at commit a2142a3 with the curves
+bench of commit 7eeeb3a (drive up to 14 dBm) for the figures above: curves and iq_temp. The values
+table is that of the CI run of commit cd640f3.
 
 ```
 make install build layout extract
