@@ -25,6 +25,8 @@ has no layout keys, so the power stage is its schematic with wire estimates here
 | Quiescent-current error with the 27 C code at the crossing (stability) | 0.91% | 0.51% | 1.10% | 10% (own row iq_held) |
 | Least mu, 0.1 to 10 GHz (stability) | 1.095 | 1.095 | 1.104 | 1 |
 | Frequency and setting of the least mu | 0.1 GHz, trim mode | 0.1 GHz, trim mode | 0.1 GHz, trim mode | |
+| Least mu, the lesser of the two coil models, 30 ohm driver with its clamps (stability, rerun) | 1.063 | 1.063 | 1.060 | 1 |
+| Frequency and setting of that least mu | 0.1 GHz, two segments | 0.1 GHz, two segments | 0.1 GHz, two segments | |
 | Start-up settling after 90% of the supplies (startup) | 9.52 us | 9.58 us | 9.44 us | 20 us |
 
 Every block works at the three crossings and no row of the specification misses there. Every trim
@@ -32,8 +34,19 @@ printed logic_nodes_reached = 24, and every trim at 27 C printed trim_temp_c = 2
 corner moves the codes by about a factor of two (ss_hot_bcs trims to 77 against 172 at the locked
 ss_hot with wcs passives), because I0 follows the degeneration resistance, and both ends stay well
 inside the range. The no-signal supply current passes 20 mA at 105 C with 2.3 V and bcs passives in
-both process corners, where the specification sets no limit. The rf bench, whose P1dB misses at
-ss_hot, was not run at the crossings.
+both process corners, where the specification sets no limit. The rf bench was not run at the
+crossings.
+
+The stability bench was run again at the three crossings after p1db attempt 7, on a work tree at
+commit a2142a3 with the present driver, and then with the clamps' bias of commit 467f038
+(`signoff sim signoff/crossings/jiaseg_crossings.toml stability --corner ... --samples 0`). It
+now judges the lesser mu of the coil's two models, which is why the least mu moved from trim mode
+to two segments. With the clamps' first bias (0.15 to 0.4 uA into vcl) the operating point of the
+one-segment setting failed at ff_hot_low ('Transient op failed, timestep too small'), so that
+setting's S-parameters were taken at no valid operating point; the 40 ohm driver and the 30 ohm
+driver without clamps converged there, both with mu 1.063. With 0.6 to 1.5 uA into vcl and a four
+times wider diode every setting converged at all three crossings, with the trim codes 80, 78 and
+177 and held-code errors 0.93%, 0.53% and 1.07% (doc/failures.md).
 
 ## Held code at skewed process, split resistors and split supplies
 

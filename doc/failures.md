@@ -329,3 +329,15 @@ because the compiled model's sweep stopped at 11.9 dBm of input (inside the driv
 of 12 dBm), while the 30 ohm driver moved ff_hot's compression drive to 12.21 dBm; the model's
 sweep ended 0.83 dB compressed. The driver run now starts its falling steps at 14 dBm and the
 model's sweep runs to 13.95 dBm, above every corner's compression drive and the maximum input power.
+
+## The operating point failed at a crossing with the first clamp bias
+
+The gate clamps' reference node vcl was fed 0.15 to 0.4 uA into a 120 um diode, which keeps it in
+deep weak inversion. At the crossing ff_hot_low (ff, 2.3 V, 105 C, bcs passives, schematic stage)
+the stability bench's operating point for one segment failed after gmin and source stepping
+('Transient op failed, timestep too small'), and the S-parameters of that setting were taken at no
+valid point. The 40 ohm driver and the 30 ohm driver without clamps converged there. The pull-up
+now gives 0.6 to 1.5 uA (0.5/25 um, as the bias block's start-up pull-up) into a 480 um diode, so
+vcl sits where it did, and every setting converged at all three crossings. The rf bench at ss_hot
+(13.03 dBm) and the isolation bench at ff_hot (driver gate-drain 2.64 V) read as before (hand runs
+on a copy of the change; doc/crossings.md).

@@ -80,3 +80,12 @@ and the clean-clone CI run after it gives the figures at all five corners (READM
   already out of reach in the lock, fell from 0.66 to 0.51 at tt and from -0.11 to -0.59 at
   ss_hot, since two segments need the larger bus swing from a driver with less gain; drain
   efficiency at P1dB rose from 13.57% to 13.89% at ss_hot and from 19.60% to 19.92% at tt.
+
+## After the record
+
+The clamps' reference was later fed 0.6 to 1.5 uA into a 480 um diode in place of 0.15 to 0.4 uA
+into 120 um, because the first bias left one operating point unconverged at a crossing
+(doc/failures.md). Hand runs on a copy of that change read P1dB 13.03 dBm (13.0260 against
+13.0257) and gain 2.75 dB at ss_hot, and at ff_hot the driver gate-drain 2.64 V, the off-gate
+margin 366.6 mV and the slice gate's low point -0.43 V at 13 dBm. The CI run named in the README
+holds the figures of the kept design.
