@@ -127,14 +127,16 @@ the rf bench's sweep.
 
 `make model-curves` runs the model bench at tt into build/model_curves, then the one- and
 two-segment block runs in the same folder with the same held code, fits all three settings and
-draws the model's curves (jiaseg/model_curves.py). Its run at commit 432945b (the bias replica
-at 3/40), `make model-curves MODEL_RUN=build/record/model`, held code 123 and printed:
+draws the model's curves (jiaseg/model_curves.py). The plot above was drawn from a copy of the
+model bench's run folder at tt (`signoff sim signoff/jiaseg.toml model --corner tt`, on a work tree
+at commit a2142a3 with the model bench of commit cd640f3, the 30 ohm driver of p1db attempt 7 with
+the clamps' first bias), `python -m jiaseg.model_curves RUN doc`; it held code 124 and printed:
 
 | Segments | Gain (dB) | P1dB (dBm) | Phase change at P1dB (deg) | Idle current (mA) | Current at P1dB (mA) |
 |---|---|---|---|---|---|
-| 1 | -1.00 | 7.56 | 15.88 | 10.42 | 44.52 |
-| 2 | 3.65 | 11.60 | 10.68 | 13.27 | 53.17 |
-| 4 | 7.34 | 14.46 | 6.10 | 19.17 | 62.54 |
+| 1 | -2.25 | 8.14 | 15.00 | 11.13 | 58.11 |
+| 2 | 2.59 | 12.44 | 10.53 | 14.13 | 68.21 |
+| 4 | 6.49 | 15.58 | 7.83 | 20.36 | 80.25 |
 
 The gain is that at -25 dBm, and the currents are those of vdd and vdd_pa together, with the bias
 block's. Only the four-segment figures are compared with the macro.
