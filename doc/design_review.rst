@@ -330,10 +330,10 @@ findings 15 to 20 in their order, and row 33 its minor findings.
        The isolation bench drives at a fixed 11 dBm, above every corner's compression drive, with
        one settled step per setting instead of the sweep. The model bench still repeats the
        macro's sweep, which is its transistor figure. Not met: the clean-clone CI run of commit
-       cd640f3 took 42 minutes (0c18c56 48 minutes); its spec rows need about 11,400
-       core-seconds, at least 24 minutes on 8 cores, and the rf, isolation and model benches take
+       467f038 took 43 minutes (cd640f3 42, 0c18c56 48); its spec rows need about 11,900
+       core-seconds, at least 25 minutes on 8 cores, and the rf, isolation and model benches take
        more than 6 minutes of one core.
-     - README run times from the clean-clone CI run of commit cd640f3
+     - README run times from the clean-clone CI run of commit 467f038
    * - 33
      - Minor: the cascode's and segment's peak voltages had no row; the bias feed and Rb were sized
        for the benches' steps; doc/crossings.md and doc/trim_budget.md predated the bias.
@@ -384,7 +384,7 @@ and row 36 its minor findings.
      - serious
      - Attempt 7 (doc/attempts, p1db attempt 7): a 30 ohm pull-up, 16 pF of coupling and a
        threshold-tracking NMOS clamp on each slice gate. P1dB at ss_hot reads 13.03 dBm in its hand
-       run and in the clean-clone CI run of commit cd640f3, met by 0.03 dB; without the clamps
+       run and in the clean-clone CI run of commit 467f038, met by 0.03 dB; without the clamps
        12.79 dBm. The clamps hold the gate's low point at
        -0.43 V at ss_hot (-0.95 V without) and lift its mean by 0.30 V; every stress row holds at
        13 dBm (worst 2.90 V, the cascode at ff_cold). The change is kept; the gain falls by 0.85 dB

@@ -20,22 +20,22 @@ temperature and supply range.
 
 ## Results
 
-The table gives the figures of the clean-clone `bash .ci/run` of commit cd640f3 with an empty HOME
+The table gives the figures of the clean-clone `bash .ci/run` of commit 467f038 with an empty HOME
 (no shared/ beside it, so no lock was compared), read from its run folders, at every corner of the
 specification and with ten mismatch samples where a row asks for them. Its macro configuration
-ended SIGNOFF OPEN, every failure in signoff/pending, with the spec rows in 1904 s and all three
-planted faults caught in 426 s; the stage's configuration ended SIGNOFF OPEN (the 'tool:' LVS
-row), and the run exited 0 in 2495 s (42 minutes) on 8 cores, with single-thread record runs
-(the curves bench) beside it at the lowest priority. Every bench that holds the power stage simulated its
+ended SIGNOFF OPEN, every failure in signoff/pending, with the spec rows in 1992 s and all three
+planted faults caught in 443 s; the stage's configuration ended SIGNOFF OPEN (the 'tool:' LVS
+row), and the run exited 0 in 2606 s (43 minutes) on 8 cores, with a model-curves run beside it at
+a lower priority for its first 14 minutes. Every bench that holds the power stage simulated its
 extraction (layout/extract.py); the driver, bias, comparator, level shifters and match are
 schematics with junction areas and estimated wire loads. The driver is that of p1db attempt 7
 (doc/attempts): a 30 ohm pull-up, 16 pF of coupling and a clamp on each slice gate.
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 15.91 | dBm | tt | extracted stage | met |
+| function_tt | at least 13 | 15.86 | dBm | tt | extracted stage | met |
 | p1db | at least 13 | 13.03 | dBm | ss_hot | extracted stage | met, by 0.03 dB (15.34 at ss_cold, 15.86 at ff_hot, 17.33 at ff_cold) |
-| de_p1db | at least 28 | 13.89 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 23.44 at ff_cold, 19.92 at tt) |
+| de_p1db | at least 28 | 13.90 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 23.44 at ff_cold, 19.84 at tt) |
 | pae_backoff_ratio | at least 1.4 | -0.59 | | ss_hot | extracted stage | missed, out of reach in the lock (0.51 at tt, best 0.73 at ff_cold) |
 | off_gate_margin | at least 100 | 366.6 | mV | ff_hot | extracted stage | met |
 | iq_trimmed | at most 10 | 4.85 | % | ff_cold sample 10 | extracted stage | met |
@@ -57,15 +57,17 @@ The held-code rows and the trim: every bench that trims at 27 C printed trim_tem
 nominal codes were 124 at tt, 172 at both ss_hot and ss_cold, and 80 at both ff_hot and ff_cold.
 The trim bench's codes over corners and samples ran from 65 to 187. Four-segment small-signal gain:
 6.6 dB at tt, 2.8 dB at ss_hot, 8.3 dB at ss_cold, 4.6 dB at ff_hot and 9.9 dB at ff_cold. The
-four-segment 1 dB compression drive was 10.27 dBm at tt, 11.27 at ss_hot, 8.09 at ss_cold, 12.21
+four-segment 1 dB compression drive was 10.23 dBm at tt, 11.27 at ss_hot, 8.09 at ss_cold, 12.21
 at ff_hot and 8.40 at ff_cold, and the maximum input power of 13 dBm compressed four segments by
 1.59 dB at ff_hot and by 2.5 to 5.5 dB at the other corners. The startup bench's start-up node
 settled at 0.125 to 0.174 V, 8.7 to 16.7 mV above the degeneration node. The crossings in
 doc/crossings.md were run with the 40 ohm driver, on commit 7feb1de and with the held-code bench of
 commit beeefa3; the driver does not enter their quiescent-current, trim and start-up figures.
 
-The run before it, of commit a2142a3, ended SIGNOFF FAIL in 2649 s: the model bench printed no
-figure at ff_hot (doc/failures.md); every other figure was the same as in the run above. The run
+The run before it, of commit cd640f3 with the clamps' first bias (doc/failures.md), exited 0 in
+2495 s with figures within 0.05 dB and 3 mV of those above (function_tt 15.91 dBm). The run of
+commit a2142a3 ended SIGNOFF FAIL in 2649 s: the model bench printed no figure at ff_hot
+(doc/failures.md). The run
 before that, of commit 0c18c56 with the 40 ohm driver, exited 0 in 2873 s with P1dB 11.99 dBm at
 ss_hot.
 
@@ -187,20 +189,20 @@ make flow   # the trim logic through the OpenROAD flow into build/flow, its figu
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit cd640f3 took 2495 s (42 minutes) on 8 cores: 1904 s for
-the macro's spec rows, 426 s for its planted faults (the longest, driver_load_long, reruns the rf
-bench at tt) and about 165 s to install, build, draw, extract, match and test, with the stage's own
+Run times: the clean-clone run of commit 467f038 took 2606 s (43 minutes) on 8 cores: 1992 s for
+the macro's spec rows, 443 s for its planted faults (the longest, driver_load_long, reruns the rf
+bench at tt) and about 170 s to install, build, draw, extract, match and test, with the stage's own
 configuration. Read from the run folders' file times with eight runs at once, the longest benches
-were the model bench at ff_cold (937 s; 598 to 937 s over the corners), the rf bench at ff_cold
-(745 s; 446 to 745 s) and the isolation bench (298 to 384 s); one trim run took 52 s on average.
-Summed over the run folders the spec rows need about 11,400 core-seconds (model 3545, rf 2722,
-trim 2673, isolation 1691, startup 406, stability 271), so 8 cores need at least about 24 minutes
-for them alone. The runs of commits a2142a3 and 0c18c56 took 2649 s and 2873 s. Not met: the 30
-minute aim for CI, and the 6 minute budget for the rf, isolation and model benches. The rf and
-model benches each run the four-segment sweep after a trim transient, and the model bench adds
-runs of the driver and of the stage alone; the sweep's settled steps are what P1dB is judged on,
-and no shorter form of it has been run against them. A trim transient with ngspice's usual
-truncation tolerance took half the points but did not finish in two of ten samples
+were the model bench at ff_cold (954 s; 593 to 954 s over the corners), the rf bench at ff_cold
+(829 s; 487 to 829 s) and the isolation bench (310 to 404 s); one trim run took 57 s on average.
+Summed over the run folders the spec rows need about 11,900 core-seconds (model 3553, rf 2935,
+trim 2915, isolation 1744, startup 427, stability 273), so 8 cores need at least about 25 minutes
+for them alone. The runs of commits cd640f3, a2142a3 and 0c18c56 took 2495 s, 2649 s and 2873 s.
+Not met: the 30 minute aim for CI, and the 6 minute budget for the rf, isolation and model benches.
+The rf and model benches each run the four-segment sweep after a trim transient, and the model
+bench adds runs of the driver and of the stage alone; the sweep's settled steps are what P1dB is
+judged on, and no shorter form of it has been run against them. A trim transient with ngspice's
+usual truncation tolerance took half the points but did not finish in two of ten samples
 (doc/failures.md).
 
 ## Packages

@@ -90,7 +90,7 @@ one and two segments, in settled steps, against the model card's 3.0 V (the isol
 
 ## Results
 
-The table is the sign-off table of the CI run of commit cd640f3 (`bash .ci/run` on a clean clone),
+The table is the sign-off table of the CI run of commit 467f038 (`bash .ci/run` on a clean clone),
 as the project README gives it under Results. It holds the worst figure over the five corners, with
 ten mismatch samples where a row asks for them. Every bench that holds the power stage simulated
 its extraction, and the other analog blocks their schematics with junction areas and estimated wire
@@ -101,9 +101,9 @@ the pending list of the specification, both out of reach in the lock with their 
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 15.91 | dBm | tt | extracted stage | met |
+| function_tt | at least 13 | 15.86 | dBm | tt | extracted stage | met |
 | p1db | at least 13 | 13.03 | dBm | ss_hot | extracted stage | met, by 0.03 dB (15.34 at ss_cold, 15.86 at ff_hot, 17.33 at ff_cold) |
-| de_p1db | at least 28 | 13.89 | % | ss_hot | extracted stage | missed, out of reach (best 23.44 at ff_cold, 19.92 at tt) |
+| de_p1db | at least 28 | 13.90 | % | ss_hot | extracted stage | missed, out of reach (best 23.44 at ff_cold, 19.84 at tt) |
 | pae_backoff_ratio | at least 1.4 | -0.59 | | ss_hot | extracted stage | missed, out of reach (0.51 at tt, best 0.73 at ff_cold) |
 | off_gate_margin | at least 100 | 366.6 | mV | ff_hot | extracted stage | met |
 | iq_trimmed | at most 10 | 4.85 | % | ff_cold sample 10 | extracted stage | met |
@@ -117,7 +117,7 @@ the pending list of the specification, both out of reach in the lock with their 
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
 | flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
 | hd2_p1db | at most -30 | -15.28 | dBc | ss_hot | extracted stage | missed (stretch) |
-| pae_p1db_tt | at least 35 | 14.48 | % | tt | extracted stage | missed (stretch) |
+| pae_p1db_tt | at least 35 | 14.42 | % | tt | extracted stage | missed (stretch) |
 | driver_gate_drain (own row) | at most 3.0 | 2.64 | V | ff_hot | extracted stage | met |
 | switch_gate_bulk (own row) | at most 3.0 | 2.53 | V | ff_cold | extracted stage | met |
 | cascode_drain_source (own row) | at most 3.0 | 2.90 | V | ff_cold | extracted stage | met |
@@ -141,27 +141,27 @@ From the values table of run jiaseg.
 
 | Row | Where | Figure | Unit | Netlist |
 |---|---|---|---|---|
-| function_tt | tt | 15.9064 | dBm | schematic |
-| p1db | tt | 15.9064 | dBm | schematic |
-| p1db | ss_hot | 13.0257 | dBm | schematic |
-| p1db | ss_cold | 15.3386 | dBm | schematic |
-| p1db | ff_hot | 15.8612 | dBm | schematic |
-| p1db | ff_cold | 17.3286 | dBm | schematic |
-| de_p1db | tt | 19.9235 | % | schematic |
-| de_p1db | ss_hot | 13.893 | % | schematic |
-| de_p1db | ss_cold | 22.3575 | % | schematic |
-| de_p1db | ff_hot | 16.2287 | % | schematic |
-| de_p1db | ff_cold | 23.4443 | % | schematic |
-| pae_backoff_ratio | tt | 0.5128 |  | schematic |
+| function_tt | tt | 15.8639 | dBm | schematic |
+| p1db | tt | 15.8639 | dBm | schematic |
+| p1db | ss_hot | 13.026 | dBm | schematic |
+| p1db | ss_cold | 15.3391 | dBm | schematic |
+| p1db | ff_hot | 15.8618 | dBm | schematic |
+| p1db | ff_cold | 17.329 | dBm | schematic |
+| de_p1db | tt | 19.8413 | % | schematic |
+| de_p1db | ss_hot | 13.8951 | % | schematic |
+| de_p1db | ss_cold | 22.3576 | % | schematic |
+| de_p1db | ff_hot | 16.2322 | % | schematic |
+| de_p1db | ff_cold | 23.4444 | % | schematic |
+| pae_backoff_ratio | tt | 0.5134 |  | schematic |
 | pae_backoff_ratio | ss_hot | -0.5861 |  | schematic |
 | pae_backoff_ratio | ss_cold | 0.6504 |  | schematic |
-| pae_backoff_ratio | ff_hot | 0.1886 |  | schematic |
+| pae_backoff_ratio | ff_hot | 0.1891 |  | schematic |
 | pae_backoff_ratio | ff_cold | 0.7328 |  | schematic |
-| off_gate_margin | tt | 517.609 | mV | schematic |
-| off_gate_margin | ss_hot | 523.5 | mV | schematic |
-| off_gate_margin | ss_cold | 646.445 | mV | schematic |
-| off_gate_margin | ff_hot | 366.591 | mV | schematic |
-| off_gate_margin | ff_cold | 490.005 | mV | schematic |
+| off_gate_margin | tt | 517.603 | mV | schematic |
+| off_gate_margin | ss_hot | 523.502 | mV | schematic |
+| off_gate_margin | ss_cold | 646.43 | mV | schematic |
+| off_gate_margin | ff_hot | 366.59 | mV | schematic |
+| off_gate_margin | ff_cold | 489.98 | mV | schematic |
 | iq_trimmed | tt sample 1 | 0.706273 | % | schematic |
 | iq_trimmed | tt sample 2 | 1.07264 | % | schematic |
 | iq_trimmed | tt sample 3 | 0.364364 | % | schematic |
@@ -217,7 +217,7 @@ From the values table of run jiaseg.
 | iq_untrimmed | tt sample 3 | 3.68155 | % | schematic |
 | iq_untrimmed | tt sample 4 | 4.81664 | % | schematic |
 | iq_untrimmed | tt sample 5 | 0.593545 | % | schematic |
-| iq_untrimmed | tt sample 6 | 1.38591 | % | schematic |
+| iq_untrimmed | tt sample 6 | 1.38582 | % | schematic |
 | iq_untrimmed | tt sample 7 | 4.46655 | % | schematic |
 | iq_untrimmed | tt sample 8 | 4.29409 | % | schematic |
 | iq_untrimmed | tt sample 9 | 1.34091 | % | schematic |
@@ -235,7 +235,7 @@ From the values table of run jiaseg.
 | iq_untrimmed | ss_cold sample 1 | 18.0977 | % | schematic |
 | iq_untrimmed | ss_cold sample 2 | 11.1652 | % | schematic |
 | iq_untrimmed | ss_cold sample 3 | 12.3394 | % | schematic |
-| iq_untrimmed | ss_cold sample 4 | 11.6531 | % | schematic |
+| iq_untrimmed | ss_cold sample 4 | 11.653 | % | schematic |
 | iq_untrimmed | ss_cold sample 5 | 15.1783 | % | schematic |
 | iq_untrimmed | ss_cold sample 6 | 14.6799 | % | schematic |
 | iq_untrimmed | ss_cold sample 7 | 20.3203 | % | schematic |
@@ -250,19 +250,19 @@ From the values table of run jiaseg.
 | iq_untrimmed | ff_hot sample 6 | 28.6019 | % | schematic |
 | iq_untrimmed | ff_hot sample 7 | 22.4816 | % | schematic |
 | iq_untrimmed | ff_hot sample 8 | 21.9352 | % | schematic |
-| iq_untrimmed | ff_hot sample 9 | 28.4004 | % | schematic |
+| iq_untrimmed | ff_hot sample 9 | 28.4003 | % | schematic |
 | iq_untrimmed | ff_hot sample 10 | 30.6202 | % | schematic |
-| iq_untrimmed | ff_cold sample 1 | 21.9502 | % | schematic |
+| iq_untrimmed | ff_cold sample 1 | 21.9501 | % | schematic |
 | iq_untrimmed | ff_cold sample 2 | 32.2006 | % | schematic |
 | iq_untrimmed | ff_cold sample 3 | 30.6992 | % | schematic |
 | iq_untrimmed | ff_cold sample 4 | 32.8261 | % | schematic |
 | iq_untrimmed | ff_cold sample 5 | 26.3108 | % | schematic |
 | iq_untrimmed | ff_cold sample 6 | 27.6743 | % | schematic |
-| iq_untrimmed | ff_cold sample 7 | 18.9643 | % | schematic |
+| iq_untrimmed | ff_cold sample 7 | 18.9644 | % | schematic |
 | iq_untrimmed | ff_cold sample 8 | 18.5344 | % | schematic |
 | iq_untrimmed | ff_cold sample 9 | 27.3004 | % | schematic |
 | iq_untrimmed | ff_cold sample 10 | 30.1595 | % | schematic |
-| idle_current | tt | 18.9794 | mA | schematic |
+| idle_current | tt | 18.9797 | mA | schematic |
 | startup | tt | 9.467 | us | schematic |
 | startup | ss_hot | 9.526 | us | schematic |
 | startup | ss_cold | 9.526 | us | schematic |
@@ -273,45 +273,45 @@ From the values table of run jiaseg.
 | mu_stability | ss_cold | 1.024 |  | schematic |
 | mu_stability | ff_hot | 1.0286 |  | schematic |
 | mu_stability | ff_cold | 1.0298 |  | schematic |
-| model_p1db | tt | 0.3243 | dB | schematic |
-| model_p1db | ss_hot | 0.4025 | dB | schematic |
+| model_p1db | tt | 0.2829 | dB | schematic |
+| model_p1db | ss_hot | 0.4029 | dB | schematic |
 | model_p1db | ss_cold | 0.206 | dB | schematic |
-| model_p1db | ff_hot | 0.2212 | dB | schematic |
-| model_p1db | ff_cold | 0.0311 | dB | schematic |
+| model_p1db | ff_hot | 0.2223 | dB | schematic |
+| model_p1db | ff_cold | 0.0299 | dB | schematic |
 | logic_bench | tt | 0.0 |  | configured |
 | logic_reset | tt | 0.0 |  | configured |
 | flow_violations | tt | 0.0 |  | configured |
 | flow_setup_slack | tt | 148.9706 | ns | configured |
 | flow_hold_slack | tt | 0.0762 | ns | configured |
-| hd2_p1db | tt | -18.3106 | dBc | schematic |
-| hd2_p1db | ss_hot | -15.2787 | dBc | schematic |
-| hd2_p1db | ss_cold | -18.3728 | dBc | schematic |
-| hd2_p1db | ff_hot | -17.1182 | dBc | schematic |
-| hd2_p1db | ff_cold | -19.4512 | dBc | schematic |
-| pae_p1db_tt | tt | 14.4756 | % | schematic |
-| driver_gate_drain | tt | 2.32693 | V | schematic |
-| driver_gate_drain | ss_hot | 2.20098 | V | schematic |
-| driver_gate_drain | ss_cold | 2.23045 | V | schematic |
-| driver_gate_drain | ff_hot | 2.64313 | V | schematic |
-| driver_gate_drain | ff_cold | 2.49705 | V | schematic |
-| switch_gate_bulk | tt | 2.20479 | V | schematic |
-| switch_gate_bulk | ss_hot | 1.83509 | V | schematic |
-| switch_gate_bulk | ss_cold | 1.86797 | V | schematic |
-| switch_gate_bulk | ff_hot | 2.4774 | V | schematic |
-| switch_gate_bulk | ff_cold | 2.53163 | V | schematic |
-| cascode_drain_source | tt | 2.54145 | V | schematic |
-| cascode_drain_source | ss_hot | 2.10815 | V | schematic |
-| cascode_drain_source | ss_cold | 2.55157 | V | schematic |
-| cascode_drain_source | ff_hot | 2.44606 | V | schematic |
-| cascode_drain_source | ff_cold | 2.89649 | V | schematic |
-| segment_drain_gate | tt | 1.65746 | V | schematic |
-| segment_drain_gate | ss_hot | 1.23559 | V | schematic |
-| segment_drain_gate | ss_cold | 1.18831 | V | schematic |
-| segment_drain_gate | ff_hot | 2.12334 | V | schematic |
-| segment_drain_gate | ff_cold | 2.12036 | V | schematic |
+| hd2_p1db | tt | -18.2014 | dBc | schematic |
+| hd2_p1db | ss_hot | -15.2837 | dBc | schematic |
+| hd2_p1db | ss_cold | -18.3737 | dBc | schematic |
+| hd2_p1db | ff_hot | -17.123 | dBc | schematic |
+| hd2_p1db | ff_cold | -19.4499 | dBc | schematic |
+| pae_p1db_tt | tt | 14.4155 | % | schematic |
+| driver_gate_drain | tt | 2.3285 | V | schematic |
+| driver_gate_drain | ss_hot | 2.20142 | V | schematic |
+| driver_gate_drain | ss_cold | 2.23015 | V | schematic |
+| driver_gate_drain | ff_hot | 2.64449 | V | schematic |
+| driver_gate_drain | ff_cold | 2.50023 | V | schematic |
+| switch_gate_bulk | tt | 2.20474 | V | schematic |
+| switch_gate_bulk | ss_hot | 1.83508 | V | schematic |
+| switch_gate_bulk | ss_cold | 1.86724 | V | schematic |
+| switch_gate_bulk | ff_hot | 2.47724 | V | schematic |
+| switch_gate_bulk | ff_cold | 2.53117 | V | schematic |
+| cascode_drain_source | tt | 2.54183 | V | schematic |
+| cascode_drain_source | ss_hot | 2.10782 | V | schematic |
+| cascode_drain_source | ss_cold | 2.54979 | V | schematic |
+| cascode_drain_source | ff_hot | 2.4473 | V | schematic |
+| cascode_drain_source | ff_cold | 2.89825 | V | schematic |
+| segment_drain_gate | tt | 1.65776 | V | schematic |
+| segment_drain_gate | ss_hot | 1.23562 | V | schematic |
+| segment_drain_gate | ss_cold | 1.18929 | V | schematic |
+| segment_drain_gate | ff_hot | 2.12348 | V | schematic |
+| segment_drain_gate | ff_cold | 2.12125 | V | schematic |
 | iq_held | tt | 0.131273 | % | schematic |
 | iq_held | ss_hot | 1.83873 | % | schematic |
-| iq_held | ss_cold | 2.37809 | % | schematic |
+| iq_held | ss_cold | 2.378 | % | schematic |
 | iq_held | ff_hot | 2.23882 | % | schematic |
 | iq_held | ff_cold | 2.12591 | % | schematic |
 | dac_monotonic | tt temp=-40 vdd=2.3 | 0.0 |  | schematic |
@@ -401,7 +401,7 @@ stage is drawn. The coil is a lumped element and sits outside the drawn core.
 The record benches run longer than CI allows and are run by hand, one core each, at tt. Their run
 folders sit under RECORD, which was build/record of a work tree at commit a2142a3 with the curves
 bench of commit 7eeeb3a (drive up to 14 dBm) for the figures above: curves and iq_temp. The values
-table is that of the CI run of commit cd640f3.
+table is that of the CI run of commit 467f038.
 
 ```
 make install build layout extract

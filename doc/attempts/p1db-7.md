@@ -87,5 +87,6 @@ The clamps' reference was later fed 0.6 to 1.5 uA into a 480 um diode in place o
 into 120 um, because the first bias left one operating point unconverged at a crossing
 (doc/failures.md). Hand runs on a copy of that change read P1dB 13.03 dBm (13.0260 against
 13.0257) and gain 2.75 dB at ss_hot, and at ff_hot the driver gate-drain 2.64 V, the off-gate
-margin 366.6 mV and the slice gate's low point -0.43 V at 13 dBm. The CI run named in the README
-holds the figures of the kept design.
+margin 366.6 mV and the slice gate's low point -0.43 V at 13 dBm. The clean-clone CI run of commit 467f038
+(README) holds the figures of the kept design: P1dB 13.03 dBm at ss_hot, every stress row met at
+13 dBm, worst the cascode's 2.90 V at ff_cold.
