@@ -203,7 +203,9 @@ The rf and model benches each run the four-segment sweep after a trim transient,
 bench adds runs of the driver and of the stage alone; the sweep's settled steps are what P1dB is
 judged on, and no shorter form of it has been run against them. A trim transient with ngspice's
 usual truncation tolerance took half the points but did not finish in two of ten samples
-(doc/failures.md).
+(doc/failures.md), and ngspice's KLU solver in place of its default Sparse 1.3 made a nominal trim
+run at tt 6% faster (46 s against 49 s, the same code and points within 0.2%, hand runs on a copy
+of commit 467f038); neither is in the benches.
 
 ## Packages
 
