@@ -26,6 +26,11 @@ let corner_temp = 27 + (v(temp_sense) - 1) / 1m
 set corner_temp = "$&corner_temp"
 option temp=27
 source $root/benches/trim_hold.ngs
+* The block runs start from this file as soon as the trim has ended, beside the sweep.
+echo "trim_temp_c = $&trim_temp" > held_code.txt
+echo "trim_code = $&code" >> held_code.txt
+echo "trim_done_flag = $&done" >> held_code.txt
+echo "trim_fault_flag = $&fault" >> held_code.txt
 option temp=$corner_temp
 
 set jump_cycles = 150

@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -15,6 +17,7 @@ MODEL_OSDI = "build/jiaseg_pa.osdi"
 MODEL_STEP = 0.5e-3          # volts of input amplitude between points of the model sweep
 MODEL_TOP = 3.15             # volts, 13.95 dBm available, inside the driver run's top step of 14 dBm
 TRIM_TEMP_C = 27
+HELD_CODE = "held_code.txt"   # written by benches/model_macro.sp when its trim ends
 TRIM_TEMP_TOLERANCE_C = 0.5
 SPICE_TROUBLE = re.compile(r"\berror\b|cannot open|failed to load|no such file|timestep too small|aborted"
                            r"|is not available|not a valid", re.IGNORECASE)
@@ -66,21 +69,46 @@ class Run:
         with open(os.path.join(self.directory, ".spiceinit"), "w") as handle:
             handle.write("\n".join(lines) + "\n")
 
-    def ngspice(self, name, deck_text):
-        """Runs a deck in the run folder and fails on a non-zero exit or an error line."""
+    def start(self, name, deck_text):
+        """Starts a deck in the run folder. Its Spice.wait() ends it and checks its log."""
         deck = os.path.join(self.directory, f"{name}.sp")
         log = os.path.join(self.directory, f"{name}.log")
         with open(deck, "w") as handle:
             handle.write(deck_text)
-        with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", deck], cwd=self.directory, stdout=handle,
-                                    stderr=subprocess.STDOUT).returncode
-        with open(log) as handle:
+        handle = open(log, "w")
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.directory, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        return Spice(name, process, handle, log)
+
+    def ngspice(self, name, deck_text):
+        """Runs a deck in the run folder and fails on a non-zero exit or an error line."""
+        return self.start(name, deck_text).wait()
+
+
+class Spice:
+    """One ngspice run in progress."""
+
+    def __init__(self, name, process, handle, log):
+        self.name = name
+        self.process = process
+        self.handle = handle
+        self.log = log
+
+    def wait(self):
+        status = self.process.wait()
+        self.handle.close()
+        with open(self.log) as handle:
             trouble = [line.strip() for line in handle if SPICE_TROUBLE.search(line)]
         if status != 0 or trouble:
             detail = trouble[0] if trouble else f"exit status {status}"
-            raise MeasurementError(f"ngspice run {name} failed ({log}): {detail}")
-        return log
+            raise MeasurementError(f"ngspice run {self.name} failed ({self.log}): {detail}")
+        return self.log
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+        self.handle.close()
 
 
 # BLOCK RUNS
@@ -157,9 +185,12 @@ def block_run(run, block, setting, code):
 
 
 def fit(run, setting, code):
-    """Fitted parameters of a setting and the largest AM-AM error of the fits in dB."""
-    driver = block_run(run, "driver", setting, code)
-    stage = block_run(run, "stage", setting, code)
+    """Fitted parameters of a setting and the largest AM-AM error of the fits in dB. The driver
+    and stage runs are independent, so they run side by side."""
+    with ThreadPoolExecutor(2) as pool:
+        driver_run = pool.submit(block_run, run, "driver", setting, code)
+        stage_run = pool.submit(block_run, run, "stage", setting, code)
+        driver, stage = driver_run.result(), stage_run.result()
     np.savetxt(os.path.join(run.directory, f"driver_{setting}.txt"), driver,
                header="source peak V, bus peak V, bus phase deg, driver current A")
     np.savetxt(os.path.join(run.directory, f"stage_{setting}.txt"), stage,
@@ -188,16 +219,41 @@ def model_sweep(run, fits, setting):
 
 # TRANSISTOR SWEEP
 
-def transistor_p1db(run):
-    """Four-segment output P1dB of the macro with the trim at 27 C and the held code, the code and
-    the trim's temperature."""
+def start_macro(run):
+    """Starts the macro's run: the trim at 27 C, then the four-segment sweep with the held code."""
     # tester.inc names the logic's co-simulation library under $ROOT, which only signoff fills in
     # for its own decks, so the macro deck takes a filled copy from the run folder.
     run.copy_filled("benches/tester.inc")
     with open(os.path.join(run.root, "benches/model_macro.sp")) as handle:
         text = handle.read().replace("$ROOT/benches/tester.inc", "$SIGNOFF_DIR/tester.inc")
+    for name in (HELD_CODE, "macro_sweep.txt", "macro_marks.txt"):
+        if os.path.exists(os.path.join(run.directory, name)):
+            os.remove(os.path.join(run.directory, name))
     run.spiceinit()
-    log = run.ngspice("macro", run.fill(text))
+    return run.start("macro", run.fill(text))
+
+
+def held_code(run, macro):
+    """The code and temperature of the macro's trim, read from the file that the macro writes when
+    its trim ends. Waits for its four lines while the macro runs."""
+    path = os.path.join(run.directory, HELD_CODE)
+    while True:
+        ended = macro.process.poll() is not None
+        if os.path.isfile(path):
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+            if len(lines) == 4:
+                return trim_code(path)
+        if ended:
+            macro.wait()
+            raise MeasurementError(f"the macro run ended without writing {HELD_CODE}")
+        time.sleep(1)
+
+
+def transistor_p1db(run, macro):
+    """Four-segment output P1dB of the macro with the held code, once its run has ended, the code
+    and the trim's temperature from its log."""
+    log = macro.wait()
     waves = read_wrdata(os.path.join(run.directory, "macro_sweep.txt"), ["out", "psupply", "source"])
     try:
         with open(os.path.join(run.directory, "macro_marks.txt")) as handle:
@@ -214,11 +270,20 @@ def transistor_p1db(run):
 
 
 def figures(run):
-    """Fitted model and transistor P1dB of four segments, as (name, value) pairs. The macro runs
-    first, because the block runs hold the code of its trim."""
-    transistor, code, trim_temp = transistor_p1db(run)
-    fits = {}
-    fits[4], fit_error = fit(run, 4, code)
+    """Fitted model and transistor P1dB of four segments, as (name, value) pairs. The block runs
+    hold the code of the macro's trim, so they start when its trim has ended and run beside its
+    sweep."""
+    macro = start_macro(run)
+    try:
+        code, _ = held_code(run, macro)
+        fits = {}
+        fits[4], fit_error = fit(run, 4, code)
+    except BaseException:
+        macro.stop()
+        raise
+    transistor, logged_code, trim_temp = transistor_p1db(run, macro)
+    if logged_code != code:
+        raise MeasurementError(f"the macro's log holds code {logged_code} and {HELD_CODE} {code}")
     with open(os.path.join(run.directory, "jiaseg_pa.model"), "w") as handle:
         handle.write(envelope.model_card("pa", fits))
     amplitude_in, amplitude_out, _, _ = model_sweep(run, fits, 4)
