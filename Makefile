@@ -3,7 +3,7 @@ VENV := build/venv
 VPYTHON := $(VENV)/bin/python
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install build rf test logic flow clean layout layout-png stage-lvs extract curves iq-temp rf-record datasheet model model-curves
+.PHONY: all install build rf test logic flow clean layout layout-png stage-lvs extract curves iq-temp settling rf-record datasheet model model-curves
 
 all: rf
 
@@ -155,6 +155,9 @@ curves: install build layout extract
 
 iq-temp: install build layout extract
 	signoff sim signoff/jiaseg.toml iq_temp --corner tt --out $(RECORD)/iq_temp -j 1
+
+settling: install build layout extract
+	signoff sim signoff/jiaseg.toml settling --corner tt --out $(RECORD)/settling -j 1
 
 rf-record: install build layout extract
 	signoff sim signoff/jiaseg.toml rf --corner tt --out $(RECORD)/rf -j 1

@@ -18,6 +18,9 @@ MODEL_STEP = 0.5e-3          # volts of input amplitude between points of the mo
 MODEL_TOP = 3.15             # volts, 13.95 dBm available, inside the driver run's top step of 14 dBm
 TRIM_TEMP_C = 27
 HELD_CODE = "held_code.txt"   # written by benches/model_macro.sp when its trim ends
+# The macro's sweep is the longest run of the bench, so the two block runs beside it yield to it
+# when the cores are short.
+BLOCK_NICENESS = 10
 TRIM_TEMP_TOLERANCE_C = 0.5
 SPICE_TROUBLE = re.compile(r"\berror\b|cannot open|failed to load|no such file|timestep too small|aborted"
                            r"|is not available|not a valid", re.IGNORECASE)
@@ -69,20 +72,22 @@ class Run:
         with open(os.path.join(self.directory, ".spiceinit"), "w") as handle:
             handle.write("\n".join(lines) + "\n")
 
-    def start(self, name, deck_text):
+    def start(self, name, deck_text, niceness=0):
         """Starts a deck in the run folder. Its Spice.wait() ends it and checks its log."""
         deck = os.path.join(self.directory, f"{name}.sp")
         log = os.path.join(self.directory, f"{name}.log")
         with open(deck, "w") as handle:
             handle.write(deck_text)
         handle = open(log, "w")
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.directory, stdout=handle,
-                                   stderr=subprocess.STDOUT)
+        command = ["ngspice", "-b", deck]
+        if niceness:
+            command = ["nice", "-n", str(niceness)] + command
+        process = subprocess.Popen(command, cwd=self.directory, stdout=handle, stderr=subprocess.STDOUT)
         return Spice(name, process, handle, log)
 
-    def ngspice(self, name, deck_text):
+    def ngspice(self, name, deck_text, niceness=0):
         """Runs a deck in the run folder and fails on a non-zero exit or an error line."""
-        return self.start(name, deck_text).wait()
+        return self.start(name, deck_text, niceness).wait()
 
 
 class Spice:
@@ -174,7 +179,7 @@ def block_run(run, block, setting, code):
     inner = Run(folder, run.header, run.netlist, run.root)
     inner.spiceinit()
     with open(os.path.join(run.root, f"benches/model_{block}.sp")) as handle:
-        inner.ngspice(name, inner.fill(handle.read()))
+        inner.ngspice(name, inner.fill(handle.read()), niceness=BLOCK_NICENESS)
     sweep = os.path.join(folder, "block_sweep.txt")
     if block == "driver":
         waves = read_wrdata(sweep, ["drive", "out", "current"])

@@ -164,6 +164,7 @@ reduces the waveforms.
 |---|---|---|
 | rf | trim at 27 C; small signal at -25 dBm; four segments from past compression down in 0.5 dB steps; four and two segments in steps that bracket the output 9 dB under P1dB | gain_db, p1db_dbm, p1db_input_dbm, de_p1db_pct, pae_p1db_pct, hd2_p1db_dbc, both back-off gains and PAEs, pae_ratio; the sweep's peak device voltages as information (sweep_*) |
 | isolation | trim at 27 C; threshold sweep of a segment device; a small-signal step, then four, one and two segments at the maximum input power (max_input_dbm in benches/drive.inc), one settled step each | off_gate_margin_mv and the stress peaks over the three settings (driver_vgd_peak_v, switch_vgb_peak_v, cascode_vds_peak_v, segment_vdg_peak_v) with the gate bus's least value gbus_min_v, each also per setting, and the driver slice gate's low point and mean per setting; printed only when that drive compressed four segments by 1 dB or more |
+| driver | the driver into the drawn four-segment stage, the match and 50 ohm, the bias block at code 128 and no trim; 40 cycles at -25 dBm, then 150 at the maximum input power | bus_peak_v (row driver_bus_swing), driver_gain_db (bus against the source's available voltage), chain_gain_db, driver_drain_mean_v, driver_current_ma, run_temp_c, run_vdd_v |
 | trim | trim at the corner; trimmed code held; code 128 held | iq_error_pct, iq_untrimmed_error_pct, idd_ma |
 | dac | every code at 2.3 V, bias block alone | falling_steps |
 | trimsplit | the trim error taken apart at held codes (doc/trim_budget.md) | iq_cross_error_pct and its parts |
@@ -172,7 +173,8 @@ reduces the waveforms.
 | stage | the drawn power stage alone, extracted, its bus driven through the driver's 30 ohm and 16 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |
 | flow | the trim logic through the stock OpenROAD flow (flow/run.sh) at the slow and fast library corners with a 5% derate; the same testbench on the final netlist with the kit's cell models | violations, setup_slack_ns, hold_slack_ns, gate_level_failures |
-| model | trim at 27 C and the four-segment sweep of the macro with the held code; the driver loaded by the four-segment stage, and the stage and match behind the driver's 30 ohm and 16 pF, both biased by the bias block at that code; the fit of the Verilog-A envelope model; the compiled model over input amplitude | model_p1db_dbm, transistor_p1db_dbm, p1db_error_db, fit_error_db, held_code |
+| model | trim at 27 C and the four-segment sweep of the macro with the held code; the driver loaded by the four-segment stage, and the stage and match behind the driver's 30 ohm and 16 pF, both biased by the bias block at that code and run beside the macro's sweep once its trim has written the code; the fit of the Verilog-A envelope model; the compiled model over input amplitude | model_p1db_dbm, transistor_p1db_dbm, p1db_error_db, fit_error_db, held_code |
+| settling | record bench, by hand at tt (make settling): the driver bench's chain at code 128 after a jump from -25 to 11 dBm and a fall to 10.5 dBm, held 1200 and 600 cycles | jump_settle_cycles, fall_settle_cycles (cycles until the output stays within 0.05 dB) and the settled outputs |
 
 ## Sign-off
 
