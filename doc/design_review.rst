@@ -327,13 +327,17 @@ findings 15 to 20 in their order, and row 33 its minor findings.
      - serious
      - In part: the trim's transient no longer ends at a stop cleared by delete all, which had also
        cleared the decks' save lists, so the RF transients no longer save every node of the macro.
-       The isolation bench drives at a fixed 11 dBm, above every corner's compression drive, with
-       one settled step per setting instead of the sweep. The model bench still repeats the
-       macro's sweep, which is its transistor figure. Not met: the clean-clone CI run of commit
-       467f038 took 43 minutes (cd640f3 42, 0c18c56 48); its spec rows need about 11,900
-       core-seconds, at least 25 minutes on 8 cores, and the rf, isolation and model benches take
-       more than 6 minutes of one core.
-     - README run times from the clean-clone CI run of commit 467f038
+       The isolation bench drives at the fixed maximum input power of 13 dBm, above every corner's
+       compression drive, with one settled step per setting instead of the sweep. The model bench
+       still runs the macro's sweep, which is its transistor figure, but its driver and stage runs
+       now run beside it at a lower priority and without the steps under 2 dBm; the sweep climbs
+       2 dB at a time under 0.55 dB of compression and stops its falls under 0.8 dB; the planted
+       fault driver_load_long is caught by the short driver bench. Not met: the clean-clone CI run
+       of commit 7774dd8 took 40 minutes (874d0dd 40, 467f038 43, 0c18c56 48); the locked table
+       runs the model bench after the 51 trim runs, its spec rows took about 13,500 core-seconds on
+       a machine running about a quarter slower than for 874d0dd, and the rf, isolation and model
+       benches take more than 6 minutes of one core.
+     - README run times from the clean-clone CI run of commit 7774dd8
    * - 33
      - Minor: the cascode's and segment's peak voltages had no row; the bias feed and Rb were sized
        for the benches' steps; doc/crossings.md and doc/trim_budget.md predated the bias.
@@ -341,11 +345,12 @@ findings 15 to 20 in their order, and row 33 its minor findings.
      - doc/crossings.md and doc/trim_budget.md were rerun on the flattened bias. Own rows
        cascode_drain_source and segment_drain_gate hold the always-on segment's peaks with one, two
        and four segments at the maximum input power. The benches' steps are now shown long enough
-       for the bias feed they have: the settling bench (make settling, hand run at tt on the
-       schematic stage, code 128) holds the output within 0.05 dB 134 cycles after a jump from
-       -25 to 11 dBm and 52 cycles after a 0.5 dB fall, inside the sweep's 150 and 60. Rb was
-       sized against the product in hand runs on a copy with Rb drawn 7.8 um long (about 1 kohm):
-       the settling bench took 308 and 118 cycles and settled 0.09 dB higher, and the rf bench
+       for the bias feed they have: the settling bench (make settling, record run at tt on commit
+       7774dd8, extracted stage, code 128) holds the output within 0.05 dB 144 cycles after a jump
+       from -25 to 11 dBm and 56 cycles after a 0.5 dB fall, inside the sweep's 150 and 60. Rb was
+       sized against the product in hand runs on the schematic stage: with Rb drawn 7.8 um long
+       (about 1 kohm, on a copy) the settling bench took 308 and 118 cycles against 134 and 52 with
+       250 ohm and settled 0.09 dB higher, and the rf bench
        with doubled steps read 0.28 dB more small-signal gain at tt and ss_hot and P1dB 12.97
        against 12.87 dBm at ss_hot (schematic stage). A product that ramps its output over
        microseconds settles with either, so the product alone would take about 1 kohm, for about

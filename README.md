@@ -20,13 +20,12 @@ temperature and supply range.
 
 ## Results
 
-The table gives the figures of the clean-clone `bash .ci/run` of commit 467f038 with an empty HOME
-(no shared/ beside it, so no lock was compared), read from its run folders, at every corner of the
+The table gives the figures of the clean-clone `bash .ci/run` of commit 7774dd8 with an empty HOME
+and shared/ beside it (the lock check passed), read from its run folders, at every corner of the
 specification and with ten mismatch samples where a row asks for them. Its macro configuration
-ended SIGNOFF OPEN, every failure in signoff/pending, with the spec rows in 1992 s and all three
-planted faults caught in 443 s; the stage's configuration ended SIGNOFF OPEN (the 'tool:' LVS
-row), and the run exited 0 in 2606 s (43 minutes) on 8 cores, with a model-curves run beside it at
-a lower priority for its first 14 minutes. Every bench that holds the power stage simulated its
+ended SIGNOFF OPEN, every failure in signoff/pending, with the spec rows in 1881 s and all three
+planted faults caught in 328 s; the stage's configuration ended SIGNOFF OPEN (the 'tool:' LVS
+row), and the run exited 0 in 2404 s (40 minutes) on 8 cores. Every bench that holds the power stage simulated its
 extraction (layout/extract.py); the driver, bias, comparator, level shifters and match are
 schematics with junction areas and estimated wire loads. The driver is that of p1db attempt 7
 (doc/attempts): a 30 ohm pull-up, 16 pF of coupling and a clamp on each slice gate.
@@ -34,15 +33,15 @@ schematics with junction areas and estimated wire loads. The driver is that of p
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function_tt | at least 13 | 15.86 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 13.03 | dBm | ss_hot | extracted stage | met, by 0.03 dB (15.34 at ss_cold, 15.86 at ff_hot, 17.33 at ff_cold) |
-| de_p1db | at least 28 | 13.90 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 23.44 at ff_cold, 19.84 at tt) |
+| p1db | at least 13 | 13.03 | dBm | ss_hot | extracted stage | met, by 0.03 dB (15.34 at ss_cold, 15.86 at ff_hot, 17.44 at ff_cold) |
+| de_p1db | at least 28 | 13.90 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 23.66 at ff_cold, 19.84 at tt) |
 | pae_backoff_ratio | at least 1.4 | -0.59 | | ss_hot | extracted stage | missed, out of reach in the lock (0.51 at tt, best 0.73 at ff_cold) |
 | off_gate_margin | at least 100 | 366.6 | mV | ff_hot | extracted stage | met |
 | iq_trimmed | at most 10 | 4.85 | % | ff_cold sample 10 | extracted stage | met |
 | idle_current | at most 20 | 18.98 | mA | tt | extracted stage | met |
 | startup | at most 20 | 9.53 | us | ss_hot, ss_cold | extracted stage | met |
 | mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz, trim mode | extracted stage | met |
-| model_p1db | at most 0.7 | 0.40 | dB | ss_hot | model against extracted stage | met |
+| model_p1db | at most 0.7 | 0.41 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
@@ -51,20 +50,25 @@ schematics with junction areas and estimated wire loads. The driver is that of p
 | switch_gate_bulk (own row) | at most 3.0 | 2.53 | V | ff_cold, one segment | extracted stage | met |
 | cascode_drain_source (own row) | at most 3.0 | 2.90 | V | ff_cold, four segments | extracted stage | met |
 | segment_drain_gate (own row) | at most 3.0 | 2.12 | V | ff_hot, one segment | extracted stage | met |
+| driver_bus_swing (own row) | at least 0.6 | 0.749 | V | ss_cold | extracted stage, code 128 | met (0.755 at ss_hot, 0.88 at ff_cold) |
 | iq_held (own row) | at most 10 | 2.38 | % | ss_cold | extracted stage | met |
 
 The held-code rows and the trim: every bench that trims at 27 C printed trim_temp_c = 27, and the
 nominal codes were 124 at tt, 172 at both ss_hot and ss_cold, and 80 at both ff_hot and ff_cold.
 The trim bench's codes over corners and samples ran from 65 to 187. Four-segment small-signal gain:
 6.6 dB at tt, 2.8 dB at ss_hot, 8.3 dB at ss_cold, 4.6 dB at ff_hot and 9.9 dB at ff_cold. The
-four-segment 1 dB compression drive was 10.23 dBm at tt, 11.27 at ss_hot, 8.09 at ss_cold, 12.21
-at ff_hot and 8.40 at ff_cold, and the maximum input power of 13 dBm compressed four segments by
+four-segment 1 dB compression drive was 10.23 dBm at tt, 11.28 at ss_hot, 8.09 at ss_cold, 12.21
+at ff_hot and 8.52 at ff_cold, and the maximum input power of 13 dBm compressed four segments by
 1.59 dB at ff_hot and by 2.5 to 5.5 dB at the other corners. The startup bench's start-up node
 settled at 0.125 to 0.174 V, 8.7 to 16.7 mV above the degeneration node. The crossings in
 doc/crossings.md were run with the 40 ohm driver, on commit 7feb1de and with the held-code bench of
 commit beeefa3; the driver does not enter their quiescent-current, trim and start-up figures.
 
-The run before it, of commit cd640f3 with the clamps' first bias (doc/failures.md), exited 0 in
+The run of commit 874d0dd, with the driver bench but before the sweep's new climb and stop rules
+and the shorter block runs of the model, exited 0 in 2407 s with the same figures but at ss_cold
+and ff_cold, whose sweeps now take one and two steps fewer (P1dB 17.33 dBm at ff_cold), and in the
+model's error (0.03 to 0.40 dB against 0.22 to 0.41 dB now). The run of commit 467f038 exited 0 in
+2606 s with the same figures as that one. The run of commit cd640f3 with the clamps' first bias (doc/failures.md), exited 0 in
 2495 s with figures within 0.05 dB and 3 mV of those above (function_tt 15.91 dBm). The run of
 commit a2142a3 ended SIGNOFF FAIL in 2649 s: the model bench printed no figure at ff_hot
 (doc/failures.md). The run
@@ -154,10 +158,12 @@ circuit during the trim, and ends before any figure when the trim did not run wi
 temperature of its later analyses (run_temp_c), and ends before any figure when that is not within
 0.5 C of the corner's temperature read before the trim (benches/temp_return.ngs). Their RF part is a transient of its own; a drive step
 is armed while the run is paused (benches/drive.ngs). The four-segment sweep
-(benches/compression.ngs) jumps once above compression with 150 cycles and then falls, in 1 dB
-steps of 120 cycles while more than 2 dB compressed and in 0.5 dB steps of 60 cycles below, and
-the back-off steps (benches/backoff.ngs) take 60 to 150 cycles by the size
-and sense of the change, each within 0.05 dB of settled (doc/failures.md). Python in jiaseg/
+(benches/compression.ngs) jumps once to about 2 dB past compression at tt with 150 cycles, climbs
+(2 dB under 0.55 dB of compression, 1 dB above) while short of 1.2 dB, and then falls, in 1 dB
+steps of 120 cycles while more than 2 dB compressed and in 0.5 dB steps of 60 cycles below, until
+under 0.8 dB. The back-off steps (benches/backoff.ngs) take 60 to 150 cycles by the size and sense
+of the change. Each step is within 0.05 dB of settled at tt (settling bench), and a rise at ff_cold
+is about 0.07 dB short (doc/failures.md). Python in jiaseg/
 reduces the waveforms.
 
 | Bench | What it runs | Figures |
@@ -191,23 +197,34 @@ make flow   # the trim logic through the OpenROAD flow into build/flow, its figu
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit 467f038 took 2606 s (43 minutes) on 8 cores: 1992 s for
-the macro's spec rows, 443 s for its planted faults (the longest, driver_load_long, reruns the rf
-bench at tt) and about 170 s to install, build, draw, extract, match and test, with the stage's own
-configuration. Read from the run folders' file times with eight runs at once, the longest benches
-were the model bench at ff_cold (954 s; 593 to 954 s over the corners), the rf bench at ff_cold
-(829 s; 487 to 829 s) and the isolation bench (310 to 404 s); one trim run took 57 s on average.
-Summed over the run folders the spec rows need about 11,900 core-seconds (model 3553, rf 2935,
-trim 2915, isolation 1744, startup 427, stability 273), so 8 cores need at least about 25 minutes
-for them alone. The runs of commits cd640f3, a2142a3 and 0c18c56 took 2495 s, 2649 s and 2873 s.
-Not met: the 30 minute aim for CI, and the 6 minute budget for the rf, isolation and model benches.
-The rf and model benches each run the four-segment sweep after a trim transient, and the model
-bench adds runs of the driver and of the stage alone; the sweep's settled steps are what P1dB is
-judged on, and no shorter form of it has been run against them. A trim transient with ngspice's
-usual truncation tolerance took half the points but did not finish in two of ten samples
-(doc/failures.md), and ngspice's KLU solver in place of its default Sparse 1.3 made a nominal trim
-run at tt 6% faster (46 s against 49 s, the same code and points within 0.2%, hand runs on a copy
-of commit 467f038); neither is in the benches.
+Run times: the clean-clone run of commit 7774dd8 took 2404 s (40 minutes) on 8 cores: 1881 s for
+the macro's spec rows, 328 s for its three planted faults (the longest, startup_injector_grounded,
+reruns the startup bench at every corner, two runs at a time) and about 200 s to install, build,
+draw, extract, match and test, with the stage's own configuration. Read from the run folders' file
+times, the longest bench was the rf bench at ff_cold (795 s; 558 to 795 s over the corners), the isolation bench 368 to 447 s, the model bench 568 to
+637 s (its macro run 400 to 570 s, with its two block runs beside it), the startup bench 113 to
+127 s and one trim run 74 s on average. The same decks ran faster in the run of commit 874d0dd (one
+trim run 55 s on average, 2407 s in all), so the machine's speed moves these figures by up to a
+quarter. Summed over the run folders the spec rows took about 13,500 core-seconds.
+
+The specification's rows are run in the order of its locked table, so the model bench starts only
+after the 51 trim runs, at about 1100 to 1230 s, and its ff_cold run ends the spec rows. Three changes
+shortened that tail. The model bench starts its driver and stage runs as soon as the macro's trim has
+written the code and runs them beside the macro's sweep at a lower priority; they no longer take the
+steps at -2 and -8 dBm; and the sweep climbs by 2 dB while the compression is under 0.55 dB and
+stops falling under 0.8 dB, which takes two steps off the ff_cold sweep and one off ss_cold. The
+planted fault driver_load_long is now caught by the driver bench's row driver_bus_swing, about a
+minute a corner, in place of the rf bench at tt. Together they took the run from 2606 s (commit
+467f038) to about 2400 s. Not met: the 30 minute aim for CI, and the 6 minute budget for the rf,
+isolation and model benches. Each of them trims first and then runs settled RF steps at full drive,
+about 420 to 840 cycles of the whole macro at some 0.4 to 0.6 s a cycle; the steps are as short as
+the settling bench allows (144 cycles after a jump and 56 after a 0.5 dB fall in its record run at
+tt on commit 7774dd8, against the sweep's 150 and 60). The runs of commits cd640f3, a2142a3 and 0c18c56 took 2495 s, 2649 s and 2873 s. A
+trim transient with ngspice's usual truncation tolerance took half the points but did not finish in
+two of ten samples (doc/failures.md), ngspice's KLU solver in place of its default Sparse 1.3 made a
+nominal trim run at tt 6% faster (46 s against 49 s, hand runs on a copy of commit 467f038), and a
+largest step of 100 ns in place of 50 ns did not shorten the startup bench (85 s against 90 s at
+tt, hand runs on commit 874d0dd); none of them is in the benches.
 
 ## Packages
 

@@ -90,7 +90,7 @@ one and two segments, in settled steps, against the model card's 3.0 V (the isol
 
 ## Results
 
-The table is the sign-off table of the CI run of commit 467f038 (`bash .ci/run` on a clean clone),
+The table is the sign-off table of the CI run of commit 7774dd8 (`bash .ci/run` on a clean clone),
 as the project README gives it under Results. It holds the worst figure over the five corners, with
 ten mismatch samples where a row asks for them. Every bench that holds the power stage simulated
 its extraction, and the other analog blocks their schematics with junction areas and estimated wire
@@ -102,8 +102,8 @@ the pending list of the specification, both out of reach in the lock with their 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function_tt | at least 13 | 15.86 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 13.03 | dBm | ss_hot | extracted stage | met, by 0.03 dB (15.34 at ss_cold, 15.86 at ff_hot, 17.33 at ff_cold) |
-| de_p1db | at least 28 | 13.90 | % | ss_hot | extracted stage | missed, out of reach (best 23.44 at ff_cold, 19.84 at tt) |
+| p1db | at least 13 | 13.03 | dBm | ss_hot | extracted stage | met, by 0.03 dB (15.34 at ss_cold, 15.86 at ff_hot, 17.44 at ff_cold) |
+| de_p1db | at least 28 | 13.90 | % | ss_hot | extracted stage | missed, out of reach (best 23.66 at ff_cold, 19.84 at tt) |
 | pae_backoff_ratio | at least 1.4 | -0.59 | | ss_hot | extracted stage | missed, out of reach (0.51 at tt, best 0.73 at ff_cold) |
 | off_gate_margin | at least 100 | 366.6 | mV | ff_hot | extracted stage | met |
 | iq_trimmed | at most 10 | 4.85 | % | ff_cold sample 10 | extracted stage | met |
@@ -111,7 +111,7 @@ the pending list of the specification, both out of reach in the lock with their 
 | idle_current | at most 20 | 18.98 | mA | tt | extracted stage | met |
 | startup | at most 20 | 9.53 | us | ss_hot, ss_cold | extracted stage | met |
 | mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz, trim mode | extracted stage | met |
-| model_p1db | at most 0.7 | 0.40 | dB | ss_hot | model against extracted stage | met |
+| model_p1db | at most 0.7 | 0.41 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
@@ -122,6 +122,7 @@ the pending list of the specification, both out of reach in the lock with their 
 | switch_gate_bulk (own row) | at most 3.0 | 2.53 | V | ff_cold | extracted stage | met |
 | cascode_drain_source (own row) | at most 3.0 | 2.90 | V | ff_cold | extracted stage | met |
 | segment_drain_gate (own row) | at most 3.0 | 2.12 | V | ff_hot | extracted stage | met |
+| driver_bus_swing (own row) | at least 0.6 | 0.749 | V | ss_cold | extracted stage, code 128 | met |
 | iq_held (own row) | at most 10 | 2.38 | % | ss_cold | extracted stage | met |
 | dac_monotonic (own row) | at most 0 | 0 | | every corner, 2.3 V, -40 and 105 C | schematic (bias alone) | met |
 | flow_gate_level (own row) | at most 0 | 0 | | tt | routed netlist | met |
@@ -144,19 +145,19 @@ From the values table of run jiaseg.
 | function_tt | tt | 15.8639 | dBm | schematic |
 | p1db | tt | 15.8639 | dBm | schematic |
 | p1db | ss_hot | 13.026 | dBm | schematic |
-| p1db | ss_cold | 15.3391 | dBm | schematic |
+| p1db | ss_cold | 15.3402 | dBm | schematic |
 | p1db | ff_hot | 15.8618 | dBm | schematic |
-| p1db | ff_cold | 17.329 | dBm | schematic |
+| p1db | ff_cold | 17.4404 | dBm | schematic |
 | de_p1db | tt | 19.8413 | % | schematic |
 | de_p1db | ss_hot | 13.8951 | % | schematic |
-| de_p1db | ss_cold | 22.3576 | % | schematic |
+| de_p1db | ss_cold | 22.3597 | % | schematic |
 | de_p1db | ff_hot | 16.2322 | % | schematic |
-| de_p1db | ff_cold | 23.4444 | % | schematic |
+| de_p1db | ff_cold | 23.6551 | % | schematic |
 | pae_backoff_ratio | tt | 0.5134 |  | schematic |
 | pae_backoff_ratio | ss_hot | -0.5861 |  | schematic |
-| pae_backoff_ratio | ss_cold | 0.6504 |  | schematic |
+| pae_backoff_ratio | ss_cold | 0.6501 |  | schematic |
 | pae_backoff_ratio | ff_hot | 0.1891 |  | schematic |
-| pae_backoff_ratio | ff_cold | 0.7328 |  | schematic |
+| pae_backoff_ratio | ff_cold | 0.731 |  | schematic |
 | off_gate_margin | tt | 517.603 | mV | schematic |
 | off_gate_margin | ss_hot | 523.502 | mV | schematic |
 | off_gate_margin | ss_cold | 646.43 | mV | schematic |
@@ -273,11 +274,11 @@ From the values table of run jiaseg.
 | mu_stability | ss_cold | 1.024 |  | schematic |
 | mu_stability | ff_hot | 1.0286 |  | schematic |
 | mu_stability | ff_cold | 1.0298 |  | schematic |
-| model_p1db | tt | 0.2829 | dB | schematic |
-| model_p1db | ss_hot | 0.4029 | dB | schematic |
-| model_p1db | ss_cold | 0.206 | dB | schematic |
-| model_p1db | ff_hot | 0.2223 | dB | schematic |
-| model_p1db | ff_cold | 0.0299 | dB | schematic |
+| model_p1db | tt | 0.3016 | dB | schematic |
+| model_p1db | ss_hot | 0.411 | dB | schematic |
+| model_p1db | ss_cold | 0.2727 | dB | schematic |
+| model_p1db | ff_hot | 0.2244 | dB | schematic |
+| model_p1db | ff_cold | 0.223 | dB | schematic |
 | logic_bench | tt | 0.0 |  | configured |
 | logic_reset | tt | 0.0 |  | configured |
 | flow_violations | tt | 0.0 |  | configured |
@@ -285,9 +286,9 @@ From the values table of run jiaseg.
 | flow_hold_slack | tt | 0.0762 | ns | configured |
 | hd2_p1db | tt | -18.2014 | dBc | schematic |
 | hd2_p1db | ss_hot | -15.2837 | dBc | schematic |
-| hd2_p1db | ss_cold | -18.3737 | dBc | schematic |
+| hd2_p1db | ss_cold | -18.3763 | dBc | schematic |
 | hd2_p1db | ff_hot | -17.123 | dBc | schematic |
-| hd2_p1db | ff_cold | -19.4499 | dBc | schematic |
+| hd2_p1db | ff_cold | -19.5832 | dBc | schematic |
 | pae_p1db_tt | tt | 14.4155 | % | schematic |
 | driver_gate_drain | tt | 2.3285 | V | schematic |
 | driver_gate_drain | ss_hot | 2.20142 | V | schematic |
@@ -309,6 +310,11 @@ From the values table of run jiaseg.
 | segment_drain_gate | ss_cold | 1.18929 | V | schematic |
 | segment_drain_gate | ff_hot | 2.12348 | V | schematic |
 | segment_drain_gate | ff_cold | 2.12125 | V | schematic |
+| driver_bus_swing | tt | 0.8168 | V | schematic |
+| driver_bus_swing | ss_hot | 0.7551 | V | schematic |
+| driver_bus_swing | ss_cold | 0.749 | V | schematic |
+| driver_bus_swing | ff_hot | 0.8699 | V | schematic |
+| driver_bus_swing | ff_cold | 0.8824 | V | schematic |
 | iq_held | tt | 0.131273 | % | schematic |
 | iq_held | ss_hot | 1.83873 | % | schematic |
 | iq_held | ss_cold | 2.378 | % | schematic |
@@ -401,7 +407,7 @@ stage is drawn. The coil is a lumped element and sits outside the drawn core.
 The record benches run longer than CI allows and are run by hand, one core each, at tt. Their run
 folders sit under RECORD, which was build/record of a work tree at commit a2142a3 with the curves
 bench of commit 7eeeb3a (drive up to 14 dBm) for the figures above: curves and iq_temp. The values
-table is that of the CI run of commit 467f038.
+table is that of the CI run of commit 7774dd8.
 
 ```
 make install build layout extract

@@ -341,3 +341,13 @@ now gives 0.6 to 1.5 uA (0.5/25 um, as the bias block's start-up pull-up) into a
 vcl sits where it did, and every setting converged at all three crossings. The rf bench at ss_hot
 (13.03 dBm) and the isolation bench at ff_hot (driver gate-drain 2.64 V) read as before (hand runs
 on a copy of the change; doc/crossings.md).
+
+## A rise of the sweep reads short of settled at ff_cold
+
+With the sweep's new climb of 2 dB, P1dB at ff_cold moved from 17.33 to 17.44 dBm (clean-clone CI
+runs of commits 874d0dd and 7774dd8) while every other corner stayed within 0.002 dB. At ff_cold the
+sweep meets 8.58 dBm twice, and in both runs the step after a rise of 150 cycles read about 0.07 dB
+less output than the step after a 0.5 dB fall of 60 cycles. A rise at ff_cold is therefore short of
+settled by that much, more than the 0.05 dB that the settling bench gives at tt, and the two
+readings share the interpolation near 1 dB. Not mended: ff_cold's P1dB lies 4.4 dB above its limit,
+and ss_hot's sweep, where the margin is 0.03 dB, takes only falls after its jump.

@@ -147,18 +147,23 @@ The fault driver_load_long (tests/faults/driver_load_long.patch) draws the rppd 
 driver slice 30 um long in place of its length, so the slices pull the bus up through about
 100 ohm. Its runs below were made with the 40 ohm driver (12 um loads). With the 30 ohm driver of
 p1db attempt 7 (8.9 um loads, gate clamps) the patch was applied again to a copy of commit
-a2142a3's tree and the rf bench at tt read function_tt 12.11 dBm against 13; the model bench was
-not run on that copy. We applied it to a copy of the work tree and ran the rf bench and the model bench there at tt,
-the model bench first at commit 4dbd86c (diode-biased block runs) and again at commit b1cafeb.
+a2142a3's tree and the rf bench at tt read function_tt 12.11 dBm against 13, and to a copy of commit
+7774dd8's tree, where the model bench at tt moved the model's P1dB by 4.13 dB (last two rows). The
+earlier runs applied it to a copy of the work tree and ran the rf bench and the model bench there at
+tt, the model bench first at commit 4dbd86c (diode-biased block runs) and again at commit b1cafeb.
 
 | Run at tt | Model P1dB (dBm) | Transistor P1dB (dBm) | p1db_error_db |
 |---|---|---|---|
 | as designed, b1cafeb | 14.476 | 14.268 | 0.208 |
 | driver_load_long, 4dbd86c | 10.919 | 11.858 | 0.938 |
 | driver_load_long, b1cafeb | 10.802 | 11.858 | 1.056 |
+| as designed, 7774dd8 (CI run) | 15.562 | 15.864 | 0.302 |
+| driver_load_long, 7774dd8 | 11.434 | 12.112 | 0.678 |
 
-The rf bench put function_tt at 11.86 dBm against its limit of 13 dBm, and this is the row that
-the fault entry names, because its margin is wider and its bench runs at tt only. The model bench
+The rf bench put function_tt at 11.86 dBm against its limit of 13 dBm, and this was the row that
+the fault entry named until commit 874d0dd. The entry now names driver_bus_swing, whose driver
+bench runs in about a minute a corner: the long loads clip the bus at 0.30 to 0.42 V against the
+row's 0.6 V (CI run of commit 7774dd8), where the rf bench took eight minutes at tt. The model bench
 missed model_p1db as well, with the model below the macro. We did not take this difference apart.
 The weaker pull-up leaves more harmonics on the bus, so the effect described under Fit is the
 likely cause.
