@@ -22,7 +22,9 @@ let vddd_final = v(vddd)
 
 * RAMP
 * Every supply and every static pin rises together over 100 us; the logic sits in mission mode at
-* code 128 and reset is released once vddd is up.
+* code 128 and reset is released once vddd is up. The tester clock stays low, as in the field: in
+* mission mode the code and the comparator clock do not depend on it, and its 640 edges took three
+* quarters of the run (88 s against 23 s at ss_hot, settle_us within 0.03 us, hand runs).
 alter vpa pwl = [ 0 0 100u $&vdd_final ]
 alter vdd pwl = [ 0 0 100u $&vdd_final ]
 alter vddd pwl = [ 0 0 100u $&vddd_final ]
@@ -34,6 +36,7 @@ alter vforce7 pwl = [ 0 0 100u $&vddd_final ]
 alter vsel1 pwl = [ 0 0 100u $&vddd_final ]
 alter vrst pwl = [ 0 0 100u 0 100.1u $&vddd_final ]
 alter vtrim pwl = [ 0 0 1 0 ]
+alter vclk pulse = [ 0 0 0 1n 1n 1 2 ]
 alter itest pwl = [ 0 0 1 0 ]
 * Steps of up to 50 ns read the settling time within 25 ns of 10 ns steps (hand runs at tt).
 tran 10n 160u 0 50n

@@ -246,8 +246,8 @@ def held_code(run, macro):
         ended = macro.process.poll() is not None
         if os.path.isfile(path):
             with open(path) as handle:
-                lines = handle.read().splitlines()
-            if len(lines) == 4:
+                text = handle.read()
+            if text.endswith("\n") and len(text.splitlines()) == 4:
                 return trim_code(path)
         if ended:
             macro.wait()

@@ -149,3 +149,42 @@ def test_bias_include_holds_the_code(tmp_path):
     assert "vd0 d0 0 {vdd}" in lines and "vd7b d7b 0 0" in lines and "vd1 d1 0 0" in lines
     with pytest.raises(MeasurementError):
         bench_model.bias_include(256, path)
+
+
+class EndedMacro:
+    """A macro run that has already ended, as bench_model.Spice holds it."""
+
+    def __init__(self, path):
+        self.process = type("Process", (), {"poll": lambda self: 0})()
+        self.log = str(path)
+
+    def wait(self):
+        return self.log
+
+
+def held_code_case(tmp_path, lines, newline=True):
+    (tmp_path / bench_model.HELD_CODE).write_text("\n".join(lines) + ("\n" if newline else ""))
+    run = bench_model.Run.__new__(bench_model.Run)
+    run.directory = str(tmp_path)
+    return bench_model.held_code(run, EndedMacro(tmp_path / "macro.log"))
+
+
+HELD_LINES = ["trim_temp_c = 27.02", "trim_code = 111", "trim_done_flag = 1", "trim_fault_flag = 0"]
+
+
+def test_held_code_from_the_macro_file(tmp_path):
+    assert held_code_case(tmp_path, HELD_LINES) == (111, 27.02)
+
+
+def test_held_code_fails_when_the_macro_ended_without_it(tmp_path):
+    run = bench_model.Run.__new__(bench_model.Run)
+    run.directory = str(tmp_path)
+    with pytest.raises(MeasurementError):
+        bench_model.held_code(run, EndedMacro(tmp_path / "macro.log"))
+
+
+def test_held_code_refuses_a_cut_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        held_code_case(tmp_path, HELD_LINES[:3])
+    with pytest.raises(MeasurementError):
+        held_code_case(tmp_path, HELD_LINES, newline=False)

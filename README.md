@@ -175,7 +175,7 @@ reduces the waveforms.
 | dac | every code at 2.3 V, bias block alone | falling_steps |
 | trimsplit | the trim error taken apart at held codes (doc/trim_budget.md) | iq_cross_error_pct and its parts |
 | stability | trim at 27 C; S-parameters from 0.1 to 10 GHz with four, two and one segments and in trim mode, each with the coil's model and the former series model | mu_min, the lesser of the two models, with its frequency and setting |
-| startup | 100 us ramp of every supply at code 128, counted from 90% of every supply | settle_us; start_v and start_over_degeneration_mv, the start-up node after settling |
+| startup | 100 us ramp of every supply at code 128 with the tester clock low, counted from 90% of every supply | settle_us; start_v and start_over_degeneration_mv, the start-up node after settling |
 | stage | the drawn power stage alone, extracted, its bus driven through the driver's 30 ohm and 16 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |
 | flow | the trim logic through the stock OpenROAD flow (flow/run.sh) at the slow and fast library corners with a 5% derate; the same testbench on the final netlist with the kit's cell models | violations, setup_slack_ns, hold_slack_ns, gate_level_failures |
