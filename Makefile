@@ -166,11 +166,21 @@ datasheet: install
 	$(VPYTHON) -m jiaseg.datasheet --curves $(RECORD)/curves --iq-temp $(RECORD)/iq_temp --values $(VALUES)
 
 # CHECKS
+# The configurations run side by side, each into its own log, printed when all have ended. The
+# macro's is by far the longest, so the others run at a lower priority in its idle cores.
+MAIN_CONFIG := signoff/jiaseg.toml
+
 test: install build layout stage-lvs extract
 	$(VPYTHON) -m pytest -q tests
+	for config in $(SIGNOFF_CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  if [ $$config = $(MAIN_CONFIG) ]; then signoff run $$config > $$log 2>&1 & \
+	  else nice -n 5 signoff run $$config > $$log 2>&1 & fi; \
+	done; wait
 	status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  cat $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
 clean:

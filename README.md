@@ -191,7 +191,8 @@ everything that failed is listed in signoff/pending.
 ```
 make        # installs the Python packages, builds the logic, runs the rf bench at tt and prints its figures;
             # exits 0 when every row of the bench got a figure, naming the rows that miss
-make test   # installs, builds, runs make stage-lvs, pytest and `signoff run` on every configuration in signoff/
+make test   # installs, builds, runs make stage-lvs, pytest and `signoff run` on every configuration in signoff/,
+            # side by side, the stage's at a lower priority, and prints their logs when both have ended
 make flow   # the trim logic through the OpenROAD flow into build/flow, its figures and the gate-level testbench
 ```
 
