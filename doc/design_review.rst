@@ -325,19 +325,20 @@ findings 15 to 20 in their order, and row 33 its minor findings.
    * - 32
      - CI took 51 minutes on 8 cores; the isolation and model benches repeat the compression sweep.
      - serious
-     - In part: the trim's transient no longer ends at a stop cleared by delete all, which had also
-       cleared the decks' save lists, so the RF transients no longer save every node of the macro.
-       The isolation bench drives at the fixed maximum input power of 13 dBm, above every corner's
+     - The trim's transient no longer ends at a stop cleared by delete all, which had also cleared
+       the decks' save lists, so the RF transients no longer save every node of the macro. The
+       isolation bench drives at the fixed maximum input power of 13 dBm, above every corner's
        compression drive, with one settled step per setting instead of the sweep. The model bench
        still runs the macro's sweep, which is its transistor figure, but its driver and stage runs
-       now run beside it at a lower priority and without the steps under 2 dBm; the sweep climbs
-       2 dB at a time under 0.55 dB of compression and stops its falls under 0.8 dB; the planted
-       fault driver_load_long is caught by the short driver bench. Not met: the clean-clone CI run
-       of commit 7774dd8 took 40 minutes (874d0dd 40, 467f038 43, 0c18c56 48); the locked table
-       runs the model bench after the 51 trim runs, its spec rows took about 13,500 core-seconds on
-       a machine running about a quarter slower than for 874d0dd, and the rf, isolation and model
-       benches take more than 6 minutes of one core.
-     - README run times from the clean-clone CI run of commit 7774dd8
+       run beside it at a lower priority and without the steps under 2 dBm. The sweep climbs 2 dB
+       at a time under 0.55 dB of compression and stops its falls under 0.8 dB. The planted fault
+       driver_load_long is caught by the short driver bench, the startup bench holds the tester
+       clock low in mission mode, and the two configurations run side by side. The clean-clone CI
+       run of commit d69d43a took 29 minutes (7c00d14 33, 7774dd8 40, 467f038 43, 0c18c56 48). Not
+       met: the rf, isolation and model benches take more than 6 minutes of one core (longest the
+       rf bench at ff_cold, 754 s), because each trims and then runs 420 to 840 settled cycles of
+       the whole macro.
+     - README run times from the clean-clone CI run of commit d69d43a
    * - 33
      - Minor: the cascode's and segment's peak voltages had no row; the bias feed and Rb were sized
        for the benches' steps; doc/crossings.md and doc/trim_budget.md predated the bias.

@@ -20,12 +20,12 @@ temperature and supply range.
 
 ## Results
 
-The table gives the figures of the clean-clone `bash .ci/run` of commit 7774dd8 with an empty HOME
+The table gives the figures of the clean-clone `bash .ci/run` of commit d69d43a with an empty HOME
 and shared/ beside it (the lock check passed), read from its run folders, at every corner of the
 specification and with ten mismatch samples where a row asks for them. Its macro configuration
-ended SIGNOFF OPEN, every failure in signoff/pending, with the spec rows in 1881 s and all three
-planted faults caught in 328 s; the stage's configuration ended SIGNOFF OPEN (the 'tool:' LVS
-row), and the run exited 0 in 2404 s (40 minutes) on 8 cores. Every bench that holds the power stage simulated its
+ended SIGNOFF OPEN, every failure in signoff/pending, with the spec rows in 1589 s and all three
+planted faults caught in 121 s; the stage's configuration, run beside it, ended SIGNOFF OPEN (the
+'tool:' LVS row), and the run exited 0 in 1757 s (29 minutes) on 8 cores. Every bench that holds the power stage simulated its
 extraction (layout/extract.py); the driver, bias, comparator, level shifters and match are
 schematics with junction areas and estimated wire loads. The driver is that of p1db attempt 7
 (doc/attempts): a 30 ohm pull-up, 16 pF of coupling and a clamp on each slice gate.
@@ -39,7 +39,7 @@ schematics with junction areas and estimated wire loads. The driver is that of p
 | off_gate_margin | at least 100 | 366.6 | mV | ff_hot | extracted stage | met |
 | iq_trimmed | at most 10 | 4.85 | % | ff_cold sample 10 | extracted stage | met |
 | idle_current | at most 20 | 18.98 | mA | tt | extracted stage | met |
-| startup | at most 20 | 9.53 | us | ss_hot, ss_cold | extracted stage | met |
+| startup | at most 20 | 9.54 | us | ss_cold | extracted stage | met |
 | mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz, trim mode | extracted stage | met |
 | model_p1db | at most 0.7 | 0.41 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
@@ -64,7 +64,10 @@ settled at 0.125 to 0.174 V, 8.7 to 16.7 mV above the degeneration node. The cro
 doc/crossings.md were run with the 40 ohm driver, on commit 7feb1de and with the held-code bench of
 commit beeefa3; the driver does not enter their quiescent-current, trim and start-up figures.
 
-The run of commit 874d0dd, with the driver bench but before the sweep's new climb and stop rules
+The run of commit 7c00d14, the same but for the configurations run one after the other, exited 0
+in 1998 s with the same figures. The run of commit 7774dd8, with the tester clock running through
+the startup bench, exited 0 in 2404 s with the same figures but the start-up times (9.43 to
+9.53 us against 9.41 to 9.54 us). The run of commit 874d0dd, with the driver bench but before the sweep's new climb and stop rules
 and the shorter block runs of the model, exited 0 in 2407 s with the same figures but at ss_cold
 and ff_cold, whose sweeps now take one and two steps fewer (P1dB 17.33 dBm at ff_cold), and in the
 model's error (0.03 to 0.40 dB against 0.22 to 0.41 dB now). The run of commit 467f038 exited 0 in
@@ -198,34 +201,39 @@ make flow   # the trim logic through the OpenROAD flow into build/flow, its figu
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit 7774dd8 took 2404 s (40 minutes) on 8 cores: 1881 s for
-the macro's spec rows, 328 s for its three planted faults (the longest, startup_injector_grounded,
-reruns the startup bench at every corner, two runs at a time) and about 200 s to install, build,
-draw, extract, match and test, with the stage's own configuration. Read from the run folders' file
-times, the longest bench was the rf bench at ff_cold (795 s; 558 to 795 s over the corners), the isolation bench 368 to 447 s, the model bench 568 to
-637 s (its macro run 400 to 570 s, with its two block runs beside it), the startup bench 113 to
-127 s and one trim run 74 s on average. The same decks ran faster in the run of commit 874d0dd (one
-trim run 55 s on average, 2407 s in all), so the machine's speed moves these figures by up to a
-quarter. Summed over the run folders the spec rows took about 13,500 core-seconds.
+Run times: the clean-clone run of commit d69d43a took 1757 s (29 minutes) on 8 cores: 1589 s for
+the macro's spec rows, 121 s for its three planted faults (the longest, driver_load_long, reruns
+the driver bench at every corner, two runs at a time) and about 50 s to install, build, draw,
+extract, match and test; the stage's configuration ran beside the macro's at a lower priority and
+had ended before it. Read from the run folders' file times, the longest bench was the rf bench at
+ff_cold (754 s; 559 to 754 s over the corners), then the model bench (477 to 531 s, its macro run
+beside its two block runs), the isolation bench (348 to 479 s), the stability bench (55 to 61 s),
+the driver bench (44 to 50 s) and the startup bench (16 to 22 s); one trim run took 56 s on
+average. Summed over the run folders the spec rows took about 11,200 core-seconds. The machine's
+speed moved the same decks by up to a quarter between runs of this session (one trim run 74 s on
+average in the run of commit 7774dd8).
 
 The specification's rows are run in the order of its locked table, so the model bench starts only
-after the 51 trim runs, at about 1100 to 1230 s, and its ff_cold run ends the spec rows. Three changes
-shortened that tail. The model bench starts its driver and stage runs as soon as the macro's trim has
-written the code and runs them beside the macro's sweep at a lower priority; they no longer take the
-steps at -2 and -8 dBm; and the sweep climbs by 2 dB while the compression is under 0.55 dB and
-stops falling under 0.8 dB, which takes two steps off the ff_cold sweep and one off ss_cold. The
-planted fault driver_load_long is now caught by the driver bench's row driver_bus_swing, about a
-minute a corner, in place of the rf bench at tt. Together they took the run from 2606 s (commit
-467f038) to about 2400 s. Not met: the 30 minute aim for CI, and the 6 minute budget for the rf,
-isolation and model benches. Each of them trims first and then runs settled RF steps at full drive,
-about 420 to 840 cycles of the whole macro at some 0.4 to 0.6 s a cycle; the steps are as short as
-the settling bench allows (144 cycles after a jump and 56 after a 0.5 dB fall in its record run at
-tt on commit 7774dd8, against the sweep's 150 and 60). The runs of commits cd640f3, a2142a3 and 0c18c56 took 2495 s, 2649 s and 2873 s. A
-trim transient with ngspice's usual truncation tolerance took half the points but did not finish in
-two of ten samples (doc/failures.md), ngspice's KLU solver in place of its default Sparse 1.3 made a
-nominal trim run at tt 6% faster (46 s against 49 s, hand runs on a copy of commit 467f038), and a
-largest step of 100 ns in place of 50 ns did not shorten the startup bench (85 s against 90 s at
-tt, hand runs on commit 874d0dd); none of them is in the benches.
+after the 51 trim runs, at about 1000 to 1060 s, and its last run ends the spec rows. These changes
+took the run from 2606 s (commit 467f038) to 1757 s. The model bench starts its driver and stage
+runs as soon as the macro's trim has written the code and runs them beside the macro's sweep at a
+lower priority, and they no longer take the steps at -2 and -8 dBm. The sweep climbs by 2 dB while
+the compression is under 0.55 dB and stops falling under 0.8 dB, which takes two steps off the
+ff_cold sweep and one off ss_cold. The planted fault driver_load_long is caught by the driver
+bench's row driver_bus_swing, about a minute a corner, in place of the rf bench at tt. The startup
+bench holds the tester clock low in mission mode, as in the field, which took its run from 88 s to
+23 s, so its planted fault no longer sets the faults' time. `make test` runs the two configurations
+side by side. Not met: the 6 minute budget for the rf, isolation and model benches. Each of them trims
+first and then runs settled RF steps of the whole macro, about 420 to 840 cycles at some 0.4 to
+0.6 s a cycle, and the steps are as short as the settling bench allows (144 cycles after a jump and
+56 after a 0.5 dB fall in its record run at tt on commit 7774dd8, against the sweep's 150 and 60).
+The runs of commits cd640f3, a2142a3 and 0c18c56 took 2495 s, 2649 s and 2873 s. A trim transient
+with ngspice's usual truncation tolerance took half the points but did not finish in two of ten
+samples (doc/failures.md), ngspice's KLU solver in place of its default Sparse 1.3 made a nominal
+trim run at tt 6% faster (46 s against 49 s, hand runs on a copy of commit 467f038), and neither a
+largest step of 100 ns in the startup bench nor slower logic and clock edges in the trim bench
+(300 ps and 1 ns) shortened those runs (hand runs on commits 874d0dd and 7774dd8); none of them is
+in the benches.
 
 ## Packages
 

@@ -90,7 +90,7 @@ one and two segments, in settled steps, against the model card's 3.0 V (the isol
 
 ## Results
 
-The table is the sign-off table of the CI run of commit 7774dd8 (`bash .ci/run` on a clean clone),
+The table is the sign-off table of the CI run of commit d69d43a (`bash .ci/run` on a clean clone),
 as the project README gives it under Results. It holds the worst figure over the five corners, with
 ten mismatch samples where a row asks for them. Every bench that holds the power stage simulated
 its extraction, and the other analog blocks their schematics with junction areas and estimated wire
@@ -109,7 +109,7 @@ the pending list of the specification, both out of reach in the lock with their 
 | iq_trimmed | at most 10 | 4.85 | % | ff_cold sample 10 | extracted stage | met |
 | iq_untrimmed | no limit | 32.8 | % | ff_cold sample 4 | extracted stage | reported (stretch) |
 | idle_current | at most 20 | 18.98 | mA | tt | extracted stage | met |
-| startup | at most 20 | 9.53 | us | ss_hot, ss_cold | extracted stage | met |
+| startup | at most 20 | 9.54 | us | ss_cold | extracted stage | met |
 | mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz, trim mode | extracted stage | met |
 | model_p1db | at most 0.7 | 0.41 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
@@ -264,11 +264,11 @@ From the values table of run jiaseg.
 | iq_untrimmed | ff_cold sample 9 | 27.3004 | % | schematic |
 | iq_untrimmed | ff_cold sample 10 | 30.1595 | % | schematic |
 | idle_current | tt | 18.9797 | mA | schematic |
-| startup | tt | 9.467 | us | schematic |
-| startup | ss_hot | 9.526 | us | schematic |
-| startup | ss_cold | 9.526 | us | schematic |
-| startup | ff_hot | 9.426 | us | schematic |
-| startup | ff_cold | 9.426 | us | schematic |
+| startup | tt | 9.482 | us | schematic |
+| startup | ss_hot | 9.5 | us | schematic |
+| startup | ss_cold | 9.539 | us | schematic |
+| startup | ff_hot | 9.446 | us | schematic |
+| startup | ff_cold | 9.409 | us | schematic |
 | mu_stability | tt | 1.0265 |  | schematic |
 | mu_stability | ss_hot | 1.0213 |  | schematic |
 | mu_stability | ss_cold | 1.024 |  | schematic |
@@ -407,7 +407,7 @@ stage is drawn. The coil is a lumped element and sits outside the drawn core.
 The record benches run longer than CI allows and are run by hand, one core each, at tt. Their run
 folders sit under RECORD, which was build/record of a work tree at commit a2142a3 with the curves
 bench of commit 7eeeb3a (drive up to 14 dBm) for the figures above: curves and iq_temp. The values
-table is that of the CI run of commit 7774dd8.
+table is that of the CI run of commit d69d43a.
 
 ```
 make install build layout extract
