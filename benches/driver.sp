@@ -49,7 +49,7 @@ xbias vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b vg vdrv sens
 
 .control
 setcs root = "$ROOT"
-save v(drive) v(gbus) v(rf_out) v(xdrv.dout) i(vdd) i(vpa) v(vdd) v(temp_sense)
+save v(drive) v(gbus) v(rf_out) v(xdrv.dout) i(vdd) v(vdd) v(temp_sense)
 
 * CONDITIONS
 op
@@ -72,8 +72,7 @@ let step_peak = sqrt(400 * 10^((max_input_dbm - 30) / 10))
 let step_cycles = 150
 source $root/benches/drive.ngs
 let idriver = -i(vdd)
-let istage = -i(vpa)
-wrdata driver_steps.txt v(drive) v(gbus) v(rf_out) v(xdrv.dout) idriver istage
+wrdata driver_steps.txt v(drive) v(gbus) v(rf_out) v(xdrv.dout) idriver
 quit 0
 .endc
 .end

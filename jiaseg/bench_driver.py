@@ -5,11 +5,10 @@ import sys
 
 import numpy as np
 
-from . import rf
-from .envelope import FREQUENCY, LOAD_OHM, SOURCE_OHM
+from .envelope import FREQUENCY, load_dbm, source_dbm
 from .waves import MeasurementError, harmonic, mean, read_wrdata, steps, window
 
-COLUMNS = ["drive", "bus", "out", "drain", "driver_current", "stage_current"]
+COLUMNS = ["drive", "bus", "out", "drain", "driver_current"]
 SMALL_SIGNAL_CYCLES = 20
 MEASURED_CYCLES = 10
 
@@ -34,18 +33,11 @@ def figures(waves):
     full = step_figures(waves, found[1][0], found[1][1], MEASURED_CYCLES)
     if full["drive"] <= small["drive"]:
         raise MeasurementError("the second step of the driver run is not the larger")
-
-    def available_dbm(peak):
-        return rf.dbm(rf.available_power(peak, SOURCE_OHM))
-
-    def output_dbm(peak):
-        return rf.dbm(peak ** 2 / (2.0 * LOAD_OHM))
-
     return [
         ("driver_gain_db", 20.0 * np.log10(2.0 * small["bus"] / small["drive"])),
-        ("chain_gain_db", output_dbm(small["out"]) - available_dbm(small["drive"])),
-        ("full_input_dbm", available_dbm(full["drive"])),
-        ("full_output_dbm", output_dbm(full["out"])),
+        ("chain_gain_db", load_dbm(small["out"]) - source_dbm(small["drive"])),
+        ("full_input_dbm", source_dbm(full["drive"])),
+        ("full_output_dbm", load_dbm(full["out"])),
         ("bus_peak_v", full["bus"]),
         ("driver_drain_mean_v", full["drain"]),
         ("driver_current_ma", 1e3 * full["driver_current"]),

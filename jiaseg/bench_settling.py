@@ -5,8 +5,7 @@ import sys
 
 import numpy as np
 
-from . import rf
-from .envelope import FREQUENCY, LOAD_OHM
+from .envelope import FREQUENCY, load_dbm
 from .waves import MeasurementError, harmonic, read_wrdata, steps
 
 COLUMNS = ["drive", "bus", "out", "vg"]
@@ -24,7 +23,7 @@ def cycle_output_dbm(waves, start, end):
                       for cycle in range(count)])
     if np.any(peaks <= 0):
         raise MeasurementError(f"no output in a cycle of the step from {start:.4g} s")
-    return np.array([rf.dbm(peak ** 2 / (2.0 * LOAD_OHM)) for peak in peaks])
+    return np.array([load_dbm(peak) for peak in peaks])
 
 
 def settle_cycles(levels, tolerance=TOLERANCE_DB, final_cycles=FINAL_CYCLES):

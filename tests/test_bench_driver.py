@@ -11,7 +11,7 @@ FULL_PEAK = 2.825     # 13 dBm available from 50 ohm
 
 
 def write_steps(path, small=40, full=150, bus_ratio=(0.5, 0.3), out_ratio=(2.0, 0.5), drain=(1.5, 0.9)):
-    """A two-step run in wrdata columns: time before each of drive, bus, out, drain and the two currents."""
+    """A two-step run in wrdata columns: time before each of drive, bus, out, drain and the driver current."""
     time = np.arange(int((small + full) * 64)) * (PERIOD / 64)
     first = time < small * PERIOD
     phase = np.sin(2 * np.pi * FREQUENCY * time)
@@ -20,9 +20,8 @@ def write_steps(path, small=40, full=150, bus_ratio=(0.5, 0.3), out_ratio=(2.0, 
     out = np.where(first, SMALL_PEAK * out_ratio[0], FULL_PEAK * out_ratio[1]) * phase
     drain_mean = np.where(first, drain[0], drain[1]) + 0.2 * phase
     driver_current = np.where(first, 7e-3, 40e-3)
-    stage_current = np.full_like(time, 11e-3)
     columns = []
-    for values in (drive, bus, out, drain_mean, driver_current, stage_current):
+    for values in (drive, bus, out, drain_mean, driver_current):
         columns += [time, values]
     np.savetxt(path, np.column_stack(columns))
 
