@@ -4,6 +4,8 @@ jiaseg settling bench: the chain at code 128 after a jump to 11 dBm and a fall o
 
 vpa vdd_pa 0 {vdd}
 vdd vdd 0 {vdd}
+itemp 0 temp_sense 1m
+rtemp temp_sense 0 1k tc1=1m
 
 * DRIVER
 rsource drive rf_in 50
@@ -47,7 +49,14 @@ xbias vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b vg vdrv sens
 
 .control
 setcs root = "$ROOT"
-save v(drive) v(gbus) v(rf_out) v(vg)
+save v(drive) v(gbus) v(rf_out) v(vg) v(vdd) v(temp_sense)
+
+* CONDITIONS
+op
+let run_temp = 27 + (v(temp_sense) - 1) / 1m
+let run_vdd = v(vdd)
+echo "run_temp_c = $&run_temp"
+echo "run_vdd_v = $&run_vdd"
 
 * STEPS
 * A jump from small signal to about the rf sweep's first level, then one of its 0.5 dB falls,
