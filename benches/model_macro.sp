@@ -34,7 +34,7 @@ echo "trim_fault_flag = $&fault" >> held_code.txt
 option temp=$corner_temp
 
 set jump_cycles = 150
-set fall_cycles = 60
+set fall_cycles = 120
 source $root/benches/compression.ngs
 meas tran run_sense avg v(temp_sense) from=0 to=$small_end
 let run_temp = 27 + (run_sense - 1) / 1m

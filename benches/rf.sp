@@ -29,7 +29,7 @@ source $root/benches/trim_hold.ngs
 option temp=$corner_temp
 
 set jump_cycles = 150
-set fall_cycles = 60
+set fall_cycles = 120
 source $root/benches/compression.ngs
 
 * QUIESCENT CURRENT WITH THE HELD CODE

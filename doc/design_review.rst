@@ -348,16 +348,32 @@ findings 15 to 20 in their order, and row 33 its minor findings.
        and four segments at the maximum input power. The benches' steps are now shown long enough
        for the bias feed they have: the settling bench (make settling, record run at tt on commit
        7774dd8, extracted stage, code 128) holds the output within 0.05 dB 144 cycles after a jump
-       from -25 to 11 dBm and 56 cycles after a 0.5 dB fall, inside the sweep's 150 and 60. Rb was
-       sized against the product in hand runs on the schematic stage: with Rb drawn 7.8 um long
-       (about 1 kohm, on a copy) the settling bench took 308 and 118 cycles against 134 and 52 with
-       250 ohm and settled 0.09 dB higher, and the rf bench
-       with doubled steps read 0.28 dB more small-signal gain at tt and ss_hot and P1dB 12.97
-       against 12.87 dBm at ss_hot (schematic stage). A product that ramps its output over
-       microseconds settles with either, so the product alone would take about 1 kohm, for about
-       0.1 dB of P1dB and 0.3 dB of gain. The benches' sweeps would then need about 2.3 times their
-       cycles and CI, already over its aim, would grow by about half, so Rb stays at 250 ohm and
-       V_G at 8 pF. That is a choice made for the benches, not the product, and it stays open.
+       from -25 to 11 dBm and 56 cycles after a 0.5 dB fall, inside the sweep's 150 and 60. A longer
+       copy of that bench on commit fd1f1d1 (2000 cycles after the jump, then 800 after a 0.5 dB fall
+       and 800 after the rise back) shows what sets the time: V_G itself falls from 0.88 to 0.54 V
+       after the jump and recovers at the DAC current, because the coupling capacitor's charge is
+       drawn through Rb from V_G, which sources only that current. The output reads 0.025 dB low 160
+       cycles after the jump and 0.005 dB low after 260, a 0.5 dB rise settles within 0.03 dB in 60
+       cycles, and the p-wells' 100 kohm feeds add a tail of 0.005 dB over the next 1700 cycles.
+       Rb was then sized against the product. The product ramps its output over microseconds and
+       settles with any Rb up to a few kohm, Rb leaves the stability factor unchanged (stability
+       bench on the schematic stage at every corner with 1 kohm, the same 1.059 to 1.064 at 0.1 GHz,
+       hand runs on commit fd1f1d1), and every ohm more takes loss off the bus. With Rb of 1 kohm
+       in the extracted stage (its length set to 7.8 um in a copy of the netlist) and the sweep's
+       steps at 320 and 125 cycles, the rf bench at tt read 6.84 dB of small-signal gain against
+       6.63 dB and P1dB 15.95 against 15.86 dBm, and took 832 s against 481 s for the unchanged
+       deck run beside it (its back-off steps were not lengthened, so its PAE ratio is not a figure).
+       On the
+       schematic stage the settling bench took 308 and 118 cycles with 1 kohm, and P1dB at ss_hot
+       read 12.97 against 12.87 dBm. With the stage redrawn at 1 kohm (DRC clean, matched) the
+       settling bench held long needed 528 and 236 cycles at tt and 774 and 308 at ss_hot for
+       0.01 dB, against 212 and 106 at tt with 250 ohm. So the product alone would take about
+       1 kohm, for about 0.2 dB of gain and 0.1 dB of P1dB at ss_hot, and the rf, isolation and
+       model benches would need about three times their cycles, which would take CI from 29
+       minutes to about an hour on 8 cores. Rb stays at 250 ohm and V_G at 8 pF. That is a choice
+       made for the CI budget, not the product, and it stays open (p1db attempt 8). The same runs
+       showed that the sweep's falls of 60 cycles read 0.05 dB high; they are now held 120 cycles,
+       and P1dB at ss_hot, 13.03 dBm before, is missed by about 0.03 dB.
      - doc/crossings.md, doc/trim_budget.md; isolation bench, rows cascode_drain_source and
        segment_drain_gate at every corner; settling bench, hand runs at tt
 
