@@ -33,7 +33,7 @@ schematics with junction areas and estimated wire loads. The driver is that of p
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function_tt | at least 13 | 15.86 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 13.03 | dBm | ss_hot | extracted stage | met, by 0.03 dB (15.34 at ss_cold, 15.86 at ff_hot, 17.44 at ff_cold) |
+| p1db | at least 13 | 13.03 | dBm | ss_hot | extracted stage | read as met by 0.03 dB in the CI run of d69d43a, whose sweep held its falls 60 cycles, which read 0.05 dB high; missed at ss_hot by about 0.03 dB with settled falls (12.98, rf bench by hand on fd1f1d1, p1db attempt 8), pending (15.34 at ss_cold, 15.86 at ff_hot, 17.44 at ff_cold) |
 | de_p1db | at least 28 | 13.90 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 23.66 at ff_cold, 19.84 at tt) |
 | pae_backoff_ratio | at least 1.4 | -0.59 | | ss_hot | extracted stage | missed, out of reach in the lock (0.51 at tt, best 0.73 at ff_cold) |
 | off_gate_margin | at least 100 | 366.6 | mV | ff_hot | extracted stage | met |
