@@ -29,11 +29,14 @@ planted faults caught in 121 s; the stage's configuration, run beside it, ended 
 extraction (layout/extract.py); the driver, bias, comparator, level shifters and match are
 schematics with junction areas and estimated wire loads. The driver is that of p1db attempt 7
 (doc/attempts): a 30 ohm pull-up, 16 pF of coupling and a clamp on each slice gate.
+The rows function_tt, p1db and model_p1db below name the later clean-clone CI run of commit 0489d1f
+(exit 0 in 1943 s), whose sweeps hold their falls 120 cycles (p1db attempt 8): there P1dB at ss_hot
+reads 12.97 dBm and the row p1db is pending. Every other figure here is from the run of d69d43a.
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 15.86 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 13.03 | dBm | ss_hot | extracted stage | read as met by 0.03 dB in the CI run of d69d43a, whose sweep held its falls 60 cycles, which read 0.05 dB high; missed at ss_hot by about 0.03 dB with settled falls (12.98, rf bench by hand on fd1f1d1, p1db attempt 8), pending (15.34 at ss_cold, 15.86 at ff_hot, 17.44 at ff_cold) |
+| function_tt | at least 13 | 15.81 | dBm | tt | extracted stage | met (CI run of 0489d1f; 15.86 in that of d69d43a) |
+| p1db | at least 13 | 12.97 | dBm | ss_hot | extracted stage | missed by 0.035 dB, pending (clean-clone CI run of 0489d1f, falls held 120 cycles: 12.97 at ss_hot, 15.24 at ss_cold, 15.81 at tt, 15.83 at ff_hot, 17.28 at ff_cold; the run of d69d43a read 13.03 at ss_hot with falls of 60 cycles, which read 0.05 dB high, p1db attempt 8) |
 | de_p1db | at least 28 | 13.90 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 23.66 at ff_cold, 19.84 at tt) |
 | pae_backoff_ratio | at least 1.4 | -0.59 | | ss_hot | extracted stage | missed, out of reach in the lock (0.51 at tt, best 0.73 at ff_cold) |
 | off_gate_margin | at least 100 | 366.6 | mV | ff_hot | extracted stage | met |
@@ -41,7 +44,7 @@ schematics with junction areas and estimated wire loads. The driver is that of p
 | idle_current | at most 20 | 18.98 | mA | tt | extracted stage | met |
 | startup | at most 20 | 9.54 | us | ss_cold | extracted stage | met |
 | mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz, trim mode | extracted stage | met |
-| model_p1db | at most 0.7 | 0.41 | dB | ss_hot | model against extracted stage | met |
+| model_p1db | at most 0.7 | 0.35 | dB | ss_hot | model against extracted stage | met (CI run of 0489d1f; 0.41 in that of d69d43a) |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
@@ -201,7 +204,12 @@ make flow   # the trim logic through the OpenROAD flow into build/flow, its figu
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit d69d43a took 1757 s (29 minutes) on 8 cores: 1589 s for
+Run times: the clean-clone run of commit 0489d1f, whose sweeps hold their falls 120 cycles instead
+of 60 (p1db attempt 8), took 1943 s (32 minutes, exit 0) on 8 cores, over the 30 minute aim: 1757 s
+for the macro's spec rows and 124 s for its planted faults. Its longest bench was the rf bench at
+ff_cold (892 s; 634 to 892 s over the corners), and the spec rows took about 12,400
+core-seconds. The rest of this paragraph is from the run before it. The clean-clone run of commit
+d69d43a took 1757 s (29 minutes) on 8 cores: 1589 s for
 the macro's spec rows, 121 s for its three planted faults (the longest, driver_load_long, reruns
 the driver bench at every corner, two runs at a time) and about 50 s to install, build, draw,
 extract, match and test; the stage's configuration ran beside the macro's at a lower priority and

@@ -351,3 +351,14 @@ less output than the step after a 0.5 dB fall of 60 cycles. A rise at ff_cold is
 settled by that much, more than the 0.05 dB that the settling bench gives at tt, and the two
 readings share the interpolation near 1 dB. Not mended: ff_cold's P1dB lies 4.4 dB above its limit,
 and ss_hot's sweep, where the margin is 0.03 dB, takes only falls after its jump.
+
+## P1dB at ss_hot was met only through the sweep's short falls
+
+The CI runs from commit 467f038 to d69d43a read P1dB at ss_hot as 13.03 dBm, met by 0.03 dB. A
+copy of the settling bench held 2000 cycles after its jump and 800 after a 0.5 dB fall (by hand on
+commit fd1f1d1, extracted stage, tt) showed that a fall held 60 cycles still reads 0.050 dB high,
+and the post's 1 dB point lies between two falls. The rf bench at ss_hot with falls of 100 cycles
+read 12.975 dBm, so the row is missed by about 0.03 dB, and the note above on ff_cold was the same
+error seen from the other side. Fix: the rf and model benches hold their falls 120 cycles, and the
+row p1db stands in signoff/pending with p1db attempt 8. Rb of 1 kohm would give about 0.1 dB more
+but settles about three times slower, which CI's budget does not hold.
