@@ -3,7 +3,7 @@ VENV := build/venv
 VPYTHON := $(VENV)/bin/python
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install build rf test logic flow clean layout layout-png stage-lvs extract curves iq-temp settling rf-record datasheet model model-curves
+.PHONY: all install build rf test logic flow clean layout layout-png stage-lvs extract curves iq-temp settling rf-record rf-reference stage-compression datasheet model model-curves
 
 all: rf
 
@@ -161,6 +161,15 @@ settling: install build layout extract
 
 rf-record: install build layout extract
 	signoff sim signoff/jiaseg.toml rf --corner tt --out $(RECORD)/rf -j 1
+
+# The rf bench at ss_hot with gear integration, reltol 1e-4, trtol 1 and steps of 400 cycles,
+# against which the CI figure's own error is read (benches/drive.inc).
+rf-reference: install build layout extract
+	signoff sim signoff/jiaseg.toml rf --corner ss_hot --at reference_run=1 --out $(RECORD)/rf_reference -j 1
+
+# The stage's own compression from an ideal bus source, at ss_hot and tt.
+stage-compression: install build layout extract
+	signoff sim signoff/jiaseg.toml stage_compression --corner ss_hot,tt --out $(RECORD)/stage_compression -j 2
 
 datasheet: install
 	$(VPYTHON) -m jiaseg.datasheet --curves $(RECORD)/curves --iq-temp $(RECORD)/iq_temp --values $(VALUES)

@@ -2,8 +2,15 @@
 * The datasheet's maximum input power (available power of the 50 ohm source, dBm). It lies at or
 * above the four-segment 1 dB compression drive of every corner, so every device-stress row is held
 * at a drive the part may see at any corner (isolation bench). The highest compression drive is
-* ff_hot's, 12.2 dBm (rf bench, p1db attempt 7).
-.csparam max_input_dbm=13
+* ff_hot's, about 13.2 dBm: 13 dBm compressed it 0.84 dB and 14 dBm 1.78 dB (isolation bench, p1db
+* attempt 9).
+.csparam max_input_dbm=14
+
+* REFERENCE RUN
+* 1 runs the RF steps with gear integration, reltol 1e-4 and trtol 1 (signoff sim ... --at
+* reference_run=1), for a record of the benches' own integration error.
+.param reference_run=0
+.csparam reference_steps={reference_run}
 
 * STEPPED DRIVE
 * Forty sines in series between drive and ground. Each is armed while the run is paused and starts

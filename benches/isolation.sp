@@ -13,7 +13,7 @@ rload rf_out 0 50
 * threshold at the quiescent drain voltage of the segments.
 vdcc dcc 0 dc 1.6
 vgcc gcc 0 dc 0
-xcc dcc gcc 0 0 sg13_hv_nmos w=240u l=0.45u ng=40
+xcc dcc gcc 0 0 sg13_hv_nmos w=300u l=0.45u ng=40
 
 .control
 setcs root = "$ROOT"
@@ -22,7 +22,8 @@ save v(rf_out) v(drive) i(vpa) v(vdd) v(vddd) v(temp_sense) v(trim_done) v(trim_
 + v(logic0) v(logic1) v(logic2) v(logic3) v(logic4) v(logic5) v(logic6)
 + v(logic7) v(logic8) v(logic9) v(logic10) v(logic11) v(logic12) v(logic13)
 + v(xdut.xps.d0) v(xdut.xps.g0) v(xdut.xps.g1) v(xdut.xps.g2) v(xdut.xps.g3) i(vdcc) v(gcc)
-+ v(xdut.drain) v(xdut.xdrv.gi0) v(xdut.xdrv.dout) v(xdut.xps.sg0) v(xdut.xps.pw0) v(xdut.gbus)
++ v(xdut.drain) v(xdut.xdrv.gi0) v(xdut.xdrv.dout) v(xdut.xdrv.vsl)
++ v(xdut.xps.sg0) v(xdut.xps.pw0) v(xdut.gbus)
 
 * TRIM AT 27 C
 * option temp is ignored inside a sourced script, so the changes of temperature around the trim
@@ -44,7 +45,7 @@ echo "iq_held_error_pct = $&iq_held_error"
 let drain = v(xdut.xps.d0)
 alter vdcc dc = $&drain
 dc vgcc 0.2 1.2 2m
-let target = -100n * 240 / 0.45
+let target = -100n * 300 / 0.45
 meas dc threshold find v(gcc) when i(vdcc)=$&target
 set threshold = "$&threshold"
 let threshold_mv = 1000 * threshold
@@ -81,6 +82,7 @@ source $root/benches/stress.ngs
 set cascode_four = "$&cascode_vds"
 set segment_four = "$&segment_vdg"
 set driver_four = "$&driver_vgd"
+set driver_gs_four = "$&driver_vgs"
 set switch_four = "$&switch_vgb"
 set gbus_four = "$&gbus_min"
 set gate_low_four = "$&driver_gate_low"
@@ -104,6 +106,7 @@ source $root/benches/stress.ngs
 set cascode_one = "$&cascode_vds"
 set segment_one = "$&segment_vdg"
 set driver_one = "$&driver_vgd"
+set driver_gs_one = "$&driver_vgs"
 set switch_one = "$&switch_vgb"
 set gbus_one = "$&gbus_min"
 set gate_low_one = "$&driver_gate_low"
@@ -123,6 +126,7 @@ source $root/benches/stress.ngs
 set cascode_two = "$&cascode_vds"
 set segment_two = "$&segment_vdg"
 set driver_two = "$&driver_vgd"
+set driver_gs_two = "$&driver_vgs"
 set switch_two = "$&switch_vgb"
 set gbus_two = "$&gbus_min"
 set gate_low_two = "$&driver_gate_low"
@@ -172,6 +176,12 @@ if $compression ge 1
   echo "driver_gate_mean_two_v = $gate_mean_two"
   echo "driver_gate_mean_four_v = $gate_mean_four"
   echo "driver_vgd_peak_v = $&driver_peak"
+  let driver_gs_higher = ($driver_gs_one + $driver_gs_two + abs($driver_gs_one - $driver_gs_two)) / 2
+  let driver_gs_peak = (driver_gs_higher + $driver_gs_four + abs(driver_gs_higher - $driver_gs_four)) / 2
+  echo "driver_vgs_one_v = $driver_gs_one"
+  echo "driver_vgs_two_v = $driver_gs_two"
+  echo "driver_vgs_four_v = $driver_gs_four"
+  echo "driver_vgs_peak_v = $&driver_gs_peak"
   echo "switch_vgb_peak_v = $&switch_peak"
   echo "gbus_min_v = $&gbus_least"
 end

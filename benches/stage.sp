@@ -29,7 +29,7 @@ rload rf_out 0 50
 * A diode-connected 3/40 of the four segments at 3/40 of the 11 mA quiescent current, as the
 * bias block's replica.
 ibias vdd vg {11m * 3 / 40}
-xbias vg vg 0 0 sg13_hv_nmos w=72u l=0.45u ng=12
+xbias vg vg 0 0 sg13_hv_nmos w=90u l=0.45u ng=12
 xcbias vg 0 cap_cmim w=72u l=72u
 
 * GATE DRIVE
@@ -41,7 +41,7 @@ xcouple coupling gbus cap_cmim w=104u l=104u
 * A copy of one segment's common-source device, swept alone at the segments' quiescent drain.
 vdcc dcc 0 dc 1.6
 vgcc gcc 0 dc 0
-xthreshold dcc gcc 0 0 sg13_hv_nmos w=240u l=0.45u ng=40
+xthreshold dcc gcc 0 0 sg13_hv_nmos w=300u l=0.45u ng=40
 
 .control
 setcs root = "$ROOT"
@@ -53,7 +53,7 @@ op
 let drain = v(xdut.d0)
 alter vdcc dc = $&drain
 dc vgcc 0.2 1.2 2m
-let target = -100n * 240 / 0.45
+let target = -100n * 300 / 0.45
 meas dc threshold find v(gcc) when i(vdcc)=$&target
 set threshold = "$&threshold"
 let threshold_mv = 1000 * threshold

@@ -250,7 +250,8 @@ Extracted power stage
        of 1.008 (found when the macro's benches first took the extracted stage).
      - serious
      - Metal2 stripes of the common-source devices and cascodes drawn over the drains' upper half
-       and the sources' lower half only, 24 fF (doc/failures.md).
+       and the sources' lower half only, 24 fF (doc/failures.md); 28 fF with the 360 um cascodes
+       of p1db attempt 9, whose source and drain straps lie 2.4 um apart.
      - stability bench on the extracted stage, row mu_stability at every corner (CI run of commit 432945b, extracted stage:
        worst 1.021 at ss_hot, 10 GHz)
 
@@ -436,3 +437,77 @@ and row 36 its minor findings.
        change; the row stands out of reach in the lock.
      - startup bench at every corner; doc/crossings.md; benches/temp_return.ngs in the four
        benches
+
+Review of the settled sweep
+---------------------------
+
+The 30 ohm driver with its gate clamps, the stress rows at the maximum input power, the settled
+falls and the records p1db 7 and 8 were reviewed on a clean-clone CI run of commit ea9dd4d, with
+the schematic stage and match run alone at ss_hot from an ideal bus source. Rows 37 to 41 are its
+findings 23 to 27 in their order, and row 42 its minor findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - P1dB at ss_hot was set by the cascode stack: the stage alone compressed 1 dB at 10.6 dBm from
+       an ideal bus source, d0 fell to 0.39 V at 12.9 dBm out, and the chain's 12.97 dBm leaned on
+       the driver's expansion.
+     - serious
+     - p1db attempt 9 (doc/attempts): common-source devices of 300 um and cascodes of 360 um, the
+       replicas scaled with them, the cascode's straps apart so that drain to d0 holds 28 fF. A
+       cascode in an isolated p-well on d0 was tried and dropped, since its drain junction on d0
+       took mu to 0.955 (doc/failures.md); the quiescent point was tried at 10 mA and kept at 11.
+       The stage's own compression from an ideal bus source at ss_hot and tt, with the drain's and
+       d0's least values at each step, is the record bench stage_compression. P1dB at ss_hot reads
+       13.33 dBm in a hand run (12.97 before); four-segment gain there falls from 2.75 to 2.13 dB.
+     - rf bench, row p1db at every corner; isolation bench, cascode_drain_source (2.71 V at
+       ff_cold at 14 dBm); stability bench, mu_stability; trim bench; stage_compression record
+   * - 38
+     - The row's verdict lay inside the bench's own error: 0.035 dB of miss against 0.02 dB from
+       the integration settings and 0.01 dB or more of unsettled falls.
+     - serious
+     - The design carries 0.33 dB of margin at ss_hot (row 37). A reference run of the rf bench at
+       ss_hot with gear integration, reltol 1e-4, trtol 1 and steps of 400 cycles (make
+       rf-reference, reference_run in benches/drive.inc) stands beside the CI figure in the README,
+       and their difference is stated as the bench's error.
+     - rf bench at ss_hot; make rf-reference
+   * - 39
+     - The four-segment gain spreads 7.2 dB over the corners (2.75 dB at ss_hot, 9.92 at ff_cold),
+       because both stages run at constant current.
+     - serious
+     - Open: the next piece of work, a driver bias that follows a constant-transconductance
+       reference. Attempt 9 lowers the gain at ss_hot by a further 0.6 dB (row 37).
+     - none yet; rf.gain_db is printed at every corner
+   * - 40
+     - The datasheet called the input 50 ohm while it reflects 78% of the incident wave.
+     - serious
+     - Open, with row 39, which changes the driver's input.
+     - none yet; the stability bench's S-parameters
+   * - 41
+     - Drawing the driver will cost P1dB that the schematic does not show: its pull-up, vdd and vss
+       paths carry 25 to 30 mA at full drive, at about 0.08 dB of P1dB per ohm.
+     - serious
+     - The driver's schematic carries estimated wiring, 0.3 ohm in vdd, 0.2 ohm from the drains to
+       the coupling cap and 0.2 ohm in vss, with aluminium's temperature coefficient, and its loads
+       are 8.75 um long so that the pull-up with its wiring stays 29.8 ohm. It cost 0.06 dB at
+       ss_hot (13.19 to 13.13 dBm with the 240 um common-source devices, hand runs).
+     - rf bench at ss_hot, row p1db
+   * - 42
+     - Minor: documents that no run supported (the sweep's falls, the datasheet's every-corner
+       block, the curves against the rf bench, the model's block steps); no row held the driver
+       slice's gate-source peak; the driver bench runs at code 128; the rf bench takes 800 to
+       1,100 s of one core.
+     - minor
+     - The README, doc/model.md and the datasheet were rewritten from the runs they name. The
+       isolation bench prints the slice's gate-source peak in every setting, held by the own row
+       driver_gate_source (2.50 V worst at 14 dBm in hand runs at tt, ff_hot and ff_cold). The
+       driver bench stays at code 128, its row's stated condition. The rf bench's time stands in
+       the README against its 6 minute budget, not met.
+     - isolation bench, row driver_gate_source; README run times

@@ -1,13 +1,15 @@
 # SIZES (the schematic's; a change of value is one edit here)
 set L       0.45   ;# every MOS length
-set W_CS    6.0    ;# finger width of the common-source devices and cascodes (240u, ng=40)
+set W_CS    7.5    ;# common-source devices, 300u ng=40
 set NF_CS   40
+set W_CG    9.0    ;# cascodes, 360u ng=40, the same pitch as the common-source devices
 set W_SS    6.0    ;# series switch, 120u ng=20
 set NF_SS   20
 set W_SH    5.0    ;# shunt switch, 20u ng=4
 set NF_SH   4
-set W_REP   6.0    ;# sense replica and its cascode, 60u ng=10
+set W_REP   7.5    ;# sense replica, 75u ng=10
 set NF_REP  10
+set W_CGR   9.0    ;# sense cascode, 90u ng=10
 set W_PCS   4.0    ;# sense-cascode pass pmos
 set W_NCS   2.0    ;# sense-cascode pull-down nmos
 set W_DUM   6.0    ;# dummies at both ends of the array
@@ -18,6 +20,7 @@ set RB_W    2.0  ; set RB_L   1.8                   ;# Rb
 set RCAS_W  1.0  ; set RCAS_L 7.0                   ;# cascode-gate feed
 set CCAS    30.0                                    ;# each of the four cascode-gate cap_cmim (w = l)
 set ISO_W   40.0 ; set ISO_L  20.0                  ;# isolbox of each series switch, to the ring's outer edges
+set CG_GAP  2.4    ;# between the cascodes' source and drain straps
 set COV     90                                      ;# source and drain via coverage (%), clears the gate strips
 
 # PLACE
@@ -29,11 +32,11 @@ set Y_BUS0  0.0   ; set Y_BUS1 6.0     ;# gate bus
 set Y_VDD0  7.0   ; set Y_VDD1 8.0     ;# vdd line
 set Y_RES   9.0                      ;# resistor band
 set Y_ISO   66.0                     ;# isolated p-wells
-set Y_VSS0  88.0  ; set Y_VSS1 97.22   ;# vss bus over the common-source row
+set Y_VSS0  88.0  ; set Y_VSS1 98.0    ;# vss bus over the common-source row
 set Y_CS    94.0                     ;# common-source row
-set Y_CG    104.0                    ;# cascode row
-set Y_VCAS0 111.3 ; set Y_VCAS1 112.3  ;# vcas line
-set Y_DRN0  105.0 ; set Y_DRN1 117.0  ;# drain bus
+set Y_CG    105.5                    ;# cascode row
+set Y_VCAS0 115.8 ; set Y_VCAS1 116.8  ;# vcas line
+set Y_DRN0  111.0 ; set Y_DRN1 120.0  ;# drain bus, clear of the cascodes' source straps
 set X_END   125.0         ;# ends of the buses
 set X_MIM   130.0         ;# first cascode-gate capacitor
 
@@ -119,7 +122,8 @@ proc stripe {w} {
 # Metal2 stripes of the common-source devices and cascodes, drains over the upper half only and
 # sources over the lower half only. The generator's stripes over 90% of every column gave 43 fF
 # from each segment's drain to its cascode node, which turned the cascode into a Colpitts loop
-# (|S22| of 1.008 at 9.4 GHz, mu 0.992 at tt); these give 24 fF.
+# (|S22| of 1.008 at 9.4 GHz, mu 0.992 at tt); these gave 24 fF, and 28 fF with the 360 um
+# cascodes, whose straps lie CG_GAP apart.
 proc half_stripes {x0 y0 nf w} {
     lassign [stripe $w] s0 s1
     set yc [expr {($w+0.74)/2.0}]
@@ -141,13 +145,13 @@ proc half_stripes {x0 y0 nf w} {
 }
 # Metal3 strap over the lower (sources) or upper (drains) half, with a Via2 on each such stripe.
 # The halves are 0.6 um apart (Metal3 next to a wide plate).
-proc strap {x0 y0 nf w half} {
+proc strap {x0 y0 nf w half {gap 0.6}} {
     lassign [stripe $w] s0 s1
     set yc [expr {($w+0.74)/2.0}]
     if {$half eq "lower"} {
-        set y1 [expr {$y0+$s0+0.05}]; set y2 [expr {$y0+$yc-0.3}]; set first 1
+        set y1 [expr {$y0+$s0+0.05}]; set y2 [expr {$y0+$yc-$gap/2}]; set first 1
     } else {
-        set y1 [expr {$y0+$yc+0.3}]; set y2 [expr {$y0+$s1-0.05}]; set first 0
+        set y1 [expr {$y0+$yc+$gap/2}]; set y2 [expr {$y0+$s1-0.05}]; set first 0
     }
     rect m3 $x0 $y1 [expr {$x0+[mos_width $nf]}] $y2
     for {set k $first} {$k <= $nf} {incr k 2} {
@@ -159,8 +163,10 @@ proc strap {x0 y0 nf w half} {
 
 # THE CELLS
 set c_cs   [mk sg13_hv_nmos [list w $W_CS  l $L nf $NF_CS  doports 0 conn_gates 1 viasrc 0 viadrn 0 guard 0]]
+set c_cg   [mk sg13_hv_nmos [list w $W_CG  l $L nf $NF_CS  doports 0 conn_gates 1 viasrc 0 viadrn 0 guard 0]]
 set c_ss   [mk sg13_hv_nmos [list w $W_SS  l $L nf $NF_SS  doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 1]]
 set c_sh   [mk sg13_hv_nmos [list w $W_SH  l $L nf $NF_SH  doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 0]]
+set c_cgr  [mk sg13_hv_nmos [list w $W_CGR l $L nf $NF_REP doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 0]]
 set c_rep  [mk sg13_hv_nmos [list w $W_REP l $L nf $NF_REP doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 0]]
 set c_ncs  [mk sg13_hv_nmos [list w $W_NCS l $L nf 1 doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 0]]
 set c_pcs  [mk sg13_hv_pmos [list w $W_PCS l $L nf 1 doports 0 conn_gates 1 viasrc $COV viadrn $COV guard 1]]
@@ -236,9 +242,10 @@ foreach seg {0 1 2 3} xc $XSEG d $DSEG {
     # Common-source device, cascode and shunt switch.
     set xcs [expr {$xc-$WCS/2}]
     put $c_cs $xcs $Y_CS
-    put $c_cs $xcs $Y_CG
+    put $c_cg $xcs $Y_CG
     half_stripes $xcs $Y_CS $NF_CS $W_CS
-    half_stripes $xcs $Y_CG $NF_CS $W_CS
+    half_stripes $xcs $Y_CG $NF_CS $W_CG
+
     lput $xc $d $c_sh 18.5 $WSH $Y_CS
     set xsh [expr {$d > 0 ? $xc+18.5 : $xc-18.5-$WSH}]
 
@@ -259,15 +266,15 @@ foreach seg {0 1 2 3} xc $XSEG d $DSEG {
     rect via3 [expr {$xsh+0.06}] [expr {$a0+0.06}] [expr {$xsh+$WSH-0.06}] [expr {$a1-0.06}]
     # d: common-source drains to cascode sources, one Metal3 plate.
     lassign [strap $xcs $Y_CS $NF_CS $W_CS upper] a0 a1
-    lassign [strap $xcs $Y_CG $NF_CS $W_CS lower] b0 b1
+    lassign [strap $xcs $Y_CG $NF_CS $W_CG lower $CG_GAP] b0 b1
     rect m3 $xcs $a0 [expr {$xcs+$WCS}] $b1
     net d$seg m3 $xc [expr {($a0+$b1)/2}]
     net g$seg m3 $xc 90.0
     # drain: cascode drains up to the drain bus.
-    lassign [strap $xcs $Y_CG $NF_CS $W_CS upper] a0 a1
+    lassign [strap $xcs $Y_CG $NF_CS $W_CG upper $CG_GAP] a0 a1
     stack 3 6 $xcs $a0 [expr {$xcs+$WCS}] $a1
     # vcas: cascode gates (top strip) to the vcas line.
-    rect m2 [expr {$xcs+0.15}] [expr {$Y_CG+$W_CS+0.445}] [expr {$xcs+$WCS-0.15}] $Y_VCAS0
+    rect m2 [expr {$xcs+0.15}] [expr {$Y_CG+$W_CG+0.445}] [expr {$xcs+$WCS-0.15}] $Y_VCAS0
 
     # Substrate taps under the vss bus, on both sides of the switch's drain feed.
     foreach {t0 t1} {-16.0 -10.0 10.0 16.0} {
@@ -318,14 +325,14 @@ foreach seg {0 1 2 3} xc $XSEG d $DSEG {
 # SENSE REPLICA (x = 0)
 set xr [expr {-$WREP/2}]
 put $c_rep $xr $Y_CS
-put $c_rep $xr $Y_CG
+put $c_cgr $xr $Y_CG
 lassign [strap $xr $Y_CS $NF_REP $W_REP lower] a0 a1
 rect via3 [expr {$xr+0.06}] [expr {$a0+0.06}] [expr {$xr+$WREP-0.06}] [expr {$a1-0.06}]
 lassign [strap $xr $Y_CS $NF_REP $W_REP upper] a0 a1
-lassign [strap $xr $Y_CG $NF_REP $W_REP lower] b0 b1
+lassign [strap $xr $Y_CG $NF_REP $W_CGR lower] b0 b1
 rect m3 $xr $a0 [expr {$xr+$WREP}] $b1
 net dr m3 0.0 [expr {($a0+$b1)/2}]
-lassign [strap $xr $Y_CG $NF_REP $W_REP upper] sen0 sen1
+lassign [strap $xr $Y_CG $NF_REP $W_CGR upper] sen0 sen1
 # Gate from the bus, ahead of the switches.
 rect m3 -1.0 $Y_BUS0 1.0 93.6
 rect m2 [expr {$xr+0.15}] 92.6 [expr {-$xr-0.15}] [expr {$Y_CS+0.295}]

@@ -90,7 +90,7 @@ xpon7 vg d7b bit7 vdd sg13_hv_pmos w=96u l=0.45u ng=12 ; steers to the replica
 xpdump7 vss d7 bit7 vdd sg13_hv_pmos w=96u l=0.45u ng=12 ; dumps when the bit is low
 
 * REPLICA
-xnreplica vg vg vss vss sg13_hv_nmos w=72u l=0.45u ng=12 ; 3/40 of power stage
+xnreplica vg vg vss vss sg13_hv_nmos w=90u l=0.45u ng=12 ; 3/40 of power stage
 xcvg vg vss cap_cmim w=72u l=72u ; 8 pF, about 20 mV of the bus RF through Rb, and a pole near 1 ns
 
 * DRIVER BIAS

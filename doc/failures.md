@@ -362,3 +362,30 @@ read 12.975 dBm, so the row is missed by about 0.03 dB, and the note above on ff
 error seen from the other side. Fix: the rf and model benches hold their falls 120 cycles, and the
 row p1db stands in signoff/pending with p1db attempt 8. Rb of 1 kohm would give about 0.1 dB more
 but settles about three times slower, which CI's budget does not hold.
+
+## A cascode in an isolated p-well on its source oscillated at the output
+
+p1db attempt 9 first put each segment's cascode, 1.5 times wider, in an isolated p-well whose
+p-well and ring were both tied to its source d. The stage alone compressed about 0.3 dB less at
+13.3 dBm out at ss_hot than the same cascode on the substrate (stage compression bench, extracted
+stage). But the cascode's drain junction then lies between the drain and d, about 50 fF beside the
+31 fF of wiring, and with its gate held at RF ground this gives the drain a negative conductance
+(about -omega^2 Cdd Cs / (2 gm), some -6 mS over four segments at 6 GHz). The stability bench on
+the extracted stage read mu 0.955 to 0.985 at 5 to 7.5 GHz with four segments and in trim mode, at
+all five corners; the schematic, without the wiring, read above 1.06. Grounding the cascode gates
+harder (100 pF) made it worse (0.865 at 4.5 GHz), and 20 ohm in each cascode's gate restored mu
+(1.015 at ss_cold) but gave back the 0.3 dB. Three side findings of the same variant:
+
+- with the ring on vdd_pa instead of d, the p-well's junction to the ring loaded d with picofarads
+  and the stage lost 3 dB of gain;
+- with the sense cascode isolated in the same way, its d node (dr) sits near 0 V in mission mode and
+  its ring's junction to the substrate forward-biased on the RF, so the rf bench stopped with
+  'timestep too small' at the first drive step;
+- with the segments isolated and the sense cascode on the substrate, the replica's common-source
+  drain sat about 0.2 V below the segments', and the held quiescent current erred 3.7% at tt and
+  4.9% at ss_hot (against 0.15% and 1.85% when both match).
+
+Fix: the cascode stays on the substrate, 1.5 times wider, with its source and drain straps 2.4 um
+apart and the drain bus clear of the source straps (28 fF from drain to d); the sense cascode keeps
+its 1/16 ratio on the substrate. mu reads 1.022 to 1.025 at every corner (stability bench, hand
+runs of p1db attempt 9).

@@ -49,10 +49,11 @@ macro first and reads the code from its log.
   current.
 
 Both runs use the stepped source of the macro's benches (benches/drive.inc), one ngspice thread
-each, in benches/model_steps.ngs: a small-signal step of 40 cycles, a jump to the top for 120
-cycles, and falling steps of 30 cycles, read over their last 10 (20 for the small-signal step).
-The driver steps from -25 dBm and then from 14 down to -8 dBm. The stage steps from -30 dBm, so
-that its bus amplitude lies below the driver's at every corner, and then from 14 down to -8 dBm.
+each, in benches/model_steps.ngs: a small-signal step of 40 cycles, a jump to the top for 150
+cycles, and falling steps of 60 cycles for a fall of up to 0.7 dB, 100 up to 2.5 dB and 150
+beyond, read over their last 10 (20 for the small-signal step). The driver steps from -25 dBm and
+then from 14 down to 2 dBm. The stage steps from -30 dBm, so that its bus amplitude lies below the
+driver's at every corner, and then from 14 down to 2 dBm.
 
 jiaseg/envelope.py fits each Rapp curve by least squares on the error in dB. It then chains the
 two runs. At each step of the driver run the stage's phase and current are interpolated at that
