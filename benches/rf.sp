@@ -28,11 +28,10 @@ option temp=27
 source $root/benches/trim_hold.ngs
 option temp=$corner_temp
 
-* The reference run holds every step of the sweep 400 cycles.
+* The reference run holds a 0.5 dB fall 400 cycles.
 set jump_cycles = 150
 set fall_cycles = 120
 if reference_steps eq 1
-  set jump_cycles = 400
   set fall_cycles = 400
 end
 echo "sweep_fall_cycles = $fall_cycles"
