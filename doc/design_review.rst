@@ -466,9 +466,11 @@ findings 23 to 27 in their order, and row 42 its minor findings.
        took mu to 0.955 (doc/failures.md); the quiescent point was tried at 10 mA and kept at 11.
        The stage's own compression from an ideal bus source at ss_hot and tt, with the drain's and
        d0's least values at each step, is the record bench stage_compression. P1dB at ss_hot reads
-       13.33 dBm in a hand run (12.97 before); four-segment gain there falls from 2.75 to 2.13 dB.
+       13.33 dBm in the clean-clone CI run of commit 3009185 (12.97 before); four-segment gain there
+       falls from 2.75 to 2.13 dB.
      - rf bench, row p1db at every corner; isolation bench, cascode_drain_source (2.71 V at
-       ff_cold at 14 dBm); stability bench, mu_stability; trim bench; stage_compression record
+       ff_cold at 14 dBm); stability bench, mu_stability (1.023 at ss_hot); trim bench;
+       stage_compression record
    * - 38
      - The row's verdict lay inside the bench's own error: 0.035 dB of miss against 0.02 dB from
        the integration settings and 0.01 dB or more of unsettled falls.
@@ -507,7 +509,7 @@ findings 23 to 27 in their order, and row 42 its minor findings.
      - minor
      - The README, doc/model.md and the datasheet were rewritten from the runs they name. The
        isolation bench prints the slice's gate-source peak in every setting, held by the own row
-       driver_gate_source (2.50 V worst at 14 dBm in hand runs at tt, ff_hot and ff_cold). The
+       driver_gate_source (2.63 V worst, at ss_cold and 14 dBm, in the CI run of commit 3009185). The
        driver bench stays at code 128, its row's stated condition. The rf bench's time stands in
        the README against its 6 minute budget, not met.
      - isolation bench, row driver_gate_source; README run times

@@ -20,66 +20,64 @@ temperature and supply range.
 
 ## Results
 
-The table gives the figures of the clean-clone `bash .ci/run` of commit d69d43a with an empty HOME
+The table gives the figures of the clean-clone `bash .ci/run` of commit 3009185 with an empty HOME
 and shared/ beside it (the lock check passed), read from its run folders, at every corner of the
 specification and with ten mismatch samples where a row asks for them. Its macro configuration
-ended SIGNOFF OPEN, every failure in signoff/pending, with the spec rows in 1589 s and all three
-planted faults caught in 121 s; the stage's configuration, run beside it, ended SIGNOFF OPEN (the
-'tool:' LVS row), and the run exited 0 in 1757 s (29 minutes) on 8 cores. Every bench that holds the power stage simulated its
-extraction (layout/extract.py); the driver, bias, comparator, level shifters and match are
-schematics with junction areas and estimated wire loads. The driver is that of p1db attempt 7
-(doc/attempts): a 30 ohm pull-up, 16 pF of coupling and a clamp on each slice gate.
-The rows function_tt, p1db and model_p1db below name the later clean-clone CI run of commit 0489d1f
-(exit 0 in 1943 s), whose sweeps hold their falls 120 cycles (p1db attempt 8): there P1dB at ss_hot
-reads 12.97 dBm and the row p1db is pending. Every other figure here is from the run of d69d43a.
+ended SIGNOFF OPEN, every failure in signoff/pending, and caught all three planted faults; the
+stage's configuration, run beside it, ended SIGNOFF OPEN (the 'tool:' LVS row), and the run exited
+0. Every bench that holds the power stage simulated its extraction (layout/extract.py); the driver,
+bias, comparator, level shifters and match are schematics with junction areas and estimated wire
+loads, the driver's with estimated series resistance in its vdd, drain and vss paths. The power
+stage is that of p1db attempt 9 (doc/attempts): 300 um common-source devices and 360 um cascodes.
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 15.81 | dBm | tt | extracted stage | met (CI run of 0489d1f; 15.86 in that of d69d43a) |
-| p1db | at least 13 | 12.97 | dBm | ss_hot | extracted stage | missed by 0.035 dB, pending (clean-clone CI run of 0489d1f, falls held 120 cycles: 12.97 at ss_hot, 15.24 at ss_cold, 15.81 at tt, 15.83 at ff_hot, 17.28 at ff_cold; the run of d69d43a read 13.03 at ss_hot with falls of 60 cycles, which read 0.05 dB high, p1db attempt 8) |
-| de_p1db | at least 28 | 13.90 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 23.66 at ff_cold, 19.84 at tt) |
-| pae_backoff_ratio | at least 1.4 | -0.59 | | ss_hot | extracted stage | missed, out of reach in the lock (0.51 at tt, best 0.73 at ff_cold) |
-| off_gate_margin | at least 100 | 366.6 | mV | ff_hot | extracted stage | met |
-| iq_trimmed | at most 10 | 4.85 | % | ff_cold sample 10 | extracted stage | met |
-| idle_current | at most 20 | 18.98 | mA | tt | extracted stage | met |
-| startup | at most 20 | 9.54 | us | ss_cold | extracted stage | met |
-| mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz, trim mode | extracted stage | met |
-| model_p1db | at most 0.7 | 0.35 | dB | ss_hot | model against extracted stage | met (CI run of 0489d1f; 0.41 in that of d69d43a) |
+| function_tt | at least 13 | 16.24 | dBm | tt | extracted stage | met |
+| p1db | at least 13 | 13.33 | dBm | ss_hot | extracted stage | met by 0.33 dB (15.82 at ss_cold, 16.12 at ff_hot, 17.99 at ff_cold) |
+| de_p1db | at least 28 | 13.93 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 23.15 at ff_cold, 19.65 at tt) |
+| pae_backoff_ratio | at least 1.4 | -0.56 | | ss_hot | extracted stage | missed, out of reach in the lock (0.59 at tt, best 0.78 at ff_cold) |
+| off_gate_margin | at least 100 | 373.5 | mV | ff_hot | extracted stage | met |
+| iq_trimmed | at most 10 | 4.24 | % | ff_cold sample 10 | extracted stage | met |
+| idle_current | at most 20 | 18.89 | mA | tt | extracted stage | met |
+| startup | at most 20 | 9.52 | us | ss_hot | extracted stage | met |
+| mu_stability | at least 1 | 1.023 | | ss_hot, 10 GHz, one segment | extracted stage | met |
+| model_p1db | at most 0.7 | 0.37 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
 | flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
-| driver_gate_drain (own row) | at most 3.0 | 2.64 | V | ff_hot, one segment | extracted stage | met |
-| switch_gate_bulk (own row) | at most 3.0 | 2.53 | V | ff_cold, one segment | extracted stage | met |
-| cascode_drain_source (own row) | at most 3.0 | 2.90 | V | ff_cold, four segments | extracted stage | met |
-| segment_drain_gate (own row) | at most 3.0 | 2.12 | V | ff_hot, one segment | extracted stage | met |
-| driver_bus_swing (own row) | at least 0.6 | 0.749 | V | ss_cold | extracted stage, code 128 | met (0.755 at ss_hot, 0.88 at ff_cold) |
-| iq_held (own row) | at most 10 | 2.38 | % | ss_cold | extracted stage | met |
+| driver_gate_drain (own row) | at most 3.0 | 2.60 | V | ff_hot, one segment | extracted stage | met |
+| driver_gate_source (own row) | at most 3.0 | 2.63 | V | ss_cold | extracted stage | met |
+| switch_gate_bulk (own row) | at most 3.0 | 2.56 | V | ff_cold, one segment | extracted stage | met |
+| cascode_drain_source (own row) | at most 3.0 | 2.71 | V | ff_cold, four segments | extracted stage | met |
+| segment_drain_gate (own row) | at most 3.0 | 2.12 | V | ff_hot | extracted stage | met |
+| driver_bus_swing (own row) | at least 0.65 | 0.672 | V | ss_cold | extracted stage, code 128 | met (0.696 at ss_hot, 0.739 at tt) |
+| iq_held (own row) | at most 10 | 2.13 | % | ss_cold | extracted stage | met |
 
 The held-code rows and the trim: every bench that trims at 27 C printed trim_temp_c = 27, and the
-nominal codes were 124 at tt, 172 at both ss_hot and ss_cold, and 80 at both ff_hot and ff_cold.
-The trim bench's codes over corners and samples ran from 65 to 187. Four-segment small-signal gain:
-6.6 dB at tt, 2.8 dB at ss_hot, 8.3 dB at ss_cold, 4.6 dB at ff_hot and 9.9 dB at ff_cold. The
-four-segment 1 dB compression drive was 10.23 dBm at tt, 11.28 at ss_hot, 8.09 at ss_cold, 12.21
-at ff_hot and 8.52 at ff_cold, and the maximum input power of 13 dBm compressed four segments by
-1.59 dB at ff_hot and by 2.5 to 5.5 dB at the other corners. The startup bench's start-up node
-settled at 0.125 to 0.174 V, 8.7 to 16.7 mV above the degeneration node. The crossings in
-doc/crossings.md were run with the 40 ohm driver, on commit 7feb1de and with the held-code bench of
-commit beeefa3; the driver does not enter their quiescent-current, trim and start-up figures.
+nominal codes were 120 at tt, 168 at both ss_hot and ss_cold, and 76 at both ff_hot and ff_cold.
+The trim bench's codes over corners and samples ran from 61 to 180. Four-segment small-signal gain:
+5.97 dB at tt, 2.13 dB at ss_hot, 7.56 dB at ss_cold, 3.97 dB at ff_hot and 9.18 dB at ff_cold,
+0.6 to 0.7 dB under the 240 um stage's (CI run of d69d43a), because the larger gate bus costs the
+driver gain. The
+four-segment 1 dB compression drive was 11.27 dBm at tt, 12.19 at ss_hot, 9.26 at ss_cold, 13.15
+at ff_hot and 9.80 at ff_cold, and the maximum input power of 14 dBm compressed four segments by
+1.78 dB at ff_hot and by 2.8 to 5.8 dB at the other corners. The startup bench's start-up node
+settled at up to 0.174 V, at least 12.3 mV above the degeneration node. The crossings in
+doc/crossings.md were run with the 40 ohm driver and the 240 um stage, on commit 7feb1de and with
+the held-code bench of commit beeefa3, and were not rerun.
 
-The run of commit 7c00d14, the same but for the configurations run one after the other, exited 0
-in 1998 s with the same figures. The run of commit 7774dd8, with the tester clock running through
-the startup bench, exited 0 in 2404 s with the same figures but the start-up times (9.43 to
-9.53 us against 9.41 to 9.54 us). The run of commit 874d0dd, with the driver bench but before the sweep's new climb and stop rules
-and the shorter block runs of the model, exited 0 in 2407 s with the same figures but at ss_cold
-and ff_cold, whose sweeps now take one and two steps fewer (P1dB 17.33 dBm at ff_cold), and in the
-model's error (0.03 to 0.40 dB against 0.22 to 0.41 dB now). The run of commit 467f038 exited 0 in
-2606 s with the same figures as that one. The run of commit cd640f3 with the clamps' first bias (doc/failures.md), exited 0 in
-2495 s with figures within 0.05 dB and 3 mV of those above (function_tt 15.91 dBm). The run of
-commit a2142a3 ended SIGNOFF FAIL in 2649 s: the model bench printed no figure at ff_hot
-(doc/failures.md). The run
-before that, of commit 0c18c56 with the 40 ohm driver, exited 0 in 2873 s with P1dB 11.99 dBm at
-ss_hot.
+The stage's own compression from an ideal bus source (record bench stage_compression, `make
+stage-compression`, by hand on commit 7245757): 1 dB at 12.88 dBm out at ss_hot, 15.56 at tt, 14.58
+at ss_cold, 16.34 at ff_hot and 17.14 at ff_cold, at bus amplitudes of 0.54 to 0.86 V; at that
+step d0's least value is 0.50 V at ss_hot and 0.37 V at tt, and the drain's 0.76 and 0.53 V. The
+240 um stage read 11.27 dBm at ss_hot in the same bench.
+
+The earlier runs: commit 7245757, the same circuit with the driver's headroom row at 0.6 V, ended
+SIGNOFF FAIL because the planted fault driver_load_long no longer pulled the bus below 0.6 V at the
+new maximum input power of 14 dBm (0.600 V at ss_cold); every spec row read as above. The run of
+commit 0489d1f, with the 240 um stage, exited 0 in 1943 s with P1dB 12.97 dBm at ss_hot (p1db
+attempt 8), and that of d69d43a in 1757 s with 13.03 dBm through falls held 60 cycles.
 
 The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png). In the
 same CI run, `signoff run signoff/jiaseg_power_stage.toml` found no DRC error and caught the planted
@@ -108,8 +106,8 @@ reason and best figure. The datasheet is doc/datasheet.md.
 
 | Block | File | Contents |
 |---|---|---|
-| Driver | spice/jiaseg_driver.spice | four class-AB slices of 240 um with rppd loads (30 ohm together), always on, per-slice input coupling, a threshold-tracking clamp on each slice gate, 16 pF output coupling |
-| Power stage | spice/jiaseg_power_stage.spice | four cascoded 240 um segments, series switch in an isolated p-well whose wells follow the RF, shunt switch, 1/16 sense replica, Rb, cascode-gate decoupling |
+| Driver | spice/jiaseg_driver.spice | four class-AB slices of 240 um with rppd loads (29.8 ohm together with the estimated wiring), always on, per-slice input coupling, a threshold-tracking clamp on each slice gate, 16 pF output coupling |
+| Power stage | spice/jiaseg_power_stage.spice | four segments of a 300 um common-source device and a 360 um cascode, series switch in an isolated p-well whose wells follow the RF, shunt switch, 1/16 sense replica, Rb, cascode-gate decoupling |
 | Bias | spice/jiaseg_bias.spice | beta multiplier over rppd and rsil in series (flat over temperature) with start-up, monotonic current-steering 8-bit DAC, diode replica at 3/40 of the stage's current, driver bias, two rsil sense resistors |
 | Comparator | spice/jiaseg_comparator.spice | clocked StrongARM, NOR latch, enable, output on vddd |
 | Level shifter | spice/jiaseg_level_shifter.spice | vddd to vdd, cross-coupled with 16:1 pull-downs |
@@ -166,7 +164,7 @@ temperature of its later analyses (run_temp_c), and ends before any figure when 
 is armed while the run is paused (benches/drive.ngs). The four-segment sweep
 (benches/compression.ngs) jumps once to about 2 dB past compression at tt with 150 cycles, climbs
 (2 dB under 0.55 dB of compression, 1 dB above) while short of 1.2 dB, and then falls, in 1 dB
-steps of 120 cycles while more than 2 dB compressed and in 0.5 dB steps of 60 cycles below, until
+steps of 240 cycles while more than 2 dB compressed and in 0.5 dB steps of 120 cycles below, until
 under 0.8 dB. The back-off steps (benches/backoff.ngs) take 60 to 150 cycles by the size and sense
 of the change. Each step is within 0.05 dB of settled at tt (settling bench), and a rise at ff_cold
 is about 0.07 dB short (doc/failures.md). Python in jiaseg/
@@ -175,7 +173,7 @@ reduces the waveforms.
 | Bench | What it runs | Figures |
 |---|---|---|
 | rf | trim at 27 C; small signal at -25 dBm; four segments from past compression down in 0.5 dB steps; four and two segments in steps that bracket the output 9 dB under P1dB | gain_db, p1db_dbm, p1db_input_dbm, de_p1db_pct, pae_p1db_pct, hd2_p1db_dbc, both back-off gains and PAEs, pae_ratio; the sweep's peak device voltages as information (sweep_*) |
-| isolation | trim at 27 C; threshold sweep of a segment device; a small-signal step, then four, one and two segments at the maximum input power (max_input_dbm in benches/drive.inc), one settled step each | off_gate_margin_mv and the stress peaks over the three settings (driver_vgd_peak_v, switch_vgb_peak_v, cascode_vds_peak_v, segment_vdg_peak_v) with the gate bus's least value gbus_min_v, each also per setting, and the driver slice gate's low point and mean per setting; printed only when that drive compressed four segments by 1 dB or more |
+| isolation | trim at 27 C; threshold sweep of a segment device; a small-signal step, then four, one and two segments at the maximum input power (max_input_dbm in benches/drive.inc), one settled step each | off_gate_margin_mv and the stress peaks over the three settings (driver_vgd_peak_v, driver_vgs_peak_v, switch_vgb_peak_v, cascode_vds_peak_v, segment_vdg_peak_v) with the gate bus's least value gbus_min_v, each also per setting, and the driver slice gate's low point and mean per setting; printed only when that drive compressed four segments by 1 dB or more |
 | driver | the driver into the drawn four-segment stage, the match and 50 ohm, the bias block at code 128 and no trim; 40 cycles at -25 dBm, then 150 at the maximum input power | bus_peak_v (row driver_bus_swing), driver_gain_db (bus against the source's available voltage), chain_gain_db, driver_drain_mean_v, driver_current_ma, run_temp_c, run_vdd_v |
 | trim | trim at the corner; trimmed code held; code 128 held | iq_error_pct, iq_untrimmed_error_pct, idd_ma |
 | dac | every code at 2.3 V, bias block alone | falling_steps |
@@ -186,6 +184,8 @@ reduces the waveforms.
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |
 | flow | the trim logic through the stock OpenROAD flow (flow/run.sh) at the slow and fast library corners with a 5% derate; the same testbench on the final netlist with the kit's cell models | violations, setup_slack_ns, hold_slack_ns, gate_level_failures |
 | model | trim at 27 C and the four-segment sweep of the macro with the held code; the driver loaded by the four-segment stage, and the stage and match behind the driver's 30 ohm and 16 pF, both biased by the bias block at that code and run beside the macro's sweep once its trim has written the code; the fit of the Verilog-A envelope model; the compiled model over input amplitude | model_p1db_dbm, transistor_p1db_dbm, p1db_error_db, fit_error_db, held_code |
+| stage_compression | record bench, by hand at ss_hot and tt (make stage-compression): the four-segment stage and match from an ideal gate-bus source at the DC level that gives 11 mA, rising amplitudes of 100 cycles | stage_gain_db, stage_p1db_dbm, and at that step the bus amplitude and the least drain and d0 voltages; every step's output, compression, least drain and d0 voltages and stage current |
+| rf_reference | record bench, by hand at ss_hot (make rf-reference): the rf bench with gear integration, reltol 1e-4, trtol 1 and falls of 400 cycles (reference_run=1 in benches/drive.inc), about three hours of one core | as the rf bench |
 | settling | record bench, by hand at tt (make settling): the driver bench's chain at code 128 after a jump from -25 to 11 dBm and a fall to 10.5 dBm, held 1200 and 600 cycles | jump_settle_cycles, fall_settle_cycles (cycles until the output stays within 0.05 dB) and the settled outputs |
 
 ## Sign-off
@@ -200,29 +200,27 @@ make        # installs the Python packages, builds the logic, runs the rf bench 
 make test   # installs, builds, runs make stage-lvs, pytest and `signoff run` on every configuration in signoff/,
             # side by side, the stage's at a lower priority, and prints their logs when both have ended
 make flow   # the trim logic through the OpenROAD flow into build/flow, its figures and the gate-level testbench
+make stage-compression, make rf-reference, make curves, make iq-temp, make settling
+            # record benches, by hand, into build/record
 ```
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit 0489d1f, whose sweeps hold their falls 120 cycles instead
-of 60 (p1db attempt 8), took 1943 s (32 minutes, exit 0) on 8 cores, over the 30 minute aim: 1757 s
-for the macro's spec rows and 124 s for its planted faults. Its longest bench was the rf bench at
-ff_cold (892 s; 634 to 892 s over the corners), and the spec rows took about 12,400
-core-seconds. The rest of this paragraph is from the run before it. The clean-clone run of commit
-d69d43a took 1757 s (29 minutes) on 8 cores: 1589 s for
-the macro's spec rows, 121 s for its three planted faults (the longest, driver_load_long, reruns
-the driver bench at every corner, two runs at a time) and about 50 s to install, build, draw,
-extract, match and test; the stage's configuration ran beside the macro's at a lower priority and
-had ended before it. Read from the run folders' file times, the longest bench was the rf bench at
-ff_cold (754 s; 559 to 754 s over the corners), then the model bench (477 to 531 s, its macro run
-beside its two block runs), the isolation bench (348 to 479 s), the stability bench (55 to 61 s),
-the driver bench (44 to 50 s) and the startup bench (16 to 22 s); one trim run took 56 s on
-average. Summed over the run folders the spec rows took about 11,200 core-seconds. The machine's
-speed moved the same decks by up to a quarter between runs of this session (one trim run 74 s on
-average in the run of commit 7774dd8).
+Run times: the clean-clone run of commit 3009185 took 3332 s (56 minutes, exit 0) on 8 cores, with
+the rf reference run on a ninth process beside it, against the 30 minute aim: 3058 s for the
+macro's spec rows and 207 s for its three planted faults; the stage's configuration, beside it,
+had ended before. Read from the run folders' file times, the rf bench took 1120 to 1410 s over the
+corners, the model bench 1025 to 1087 s (its macro run beside its two block runs), the isolation
+bench 580 to 804 s, the stability bench 107 to 118 s, the trim bench 104 s a run on average, the
+driver bench 77 to 89 s and the startup bench 33 to 40 s. The machine ran slower than in the
+earlier runs: the trim bench at tt took 97 s on commit ea9dd4d and 92 s on commit 3009185, run
+side by side by hand after that CI run, against 56 s a trim run on average in the CI run of commit
+d69d43a, which took 1757 s (29 minutes) in all with the rf bench at 559 to 754 s. The earlier run
+of commit 7245757 took 3473 s with other hand runs beside it. Not met: the 30 minute aim for the
+whole run and the 6 minute budget for the rf, isolation and model benches.
 
 The specification's rows are run in the order of its locked table, so the model bench starts only
-after the 51 trim runs, at about 1000 to 1060 s, and its last run ends the spec rows. These changes
+after the 51 trim runs (at about 1000 to 1060 s in the run of d69d43a), and its last run ends the spec rows. These changes
 took the run from 2606 s (commit 467f038) to 1757 s. The model bench starts its driver and stage
 runs as soon as the macro's trim has written the code and runs them beside the macro's sweep at a
 lower priority, and they no longer take the steps at -2 and -8 dBm. The sweep climbs by 2 dB while

@@ -25,10 +25,12 @@ code_in over the whole temperature and supply range.
 
 ## Features
 
-- 2.45 GHz, 50 ohm in and out, the output matched on chip by a 4.7 nH coil (Q = 10) and a 15 pF
-  series capacitor.
-- Four cascoded 240 um segments, each with a series switch in an isolated p-well and a shunt
-  switch, selected as one, two or four by seg_sel[1:0].
+- 2.45 GHz, the output matched to a 50 ohm load by a 4.7 nH coil (Q = 10) and a 15 pF series
+  capacitor. The input is not matched: the four driver gates load a 50 ohm source with about
+  11 - j45 ohm at tt (the design review's reading of the stability bench, CI run of ea9dd4d), and
+  the gain is taken from the source's available power.
+- Four segments of a 300 um common-source device and a 360 um cascode, each with a series switch in
+  an isolated p-well and a shunt switch, selected as one, two or four by seg_sel[1:0].
 - Quiescent current of the four segments trimmed to 11 mA by an 8-bit monotonic current-steering
   DAC, with the code read out on code_out[7:0] and a fault flag for a search that ends at 0 or 255.
 - Trim logic on the 1.2 V logic supply, placed and routed by the kit's stock OpenROAD flow, with a
@@ -83,14 +85,14 @@ in the same direction, which was not run together with a split. We therefore all
 
 ### Maximum input power
 
-The maximum input power is 13 dBm of available power from the 50 ohm source. It lies at or above
-the four-segment 1 dB compression drive of every corner, whose highest is 12.21 dBm at ff_hot (the
-rf bench's p1db_input_dbm, p1db attempt 7). Every device-stress row is held at this drive with four,
+The maximum input power is 14 dBm of available power from the 50 ohm source. It lies at or above
+the four-segment 1 dB compression drive of every corner, whose highest is 13.15 dBm at ff_hot (the
+rf bench's p1db_input_dbm in the CI run named under Results, p1db attempt 9). Every device-stress row is held at this drive with four,
 one and two segments, in settled steps, against the model card's 3.0 V (the isolation bench).
 
 ## Results
 
-The table is the sign-off table of the CI run of commit d69d43a (`bash .ci/run` on a clean clone),
+The table is the sign-off table of the CI run of commit 3009185 (`bash .ci/run` on a clean clone),
 as the project README gives it under Results. It holds the worst figure over the five corners, with
 ten mismatch samples where a row asks for them. Every bench that holds the power stage simulated
 its extraction, and the other analog blocks their schematics with junction areas and estimated wire
@@ -98,41 +100,39 @@ loads; signoff's own marking stays "schematic" while any cell is simulated from 
 model row compares the Verilog-A model with the transistors, and the logic rows are RTL and
 routed-netlist simulations in Icarus Verilog. The rows de_p1db and pae_backoff_ratio are open in
 the pending list of the specification, both out of reach in the lock with their records.
-The rows function_tt, p1db and model_p1db below name the later clean-clone CI run of commit 0489d1f
-(exit 0 in 1943 s), whose sweeps hold their falls 120 cycles (p1db attempt 8): there P1dB at ss_hot
-reads 12.97 dBm and the row p1db is pending. Every other figure here is from the run of d69d43a.
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 15.81 | dBm | tt | extracted stage | met (CI run of 0489d1f; 15.86 in that of d69d43a) |
-| p1db | at least 13 | 12.97 | dBm | ss_hot | extracted stage | missed by 0.035 dB, pending (clean-clone CI run of 0489d1f, falls held 120 cycles: 12.97 at ss_hot, 15.24 at ss_cold, 15.81 at tt, 15.83 at ff_hot, 17.28 at ff_cold; the run of d69d43a read 13.03 at ss_hot with falls of 60 cycles, which read 0.05 dB high, p1db attempt 8) |
-| de_p1db | at least 28 | 13.90 | % | ss_hot | extracted stage | missed, out of reach (best 23.66 at ff_cold, 19.84 at tt) |
-| pae_backoff_ratio | at least 1.4 | -0.59 | | ss_hot | extracted stage | missed, out of reach (0.51 at tt, best 0.73 at ff_cold) |
-| off_gate_margin | at least 100 | 366.6 | mV | ff_hot | extracted stage | met |
-| iq_trimmed | at most 10 | 4.85 | % | ff_cold sample 10 | extracted stage | met |
-| iq_untrimmed | no limit | 32.8 | % | ff_cold sample 4 | extracted stage | reported (stretch) |
-| idle_current | at most 20 | 18.98 | mA | tt | extracted stage | met |
-| startup | at most 20 | 9.54 | us | ss_cold | extracted stage | met |
-| mu_stability | at least 1 | 1.021 | | ss_hot, 10 GHz, trim mode | extracted stage | met |
-| model_p1db | at most 0.7 | 0.35 | dB | ss_hot | model against extracted stage | met (CI run of 0489d1f; 0.41 in that of d69d43a) |
+| function_tt | at least 13 | 16.24 | dBm | tt | extracted stage | met |
+| p1db | at least 13 | 13.33 | dBm | ss_hot | extracted stage | met by 0.33 dB (15.82 at ss_cold, 16.12 at ff_hot, 17.99 at ff_cold) |
+| de_p1db | at least 28 | 13.93 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 23.15 at ff_cold, 19.65 at tt) |
+| pae_backoff_ratio | at least 1.4 | -0.56 | | ss_hot | extracted stage | missed, out of reach in the lock (0.59 at tt, best 0.78 at ff_cold) |
+| off_gate_margin | at least 100 | 373.5 | mV | ff_hot | extracted stage | met |
+| iq_trimmed | at most 10 | 4.24 | % | ff_cold sample 10 | extracted stage | met |
+| iq_untrimmed | no limit | 34.96 | % | ff_cold sample 2 | extracted stage | reported (stretch) |
+| idle_current | at most 20 | 18.89 | mA | tt | extracted stage | met |
+| startup | at most 20 | 9.52 | us | ss_hot | extracted stage | met |
+| mu_stability | at least 1 | 1.023 | | ss_hot, 10 GHz, one segment | extracted stage | met |
+| model_p1db | at most 0.7 | 0.37 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
 | flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
-| hd2_p1db | at most -30 | -15.28 | dBc | ss_hot | extracted stage | missed (stretch) |
-| pae_p1db_tt | at least 35 | 14.42 | % | tt | extracted stage | missed (stretch) |
-| driver_gate_drain (own row) | at most 3.0 | 2.64 | V | ff_hot | extracted stage | met |
-| switch_gate_bulk (own row) | at most 3.0 | 2.53 | V | ff_cold | extracted stage | met |
-| cascode_drain_source (own row) | at most 3.0 | 2.90 | V | ff_cold | extracted stage | met |
+| hd2_p1db | at most -30 | -17.24 | dBc | ss_hot | extracted stage | missed (stretch) |
+| pae_p1db_tt | at least 35 | 13.38 | % | tt | extracted stage | missed (stretch) |
+| driver_gate_drain (own row) | at most 3.0 | 2.60 | V | ff_hot, one segment | extracted stage | met |
+| driver_gate_source (own row) | at most 3.0 | 2.63 | V | ss_cold | extracted stage | met |
+| switch_gate_bulk (own row) | at most 3.0 | 2.56 | V | ff_cold, one segment | extracted stage | met |
+| cascode_drain_source (own row) | at most 3.0 | 2.71 | V | ff_cold, four segments | extracted stage | met |
 | segment_drain_gate (own row) | at most 3.0 | 2.12 | V | ff_hot | extracted stage | met |
-| driver_bus_swing (own row) | at least 0.6 | 0.749 | V | ss_cold | extracted stage, code 128 | met |
-| iq_held (own row) | at most 10 | 2.38 | % | ss_cold | extracted stage | met |
+| driver_bus_swing (own row) | at least 0.65 | 0.672 | V | ss_cold | extracted stage, code 128 | met (0.696 at ss_hot, 0.739 at tt) |
+| iq_held (own row) | at most 10 | 2.13 | % | ss_cold | extracted stage | met |
 | dac_monotonic (own row) | at most 0 | 0 | | every corner, 2.3 V, -40 and 105 C | schematic (bias alone) | met |
 | flow_gate_level (own row) | at most 0 | 0 | | tt | routed netlist | met |
 
-The stress rows are held at the maximum input power of 13 dBm with four, one and two segments. The
-four-segment small-signal gain in the same run was 6.6 dB at tt, 2.8 dB at ss_hot, 8.3 dB at
-ss_cold, 4.6 dB at ff_hot and 9.9 dB at ff_cold.
+The stress rows are held at the maximum input power of 14 dBm with four, one and two segments. The
+four-segment small-signal gain in the same run was 5.97 dB at tt, 2.13 dB at ss_hot, 7.56 dB at
+ss_cold, 3.97 dB at ff_hot and 9.18 dB at ff_cold.
 
 ### Every corner
 

@@ -389,3 +389,26 @@ Fix: the cascode stays on the substrate, 1.5 times wider, with its source and dr
 apart and the drain bus clear of the source straps (28 fF from drain to d); the sense cascode keeps
 its 1/16 ratio on the substrate. mu reads 1.022 to 1.025 at every corner (stability bench, hand
 runs of p1db attempt 9).
+
+## 13 dBm no longer reached full drive at ff_hot
+
+With the 300 um common-source devices the four-segment gain falls 0.6 to 0.7 dB, and at ff_hot the
+isolation bench's 13 dBm compressed four segments only 0.84 dB, so it printed no off-gate margin
+and no stress figure there (hand run of p1db attempt 9). The maximum input power is now 14 dBm,
+which compresses ff_hot 1.78 dB (its compression drive is 13.15 dBm in the CI run of commit
+3009185), and every stress row holds there.
+
+## The planted driver fault went uncaught at 14 dBm
+
+At the new maximum input power the driver bench with the fault driver_load_long applied (100 ohm
+pull-up) still swung the bus 0.600 to 0.740 V, above the row driver_bus_swing's 0.6 V, and the
+clean-clone CI run of commit 7245757 ended SIGNOFF FAIL on the fault. The row's limit came from the
+240 um stage's own 1 dB bus amplitude (0.56 to 0.58 V). The wider stage needs 0.65 to 0.68 V at
+ff_cold, tt and ss_hot (stage_compression bench), so the limit is now 0.65 V, which the design
+meets with 0.672 V at ss_cold and the fault misses at ss_cold and ss_hot.
+
+## The reference run outlived the rf bench's time-out
+
+The first rf reference run (gear, reltol 1e-4, trtol 1, every step 400 cycles) took some 25
+minutes for its jump alone at ss_hot and was stopped by the rf bench's 30 minutes. The reference
+is now a record bench of its own (rf_reference, 240 minutes) whose jump keeps 150 cycles.
