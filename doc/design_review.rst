@@ -477,8 +477,9 @@ findings 23 to 27 in their order, and row 42 its minor findings.
      - serious
      - The design carries 0.33 dB of margin at ss_hot (row 37). A reference run of the rf bench at
        ss_hot with gear integration, reltol 1e-4, trtol 1 and steps of 400 cycles (make
-       rf-reference, reference_run in benches/drive.inc) stands beside the CI figure in the README,
-       and their difference is stated as the bench's error.
+       rf-reference, reference_run in benches/drive.inc) stands beside the CI figure in the README:
+       13.346 dBm against 13.326 dBm in the CI run of commit 3009185, so the bench reads 0.020 dB
+       low there.
      - rf bench at ss_hot; make rf-reference
    * - 39
      - The four-segment gain spreads 7.2 dB over the corners (2.75 dB at ss_hot, 9.92 at ff_cold),

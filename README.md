@@ -67,6 +67,11 @@ settled at up to 0.174 V, at least 12.3 mV above the degeneration node. The cros
 doc/crossings.md were run with the 40 ohm driver and the 240 um stage, on commit 7feb1de and with
 the held-code bench of commit beeefa3, and were not rerun.
 
+The reference run of the rf bench at ss_hot (`make rf-reference`: gear integration, reltol 1e-4,
+trtol 1, falls of 400 cycles; by hand on the circuit of commit 3009185, 7920 s of one core beside
+its CI run) read P1dB 13.346 dBm against the CI run's 13.326 dBm and the same gain (2.135 dB), so
+the CI bench reads 0.020 dB low there, a tenth of the row's margin.
+
 The stage's own compression from an ideal bus source (record bench stage_compression, `make
 stage-compression`, by hand on commit 7245757): 1 dB at 12.88 dBm out at ss_hot, 15.56 at tt, 14.58
 at ss_cold, 16.34 at ff_hot and 17.14 at ff_cold, at bus amplitudes of 0.54 to 0.86 V; at that
@@ -185,7 +190,7 @@ reduces the waveforms.
 | flow | the trim logic through the stock OpenROAD flow (flow/run.sh) at the slow and fast library corners with a 5% derate; the same testbench on the final netlist with the kit's cell models | violations, setup_slack_ns, hold_slack_ns, gate_level_failures |
 | model | trim at 27 C and the four-segment sweep of the macro with the held code; the driver loaded by the four-segment stage, and the stage and match behind the driver's 30 ohm and 16 pF, both biased by the bias block at that code and run beside the macro's sweep once its trim has written the code; the fit of the Verilog-A envelope model; the compiled model over input amplitude | model_p1db_dbm, transistor_p1db_dbm, p1db_error_db, fit_error_db, held_code |
 | stage_compression | record bench, by hand at ss_hot and tt (make stage-compression): the four-segment stage and match from an ideal gate-bus source at the DC level that gives 11 mA, rising amplitudes of 100 cycles | stage_gain_db, stage_p1db_dbm, and at that step the bus amplitude and the least drain and d0 voltages; every step's output, compression, least drain and d0 voltages and stage current |
-| rf_reference | record bench, by hand at ss_hot (make rf-reference): the rf bench with gear integration, reltol 1e-4, trtol 1 and falls of 400 cycles (reference_run=1 in benches/drive.inc), about three hours of one core | as the rf bench |
+| rf_reference | record bench, by hand at ss_hot (make rf-reference): the rf bench with gear integration, reltol 1e-4, trtol 1 and falls of 400 cycles (reference_run=1 in benches/drive.inc), 7920 s of one core at ss_hot beside a CI run | as the rf bench |
 | settling | record bench, by hand at tt (make settling): the driver bench's chain at code 128 after a jump from -25 to 11 dBm and a fall to 10.5 dBm, held 1200 and 600 cycles | jump_settle_cycles, fall_settle_cycles (cycles until the output stays within 0.05 dB) and the settled outputs |
 
 ## Sign-off

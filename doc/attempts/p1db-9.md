@@ -52,5 +52,6 @@ adds capacitance: the cascode's at the drain, where it detunes the match (480 um
 against 360 um in the chain), and the common-source device's on the gate bus, which costs the
 driver 0.6 dB of gain at ss_hot. Removing the cascode's body effect was worth 0.3 dB of the stage's
 compression, but not with the drain junction on d0. The row p1db is met at ss_hot by 0.33 dB in
-this hand run and in the clean-clone CI run of commit 3009185 (13.3257 dBm in both); the
-reference run with gear integration stands in the README.
+this hand run and in the clean-clone CI run of commit 3009185 (13.3257 dBm in both). The
+reference run (gear integration, reltol 1e-4, trtol 1, falls of 400 cycles, make rf-reference on
+the same circuit) read 13.346 dBm, so the CI bench's own error there is 0.020 dB, on the low side.
