@@ -141,188 +141,193 @@ The table below is written by the generator from the values table of the same CI
 
 <!-- values begin -->
 <!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->
-From the values table of run jiaseg.
+From the values table of run ci_3009185.
 
 | Row | Where | Figure | Unit | Netlist |
 |---|---|---|---|---|
-| function_tt | tt | 15.8639 | dBm | schematic |
-| p1db | tt | 15.8639 | dBm | schematic |
-| p1db | ss_hot | 13.026 | dBm | schematic |
-| p1db | ss_cold | 15.3402 | dBm | schematic |
-| p1db | ff_hot | 15.8618 | dBm | schematic |
-| p1db | ff_cold | 17.4404 | dBm | schematic |
-| de_p1db | tt | 19.8413 | % | schematic |
-| de_p1db | ss_hot | 13.8951 | % | schematic |
-| de_p1db | ss_cold | 22.3597 | % | schematic |
-| de_p1db | ff_hot | 16.2322 | % | schematic |
-| de_p1db | ff_cold | 23.6551 | % | schematic |
-| pae_backoff_ratio | tt | 0.5134 |  | schematic |
-| pae_backoff_ratio | ss_hot | -0.5861 |  | schematic |
-| pae_backoff_ratio | ss_cold | 0.6501 |  | schematic |
-| pae_backoff_ratio | ff_hot | 0.1891 |  | schematic |
-| pae_backoff_ratio | ff_cold | 0.731 |  | schematic |
-| off_gate_margin | tt | 517.603 | mV | schematic |
-| off_gate_margin | ss_hot | 523.502 | mV | schematic |
-| off_gate_margin | ss_cold | 646.43 | mV | schematic |
-| off_gate_margin | ff_hot | 366.59 | mV | schematic |
-| off_gate_margin | ff_cold | 489.98 | mV | schematic |
-| iq_trimmed | tt sample 1 | 0.706273 | % | schematic |
-| iq_trimmed | tt sample 2 | 1.07264 | % | schematic |
-| iq_trimmed | tt sample 3 | 0.364364 | % | schematic |
-| iq_trimmed | tt sample 4 | 1.71291 | % | schematic |
-| iq_trimmed | tt sample 5 | 0.843909 | % | schematic |
-| iq_trimmed | tt sample 6 | 1.38791 | % | schematic |
-| iq_trimmed | tt sample 7 | 0.506455 | % | schematic |
-| iq_trimmed | tt sample 8 | 0.967636 | % | schematic |
-| iq_trimmed | tt sample 9 | 2.08964 | % | schematic |
-| iq_trimmed | tt sample 10 | 3.63755 | % | schematic |
-| iq_trimmed | ss_hot sample 1 | 0.478364 | % | schematic |
-| iq_trimmed | ss_hot sample 2 | 0.642455 | % | schematic |
-| iq_trimmed | ss_hot sample 3 | 0.346182 | % | schematic |
-| iq_trimmed | ss_hot sample 4 | 1.34155 | % | schematic |
-| iq_trimmed | ss_hot sample 5 | 0.330636 | % | schematic |
-| iq_trimmed | ss_hot sample 6 | 0.874091 | % | schematic |
-| iq_trimmed | ss_hot sample 7 | 0.262545 | % | schematic |
-| iq_trimmed | ss_hot sample 8 | 0.598273 | % | schematic |
-| iq_trimmed | ss_hot sample 9 | 1.41045 | % | schematic |
-| iq_trimmed | ss_hot sample 10 | 2.50027 | % | schematic |
-| iq_trimmed | ss_cold sample 1 | 1.09545 | % | schematic |
-| iq_trimmed | ss_cold sample 2 | 1.05427 | % | schematic |
-| iq_trimmed | ss_cold sample 3 | 0.281636 | % | schematic |
-| iq_trimmed | ss_cold sample 4 | 1.47836 | % | schematic |
-| iq_trimmed | ss_cold sample 5 | 0.674273 | % | schematic |
-| iq_trimmed | ss_cold sample 6 | 1.18473 | % | schematic |
-| iq_trimmed | ss_cold sample 7 | 0.365091 | % | schematic |
-| iq_trimmed | ss_cold sample 8 | 1.05827 | % | schematic |
-| iq_trimmed | ss_cold sample 9 | 1.77245 | % | schematic |
-| iq_trimmed | ss_cold sample 10 | 3.42691 | % | schematic |
-| iq_trimmed | ff_hot sample 1 | 0.850455 | % | schematic |
-| iq_trimmed | ff_hot sample 2 | 0.768818 | % | schematic |
-| iq_trimmed | ff_hot sample 3 | 0.682455 | % | schematic |
-| iq_trimmed | ff_hot sample 4 | 1.56873 | % | schematic |
-| iq_trimmed | ff_hot sample 5 | 1.11536 | % | schematic |
-| iq_trimmed | ff_hot sample 6 | 1.60218 | % | schematic |
-| iq_trimmed | ff_hot sample 7 | 0.385545 | % | schematic |
-| iq_trimmed | ff_hot sample 8 | 1.17764 | % | schematic |
-| iq_trimmed | ff_hot sample 9 | 2.33891 | % | schematic |
-| iq_trimmed | ff_hot sample 10 | 3.97982 | % | schematic |
-| iq_trimmed | ff_cold sample 1 | 1.33636 | % | schematic |
-| iq_trimmed | ff_cold sample 2 | 1.56009 | % | schematic |
-| iq_trimmed | ff_cold sample 3 | 0.530182 | % | schematic |
-| iq_trimmed | ff_cold sample 4 | 1.91709 | % | schematic |
-| iq_trimmed | ff_cold sample 5 | 1.38291 | % | schematic |
-| iq_trimmed | ff_cold sample 6 | 1.82864 | % | schematic |
-| iq_trimmed | ff_cold sample 7 | 0.345091 | % | schematic |
-| iq_trimmed | ff_cold sample 8 | 2.08373 | % | schematic |
-| iq_trimmed | ff_cold sample 9 | 2.66845 | % | schematic |
-| iq_trimmed | ff_cold sample 10 | 4.84545 | % | schematic |
-| iq_untrimmed | tt sample 1 | 2.40782 | % | schematic |
-| iq_untrimmed | tt sample 2 | 4.76427 | % | schematic |
-| iq_untrimmed | tt sample 3 | 3.68155 | % | schematic |
-| iq_untrimmed | tt sample 4 | 4.81664 | % | schematic |
-| iq_untrimmed | tt sample 5 | 0.593545 | % | schematic |
-| iq_untrimmed | tt sample 6 | 1.38582 | % | schematic |
-| iq_untrimmed | tt sample 7 | 4.46655 | % | schematic |
-| iq_untrimmed | tt sample 8 | 4.29409 | % | schematic |
-| iq_untrimmed | tt sample 9 | 1.34091 | % | schematic |
-| iq_untrimmed | tt sample 10 | 3.60473 | % | schematic |
-| iq_untrimmed | ss_hot sample 1 | 17.5919 | % | schematic |
-| iq_untrimmed | ss_hot sample 2 | 12.5783 | % | schematic |
-| iq_untrimmed | ss_hot sample 3 | 13.3224 | % | schematic |
-| iq_untrimmed | ss_hot sample 4 | 12.8335 | % | schematic |
-| iq_untrimmed | ss_hot sample 5 | 15.5618 | % | schematic |
-| iq_untrimmed | ss_hot sample 6 | 15.0837 | % | schematic |
-| iq_untrimmed | ss_hot sample 7 | 18.9933 | % | schematic |
-| iq_untrimmed | ss_hot sample 8 | 18.4715 | % | schematic |
-| iq_untrimmed | ss_hot sample 9 | 14.9642 | % | schematic |
-| iq_untrimmed | ss_hot sample 10 | 13.1466 | % | schematic |
-| iq_untrimmed | ss_cold sample 1 | 18.0977 | % | schematic |
-| iq_untrimmed | ss_cold sample 2 | 11.1652 | % | schematic |
-| iq_untrimmed | ss_cold sample 3 | 12.3394 | % | schematic |
-| iq_untrimmed | ss_cold sample 4 | 11.653 | % | schematic |
-| iq_untrimmed | ss_cold sample 5 | 15.1783 | % | schematic |
-| iq_untrimmed | ss_cold sample 6 | 14.6799 | % | schematic |
-| iq_untrimmed | ss_cold sample 7 | 20.3203 | % | schematic |
-| iq_untrimmed | ss_cold sample 8 | 19.4678 | % | schematic |
-| iq_untrimmed | ss_cold sample 9 | 14.6045 | % | schematic |
-| iq_untrimmed | ss_cold sample 10 | 12.2471 | % | schematic |
-| iq_untrimmed | ff_hot sample 1 | 24.3216 | % | schematic |
-| iq_untrimmed | ff_hot sample 2 | 31.8018 | % | schematic |
-| iq_untrimmed | ff_hot sample 3 | 30.8833 | % | schematic |
-| iq_untrimmed | ff_hot sample 4 | 32.4505 | % | schematic |
-| iq_untrimmed | ff_hot sample 5 | 27.336 | % | schematic |
-| iq_untrimmed | ff_hot sample 6 | 28.6019 | % | schematic |
-| iq_untrimmed | ff_hot sample 7 | 22.4816 | % | schematic |
-| iq_untrimmed | ff_hot sample 8 | 21.9352 | % | schematic |
-| iq_untrimmed | ff_hot sample 9 | 28.4003 | % | schematic |
-| iq_untrimmed | ff_hot sample 10 | 30.6202 | % | schematic |
-| iq_untrimmed | ff_cold sample 1 | 21.9501 | % | schematic |
-| iq_untrimmed | ff_cold sample 2 | 32.2006 | % | schematic |
-| iq_untrimmed | ff_cold sample 3 | 30.6992 | % | schematic |
-| iq_untrimmed | ff_cold sample 4 | 32.8261 | % | schematic |
-| iq_untrimmed | ff_cold sample 5 | 26.3108 | % | schematic |
-| iq_untrimmed | ff_cold sample 6 | 27.6743 | % | schematic |
-| iq_untrimmed | ff_cold sample 7 | 18.9644 | % | schematic |
-| iq_untrimmed | ff_cold sample 8 | 18.5344 | % | schematic |
-| iq_untrimmed | ff_cold sample 9 | 27.3004 | % | schematic |
-| iq_untrimmed | ff_cold sample 10 | 30.1595 | % | schematic |
-| idle_current | tt | 18.9797 | mA | schematic |
-| startup | tt | 9.482 | us | schematic |
-| startup | ss_hot | 9.5 | us | schematic |
-| startup | ss_cold | 9.539 | us | schematic |
-| startup | ff_hot | 9.446 | us | schematic |
-| startup | ff_cold | 9.409 | us | schematic |
-| mu_stability | tt | 1.0265 |  | schematic |
-| mu_stability | ss_hot | 1.0213 |  | schematic |
+| function_tt | tt | 16.2363 | dBm | schematic |
+| p1db | tt | 16.2363 | dBm | schematic |
+| p1db | ss_hot | 13.3257 | dBm | schematic |
+| p1db | ss_cold | 15.82 | dBm | schematic |
+| p1db | ff_hot | 16.1202 | dBm | schematic |
+| p1db | ff_cold | 17.986 | dBm | schematic |
+| de_p1db | tt | 19.6544 | % | schematic |
+| de_p1db | ss_hot | 13.9305 | % | schematic |
+| de_p1db | ss_cold | 22.4703 | % | schematic |
+| de_p1db | ff_hot | 15.988 | % | schematic |
+| de_p1db | ff_cold | 23.1479 | % | schematic |
+| pae_backoff_ratio | tt | 0.5891 |  | schematic |
+| pae_backoff_ratio | ss_hot | -0.5556 |  | schematic |
+| pae_backoff_ratio | ss_cold | 0.7111 |  | schematic |
+| pae_backoff_ratio | ff_hot | 0.2684 |  | schematic |
+| pae_backoff_ratio | ff_cold | 0.7831 |  | schematic |
+| off_gate_margin | tt | 524.57 | mV | schematic |
+| off_gate_margin | ss_hot | 530.66 | mV | schematic |
+| off_gate_margin | ss_cold | 653.371 | mV | schematic |
+| off_gate_margin | ff_hot | 373.512 | mV | schematic |
+| off_gate_margin | ff_cold | 476.349 | mV | schematic |
+| iq_trimmed | tt sample 1 | 0.209727 | % | schematic |
+| iq_trimmed | tt sample 2 | 2.372 | % | schematic |
+| iq_trimmed | tt sample 3 | 1.11673 | % | schematic |
+| iq_trimmed | tt sample 4 | 1.11745 | % | schematic |
+| iq_trimmed | tt sample 5 | 1.45018 | % | schematic |
+| iq_trimmed | tt sample 6 | 1.69391 | % | schematic |
+| iq_trimmed | tt sample 7 | 1.44882 | % | schematic |
+| iq_trimmed | tt sample 8 | 0.231455 | % | schematic |
+| iq_trimmed | tt sample 9 | 1.94836 | % | schematic |
+| iq_trimmed | tt sample 10 | 2.85373 | % | schematic |
+| iq_trimmed | ss_hot sample 1 | 0.117091 | % | schematic |
+| iq_trimmed | ss_hot sample 2 | 1.40018 | % | schematic |
+| iq_trimmed | ss_hot sample 3 | 0.920727 | % | schematic |
+| iq_trimmed | ss_hot sample 4 | 0.85 | % | schematic |
+| iq_trimmed | ss_hot sample 5 | 0.958545 | % | schematic |
+| iq_trimmed | ss_hot sample 6 | 1.46227 | % | schematic |
+| iq_trimmed | ss_hot sample 7 | 0.897273 | % | schematic |
+| iq_trimmed | ss_hot sample 8 | 0.377182 | % | schematic |
+| iq_trimmed | ss_hot sample 9 | 1.42782 | % | schematic |
+| iq_trimmed | ss_hot sample 10 | 2.29882 | % | schematic |
+| iq_trimmed | ss_cold sample 1 | 0.0623636 | % | schematic |
+| iq_trimmed | ss_cold sample 2 | 1.92273 | % | schematic |
+| iq_trimmed | ss_cold sample 3 | 0.678545 | % | schematic |
+| iq_trimmed | ss_cold sample 4 | 1.028 | % | schematic |
+| iq_trimmed | ss_cold sample 5 | 1.05191 | % | schematic |
+| iq_trimmed | ss_cold sample 6 | 1.64245 | % | schematic |
+| iq_trimmed | ss_cold sample 7 | 1.42436 | % | schematic |
+| iq_trimmed | ss_cold sample 8 | 0.137364 | % | schematic |
+| iq_trimmed | ss_cold sample 9 | 1.80245 | % | schematic |
+| iq_trimmed | ss_cold sample 10 | 3.06245 | % | schematic |
+| iq_trimmed | ff_hot sample 1 | 0.266636 | % | schematic |
+| iq_trimmed | ff_hot sample 2 | 2.74809 | % | schematic |
+| iq_trimmed | ff_hot sample 3 | 0.831364 | % | schematic |
+| iq_trimmed | ff_hot sample 4 | 0.847909 | % | schematic |
+| iq_trimmed | ff_hot sample 5 | 1.51391 | % | schematic |
+| iq_trimmed | ff_hot sample 6 | 1.877 | % | schematic |
+| iq_trimmed | ff_hot sample 7 | 1.12509 | % | schematic |
+| iq_trimmed | ff_hot sample 8 | 0.0770909 | % | schematic |
+| iq_trimmed | ff_hot sample 9 | 1.87045 | % | schematic |
+| iq_trimmed | ff_hot sample 10 | 3.097 | % | schematic |
+| iq_trimmed | ff_cold sample 1 | 0.470636 | % | schematic |
+| iq_trimmed | ff_cold sample 2 | 3.49018 | % | schematic |
+| iq_trimmed | ff_cold sample 3 | 1.38318 | % | schematic |
+| iq_trimmed | ff_cold sample 4 | 1.02373 | % | schematic |
+| iq_trimmed | ff_cold sample 5 | 2.13318 | % | schematic |
+| iq_trimmed | ff_cold sample 6 | 2.715 | % | schematic |
+| iq_trimmed | ff_cold sample 7 | 2.31155 | % | schematic |
+| iq_trimmed | ff_cold sample 8 | 0.627818 | % | schematic |
+| iq_trimmed | ff_cold sample 9 | 2.43045 | % | schematic |
+| iq_trimmed | ff_cold sample 10 | 4.24236 | % | schematic |
+| iq_untrimmed | tt sample 1 | 1.50309 | % | schematic |
+| iq_untrimmed | tt sample 2 | 6.72145 | % | schematic |
+| iq_untrimmed | tt sample 3 | 5.86718 | % | schematic |
+| iq_untrimmed | tt sample 4 | 6.07945 | % | schematic |
+| iq_untrimmed | tt sample 5 | 2.66009 | % | schematic |
+| iq_untrimmed | tt sample 6 | 4.53464 | % | schematic |
+| iq_untrimmed | tt sample 7 | 3.54291 | % | schematic |
+| iq_untrimmed | tt sample 8 | 2.30673 | % | schematic |
+| iq_untrimmed | tt sample 9 | 3.827 | % | schematic |
+| iq_untrimmed | tt sample 10 | 5.38473 | % | schematic |
+| iq_untrimmed | ss_hot sample 1 | 16.7505 | % | schematic |
+| iq_untrimmed | ss_hot sample 2 | 11.1399 | % | schematic |
+| iq_untrimmed | ss_hot sample 3 | 11.808 | % | schematic |
+| iq_untrimmed | ss_hot sample 4 | 11.912 | % | schematic |
+| iq_untrimmed | ss_hot sample 5 | 14.1714 | % | schematic |
+| iq_untrimmed | ss_hot sample 6 | 13.0334 | % | schematic |
+| iq_untrimmed | ss_hot sample 7 | 18.1549 | % | schematic |
+| iq_untrimmed | ss_hot sample 8 | 17.0435 | % | schematic |
+| iq_untrimmed | ss_hot sample 9 | 13.295 | % | schematic |
+| iq_untrimmed | ss_hot sample 10 | 11.9187 | % | schematic |
+| iq_untrimmed | ss_cold sample 1 | 17.5379 | % | schematic |
+| iq_untrimmed | ss_cold sample 2 | 9.82955 | % | schematic |
+| iq_untrimmed | ss_cold sample 3 | 10.9191 | % | schematic |
+| iq_untrimmed | ss_cold sample 4 | 11.0354 | % | schematic |
+| iq_untrimmed | ss_cold sample 5 | 13.8875 | % | schematic |
+| iq_untrimmed | ss_cold sample 6 | 12.5053 | % | schematic |
+| iq_untrimmed | ss_cold sample 7 | 19.7533 | % | schematic |
+| iq_untrimmed | ss_cold sample 8 | 18.1297 | % | schematic |
+| iq_untrimmed | ss_cold sample 9 | 12.9329 | % | schematic |
+| iq_untrimmed | ss_cold sample 10 | 11.1974 | % | schematic |
+| iq_untrimmed | ff_hot sample 1 | 25.6729 | % | schematic |
+| iq_untrimmed | ff_hot sample 2 | 34.4855 | % | schematic |
+| iq_untrimmed | ff_hot sample 3 | 33.955 | % | schematic |
+| iq_untrimmed | ff_hot sample 4 | 34.4648 | % | schematic |
+| iq_untrimmed | ff_hot sample 5 | 30.3019 | % | schematic |
+| iq_untrimmed | ff_hot sample 6 | 32.8653 | % | schematic |
+| iq_untrimmed | ff_hot sample 7 | 23.869 | % | schematic |
+| iq_untrimmed | ff_hot sample 8 | 24.7105 | % | schematic |
+| iq_untrimmed | ff_hot sample 9 | 31.8295 | % | schematic |
+| iq_untrimmed | ff_hot sample 10 | 33.2493 | % | schematic |
+| iq_untrimmed | ff_cold sample 1 | 22.9795 | % | schematic |
+| iq_untrimmed | ff_cold sample 2 | 34.9623 | % | schematic |
+| iq_untrimmed | ff_cold sample 3 | 33.936 | % | schematic |
+| iq_untrimmed | ff_cold sample 4 | 34.6337 | % | schematic |
+| iq_untrimmed | ff_cold sample 5 | 29.45 | % | schematic |
+| iq_untrimmed | ff_cold sample 6 | 32.5245 | % | schematic |
+| iq_untrimmed | ff_cold sample 7 | 20.0489 | % | schematic |
+| iq_untrimmed | ff_cold sample 8 | 21.428 | % | schematic |
+| iq_untrimmed | ff_cold sample 9 | 31.0662 | % | schematic |
+| iq_untrimmed | ff_cold sample 10 | 32.8294 | % | schematic |
+| idle_current | tt | 18.8862 | mA | schematic |
+| startup | tt | 9.466 | us | schematic |
+| startup | ss_hot | 9.521 | us | schematic |
+| startup | ss_cold | 9.497 | us | schematic |
+| startup | ff_hot | 9.424 | us | schematic |
+| startup | ff_cold | 9.417 | us | schematic |
+| mu_stability | tt | 1.0246 |  | schematic |
+| mu_stability | ss_hot | 1.0231 |  | schematic |
 | mu_stability | ss_cold | 1.024 |  | schematic |
-| mu_stability | ff_hot | 1.0286 |  | schematic |
-| mu_stability | ff_cold | 1.0298 |  | schematic |
-| model_p1db | tt | 0.3016 | dB | schematic |
-| model_p1db | ss_hot | 0.411 | dB | schematic |
-| model_p1db | ss_cold | 0.2727 | dB | schematic |
-| model_p1db | ff_hot | 0.2244 | dB | schematic |
-| model_p1db | ff_cold | 0.223 | dB | schematic |
+| mu_stability | ff_hot | 1.0254 |  | schematic |
+| mu_stability | ff_cold | 1.0266 |  | schematic |
+| model_p1db | tt | 0.2729 | dB | schematic |
+| model_p1db | ss_hot | 0.366 | dB | schematic |
+| model_p1db | ss_cold | 0.2403 | dB | schematic |
+| model_p1db | ff_hot | 0.273 | dB | schematic |
+| model_p1db | ff_cold | 0.1183 | dB | schematic |
 | logic_bench | tt | 0.0 |  | configured |
 | logic_reset | tt | 0.0 |  | configured |
 | flow_violations | tt | 0.0 |  | configured |
 | flow_setup_slack | tt | 148.9706 | ns | configured |
 | flow_hold_slack | tt | 0.0762 | ns | configured |
-| hd2_p1db | tt | -18.2014 | dBc | schematic |
-| hd2_p1db | ss_hot | -15.2837 | dBc | schematic |
-| hd2_p1db | ss_cold | -18.3763 | dBc | schematic |
-| hd2_p1db | ff_hot | -17.123 | dBc | schematic |
-| hd2_p1db | ff_cold | -19.5832 | dBc | schematic |
-| pae_p1db_tt | tt | 14.4155 | % | schematic |
-| driver_gate_drain | tt | 2.3285 | V | schematic |
-| driver_gate_drain | ss_hot | 2.20142 | V | schematic |
-| driver_gate_drain | ss_cold | 2.23015 | V | schematic |
-| driver_gate_drain | ff_hot | 2.64449 | V | schematic |
-| driver_gate_drain | ff_cold | 2.50023 | V | schematic |
-| switch_gate_bulk | tt | 2.20474 | V | schematic |
-| switch_gate_bulk | ss_hot | 1.83508 | V | schematic |
-| switch_gate_bulk | ss_cold | 1.86724 | V | schematic |
-| switch_gate_bulk | ff_hot | 2.47724 | V | schematic |
-| switch_gate_bulk | ff_cold | 2.53117 | V | schematic |
-| cascode_drain_source | tt | 2.54183 | V | schematic |
-| cascode_drain_source | ss_hot | 2.10782 | V | schematic |
-| cascode_drain_source | ss_cold | 2.54979 | V | schematic |
-| cascode_drain_source | ff_hot | 2.4473 | V | schematic |
-| cascode_drain_source | ff_cold | 2.89825 | V | schematic |
-| segment_drain_gate | tt | 1.65776 | V | schematic |
-| segment_drain_gate | ss_hot | 1.23562 | V | schematic |
-| segment_drain_gate | ss_cold | 1.18929 | V | schematic |
-| segment_drain_gate | ff_hot | 2.12348 | V | schematic |
-| segment_drain_gate | ff_cold | 2.12125 | V | schematic |
-| driver_bus_swing | tt | 0.8168 | V | schematic |
-| driver_bus_swing | ss_hot | 0.7551 | V | schematic |
-| driver_bus_swing | ss_cold | 0.749 | V | schematic |
-| driver_bus_swing | ff_hot | 0.8699 | V | schematic |
-| driver_bus_swing | ff_cold | 0.8824 | V | schematic |
-| iq_held | tt | 0.131273 | % | schematic |
-| iq_held | ss_hot | 1.83873 | % | schematic |
-| iq_held | ss_cold | 2.378 | % | schematic |
-| iq_held | ff_hot | 2.23882 | % | schematic |
-| iq_held | ff_cold | 2.12591 | % | schematic |
+| hd2_p1db | tt | -24.9715 | dBc | schematic |
+| hd2_p1db | ss_hot | -17.2393 | dBc | schematic |
+| hd2_p1db | ss_cold | -25.3896 | dBc | schematic |
+| hd2_p1db | ff_hot | -22.4354 | dBc | schematic |
+| hd2_p1db | ff_cold | -25.1432 | dBc | schematic |
+| pae_p1db_tt | tt | 13.3829 | % | schematic |
+| driver_gate_drain | tt | 2.30648 | V | schematic |
+| driver_gate_drain | ss_hot | 2.34016 | V | schematic |
+| driver_gate_drain | ss_cold | 2.49862 | V | schematic |
+| driver_gate_drain | ff_hot | 2.60303 | V | schematic |
+| driver_gate_drain | ff_cold | 2.44079 | V | schematic |
+| driver_gate_source | tt | 2.50035 | V | schematic |
+| driver_gate_source | ss_hot | 2.58015 | V | schematic |
+| driver_gate_source | ss_cold | 2.62717 | V | schematic |
+| driver_gate_source | ff_hot | 2.37181 | V | schematic |
+| driver_gate_source | ff_cold | 2.40225 | V | schematic |
+| switch_gate_bulk | tt | 2.23495 | V | schematic |
+| switch_gate_bulk | ss_hot | 1.86755 | V | schematic |
+| switch_gate_bulk | ss_cold | 1.88787 | V | schematic |
+| switch_gate_bulk | ff_hot | 2.51341 | V | schematic |
+| switch_gate_bulk | ff_cold | 2.56025 | V | schematic |
+| cascode_drain_source | tt | 2.40584 | V | schematic |
+| cascode_drain_source | ss_hot | 2.00337 | V | schematic |
+| cascode_drain_source | ss_cold | 2.41431 | V | schematic |
+| cascode_drain_source | ff_hot | 2.30877 | V | schematic |
+| cascode_drain_source | ff_cold | 2.71144 | V | schematic |
+| segment_drain_gate | tt | 1.64523 | V | schematic |
+| segment_drain_gate | ss_hot | 1.23434 | V | schematic |
+| segment_drain_gate | ss_cold | 1.17142 | V | schematic |
+| segment_drain_gate | ff_hot | 2.11829 | V | schematic |
+| segment_drain_gate | ff_cold | 2.11125 | V | schematic |
+| driver_bus_swing | tt | 0.7387 | V | schematic |
+| driver_bus_swing | ss_hot | 0.6958 | V | schematic |
+| driver_bus_swing | ss_cold | 0.672 | V | schematic |
+| driver_bus_swing | ff_hot | 0.7996 | V | schematic |
+| driver_bus_swing | ff_cold | 0.7876 | V | schematic |
+| iq_held | tt | 0.077 | % | schematic |
+| iq_held | ss_hot | 1.78964 | % | schematic |
+| iq_held | ss_cold | 2.12809 | % | schematic |
+| iq_held | ff_hot | 2.06727 | % | schematic |
+| iq_held | ff_cold | 1.999 | % | schematic |
 | dac_monotonic | tt temp=-40 vdd=2.3 | 0.0 |  | schematic |
 | dac_monotonic | tt temp=105 vdd=2.3 | 0.0 |  | schematic |
 | dac_monotonic | ss_hot temp=-40 vdd=2.3 | 0.0 |  | schematic |
@@ -358,15 +363,16 @@ From run curves at tt.
 
 | Segments | Small-signal gain (dB) | P1dB (dBm) | Drain efficiency at P1dB (%) | PAE at P1dB (%) |
 |---|---|---|---|---|
-| 4 | 6.63 | 15.95 | 20.00 | 14.53 |
-| 2 | 2.77 | 12.91 | 11.57 | 3.87 |
-| 1 | -2.08 | 8.76 | 5.15 | -5.33 |
+| 4 | 5.97 | 16.30 | 19.79 | 13.47 |
+| 2 | 2.52 | 13.68 | 12.55 | 3.70 |
+| 1 | -2.06 | 9.89 | 6.10 | -6.24 |
 <!-- curves end -->
 
 The small-signal gain of each setting is taken at -25 dBm of available input power. P1dB and the
 efficiencies there are interpolated between the settled steps of the sweep. The four-segment P1dB
-of the curves run differs from that of the rf run, whose sweep falls in 0.5 dB steps, by less than
-0.1 dB. With one segment the gain is below 0 dB, so its PAE is negative.
+of the curves run, 16.30 dBm, differs from that of the rf run at tt in the CI run of commit 3009185,
+16.24 dBm, whose sweep falls in 0.5 dB steps of 120 cycles, by 0.06 dB. With one segment the gain
+is below 0 dB, so its PAE is negative.
 
 ### Quiescent current over temperature
 
@@ -381,21 +387,21 @@ table below.
 
 <!-- iq_temp begin -->
 <!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->
-From run iq_temp at tt, with code 124 held.
+From run iq_temp at tt, with code 120 held.
 
 | Temperature (C) | Quiescent current (mA) |
 |---|---|
-| -40.0 | 11.22 |
-| -25.0 | 11.12 |
-| -10.0 | 11.06 |
+| -40.0 | 11.21 |
+| -25.0 | 11.11 |
+| -10.0 | 11.05 |
 | 5.0 | 11.02 |
 | 20.0 | 11.01 |
 | 35.0 | 11.02 |
-| 50.0 | 11.05 |
+| 50.0 | 11.04 |
 | 65.0 | 11.08 |
-| 80.0 | 11.13 |
-| 95.0 | 11.18 |
-| 105.0 | 11.22 |
+| 80.0 | 11.12 |
+| 95.0 | 11.17 |
+| 105.0 | 11.21 |
 <!-- iq_temp end -->
 
 ## Layout
@@ -408,9 +414,10 @@ stage is drawn. The coil is a lumped element and sits outside the drawn core.
 ## How the figures were made
 
 The record benches run longer than CI allows and are run by hand, one core each, at tt. Their run
-folders sit under RECORD, which was build/record of a work tree at commit a2142a3 with the curves
-bench of commit 7eeeb3a (drive up to 14 dBm) for the figures above: curves and iq_temp. The values
-table is that of the CI run of commit d69d43a.
+folders sit under RECORD, which was build/record of a work tree: curves at commit a7b1abc and
+iq_temp on the work tree of p1db attempt 9 before its commit 7245757, both the circuit of commit
+3009185. The values table is that of the clean-clone CI run of commit 3009185, copied to
+RECORD/ci_3009185/spec/values.csv.
 
 ```
 make install build layout extract
@@ -426,5 +433,5 @@ values table that VALUES names (by default that of RECORD/rf), redraws both plot
 three generated tables. It stops with an error, and writes nothing, when a table is missing or
 cannot be read.
 
-The record runs took 1882 s (curves) and 77 s (iq_temp), each on one core of a machine that was
-running the CI job beside them.
+The record runs took 2455 s (curves, beside seven other simulations) and 91 s (iq_temp), each on one
+core.
