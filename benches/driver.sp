@@ -1,62 +1,36 @@
 jiaseg driver bench: the driver into the four-segment stage, small signal and maximum input power
 
+* The whole macro, trimmed at 27 C and 2.5 V as every bench trims it, then held at the corner with
+* that code in mission mode with four segments: the driver drives the drawn stage, biased at the
+* corner's held quiescent point (code 172 at ss_hot in the CI run of ea9dd4d, against code 128 in
+* earlier runs of this bench, which left the stage's gate capacitance and V_G off the product's).
+
+.include $ROOT/spice/jiaseg.spice
+.include $ROOT/benches/tester.inc
+.param trim_vddd=1.2
 .include $ROOT/benches/drive.inc
 
-vpa vdd_pa 0 {vdd}
-vdd vdd 0 {vdd}
-itemp 0 temp_sense 1m
-rtemp temp_sense 0 1k tc1=1m
-
-* DRIVER
 rsource drive rf_in 50
-xdrv rf_in gbus vdd 0 vdrv jiaseg_driver
-
-* LOAD
-* The drawn stage with four segments on, then the match and 50 ohm.
-xps gbus vg drain vdd_pa vdd 0 s0 s1 s2 s3 s0b s1b s2b s3b sense sense_enb jiaseg_power_stage
-xmatch drain rf_out vdd_pa 0 jiaseg_lmatch
 rload rf_out 0 50
-vs0 s0 0 {vdd}
-vs1 s1 0 {vdd}
-vs2 s2 0 {vdd}
-vs3 s3 0 {vdd}
-vs0b s0b 0 0
-vs1b s1b 0 0
-vs2b s2b 0 0
-vs3b s3b 0 0
-vsenseb sense_enb 0 {vdd}
-
-* BIAS
-* The bias block in mission mode at code 128, the middle of the trim range. The driver's own
-* bias comes from the reference alone, so the code only sets the stage's quiescent point.
-vd0 d0 0 0
-vd1 d1 0 0
-vd2 d2 0 0
-vd3 d3 0 0
-vd4 d4 0 0
-vd5 d5 0 0
-vd6 d6 0 0
-vd7 d7 0 {vdd}
-vd0b d0b 0 {vdd}
-vd1b d1b 0 {vdd}
-vd2b d2b 0 {vdd}
-vd3b d3b 0 {vdd}
-vd4b d4b 0 {vdd}
-vd5b d5b 0 {vdd}
-vd6b d6b 0 {vdd}
-vd7b d7b 0 0
-xbias vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b vg vdrv sense ref jiaseg_bias
 
 .control
 setcs root = "$ROOT"
-save v(drive) v(gbus) v(rf_out) v(xdrv.dout) i(vdd) v(vdd) v(temp_sense)
+save v(drive) v(xdut.gbus) v(rf_out) v(xdut.xdrv.dout) i(vdd) v(vdd) v(vdd_pa) v(vddd) v(temp_sense)
++ v(trim_done) v(trim_fault)
++ v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7)
++ v(logic0) v(logic1) v(logic2) v(logic3) v(logic4) v(logic5) v(logic6)
++ v(logic7) v(logic8) v(logic9) v(logic10) v(logic11) v(logic12) v(logic13)
 
-* CONDITIONS
+* TRIM AT 27 C
+* option temp is ignored inside a sourced script, so the changes of temperature around the trim
+* stand here. The corner's temperature is read first, from the bench resistor.
 op
-let run_temp = 27 + (v(temp_sense) - 1) / 1m
-let run_vdd = v(vdd)
-echo "run_temp_c = $&run_temp"
-echo "run_vdd_v = $&run_vdd"
+let corner_temp = 27 + (v(temp_sense) - 1) / 1m
+set corner_temp = "$&corner_temp"
+option temp=27
+source $root/benches/trim_hold.ngs
+set held_code = "$&code"
+option temp=$corner_temp
 
 * STEPS
 * 40 cycles at -25 dBm, then 150 at the maximum input power, the model bench's first two steps.
@@ -71,8 +45,19 @@ source $root/benches/drive.ngs
 let step_peak = sqrt(400 * 10^((max_input_dbm - 30) / 10))
 let step_cycles = 150
 source $root/benches/drive.ngs
+
+* CONDITIONS, READ FROM THE CIRCUIT OVER THE STEPS
+meas tran run_sense avg v(temp_sense) from=0 to=$drive_time
+meas tran run_vdd avg v(vdd) from=0 to=$drive_time
+let run_temp = 27 + (run_sense - 1) / 1m
+source $root/benches/temp_return.ngs
+echo "run_vdd_v = $&run_vdd"
+echo "held_code = $held_code"
+
 let idriver = -i(vdd)
-wrdata driver_steps.txt v(drive) v(gbus) v(rf_out) v(xdrv.dout) idriver
+let vbus = v(xdut.gbus)
+let vdout = v(xdut.xdrv.dout)
+wrdata driver_steps.txt v(drive) vbus v(rf_out) vdout idriver
 quit 0
 .endc
 .end

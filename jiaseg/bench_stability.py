@@ -5,12 +5,14 @@ import sys
 
 import numpy as np
 
-from .stability import least_mu
+from .stability import least_mu, port_figures, s_at
 from .waves import MeasurementError
 
 SETTINGS = ["four", "two", "one", "trim"]
 LOWEST = 0.1e9
 HIGHEST = 10e9
+# the carrier, where the ports are stated for the datasheet
+CARRIER = 2.45e9
 
 
 def read_sp(path):
@@ -37,12 +39,17 @@ def main(argv=None):
         runs = {setting: read_sp(os.path.join(directory, f"sp_{setting}.txt")) for setting in SETTINGS}
         series = {setting: read_sp(os.path.join(directory, f"sp_{setting}_series.txt")) for setting in SETTINGS}
         mu, setting, frequency = least_mu(runs, series)
+        ports = {name: port_figures(s_at(*runs[name], CARRIER)) for name in SETTINGS}
     except MeasurementError as error:
         print(f"stability bench: {error}", file=sys.stderr)
         return 1
     print(f"mu_min = {mu:.4f}")
     print(f"mu_min_ghz = {frequency / 1e9:.3f}")
     print(f"mu_min_setting = {SETTINGS.index(setting)}")
+    # the ports at the carrier with the coil's own model, each setting in turn
+    for name in SETTINGS:
+        for figure, value in ports[name].items():
+            print(f"{figure}_{name} = {value:.4f}")
     return 0
 
 

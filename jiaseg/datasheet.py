@@ -21,7 +21,10 @@ IQ_HEADER = ["temp_c", "iq_vdd_pa_ma"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SEGMENTS = (4, 2, 1)
 TRIM_POINT = (27.0, 11.0)  # C and mA of the tester's trim
-BLOCKS = ("values", "curves", "iq_temp")
+BLOCKS = ("values", "ports", "curves", "iq_temp")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+PORT_SETTINGS = (("four", 4), ("two", 2), ("one", 1))
+PORT_FIGURES = ("zin_re_ohm", "zin_im_ohm", "s11_db", "s21_db", "s22_db")
 
 
 class InputError(RuntimeError):
@@ -146,6 +149,29 @@ def read_trim_code(run, corner="tt"):
     return int(code)
 
 
+def read_ports(run):
+    """Port figures at 2.45 GHz that the stability bench's post printed, by corner and setting."""
+    ports = {}
+    for corner in CORNERS:
+        path = os.path.join(bench_folder(run, "stability", corner), "post.log")
+        try:
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+        except OSError as error:
+            raise InputError(f"cannot read {path}: {error}") from error
+        printed = {}
+        for line in lines:
+            name, equals, text = line.partition(" = ")
+            if equals:
+                printed[name.strip()] = number(text, f"{path}: {name.strip()}")
+        for setting, _ in PORT_SETTINGS:
+            try:
+                ports[corner, setting] = [printed[f"{figure}_{setting}"] for figure in PORT_FIGURES]
+            except KeyError as error:
+                raise InputError(f"{path}: no {error.args[0]}") from error
+    return ports
+
+
 def read_values(path):
     """Rows of a sign-off run's values table as dicts, with each value as printed and as a number."""
     rows = []
@@ -226,6 +252,19 @@ def iq_table(points, code, source):
     return lines
 
 
+def ports_table(ports, source):
+    lines = [f"From the stability bench's post in {source}, with the code of the trim at 27 C held.",
+             "", "| Corner | Segments | Z_in (ohm) | S11 (dB) | S21 (dB) | S22 (dB) |",
+             "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for setting, segments in PORT_SETTINGS:
+            real, imaginary, s11, s21, s22 = ports[corner, setting]
+            sign = "-" if imaginary < 0 else "+"
+            lines.append(f"| {corner} | {segments} | {real:.1f} {sign} j{abs(imaginary):.1f} | {s11:.2f} "
+                         f"| {s21:.2f} | {s22:.2f} |")
+    return lines
+
+
 def fill(text, block, lines):
     """Replaces what stands between a block's two marker comments."""
     begin = f"<!-- {block} begin -->"
@@ -247,6 +286,8 @@ def main(argv=None):
     parser.add_argument("--curves", required=True, help="run folder of the curves bench")
     parser.add_argument("--iq-temp", required=True, help="run folder of the iq_temp bench")
     parser.add_argument("--values", required=True, help="spec/values.csv of a sign-off run")
+    parser.add_argument("--ports", help="folder of a sign-off run whose spec/stability/CORNER/post.log "
+                        "holds the ports (default: the run of --values)")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--doc", default="doc/datasheet.md")
     parser.add_argument("--images", default="doc", help="folder for the PNGs")
@@ -264,8 +305,12 @@ def main(argv=None):
         except OSError as error:
             raise InputError(f"cannot read {arguments.doc}: {error}") from error
 
-        values_run = run_name(os.path.dirname(os.path.dirname(os.path.abspath(arguments.values))))
+        values_folder = os.path.dirname(os.path.dirname(os.path.abspath(arguments.values)))
+        ports_folder = arguments.ports or values_folder
+        ports = read_ports(ports_folder)
+        values_run = run_name(values_folder)
         text = fill(text, "values", values_table(values, f"run {values_run}"))
+        text = fill(text, "ports", ports_table(ports, f"run {run_name(ports_folder)}"))
         text = fill(text, "curves", curves_table(
             summary, f"run {run_name(arguments.curves)} at {arguments.corner}"))
         text = fill(text, "iq_temp", iq_table(

@@ -58,3 +58,39 @@ def least_mu(runs, others=None):
         if worst is None or mu[index] < worst[0]:
             worst = (float(mu[index]), setting, float(frequency[index]))
     return worst
+
+
+def s_at(frequency, s, f0, points=4):
+    """S matrix at f0, a polynomial in log-frequency through the nearest points (a cubic through
+    four where the sweep has them) of each entry's real and imaginary parts. f0 must lie inside
+    the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    s = np.asarray(s, dtype=complex)
+    points = min(points, len(frequency))
+    if points < 2 or not frequency[0] <= f0 <= frequency[-1]:
+        raise MeasurementError(f"{f0:.4g} Hz lies outside the sweep or the sweep is too short")
+    nearest = np.sort(np.argsort(abs(np.log(frequency / f0)))[:points])
+    x = np.log(frequency[nearest] / f0)
+    result = np.empty((2, 2), dtype=complex)
+    for row in range(2):
+        for column in range(2):
+            y = s[nearest, row, column]
+            real = np.polyval(np.polyfit(x, y.real, points - 1), 0.0)
+            imag = np.polyval(np.polyfit(x, y.imag, points - 1), 0.0)
+            result[row, column] = real + 1j * imag
+    return result
+
+
+def port_figures(s, z0=50.0):
+    """Input impedance (the other port in z0), |S11|, |S21| and |S22| in dB of one 2x2 S matrix."""
+    s11 = s[0, 0]
+    if abs(1 - s11) < 1e-12:
+        raise MeasurementError("S11 is 1: the input impedance is unbounded")
+    zin = z0 * (1 + s11) / (1 - s11)
+    return {
+        "zin_re_ohm": zin.real,
+        "zin_im_ohm": zin.imag,
+        "s11_db": 20 * np.log10(abs(s11)),
+        "s21_db": 20 * np.log10(abs(s[1, 0])),
+        "s22_db": 20 * np.log10(abs(s[1, 1])),
+    }

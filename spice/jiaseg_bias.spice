@@ -94,9 +94,35 @@ xnreplica vg vg vss vss sg13_hv_nmos w=90u l=0.45u ng=12 ; 3/40 of power stage
 xcvg vg vss cap_cmim w=72u l=72u ; 8 pF, about 20 mV of the bus RF through Rb, and a pole near 1 ns
 
 * DRIVER BIAS
-xpdrive vdrv pbias vdd vdd sg13_hv_pmos w=142u l=4u ng=284 ; 284 unit fingers, 120 uA, so vdrv absorbs the slices' gate charge in a few ns
-xndrive vdrv vdrv vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ; 1/10 of a driver slice
-xcvdrv vdrv vss cap_cmim w=36.5u l=36.5u ; 2 pF
+* A constant-transconductance reference. At a constant current a slice's gm fell from 19.8 mS at
+* ff_cold to 10.7 mS at ss_hot, and the four-segment gain spread 7.2 dB over the corners. Here
+* xndeg, four times xndrive, runs at the same current as xndrive through the mirror, so their
+* gate-source voltages differ by the drop on xrdeg; that fixes xndrive's gm near 1/R of an rppd,
+* and the slices, twenty times xndrive on the same vdrv, copy it twentyfold. Their gain, gm times
+* the rppd load, then holds over process and temperature: it spans 8% over the corners (1.38 to
+* 1.49), against 49% at constant current (1.39 to 2.08 with the earlier 117 ohm loads; driver_bias
+* bench), and the current rises at the hot corners, where mobility falls. The devices are 0.45 um long like the slices, so that the slice copies the gm
+* the loop sets and not only its current.
+* xpinj adds a current into xrdeg that grows with the supply and with the PMOS's strength, and
+* lowers the loop's current by about twice as much. It cancels the slices' rise with supply
+* through their drains' channel-length modulation (the driver draws 6.76 to 7.00 mA from 2.3 to
+* 2.7 V at tt, against a rise of 12% without it in hand runs), and it takes the ff corners'
+* current down, where both stages have the most gain. It carries about a fifth of xrdeg's current
+* at tt; a 2/2 um injector collapsed the loop at tt and 2.7 V and at ff_cold (hand runs, gain
+* attempt 3).
+xpdmirror vdrv pdrv vdd vdd sg13_hv_pmos w=40u l=2u ng=10 ; 1:1 mirror, 2 um long against its drain's swing with vdd
+xpddiode pdrv pdrv vdd vdd sg13_hv_pmos w=40u l=2u ng=10 ; wide enough to leave xndeg in saturation at 2.3 V, ss_hot
+xndrive vdrv vdrv vss vss sg13_hv_nmos w=12u l=0.45u ng=2 ; 1/20 of a driver slice, at the slice's current density
+xndeg pdrv vdrv dsrc vss sg13_hv_nmos w=48u l=0.45u ng=8 ; four times xndrive, K = 4
+xrdeg dsrc vss vss rppd w=2u l=9u ; R of the loop, sets the slice's gm and the driver's current at tt
+xpinj dsrc vss vdd vdd sg13_hv_pmos w=1u l=2.5u ; supply and process compensation, see above
+xcvdrv vdrv vss cap_cmim w=36.5u l=36.5u ; 2 pF, absorbs the slices' gate charge through their 5 kohm feeds
+
+* Start-up: the loop also rests at zero current. xpdstart pulls dstart up until vdrv rises past
+* xndsense's threshold, and dstart pulls pdrv down through xndkick, which turns the mirror on.
+xpdstart dstart vss vdd vdd sg13_hv_pmos w=0.5u l=25u ; pull-up, 0.6 to 1.5 uA over the corners
+xndsense dstart vdrv vss vss sg13_hv_nmos w=2u l=0.45u ; overpowers the pull-up once vdrv runs
+xndkick pdrv dstart vss vss sg13_hv_nmos w=1u l=0.45u ; pulls pdrv off vdd
 
 * SENSE RESISTORS
 xrsense vdd sense vss rsil w=2u l=50.4u b=3 ; 727 ohm

@@ -6,23 +6,23 @@
 * slices off, which measured a PAE ratio of 0.24 against 0.77 at tt (doc/attempts).
 xci0 rf_in gi0 cap_cmim w=30u l=30u                  ; 1.35 pF, about three times the slice gate
 xrg0 vdrv gi0 vss rppd w=0.5u l=10u                 ; 5 kohm, the gate settles in about 9 ns after a drive step
-xm0 dout gi0 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40   ; 10x the bias diode, about 1.5 mA idle
-xrl0 vdl dout vss rppd w=20u l=8.75u                 ; 117 ohm, four give 29.3 ohm and 29.8 ohm with the wiring: at 2.3 V the drain keeps the headroom the stage needs (p1db attempt 7)
+xm0 dout gi0 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40   ; 20x the bias reference's diode, 1.1 to 2.7 mA idle over the corners
+xrl0 vdl dout vss rppd w=20u l=7.25u                 ; 98 ohm, four give 24.4 ohm and 24.9 ohm with the wiring: with the constant-gm bias the drain keeps the headroom for P1dB at ss_hot (gain attempt 3)
 
 xci1 rf_in gi1 cap_cmim w=30u l=30u
 xrg1 vdrv gi1 vss rppd w=0.5u l=10u
 xm1 dout gi1 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40
-xrl1 vdl dout vss rppd w=20u l=8.75u
+xrl1 vdl dout vss rppd w=20u l=7.25u
 
 xci2 rf_in gi2 cap_cmim w=30u l=30u
 xrg2 vdrv gi2 vss rppd w=0.5u l=10u
 xm2 dout gi2 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40
-xrl2 vdl dout vss rppd w=20u l=8.75u
+xrl2 vdl dout vss rppd w=20u l=7.25u
 
 xci3 rf_in gi3 cap_cmim w=30u l=30u
 xrg3 vdrv gi3 vss rppd w=0.5u l=10u
 xm3 dout gi3 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40
-xrl3 vdl dout vss rppd w=20u l=8.75u
+xrl3 vdl dout vss rppd w=20u l=7.25u
 
 * GATE CLAMPS
 * At full drive a slice's gate swings below ground while its drain rises to vdd, which sets the
@@ -46,9 +46,8 @@ xcc dcap gbus cap_cmim w=104u l=104u                 ; 16 pF, 4 ohm at 2.45 GHz,
 * WIRE ESTIMATES
 * The paths that carry the slices' 25 to 30 mA at full drive, from the plan of the drawing: four
 * slices in a row along the bus, the 16 pF cap at its end, 10 um of TopMetal1 and Metal5 for each.
-* P1dB at ss_hot moves about 0.08 dB per ohm of pull-up, so the loads are shortened to hold the
-* pull-up with its wiring where it was. Each estimate is a plain resistor with aluminium's
-* temperature coefficient.
+* P1dB at ss_hot moves about 0.08 dB per ohm of pull-up, so the loads are sized with the wiring in
+* the pull-up. Each estimate is a plain resistor with aluminium's temperature coefficient.
 rwvdd vdd vdl 0.3 tc1=3.53m                       ; vdd rail along the row to the pin
 rwdout dout dcap 0.2 tc1=3.53m                    ; drains to the coupling cap
 rwvss vsl vss 0.2 tc1=3.53m                       ; sources to the vss rail

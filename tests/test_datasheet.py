@@ -51,12 +51,14 @@ def test_generator_fills_every_block_and_draws_both_plots(tmp_path):
     run, doc = copy_case(tmp_path)
     assert generate(run, doc, tmp_path / "images") == 0
     text = doc.read_text()
-    assert "old" not in text
+    assert "\nold\n" not in text
     assert "| p1db | tt | 14.25 | dBm | extracted |" in text
     assert "| 2 | 4.00 | 9.00 | 15.00 | 12.00 |" in text
     assert "| 80.0 | 12.50 |" in text
     assert "with code 93 held" in text
-    assert text.count("written by jiaseg/datasheet.py") == 3
+    assert "| ss_cold | 4 | 12.0 - j47.0 | -2.20 | 5.00 | -2.50 |" in text
+    assert "| ff_cold | 2 | 15.0 - j49.0 | -2.40 | 2.00 | -2.40 |" in text
+    assert text.count("written by jiaseg/datasheet.py") == 4
     height, width = imread(tmp_path / "images" / datasheet.CURVES_PNG).shape[:2]
     assert (width, height) == (800, 400)
     assert (tmp_path / "images" / datasheet.IQ_PNG).stat().st_size > 0
@@ -68,6 +70,7 @@ def test_generator_fills_every_block_and_draws_both_plots(tmp_path):
     "spec/iq_temp/tt/iq_temp.txt",
     "spec/iq_temp/tt/run.log",
     "spec/values.csv",
+    "spec/stability/ff_hot/post.log",
 ])
 def test_missing_input_fails_and_writes_nothing(tmp_path, name):
     run, doc = copy_case(tmp_path)
@@ -92,6 +95,8 @@ def test_missing_input_fails_and_writes_nothing(tmp_path, name):
     ("spec/iq_temp/tt/run.log", "trim_code = 93", "trim_code = 256"),
     ("spec/iq_temp/tt/run.log", "trim_code = 93\n", ""),
     ("spec/values.csv", "14.25", "-"),
+    ("spec/stability/tt/post.log", "s22_db_two = -2.4000\n", ""),
+    ("spec/stability/ss_hot/post.log", "zin_re_ohm_one = 13.0000", "zin_re_ohm_one = open"),
 ])
 def test_garbled_input_fails(tmp_path, name, old, new):
     run, doc = copy_case(tmp_path)

@@ -150,3 +150,37 @@ def test_bench_post_without_the_series_runs_fails(tmp_path):
     for setting in SETTINGS:
         shutil.copy("tests/cases/sp_matched_gain.txt", tmp_path / f"sp_{setting}_series.txt")
     assert main([str(tmp_path)]) == 0
+
+
+def test_s_at_reads_a_smooth_sweep_between_its_points():
+    from jiaseg.stability import s_at
+
+    frequency = np.logspace(8, 10, 81)
+    s = np.zeros((81, 2, 2), dtype=complex)
+    # a series RC into 50 ohm: S11 = (Z - 50) / (Z + 50) with Z = 10 + 1 / (j w C)
+    z = 10 + 1 / (2j * np.pi * frequency * 2e-12)
+    s[:, 0, 0] = (z - 50) / (z + 50)
+    exact_z = 10 + 1 / (2j * np.pi * 2.45e9 * 2e-12)
+    assert s_at(frequency, s, 2.45e9)[0, 0] == pytest.approx((exact_z - 50) / (exact_z + 50), abs=1e-4)
+
+
+def test_port_figures_of_a_known_input():
+    from jiaseg.stability import port_figures
+
+    s = np.zeros((2, 2), dtype=complex)
+    s[0, 0] = (10 - 45j - 50) / (10 - 45j + 50)
+    s[1, 0] = 2.0
+    s[1, 1] = 0.5
+    figures = port_figures(s)
+    assert figures["zin_re_ohm"] == pytest.approx(10.0)
+    assert figures["zin_im_ohm"] == pytest.approx(-45.0)
+    assert figures["s21_db"] == pytest.approx(6.0206, abs=1e-4)
+    assert figures["s22_db"] == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_s_at_refuses_a_frequency_outside_the_sweep():
+    from jiaseg.stability import s_at
+
+    frequency = np.logspace(8, 9, 11)
+    with pytest.raises(MeasurementError):
+        s_at(frequency, np.zeros((11, 2, 2), dtype=complex), 2.45e9)

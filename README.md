@@ -15,6 +15,7 @@ temperature and supply range.
                                                                 +- Ss -+- seg3 -+- drain -[Cs]- rf_out
  BIAS: beta multiplier - 8-bit DAC - diode replica - V_G        sense replica - rsil -+   |
        iref_trim - rsil ------------------------------------------- COMPARATOR ------+  coil to vdd_pa
+       constant-gm reference (rppd) - vdrv - driver slice gates
  LOGIC (vddd): SAR search, code mux, segment decode - level shifters - switches, DAC, driver slices
 ```
 
@@ -111,9 +112,9 @@ reason and best figure. The datasheet is doc/datasheet.md.
 
 | Block | File | Contents |
 |---|---|---|
-| Driver | spice/jiaseg_driver.spice | four class-AB slices of 240 um with rppd loads (29.8 ohm together with the estimated wiring), always on, per-slice input coupling, a threshold-tracking clamp on each slice gate, 16 pF output coupling |
+| Driver | spice/jiaseg_driver.spice | four class-AB slices of 240 um with rppd loads (24.9 ohm together with the estimated wiring), always on, per-slice input coupling, a threshold-tracking clamp on each slice gate, 16 pF output coupling |
 | Power stage | spice/jiaseg_power_stage.spice | four segments of a 300 um common-source device and a 360 um cascode, series switch in an isolated p-well whose wells follow the RF, shunt switch, 1/16 sense replica, Rb, cascode-gate decoupling |
-| Bias | spice/jiaseg_bias.spice | beta multiplier over rppd and rsil in series (flat over temperature) with start-up, monotonic current-steering 8-bit DAC, diode replica at 3/40 of the stage's current, driver bias, two rsil sense resistors |
+| Bias | spice/jiaseg_bias.spice | beta multiplier over rppd and rsil in series (flat over temperature) with start-up, monotonic current-steering 8-bit DAC, diode replica at 3/40 of the stage's current, a constant-transconductance reference for the driver with its own start-up, two rsil sense resistors |
 | Comparator | spice/jiaseg_comparator.spice | clocked StrongARM, NOR latch, enable, output on vddd |
 | Level shifter | spice/jiaseg_level_shifter.spice | vddd to vdd, cross-coupled with 16:1 pull-downs |
 | Output match | spice/jiaseg_lmatch.spice | 4.7 nH coil with Q = 10 at 2.45 GHz (2.6 ohm DC, 1.13 kohm across), 15 pF DC block, 2 kohm bleed, supply decoupling |
@@ -179,11 +180,12 @@ reduces the waveforms.
 |---|---|---|
 | rf | trim at 27 C; small signal at -25 dBm; four segments from past compression down in 0.5 dB steps; four and two segments in steps that bracket the output 9 dB under P1dB | gain_db, p1db_dbm, p1db_input_dbm, de_p1db_pct, pae_p1db_pct, hd2_p1db_dbc, both back-off gains and PAEs, pae_ratio; the sweep's peak device voltages as information (sweep_*) |
 | isolation | trim at 27 C; threshold sweep of a segment device; a small-signal step, then four, one and two segments at the maximum input power (max_input_dbm in benches/drive.inc), one settled step each | off_gate_margin_mv and the stress peaks over the three settings (driver_vgd_peak_v, driver_vgs_peak_v, switch_vgb_peak_v, cascode_vds_peak_v, segment_vdg_peak_v) with the gate bus's least value gbus_min_v, each also per setting, and the driver slice gate's low point and mean per setting; printed only when that drive compressed four segments by 1 dB or more |
-| driver | the driver into the drawn four-segment stage, the match and 50 ohm, the bias block at code 128 and no trim; 40 cycles at -25 dBm, then 150 at the maximum input power | bus_peak_v (row driver_bus_swing), driver_gain_db (bus against the source's available voltage), chain_gain_db, driver_drain_mean_v, driver_current_ma, run_temp_c, run_vdd_v |
+| driver | the macro trimmed at 27 C, held at the corner with that code and four segments: the driver into the drawn stage, the match and 50 ohm; 40 cycles at -25 dBm, then 150 at the maximum input power | bus_peak_v (row driver_bus_swing), driver_gain_db (bus against the source's available voltage), chain_gain_db, driver_drain_mean_v, driver_current_ma (all of vdd), held_code, run_temp_c, run_vdd_v |
+| driver_bias | operating points of the bias block at code 128 and the driver with no signal, at the corner's supply and at 2.3 and 2.7 V, with a replica slice at the driver's operating point and an ac source on its gate | gm_r (row driver_gm_hold: the slice's gm times a replica of its rppd load), slice_gm_ms, slice_ma, driver_ma, the reference's currents ref_ua, deg_ua and inj_ua, vdrv_v, dout_v, load_ohm, each also with _2p3 and _2p7 |
 | trim | trim at the corner; trimmed code held; code 128 held | iq_error_pct, iq_untrimmed_error_pct, idd_ma |
 | dac | every code at 2.3 V, bias block alone | falling_steps |
 | trimsplit | the trim error taken apart at held codes (doc/trim_budget.md) | iq_cross_error_pct and its parts |
-| stability | trim at 27 C; S-parameters from 0.1 to 10 GHz with four, two and one segments and in trim mode, each with the coil's model and the former series model | mu_min, the lesser of the two models, with its frequency and setting |
+| stability | trim at 27 C; S-parameters from 0.1 to 10 GHz with four, two and one segments and in trim mode, each with the coil's model and the former series model | mu_min, the lesser of the two models, with its frequency and setting; at 2.45 GHz with the coil's model, read between the sweep's points by a cubic in log-frequency, in each setting: zin_re_ohm, zin_im_ohm, s11_db, s21_db, s22_db |
 | startup | 100 us ramp of every supply at code 128 with the tester clock low, counted from 90% of every supply | settle_us; start_v and start_over_degeneration_mv, the start-up node after settling |
 | stage | the drawn power stage alone, extracted, its bus driven through the driver's 30 ohm and 16 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |

@@ -20,6 +20,7 @@ code_in over the whole temperature and supply range.
                                                                 +- Ss -+- seg3 -+- drain -[Cs]- rf_out
  BIAS: beta multiplier - 8-bit DAC - diode replica - V_G        sense replica - rsil -+   |
        iref_trim - rsil ------------------------------------------- COMPARATOR ------+  coil to vdd_pa
+       constant-gm reference (rppd) - vdrv - driver slice gates
  LOGIC (vddd): SAR search, code mux, segment decode - level shifters - switches, DAC, driver slices
 ```
 
@@ -340,6 +341,23 @@ From the values table of run ci_3009185.
 | dac_monotonic | ff_cold temp=105 vdd=2.3 | 0.0 |  | schematic |
 | flow_gate_level | tt | 0.0 |  | configured |
 <!-- values end -->
+
+### Ports at 2.45 GHz
+
+The input is not matched. Without a coil at rf_in the four driver gates, about 2 pF with their
+coupling caps and clamps, cannot be matched to 50 ohm, and a shunt resistor would trade the
+mismatch for the same loss. A 50 ohm source therefore sees the input impedance below; at tt |S11|
+of about -2.1 dB returns 79% of the incident wave's amplitude, 62% of its power. The coil and the
+series cap present the drain with a load for output power, not a conjugate match of its
+small-signal output, so S22 is far from matched as well. The table is written by the generator from the stability
+bench's post in the CI run named above: S-parameters in 50 ohm at 2.45 GHz, read between the
+sweep's points by a cubic in log-frequency, with the code of the trim at 27 C held and the coil's
+own model. Z_in is the impedance at rf_in with rf_out on 50 ohm. S21 is the gain from a 50 ohm
+source's available power into the 50 ohm load, which carries the input's mismatch, and is the
+same quantity as the rf bench's small-signal gain, taken there at -25 dBm in a transient.
+
+<!-- ports begin -->
+<!-- ports end -->
 
 ## Typical curves
 

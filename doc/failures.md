@@ -412,3 +412,20 @@ meets with 0.672 V at ss_cold and the fault misses at ss_cold and ss_hot.
 The first rf reference run (gear, reltol 1e-4, trtol 1, every step 400 cycles) took some 25
 minutes for its jump alone at ss_hot and was stopped by the rf bench's 30 minutes. The reference
 is now a record bench of its own (rf_reference, 240 minutes) whose jump keeps 150 cycles.
+
+## Constant transconductance cost P1dB at ss_hot
+
+With the driver's new constant-transconductance bias and the 117 ohm loads, the four-segment gain
+at ss_hot rose from 2.13 to 3.34 dB but P1dB there fell from 13.33 to 13.04 dBm, 0.04 dB of margin
+(hand run of the rf bench at ss_hot, gain attempt 3). The cause is the chain's reliance on the
+driver's expansion at ss_hot: a driver that runs 36% more current at a higher overdrive expands
+less, so the chain reaches 1 dB nearer the stage's own compression. The fix was a lower pull-up,
+98 ohm loads (24.9 ohm with the wiring), which gives back 0.5 dB of gain and holds P1dB at 13.43
+dBm; the clamps, the gate-bias resistors and the loop resistor were run as alternatives and traded
+worse (gain attempt 3).
+
+## The driver bench outlived its five minutes
+
+Once the driver bench trimmed at 27 C and held the code, its run at ss_cold on a machine running
+nine other simulations had reached only the end of its small-signal step after 5 minutes and was
+stopped; the whole run took 7 minutes. The bench now has 12 minutes.

@@ -3,6 +3,9 @@
 <!-- values begin -->
 <!-- values end -->
 
+<!-- ports begin -->
+<!-- ports end -->
+
 <!-- curves begin -->
 old
 <!-- curves end -->
