@@ -485,14 +485,24 @@ findings 23 to 27 in their order, and row 42 its minor findings.
      - The four-segment gain spreads 7.2 dB over the corners (2.75 dB at ss_hot, 9.92 at ff_cold),
        because both stages run at constant current.
      - serious
-     - Open: the next piece of work, a driver bias that follows a constant-transconductance
-       reference. Attempt 9 lowers the gain at ss_hot by a further 0.6 dB (row 37).
-     - none yet; rf.gain_db is printed at every corner
+     - gain attempt 3 (doc/attempts): the driver's bias is a constant-transconductance reference of
+       its own, a K = 4 loop over an rppd with its start-up and a supply injector, so that a slice's
+       gm times its rppd load spans 8% over the corners (49% before); the loads went to 98 ohm to
+       keep P1dB at ss_hot, which the higher gain had cost. The spread is 4.74 dB (2.84 dB at
+       ss_hot, 7.58 at ff_cold) against 7.05 dB before, in hand runs and in the CI run named in the
+       README; the aim of 4 dB is missed, since more gain at ss_hot costs P1dB there. The stage
+       keeps its held quiescent current.
+     - rf bench, row gain_four (at least 2.5 dB) at every corner; driver_bias bench, row
+       driver_gm_hold; startup bench with the planted fault driver_reference_kick_grounded
    * - 40
      - The datasheet called the input 50 ohm while it reflects 78% of the incident wave.
      - serious
-     - Open, with row 39, which changes the driver's input.
-     - none yet; the stability bench's S-parameters
+     - The stability bench prints Z_in, S11, S21 and S22 at 2.45 GHz in each setting, read between
+       the sweep's points by a cubic in log-frequency; the datasheet tables them at every corner
+       and setting from the CI run (its generator's ports block), states what the source sees and
+       drops "50 ohm in"; the README's gain definition says that the gain carries the mismatch.
+     - stability bench's post (tests/test_stability.py); datasheet generator
+       (tests/test_datasheet.py)
    * - 41
      - Drawing the driver will cost P1dB that the schematic does not show: its pull-up, vdd and vss
        paths carry 25 to 30 mA at full drive, at about 0.08 dB of P1dB per ohm.
@@ -511,6 +521,7 @@ findings 23 to 27 in their order, and row 42 its minor findings.
      - The README, doc/model.md and the datasheet were rewritten from the runs they name. The
        isolation bench prints the slice's gate-source peak in every setting, held by the own row
        driver_gate_source (2.63 V worst, at ss_cold and 14 dBm, in the CI run of commit 3009185). The
-       driver bench stays at code 128, its row's stated condition. The rf bench's time stands in
-       the README against its 6 minute budget, not met.
+       driver bench now trims at 27 C in the macro and holds the corner's code, as the product
+       runs (gain attempt 3). The rf bench's time stands in the README against its 6 minute
+       budget, not met.
      - isolation bench, row driver_gate_source; README run times

@@ -98,6 +98,10 @@ reason and best figure. The datasheet is doc/datasheet.md.
 
 - Output power, and every dBm unless marked, is the fundamental at the 50 ohm load on rf_out.
 - Input power is the available power of the 50 ohm source.
+- Gain is the output power over that available power, the transducer gain from a 50 ohm source
+  into the 50 ohm load, so it carries the input's mismatch: the driver's input is not matched, and
+  a 50 ohm source sees about 11 - j47 ohm at tt (|S11| about -2.1 dB, the stability bench's port
+  figures at 2.45 GHz; every corner in the datasheet). The small-signal gain is taken at -25 dBm.
 - Drain efficiency is the output power over the power drawn from vdd, vdd_pa and vddd together.
 - PAE subtracts the source's available power from the output power before dividing by the same
   supply power.
@@ -187,10 +191,10 @@ reduces the waveforms.
 | trimsplit | the trim error taken apart at held codes (doc/trim_budget.md) | iq_cross_error_pct and its parts |
 | stability | trim at 27 C; S-parameters from 0.1 to 10 GHz with four, two and one segments and in trim mode, each with the coil's model and the former series model | mu_min, the lesser of the two models, with its frequency and setting; at 2.45 GHz with the coil's model, read between the sweep's points by a cubic in log-frequency, in each setting: zin_re_ohm, zin_im_ohm, s11_db, s21_db, s22_db |
 | startup | 100 us ramp of every supply at code 128 with the tester clock low, counted from 90% of every supply | settle_us; start_v and start_over_degeneration_mv, the start-up node after settling |
-| stage | the drawn power stage alone, extracted, its bus driven through the driver's 30 ohm and 16 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
+| stage | the drawn power stage alone, extracted, its bus driven through the driver's 25 ohm and 16 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |
 | flow | the trim logic through the stock OpenROAD flow (flow/run.sh) at the slow and fast library corners with a 5% derate; the same testbench on the final netlist with the kit's cell models | violations, setup_slack_ns, hold_slack_ns, gate_level_failures |
-| model | trim at 27 C and the four-segment sweep of the macro with the held code; the driver loaded by the four-segment stage, and the stage and match behind the driver's 30 ohm and 16 pF, both biased by the bias block at that code and run beside the macro's sweep once its trim has written the code; the fit of the Verilog-A envelope model; the compiled model over input amplitude | model_p1db_dbm, transistor_p1db_dbm, p1db_error_db, fit_error_db, held_code |
+| model | trim at 27 C and the four-segment sweep of the macro with the held code; the driver loaded by the four-segment stage, and the stage and match behind the driver's 24.9 ohm and 16 pF, both biased by the bias block at that code and run beside the macro's sweep once its trim has written the code; the fit of the Verilog-A envelope model; the compiled model over input amplitude | model_p1db_dbm, transistor_p1db_dbm, p1db_error_db, fit_error_db, held_code |
 | stage_compression | record bench, by hand at ss_hot and tt (make stage-compression): the four-segment stage and match from an ideal gate-bus source at the DC level that gives 11 mA, rising amplitudes of 100 cycles | stage_gain_db, stage_p1db_dbm, and at that step the bus amplitude and the least drain and d0 voltages; every step's output, compression, least drain and d0 voltages and stage current |
 | rf_reference | record bench, by hand at ss_hot (make rf-reference): the rf bench with gear integration, reltol 1e-4, trtol 1 and falls of 400 cycles (reference_run=1 in benches/drive.inc), 7920 s of one core at ss_hot beside a CI run | as the rf bench |
 | settling | record bench, by hand at tt (make settling): the driver bench's chain at code 128 after a jump from -25 to 11 dBm and a fall to 10.5 dBm, held 1200 and 600 cycles | jump_settle_cycles, fall_settle_cycles (cycles until the output stays within 0.05 dB) and the settled outputs |

@@ -26,10 +26,12 @@ code_in over the whole temperature and supply range.
 
 ## Features
 
-- 2.45 GHz, the output matched to a 50 ohm load by a 4.7 nH coil (Q = 10) and a 15 pF series
-  capacitor. The input is not matched: the four driver gates load a 50 ohm source with about
-  11 - j45 ohm at tt (the design review's reading of the stability bench, CI run of ea9dd4d), and
-  the gain is taken from the source's available power.
+- 2.45 GHz, the output loaded for power into 50 ohm by a 4.7 nH coil (Q = 10) and a 15 pF series
+  capacitor. The input is not matched: a 50 ohm source sees about 11 - j47 ohm at tt, and the gain
+  is taken from the source's available power, so it carries the input's mismatch (Ports at 2.45
+  GHz, below, at every corner and setting).
+- Four-segment small-signal gain held between 2.84 and 7.58 dB over the corners by a driver biased
+  for constant transconductance (gain attempt 3).
 - Four segments of a 300 um common-source device and a 360 um cascode, each with a series switch in
   an isolated p-well and a shunt switch, selected as one, two or four by seg_sel[1:0].
 - Quiescent current of the four segments trimmed to 11 mA by an 8-bit monotonic current-steering
@@ -42,7 +44,7 @@ code_in over the whole temperature and supply range.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| rf_in | input | RF | 50 ohm source, AC-coupled inside |
+| rf_in | input | RF | from a 50 ohm source, AC-coupled inside, not matched (Ports at 2.45 GHz) |
 | rf_out | output | RF | 50 ohm load, after the L-match |
 | vdd_pa | supply | 2.3 to 2.7 V | power stage through the coil, cascode gates |
 | vdd | supply | 2.3 to 2.7 V | driver, bias, comparator, level shifters |

@@ -44,8 +44,8 @@ macro first and reads the code from its log.
   with the setting's segments on, the match and 50 ohm. The run gives the bus amplitude and phase
   against the source, and the vdd current.
 - Stage run (benches/model_stage.sp). The stage, match and 50 ohm are driven through the driver's
-  output impedance as the stage bench models it: 30 ohm, the four slice loads in parallel, and the
-  16 pF coupling cap. The run gives the output amplitude and phase against the bus, and the vdd_pa
+  output impedance: 24.9 ohm, the four slice loads in parallel with their wiring, and the 16 pF
+  coupling cap. The run gives the output amplitude and phase against the bus, and the vdd_pa
   current.
 
 Both runs use the stepped source of the macro's benches (benches/drive.inc), one ngspice thread
