@@ -18,6 +18,7 @@ NODES = ["vg", "pbias", "vdrv", "degeneration"]
 SUPPLIES = ["vdd_pa", "vdd", "vddd"]
 COLUMNS = NODES + SUPPLIES  # the order of benches/startup.sp's wrdata
 STARTED_VOLTS = 0.05  # reference current times its rppd, about 0.13 V when running
+DRIVER_STARTED_VOLTS = 0.3  # vdrv, 0.72 to 0.87 V when the driver's reference runs
 
 
 def settle_time(time, values, after, tolerance=TOLERANCE):
@@ -71,7 +72,7 @@ def settle_times(waves):
     time = waves["time"]
     if start >= time[-1]:
         raise MeasurementError("the supplies come up at the end of the run")
-    if waves["degeneration"][-1] < STARTED_VOLTS:
+    if waves["degeneration"][-1] < STARTED_VOLTS or waves["vdrv"][-1] < DRIVER_STARTED_VOLTS:
         # a reference that never starts is flat, so it counts as unsettled for the whole run
         window = time[-1] - start
         return {node: window for node in NODES}

@@ -111,3 +111,15 @@ def test_input_without_the_supply_columns_fails(tmp_path, capsys):
     data = np.loadtxt(os.path.join(CASES, "startup_known.txt"))[:, :8]
     np.savetxt(tmp_path / "startup.txt", data)
     assert bench_startup.main([str(tmp_path)]) == 1
+
+
+def test_driver_reference_that_never_starts_counts_the_whole_run(tmp_path, capsys):
+    # the known case with vdrv held near zero: the driver's reference stayed at zero current
+    data = np.loadtxt(os.path.join(CASES, "startup_known.txt"))
+    data[:, 5] = 1e-4
+    np.savetxt(tmp_path / "startup.txt", data)
+    code = bench_startup.main([str(tmp_path)])
+    out = capsys.readouterr().out
+    figures = {key: float(value) for key, value in (line.split(" = ") for line in out.splitlines())}
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(1e6 * (data[-1, 0] - 90e-6), abs=1e-3)

@@ -429,3 +429,13 @@ worse (gain attempt 3).
 Once the driver bench trimmed at 27 C and held the code, its run at ss_cold on a machine running
 nine other simulations had reached only the end of its small-signal step after 5 minutes and was
 stopped; the whole run took 7 minutes. The bench now has 12 minutes.
+
+## A driver reference that never started gave no figure
+
+In the clean-clone CI run of commit f1cfbd8 the planted fault driver_reference_kick_grounded left
+vdrv at zero at every corner, but the startup post read "still moving" on a node near 0 V at three
+corners and printed no figure, so the fault run found no row that went from pass to fail, and
+signoff failed it. The post already counted a main reference that never starts as unsettled for
+the whole run; it now does the same when vdrv ends below 0.3 V (it runs at 0.72 to 0.87 V). The
+same CI run lost the rf bench at ff_cold to its 30 minute time-out on a machine running seven
+other simulations beside it; the rf bench now has 45 minutes.
