@@ -21,52 +21,62 @@ temperature and supply range.
 
 ## Results
 
-The table gives the figures of the clean-clone `bash .ci/run` of commit 3009185 with an empty HOME
+The table gives the figures of the clean-clone `bash .ci/run` of commit 03d7e38 with an empty HOME
 and shared/ beside it (the lock check passed), read from its run folders, at every corner of the
 specification and with ten mismatch samples where a row asks for them. Its macro configuration
-ended SIGNOFF OPEN, every failure in signoff/pending, and caught all three planted faults; the
+ended SIGNOFF OPEN, every failure in signoff/pending, and caught all four planted faults; the
 stage's configuration, run beside it, ended SIGNOFF OPEN (the 'tool:' LVS row), and the run exited
-0. Every bench that holds the power stage simulated its extraction (layout/extract.py); the driver,
-bias, comparator, level shifters and match are schematics with junction areas and estimated wire
-loads, the driver's with estimated series resistance in its vdd, drain and vss paths. The power
-stage is that of p1db attempt 9 (doc/attempts): 300 um common-source devices and 360 um cascodes.
+0 in 3601 s. Every bench that
+holds the power stage simulated its extraction (layout/extract.py); the driver, bias, comparator,
+level shifters and match are schematics with junction areas and estimated wire loads, the driver's
+with estimated series resistance in its vdd, drain and vss paths. The power stage is that of p1db
+attempt 9 and the driver's bias that of gain attempt 3 (doc/attempts): a constant-transconductance
+reference for the driver and loads of 98 ohm.
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 16.24 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 13.33 | dBm | ss_hot | extracted stage | met by 0.33 dB (15.82 at ss_cold, 16.12 at ff_hot, 17.99 at ff_cold) |
-| de_p1db | at least 28 | 13.93 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 23.15 at ff_cold, 19.65 at tt) |
-| pae_backoff_ratio | at least 1.4 | -0.56 | | ss_hot | extracted stage | missed, out of reach in the lock (0.59 at tt, best 0.78 at ff_cold) |
-| off_gate_margin | at least 100 | 373.5 | mV | ff_hot | extracted stage | met |
-| iq_trimmed | at most 10 | 4.24 | % | ff_cold sample 10 | extracted stage | met |
-| idle_current | at most 20 | 18.89 | mA | tt | extracted stage | met |
+| function_tt | at least 13 | 16.47 | dBm | tt | extracted stage | met |
+| p1db | at least 13 | 13.43 | dBm | ss_hot | extracted stage | met by 0.43 dB (16.23 at ss_cold, 16.22 at ff_hot, 18.32 at ff_cold) |
+| de_p1db | at least 28 | 13.57 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.32 at ff_cold, 18.79 at tt) |
+| pae_backoff_ratio | at least 1.4 | -0.48 | | ss_hot | extracted stage | missed, out of reach in the lock (0.48 at tt, best 0.67 at ff_cold) |
+| off_gate_margin | at least 100 | 370.2 | mV | ff_hot | extracted stage | met |
+| iq_trimmed | at most 10 | 4.84 | % | ff_cold sample 5 | extracted stage | met |
+| idle_current | at most 20 | 19.31 | mA | tt | extracted stage | met |
 | startup | at most 20 | 9.52 | us | ss_hot | extracted stage | met |
 | mu_stability | at least 1 | 1.023 | | ss_hot, 10 GHz, one segment | extracted stage | met |
-| model_p1db | at most 0.7 | 0.37 | dB | ss_hot | model against extracted stage | met |
+| model_p1db | at most 0.7 | 0.26 | dB | ss_cold | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
 | flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
-| driver_gate_drain (own row) | at most 3.0 | 2.60 | V | ff_hot, one segment | extracted stage | met |
-| driver_gate_source (own row) | at most 3.0 | 2.63 | V | ss_cold | extracted stage | met |
-| switch_gate_bulk (own row) | at most 3.0 | 2.56 | V | ff_cold, one segment | extracted stage | met |
-| cascode_drain_source (own row) | at most 3.0 | 2.71 | V | ff_cold, four segments | extracted stage | met |
-| segment_drain_gate (own row) | at most 3.0 | 2.12 | V | ff_hot | extracted stage | met |
-| driver_bus_swing (own row) | at least 0.65 | 0.672 | V | ss_cold | extracted stage, code 128 | met (0.696 at ss_hot, 0.739 at tt) |
-| iq_held (own row) | at most 10 | 2.13 | % | ss_cold | extracted stage | met |
+| driver_gate_drain (own row) | at most 3.0 | 2.68 | V | ff_hot | extracted stage | met |
+| driver_gate_source (own row) | at most 3.0 | 2.64 | V | ss_cold | extracted stage | met |
+| switch_gate_bulk (own row) | at most 3.0 | 2.55 | V | ff_cold | extracted stage | met |
+| cascode_drain_source (own row) | at most 3.0 | 2.78 | V | ff_cold | extracted stage | met |
+| segment_drain_gate (own row) | at most 3.0 | 2.16 | V | ff_cold | extracted stage | met |
+| driver_bus_swing (own row) | at least 0.65 | 0.725 | V | ss_cold | extracted stage, held code | met (0.734 at ss_hot, 0.789 at tt) |
+| driver_gm_hold (own row) | 1.32 to 1.61 | 1.377 to 1.488 | | ss_cold, ff_cold | schematic (bias and driver) | met |
+| gain_four (own row) | at least 2.5 | 2.84 | dB | ss_hot | extracted stage | met |
+| iq_held (own row) | at most 10 | 2.11 | % | ss_cold | extracted stage | met |
 
 The held-code rows and the trim: every bench that trims at 27 C printed trim_temp_c = 27, and the
 nominal codes were 120 at tt, 168 at both ss_hot and ss_cold, and 76 at both ff_hot and ff_cold.
-The trim bench's codes over corners and samples ran from 61 to 180. Four-segment small-signal gain:
-5.97 dB at tt, 2.13 dB at ss_hot, 7.56 dB at ss_cold, 3.97 dB at ff_hot and 9.18 dB at ff_cold,
-0.6 to 0.7 dB under the 240 um stage's (CI run of d69d43a), because the larger gate bus costs the
-driver gain. The
-four-segment 1 dB compression drive was 11.27 dBm at tt, 12.19 at ss_hot, 9.26 at ss_cold, 13.15
-at ff_hot and 9.80 at ff_cold, and the maximum input power of 14 dBm compressed four segments by
-1.78 dB at ff_hot and by 2.8 to 5.8 dB at the other corners. The startup bench's start-up node
-settled at up to 0.174 V, at least 12.3 mV above the degeneration node. The crossings in
-doc/crossings.md were run with the 40 ohm driver and the 240 um stage, on commit 7feb1de and with
-the held-code bench of commit beeefa3, and were not rerun.
+The trim bench's codes over corners and samples ran from 63 to 188. Four-segment small-signal gain:
+5.68 dB at tt, 2.84 dB at ss_hot, 6.01 dB at ss_cold, 4.53 dB at ff_hot and 7.58 dB at ff_cold, a
+spread of 4.74 dB over the corners against 7.05 dB with the constant-current driver (CI run of
+3009185) and against the aim of 4 dB, which is missed: what is left is the stage's own loss of gm
+at its held current, and a driver that made it up at ss_hot would cost P1dB there (gain attempt 3).
+The four-segment 1 dB compression drive was 11.79 dBm at tt, 11.59 at ss_hot, 11.22 at ss_cold,
+12.69 at ff_hot and 11.74 at ff_cold, all under the maximum input power of 14 dBm. The startup
+bench's start-up node settled at up to 0.174 V, at least 8.7 mV above the degeneration node. The
+crossings in doc/crossings.md were run with the 40 ohm driver and the 240 um stage, on commit
+7feb1de and with the held-code bench of commit beeefa3, and were not rerun.
+
+The ports at 2.45 GHz with four segments (stability bench, same run): a 50 ohm source sees 11.0 -
+j46.6 ohm at tt and 10.8 - j46.6 to 11.0 - j46.8 ohm over the corners, |S11| of -2.0 dB, and
+|S22| reads -2.4 to -2.9 dB; every setting and corner stands in the datasheet. The stability
+bench's |S21| reads 0.27 to 0.29 dB above the rf bench's small-signal gain at every corner (5.95
+against 5.68 dB at tt); the cause was not found in this session (doc/failures.md).
 
 The reference run of the rf bench at ss_hot (`make rf-reference`: gear integration, reltol 1e-4,
 trtol 1, falls of 400 cycles; by hand on the circuit of commit 3009185, 7920 s of one core beside
@@ -79,11 +89,17 @@ at ss_cold, 16.34 at ff_hot and 17.14 at ff_cold, at bus amplitudes of 0.54 to 0
 step d0's least value is 0.50 V at ss_hot and 0.37 V at tt, and the drain's 0.76 and 0.53 V. The
 240 um stage read 11.27 dBm at ss_hot in the same bench.
 
-The earlier runs: commit 7245757, the same circuit with the driver's headroom row at 0.6 V, ended
-SIGNOFF FAIL because the planted fault driver_load_long no longer pulled the bus below 0.6 V at the
-new maximum input power of 14 dBm (0.600 V at ss_cold); every spec row read as above. The run of
-commit 0489d1f, with the 240 um stage, exited 0 in 1943 s with P1dB 12.97 dBm at ss_hot (p1db
-attempt 8), and that of d69d43a in 1757 s with 13.03 dBm through falls held 60 cycles.
+The earlier runs: the clean-clone run of commit 3009185, the same stage with the constant-current
+driver and 117 ohm loads, exited 0 in 3332 s with P1dB 13.33 dBm and gain 2.13 dB at ss_hot, 16.24
+dBm and 5.97 dB at tt; that of commit 7245757 ended SIGNOFF FAIL on the planted fault
+driver_load_long at the row's earlier 0.6 V. The run of commit 0489d1f, with the 240 um stage,
+exited 0 in 1943 s with P1dB 12.97 dBm at ss_hot (p1db attempt 8).
+
+Hand runs beyond the CI run (gain attempt 3 and its records): the standby mode, with its pin
+pa_en, its bench and rows and a planted fault, is built and run at every corner on branch standby,
+and first cuts of the drawn driver and comparator (DRC clean, matched, extracted) stand on
+branches driver-layout-first-cut and comparator-layout-first-cut; none of the three is in this
+CI run, and signoff/pending lists them.
 
 The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png). In the
 same CI run, `signoff run signoff/jiaseg_power_stage.toml` found no DRC error and caught the planted
@@ -217,18 +233,17 @@ make stage-compression, make rf-reference, make curves, make iq-temp, make settl
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit 3009185 took 3332 s (56 minutes, exit 0) on 8 cores, with
-the rf reference run on a ninth process beside it, against the 30 minute aim: 3058 s for the
-macro's spec rows and 207 s for its three planted faults; the stage's configuration, beside it,
-had ended before. Read from the run folders' file times, the rf bench took 1120 to 1410 s over the
-corners, the model bench 1025 to 1087 s (its macro run beside its two block runs), the isolation
-bench 580 to 804 s, the stability bench 107 to 118 s, the trim bench 104 s a run on average, the
-driver bench 77 to 89 s and the startup bench 33 to 40 s. The machine ran slower than in the
-earlier runs: the trim bench at tt took 97 s on commit ea9dd4d and 92 s on commit 3009185, run
-side by side by hand after that CI run, against 56 s a trim run on average in the CI run of commit
-d69d43a, which took 1757 s (29 minutes) in all with the rf bench at 559 to 754 s. The earlier run
-of commit 7245757 took 3473 s with other hand runs beside it. Not met: the 30 minute aim for the
-whole run and the 6 minute budget for the rf, isolation and model benches.
+Run times: the clean-clone run of commit 03d7e38 took 3601 s (60 minutes, exit 0) on 8 cores, with
+the curves record run on a ninth process at low priority beside it, against the 30 minute aim:
+2953 s for the macro's spec rows and 569 s for its four planted faults; the stage's configuration,
+beside it, had ended before. Read from the run folders' file times, the rf bench took 1161 to
+1602 s over the corners, the model bench 908 to 984 s (its macro run beside its two block runs),
+the isolation bench 512 to 850 s, the driver bench 263 to 313 s (it now trims at 27 C), the
+stability bench 82 to 107 s, the trim bench 94 s a run on average, the startup bench 27 to 36 s
+and the driver_bias bench about a second. The run before it, of commit f1cfbd8 with the same
+circuit, took 4526 s beside seven hand runs, lost the rf bench at ff_cold to its 30 minute
+time-out and failed a planted fault that gave no figure (doc/failures.md). Not met: the 30 minute
+aim for the whole run and the 6 minute budget for the rf, isolation and model benches.
 
 The specification's rows are run in the order of its locked table, so the model bench starts only
 after the 51 trim runs (at about 1000 to 1060 s in the run of d69d43a), and its last run ends the spec rows. These changes

@@ -31,7 +31,7 @@ code_in over the whole temperature and supply range.
   is taken from the source's available power, so it carries the input's mismatch (Ports at 2.45
   GHz, below, at every corner and setting).
 - Four-segment small-signal gain held between 2.84 and 7.58 dB over the corners by a driver biased
-  for constant transconductance (gain attempt 3).
+  for constant transconductance (CI run of commit 03d7e38, gain attempt 3).
 - Four segments of a 300 um common-source device and a 360 um cascode, each with a series switch in
   an isolated p-well and a shunt switch, selected as one, two or four by seg_sel[1:0].
 - Quiescent current of the four segments trimmed to 11 mA by an 8-bit monotonic current-steering
@@ -95,7 +95,7 @@ one and two segments, in settled steps, against the model card's 3.0 V (the isol
 
 ## Results
 
-The table is the sign-off table of the CI run of commit 3009185 (`bash .ci/run` on a clean clone),
+The table is the sign-off table of the CI run of commit 03d7e38 (`bash .ci/run` on a clean clone),
 as the project README gives it under Results. It holds the worst figure over the five corners, with
 ten mismatch samples where a row asks for them. Every bench that holds the power stage simulated
 its extraction, and the other analog blocks their schematics with junction areas and estimated wire
@@ -106,36 +106,36 @@ the pending list of the specification, both out of reach in the lock with their 
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 16.24 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 13.33 | dBm | ss_hot | extracted stage | met by 0.33 dB (15.82 at ss_cold, 16.12 at ff_hot, 17.99 at ff_cold) |
-| de_p1db | at least 28 | 13.93 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 23.15 at ff_cold, 19.65 at tt) |
-| pae_backoff_ratio | at least 1.4 | -0.56 | | ss_hot | extracted stage | missed, out of reach in the lock (0.59 at tt, best 0.78 at ff_cold) |
-| off_gate_margin | at least 100 | 373.5 | mV | ff_hot | extracted stage | met |
-| iq_trimmed | at most 10 | 4.24 | % | ff_cold sample 10 | extracted stage | met |
-| iq_untrimmed | no limit | 34.96 | % | ff_cold sample 2 | extracted stage | reported (stretch) |
-| idle_current | at most 20 | 18.89 | mA | tt | extracted stage | met |
+| function_tt | at least 13 | 16.47 | dBm | tt | extracted stage | met |
+| p1db | at least 13 | 13.43 | dBm | ss_hot | extracted stage | met by 0.43 dB (16.23 at ss_cold, 16.22 at ff_hot, 18.32 at ff_cold) |
+| de_p1db | at least 28 | 13.57 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.32 at ff_cold, 18.79 at tt) |
+| pae_backoff_ratio | at least 1.4 | -0.48 | | ss_hot | extracted stage | missed, out of reach in the lock (0.48 at tt, best 0.67 at ff_cold) |
+| off_gate_margin | at least 100 | 370.2 | mV | ff_hot | extracted stage | met |
+| iq_trimmed | at most 10 | 4.84 | % | ff_cold sample 5 | extracted stage | met |
+| idle_current | at most 20 | 19.31 | mA | tt | extracted stage | met |
 | startup | at most 20 | 9.52 | us | ss_hot | extracted stage | met |
 | mu_stability | at least 1 | 1.023 | | ss_hot, 10 GHz, one segment | extracted stage | met |
-| model_p1db | at most 0.7 | 0.37 | dB | ss_hot | model against extracted stage | met |
+| model_p1db | at most 0.7 | 0.26 | dB | ss_cold | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
 | flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
-| hd2_p1db | at most -30 | -17.24 | dBc | ss_hot | extracted stage | missed (stretch) |
-| pae_p1db_tt | at least 35 | 13.38 | % | tt | extracted stage | missed (stretch) |
-| driver_gate_drain (own row) | at most 3.0 | 2.60 | V | ff_hot, one segment | extracted stage | met |
-| driver_gate_source (own row) | at most 3.0 | 2.63 | V | ss_cold | extracted stage | met |
-| switch_gate_bulk (own row) | at most 3.0 | 2.56 | V | ff_cold, one segment | extracted stage | met |
-| cascode_drain_source (own row) | at most 3.0 | 2.71 | V | ff_cold, four segments | extracted stage | met |
-| segment_drain_gate (own row) | at most 3.0 | 2.12 | V | ff_hot | extracted stage | met |
-| driver_bus_swing (own row) | at least 0.65 | 0.672 | V | ss_cold | extracted stage, code 128 | met (0.696 at ss_hot, 0.739 at tt) |
-| iq_held (own row) | at most 10 | 2.13 | % | ss_cold | extracted stage | met |
+| driver_gate_drain (own row) | at most 3.0 | 2.68 | V | ff_hot | extracted stage | met |
+| driver_gate_source (own row) | at most 3.0 | 2.64 | V | ss_cold | extracted stage | met |
+| switch_gate_bulk (own row) | at most 3.0 | 2.55 | V | ff_cold | extracted stage | met |
+| cascode_drain_source (own row) | at most 3.0 | 2.78 | V | ff_cold | extracted stage | met |
+| segment_drain_gate (own row) | at most 3.0 | 2.16 | V | ff_cold | extracted stage | met |
+| driver_bus_swing (own row) | at least 0.65 | 0.725 | V | ss_cold | extracted stage, held code | met (0.734 at ss_hot, 0.789 at tt) |
+| driver_gm_hold (own row) | 1.32 to 1.61 | 1.377 to 1.488 | | ss_cold, ff_cold | schematic (bias and driver) | met |
+| gain_four (own row) | at least 2.5 | 2.84 | dB | ss_hot | extracted stage | met |
+| iq_held (own row) | at most 10 | 2.11 | % | ss_cold | extracted stage | met |
 | dac_monotonic (own row) | at most 0 | 0 | | every corner, 2.3 V, -40 and 105 C | schematic (bias alone) | met |
 | flow_gate_level (own row) | at most 0 | 0 | | tt | routed netlist | met |
 
 The stress rows are held at the maximum input power of 14 dBm with four, one and two segments. The
-four-segment small-signal gain in the same run was 5.97 dB at tt, 2.13 dB at ss_hot, 7.56 dB at
-ss_cold, 3.97 dB at ff_hot and 9.18 dB at ff_cold.
+four-segment small-signal gain in the same run was 5.68 dB at tt, 2.84 dB at ss_hot, 6.01 dB at
+ss_cold, 4.53 dB at ff_hot and 7.58 dB at ff_cold, a spread of 4.74 dB (7.05 dB with the
+constant-current driver before gain attempt 3), against an aim of 4 dB that is not met.
 
 ### Every corner
 
@@ -144,193 +144,203 @@ The table below is written by the generator from the values table of the same CI
 
 <!-- values begin -->
 <!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->
-From the values table of run ci_3009185.
+From the values table of run ci_03d7e38.
 
 | Row | Where | Figure | Unit | Netlist |
 |---|---|---|---|---|
-| function_tt | tt | 16.2363 | dBm | schematic |
-| p1db | tt | 16.2363 | dBm | schematic |
-| p1db | ss_hot | 13.3257 | dBm | schematic |
-| p1db | ss_cold | 15.82 | dBm | schematic |
-| p1db | ff_hot | 16.1202 | dBm | schematic |
-| p1db | ff_cold | 17.986 | dBm | schematic |
-| de_p1db | tt | 19.6544 | % | schematic |
-| de_p1db | ss_hot | 13.9305 | % | schematic |
-| de_p1db | ss_cold | 22.4703 | % | schematic |
-| de_p1db | ff_hot | 15.988 | % | schematic |
-| de_p1db | ff_cold | 23.1479 | % | schematic |
-| pae_backoff_ratio | tt | 0.5891 |  | schematic |
-| pae_backoff_ratio | ss_hot | -0.5556 |  | schematic |
-| pae_backoff_ratio | ss_cold | 0.7111 |  | schematic |
-| pae_backoff_ratio | ff_hot | 0.2684 |  | schematic |
-| pae_backoff_ratio | ff_cold | 0.7831 |  | schematic |
-| off_gate_margin | tt | 524.57 | mV | schematic |
-| off_gate_margin | ss_hot | 530.66 | mV | schematic |
-| off_gate_margin | ss_cold | 653.371 | mV | schematic |
-| off_gate_margin | ff_hot | 373.512 | mV | schematic |
-| off_gate_margin | ff_cold | 476.349 | mV | schematic |
-| iq_trimmed | tt sample 1 | 0.209727 | % | schematic |
-| iq_trimmed | tt sample 2 | 2.372 | % | schematic |
-| iq_trimmed | tt sample 3 | 1.11673 | % | schematic |
-| iq_trimmed | tt sample 4 | 1.11745 | % | schematic |
-| iq_trimmed | tt sample 5 | 1.45018 | % | schematic |
-| iq_trimmed | tt sample 6 | 1.69391 | % | schematic |
-| iq_trimmed | tt sample 7 | 1.44882 | % | schematic |
-| iq_trimmed | tt sample 8 | 0.231455 | % | schematic |
-| iq_trimmed | tt sample 9 | 1.94836 | % | schematic |
-| iq_trimmed | tt sample 10 | 2.85373 | % | schematic |
-| iq_trimmed | ss_hot sample 1 | 0.117091 | % | schematic |
-| iq_trimmed | ss_hot sample 2 | 1.40018 | % | schematic |
-| iq_trimmed | ss_hot sample 3 | 0.920727 | % | schematic |
-| iq_trimmed | ss_hot sample 4 | 0.85 | % | schematic |
-| iq_trimmed | ss_hot sample 5 | 0.958545 | % | schematic |
-| iq_trimmed | ss_hot sample 6 | 1.46227 | % | schematic |
-| iq_trimmed | ss_hot sample 7 | 0.897273 | % | schematic |
-| iq_trimmed | ss_hot sample 8 | 0.377182 | % | schematic |
-| iq_trimmed | ss_hot sample 9 | 1.42782 | % | schematic |
-| iq_trimmed | ss_hot sample 10 | 2.29882 | % | schematic |
-| iq_trimmed | ss_cold sample 1 | 0.0623636 | % | schematic |
-| iq_trimmed | ss_cold sample 2 | 1.92273 | % | schematic |
-| iq_trimmed | ss_cold sample 3 | 0.678545 | % | schematic |
-| iq_trimmed | ss_cold sample 4 | 1.028 | % | schematic |
-| iq_trimmed | ss_cold sample 5 | 1.05191 | % | schematic |
-| iq_trimmed | ss_cold sample 6 | 1.64245 | % | schematic |
-| iq_trimmed | ss_cold sample 7 | 1.42436 | % | schematic |
-| iq_trimmed | ss_cold sample 8 | 0.137364 | % | schematic |
-| iq_trimmed | ss_cold sample 9 | 1.80245 | % | schematic |
-| iq_trimmed | ss_cold sample 10 | 3.06245 | % | schematic |
-| iq_trimmed | ff_hot sample 1 | 0.266636 | % | schematic |
-| iq_trimmed | ff_hot sample 2 | 2.74809 | % | schematic |
-| iq_trimmed | ff_hot sample 3 | 0.831364 | % | schematic |
-| iq_trimmed | ff_hot sample 4 | 0.847909 | % | schematic |
-| iq_trimmed | ff_hot sample 5 | 1.51391 | % | schematic |
-| iq_trimmed | ff_hot sample 6 | 1.877 | % | schematic |
-| iq_trimmed | ff_hot sample 7 | 1.12509 | % | schematic |
-| iq_trimmed | ff_hot sample 8 | 0.0770909 | % | schematic |
-| iq_trimmed | ff_hot sample 9 | 1.87045 | % | schematic |
-| iq_trimmed | ff_hot sample 10 | 3.097 | % | schematic |
-| iq_trimmed | ff_cold sample 1 | 0.470636 | % | schematic |
-| iq_trimmed | ff_cold sample 2 | 3.49018 | % | schematic |
-| iq_trimmed | ff_cold sample 3 | 1.38318 | % | schematic |
-| iq_trimmed | ff_cold sample 4 | 1.02373 | % | schematic |
-| iq_trimmed | ff_cold sample 5 | 2.13318 | % | schematic |
-| iq_trimmed | ff_cold sample 6 | 2.715 | % | schematic |
-| iq_trimmed | ff_cold sample 7 | 2.31155 | % | schematic |
-| iq_trimmed | ff_cold sample 8 | 0.627818 | % | schematic |
-| iq_trimmed | ff_cold sample 9 | 2.43045 | % | schematic |
-| iq_trimmed | ff_cold sample 10 | 4.24236 | % | schematic |
-| iq_untrimmed | tt sample 1 | 1.50309 | % | schematic |
-| iq_untrimmed | tt sample 2 | 6.72145 | % | schematic |
-| iq_untrimmed | tt sample 3 | 5.86718 | % | schematic |
-| iq_untrimmed | tt sample 4 | 6.07945 | % | schematic |
-| iq_untrimmed | tt sample 5 | 2.66009 | % | schematic |
-| iq_untrimmed | tt sample 6 | 4.53464 | % | schematic |
-| iq_untrimmed | tt sample 7 | 3.54291 | % | schematic |
-| iq_untrimmed | tt sample 8 | 2.30673 | % | schematic |
-| iq_untrimmed | tt sample 9 | 3.827 | % | schematic |
-| iq_untrimmed | tt sample 10 | 5.38473 | % | schematic |
-| iq_untrimmed | ss_hot sample 1 | 16.7505 | % | schematic |
-| iq_untrimmed | ss_hot sample 2 | 11.1399 | % | schematic |
-| iq_untrimmed | ss_hot sample 3 | 11.808 | % | schematic |
-| iq_untrimmed | ss_hot sample 4 | 11.912 | % | schematic |
-| iq_untrimmed | ss_hot sample 5 | 14.1714 | % | schematic |
-| iq_untrimmed | ss_hot sample 6 | 13.0334 | % | schematic |
-| iq_untrimmed | ss_hot sample 7 | 18.1549 | % | schematic |
-| iq_untrimmed | ss_hot sample 8 | 17.0435 | % | schematic |
-| iq_untrimmed | ss_hot sample 9 | 13.295 | % | schematic |
-| iq_untrimmed | ss_hot sample 10 | 11.9187 | % | schematic |
-| iq_untrimmed | ss_cold sample 1 | 17.5379 | % | schematic |
-| iq_untrimmed | ss_cold sample 2 | 9.82955 | % | schematic |
-| iq_untrimmed | ss_cold sample 3 | 10.9191 | % | schematic |
-| iq_untrimmed | ss_cold sample 4 | 11.0354 | % | schematic |
-| iq_untrimmed | ss_cold sample 5 | 13.8875 | % | schematic |
-| iq_untrimmed | ss_cold sample 6 | 12.5053 | % | schematic |
-| iq_untrimmed | ss_cold sample 7 | 19.7533 | % | schematic |
-| iq_untrimmed | ss_cold sample 8 | 18.1297 | % | schematic |
-| iq_untrimmed | ss_cold sample 9 | 12.9329 | % | schematic |
-| iq_untrimmed | ss_cold sample 10 | 11.1974 | % | schematic |
-| iq_untrimmed | ff_hot sample 1 | 25.6729 | % | schematic |
-| iq_untrimmed | ff_hot sample 2 | 34.4855 | % | schematic |
-| iq_untrimmed | ff_hot sample 3 | 33.955 | % | schematic |
-| iq_untrimmed | ff_hot sample 4 | 34.4648 | % | schematic |
-| iq_untrimmed | ff_hot sample 5 | 30.3019 | % | schematic |
-| iq_untrimmed | ff_hot sample 6 | 32.8653 | % | schematic |
-| iq_untrimmed | ff_hot sample 7 | 23.869 | % | schematic |
-| iq_untrimmed | ff_hot sample 8 | 24.7105 | % | schematic |
-| iq_untrimmed | ff_hot sample 9 | 31.8295 | % | schematic |
-| iq_untrimmed | ff_hot sample 10 | 33.2493 | % | schematic |
-| iq_untrimmed | ff_cold sample 1 | 22.9795 | % | schematic |
-| iq_untrimmed | ff_cold sample 2 | 34.9623 | % | schematic |
-| iq_untrimmed | ff_cold sample 3 | 33.936 | % | schematic |
-| iq_untrimmed | ff_cold sample 4 | 34.6337 | % | schematic |
-| iq_untrimmed | ff_cold sample 5 | 29.45 | % | schematic |
-| iq_untrimmed | ff_cold sample 6 | 32.5245 | % | schematic |
-| iq_untrimmed | ff_cold sample 7 | 20.0489 | % | schematic |
-| iq_untrimmed | ff_cold sample 8 | 21.428 | % | schematic |
-| iq_untrimmed | ff_cold sample 9 | 31.0662 | % | schematic |
-| iq_untrimmed | ff_cold sample 10 | 32.8294 | % | schematic |
-| idle_current | tt | 18.8862 | mA | schematic |
-| startup | tt | 9.466 | us | schematic |
-| startup | ss_hot | 9.521 | us | schematic |
-| startup | ss_cold | 9.497 | us | schematic |
-| startup | ff_hot | 9.424 | us | schematic |
-| startup | ff_cold | 9.417 | us | schematic |
+| function_tt | tt | 16.4671 | dBm | schematic |
+| p1db | tt | 16.4671 | dBm | schematic |
+| p1db | ss_hot | 13.4257 | dBm | schematic |
+| p1db | ss_cold | 16.2314 | dBm | schematic |
+| p1db | ff_hot | 16.2212 | dBm | schematic |
+| p1db | ff_cold | 18.3226 | dBm | schematic |
+| de_p1db | tt | 18.7886 | % | schematic |
+| de_p1db | ss_hot | 13.5714 | % | schematic |
+| de_p1db | ss_cold | 21.018 | % | schematic |
+| de_p1db | ff_hot | 15.4347 | % | schematic |
+| de_p1db | ff_cold | 21.3198 | % | schematic |
+| pae_backoff_ratio | tt | 0.4777 |  | schematic |
+| pae_backoff_ratio | ss_hot | -0.4784 |  | schematic |
+| pae_backoff_ratio | ss_cold | 0.583 |  | schematic |
+| pae_backoff_ratio | ff_hot | 0.1988 |  | schematic |
+| pae_backoff_ratio | ff_cold | 0.669 |  | schematic |
+| off_gate_margin | tt | 520.27 | mV | schematic |
+| off_gate_margin | ss_hot | 527.097 | mV | schematic |
+| off_gate_margin | ss_cold | 648.437 | mV | schematic |
+| off_gate_margin | ff_hot | 370.243 | mV | schematic |
+| off_gate_margin | ff_cold | 476.653 | mV | schematic |
+| iq_trimmed | tt sample 1 | 0.655364 | % | schematic |
+| iq_trimmed | tt sample 2 | 0.259636 | % | schematic |
+| iq_trimmed | tt sample 3 | 1.73164 | % | schematic |
+| iq_trimmed | tt sample 4 | 2.36436 | % | schematic |
+| iq_trimmed | tt sample 5 | 3.40573 | % | schematic |
+| iq_trimmed | tt sample 6 | 0.955545 | % | schematic |
+| iq_trimmed | tt sample 7 | 0.965545 | % | schematic |
+| iq_trimmed | tt sample 8 | 2.06255 | % | schematic |
+| iq_trimmed | tt sample 9 | 1.72473 | % | schematic |
+| iq_trimmed | tt sample 10 | 0.350091 | % | schematic |
+| iq_trimmed | ss_hot sample 1 | 0.959818 | % | schematic |
+| iq_trimmed | ss_hot sample 2 | 0.264909 | % | schematic |
+| iq_trimmed | ss_hot sample 3 | 1.02918 | % | schematic |
+| iq_trimmed | ss_hot sample 4 | 1.89773 | % | schematic |
+| iq_trimmed | ss_hot sample 5 | 1.93818 | % | schematic |
+| iq_trimmed | ss_hot sample 6 | 0.482636 | % | schematic |
+| iq_trimmed | ss_hot sample 7 | 0.876273 | % | schematic |
+| iq_trimmed | ss_hot sample 8 | 1.44364 | % | schematic |
+| iq_trimmed | ss_hot sample 9 | 1.30145 | % | schematic |
+| iq_trimmed | ss_hot sample 10 | 0.0196364 | % | schematic |
+| iq_trimmed | ss_cold sample 1 | 0.972545 | % | schematic |
+| iq_trimmed | ss_cold sample 2 | 0.530545 | % | schematic |
+| iq_trimmed | ss_cold sample 3 | 1.42436 | % | schematic |
+| iq_trimmed | ss_cold sample 4 | 2.43182 | % | schematic |
+| iq_trimmed | ss_cold sample 5 | 2.74709 | % | schematic |
+| iq_trimmed | ss_cold sample 6 | 0.701455 | % | schematic |
+| iq_trimmed | ss_cold sample 7 | 0.857182 | % | schematic |
+| iq_trimmed | ss_cold sample 8 | 2.14827 | % | schematic |
+| iq_trimmed | ss_cold sample 9 | 1.72027 | % | schematic |
+| iq_trimmed | ss_cold sample 10 | 0.263182 | % | schematic |
+| iq_trimmed | ff_hot sample 1 | 0.456636 | % | schematic |
+| iq_trimmed | ff_hot sample 2 | 0.294545 | % | schematic |
+| iq_trimmed | ff_hot sample 3 | 1.64527 | % | schematic |
+| iq_trimmed | ff_hot sample 4 | 2.11209 | % | schematic |
+| iq_trimmed | ff_hot sample 5 | 3.67373 | % | schematic |
+| iq_trimmed | ff_hot sample 6 | 1.09609 | % | schematic |
+| iq_trimmed | ff_hot sample 7 | 1.12391 | % | schematic |
+| iq_trimmed | ff_hot sample 8 | 2.19436 | % | schematic |
+| iq_trimmed | ff_hot sample 9 | 1.81655 | % | schematic |
+| iq_trimmed | ff_hot sample 10 | 0.534455 | % | schematic |
+| iq_trimmed | ff_cold sample 1 | 0.124364 | % | schematic |
+| iq_trimmed | ff_cold sample 2 | 0.603182 | % | schematic |
+| iq_trimmed | ff_cold sample 3 | 2.51955 | % | schematic |
+| iq_trimmed | ff_cold sample 4 | 3.47245 | % | schematic |
+| iq_trimmed | ff_cold sample 5 | 4.83645 | % | schematic |
+| iq_trimmed | ff_cold sample 6 | 1.41991 | % | schematic |
+| iq_trimmed | ff_cold sample 7 | 1.16755 | % | schematic |
+| iq_trimmed | ff_cold sample 8 | 3.08091 | % | schematic |
+| iq_trimmed | ff_cold sample 9 | 1.87355 | % | schematic |
+| iq_trimmed | ff_cold sample 10 | 1.58282 | % | schematic |
+| iq_untrimmed | tt sample 1 | 1.89191 | % | schematic |
+| iq_untrimmed | tt sample 2 | 7.99445 | % | schematic |
+| iq_untrimmed | tt sample 3 | 3.39818 | % | schematic |
+| iq_untrimmed | tt sample 4 | 4.83927 | % | schematic |
+| iq_untrimmed | tt sample 5 | 1.09564 | % | schematic |
+| iq_untrimmed | tt sample 6 | 2.73855 | % | schematic |
+| iq_untrimmed | tt sample 7 | 4.02782 | % | schematic |
+| iq_untrimmed | tt sample 8 | 2.897 | % | schematic |
+| iq_untrimmed | tt sample 9 | 5.73473 | % | schematic |
+| iq_untrimmed | tt sample 10 | 7.543 | % | schematic |
+| iq_untrimmed | ss_hot sample 1 | 17.0274 | % | schematic |
+| iq_untrimmed | ss_hot sample 2 | 10.4626 | % | schematic |
+| iq_untrimmed | ss_hot sample 3 | 13.2151 | % | schematic |
+| iq_untrimmed | ss_hot sample 4 | 12.6772 | % | schematic |
+| iq_untrimmed | ss_hot sample 5 | 15.0387 | % | schematic |
+| iq_untrimmed | ss_hot sample 6 | 14.0797 | % | schematic |
+| iq_untrimmed | ss_hot sample 7 | 18.485 | % | schematic |
+| iq_untrimmed | ss_hot sample 8 | 17.358 | % | schematic |
+| iq_untrimmed | ss_hot sample 9 | 12.2239 | % | schematic |
+| iq_untrimmed | ss_hot sample 10 | 10.5287 | % | schematic |
+| iq_untrimmed | ss_cold sample 1 | 17.9048 | % | schematic |
+| iq_untrimmed | ss_cold sample 2 | 8.89909 | % | schematic |
+| iq_untrimmed | ss_cold sample 3 | 12.8326 | % | schematic |
+| iq_untrimmed | ss_cold sample 4 | 12.0736 | % | schematic |
+| iq_untrimmed | ss_cold sample 5 | 15.073 | % | schematic |
+| iq_untrimmed | ss_cold sample 6 | 13.8995 | % | schematic |
+| iq_untrimmed | ss_cold sample 7 | 20.206 | % | schematic |
+| iq_untrimmed | ss_cold sample 8 | 18.5494 | % | schematic |
+| iq_untrimmed | ss_cold sample 9 | 11.4804 | % | schematic |
+| iq_untrimmed | ss_cold sample 10 | 9.30378 | % | schematic |
+| iq_untrimmed | ff_hot sample 1 | 25.2619 | % | schematic |
+| iq_untrimmed | ff_hot sample 2 | 36.1245 | % | schematic |
+| iq_untrimmed | ff_hot sample 3 | 30.895 | % | schematic |
+| iq_untrimmed | ff_hot sample 4 | 33.0144 | % | schematic |
+| iq_untrimmed | ff_hot sample 5 | 28.336 | % | schematic |
+| iq_untrimmed | ff_hot sample 6 | 30.6365 | % | schematic |
+| iq_untrimmed | ff_hot sample 7 | 23.3518 | % | schematic |
+| iq_untrimmed | ff_hot sample 8 | 23.9358 | % | schematic |
+| iq_untrimmed | ff_hot sample 9 | 34.2317 | % | schematic |
+| iq_untrimmed | ff_hot sample 10 | 35.6893 | % | schematic |
+| iq_untrimmed | ff_cold sample 1 | 22.429 | % | schematic |
+| iq_untrimmed | ff_cold sample 2 | 37.155 | % | schematic |
+| iq_untrimmed | ff_cold sample 3 | 29.8502 | % | schematic |
+| iq_untrimmed | ff_cold sample 4 | 32.6758 | % | schematic |
+| iq_untrimmed | ff_cold sample 5 | 26.8196 | % | schematic |
+| iq_untrimmed | ff_cold sample 6 | 29.5827 | % | schematic |
+| iq_untrimmed | ff_cold sample 7 | 19.3407 | % | schematic |
+| iq_untrimmed | ff_cold sample 8 | 20.4117 | % | schematic |
+| iq_untrimmed | ff_cold sample 9 | 34.2587 | % | schematic |
+| iq_untrimmed | ff_cold sample 10 | 36.1217 | % | schematic |
+| idle_current | tt | 19.3114 | mA | schematic |
+| startup | tt | 9.479 | us | schematic |
+| startup | ss_hot | 9.516 | us | schematic |
+| startup | ss_cold | 9.515 | us | schematic |
+| startup | ff_hot | 9.41 | us | schematic |
+| startup | ff_cold | 9.434 | us | schematic |
 | mu_stability | tt | 1.0246 |  | schematic |
 | mu_stability | ss_hot | 1.0231 |  | schematic |
-| mu_stability | ss_cold | 1.024 |  | schematic |
+| mu_stability | ss_cold | 1.0241 |  | schematic |
 | mu_stability | ff_hot | 1.0254 |  | schematic |
-| mu_stability | ff_cold | 1.0266 |  | schematic |
-| model_p1db | tt | 0.2729 | dB | schematic |
-| model_p1db | ss_hot | 0.366 | dB | schematic |
-| model_p1db | ss_cold | 0.2403 | dB | schematic |
-| model_p1db | ff_hot | 0.273 | dB | schematic |
-| model_p1db | ff_cold | 0.1183 | dB | schematic |
+| mu_stability | ff_cold | 1.0267 |  | schematic |
+| model_p1db | tt | 0.2165 | dB | schematic |
+| model_p1db | ss_hot | 0.2288 | dB | schematic |
+| model_p1db | ss_cold | 0.2633 | dB | schematic |
+| model_p1db | ff_hot | 0.1741 | dB | schematic |
+| model_p1db | ff_cold | 0.1204 | dB | schematic |
 | logic_bench | tt | 0.0 |  | configured |
 | logic_reset | tt | 0.0 |  | configured |
 | flow_violations | tt | 0.0 |  | configured |
 | flow_setup_slack | tt | 148.9706 | ns | configured |
 | flow_hold_slack | tt | 0.0762 | ns | configured |
-| hd2_p1db | tt | -24.9715 | dBc | schematic |
-| hd2_p1db | ss_hot | -17.2393 | dBc | schematic |
-| hd2_p1db | ss_cold | -25.3896 | dBc | schematic |
-| hd2_p1db | ff_hot | -22.4354 | dBc | schematic |
-| hd2_p1db | ff_cold | -25.1432 | dBc | schematic |
-| pae_p1db_tt | tt | 13.3829 | % | schematic |
-| driver_gate_drain | tt | 2.30648 | V | schematic |
-| driver_gate_drain | ss_hot | 2.34016 | V | schematic |
-| driver_gate_drain | ss_cold | 2.49862 | V | schematic |
-| driver_gate_drain | ff_hot | 2.60303 | V | schematic |
-| driver_gate_drain | ff_cold | 2.44079 | V | schematic |
-| driver_gate_source | tt | 2.50035 | V | schematic |
-| driver_gate_source | ss_hot | 2.58015 | V | schematic |
-| driver_gate_source | ss_cold | 2.62717 | V | schematic |
-| driver_gate_source | ff_hot | 2.37181 | V | schematic |
-| driver_gate_source | ff_cold | 2.40225 | V | schematic |
-| switch_gate_bulk | tt | 2.23495 | V | schematic |
-| switch_gate_bulk | ss_hot | 1.86755 | V | schematic |
-| switch_gate_bulk | ss_cold | 1.88787 | V | schematic |
-| switch_gate_bulk | ff_hot | 2.51341 | V | schematic |
-| switch_gate_bulk | ff_cold | 2.56025 | V | schematic |
-| cascode_drain_source | tt | 2.40584 | V | schematic |
-| cascode_drain_source | ss_hot | 2.00337 | V | schematic |
-| cascode_drain_source | ss_cold | 2.41431 | V | schematic |
-| cascode_drain_source | ff_hot | 2.30877 | V | schematic |
-| cascode_drain_source | ff_cold | 2.71144 | V | schematic |
-| segment_drain_gate | tt | 1.64523 | V | schematic |
-| segment_drain_gate | ss_hot | 1.23434 | V | schematic |
-| segment_drain_gate | ss_cold | 1.17142 | V | schematic |
-| segment_drain_gate | ff_hot | 2.11829 | V | schematic |
-| segment_drain_gate | ff_cold | 2.11125 | V | schematic |
-| driver_bus_swing | tt | 0.7387 | V | schematic |
-| driver_bus_swing | ss_hot | 0.6958 | V | schematic |
-| driver_bus_swing | ss_cold | 0.672 | V | schematic |
-| driver_bus_swing | ff_hot | 0.7996 | V | schematic |
-| driver_bus_swing | ff_cold | 0.7876 | V | schematic |
-| iq_held | tt | 0.077 | % | schematic |
-| iq_held | ss_hot | 1.78964 | % | schematic |
-| iq_held | ss_cold | 2.12809 | % | schematic |
-| iq_held | ff_hot | 2.06727 | % | schematic |
-| iq_held | ff_cold | 1.999 | % | schematic |
+| hd2_p1db | tt | -26.7335 | dBc | schematic |
+| hd2_p1db | ss_hot | -18.7566 | dBc | schematic |
+| hd2_p1db | ss_cold | -26.5976 | dBc | schematic |
+| hd2_p1db | ff_hot | -24.9339 | dBc | schematic |
+| hd2_p1db | ff_cold | -27.751 | dBc | schematic |
+| pae_p1db_tt | tt | 12.3863 | % | schematic |
+| driver_gate_drain | tt | 2.37552 | V | schematic |
+| driver_gate_drain | ss_hot | 2.34802 | V | schematic |
+| driver_gate_drain | ss_cold | 2.49303 | V | schematic |
+| driver_gate_drain | ff_hot | 2.67618 | V | schematic |
+| driver_gate_drain | ff_cold | 2.54559 | V | schematic |
+| driver_gate_source | tt | 2.52599 | V | schematic |
+| driver_gate_source | ss_hot | 2.61605 | V | schematic |
+| driver_gate_source | ss_cold | 2.64356 | V | schematic |
+| driver_gate_source | ff_hot | 2.41268 | V | schematic |
+| driver_gate_source | ff_cold | 2.41996 | V | schematic |
+| switch_gate_bulk | tt | 2.22912 | V | schematic |
+| switch_gate_bulk | ss_hot | 1.86124 | V | schematic |
+| switch_gate_bulk | ss_cold | 1.88972 | V | schematic |
+| switch_gate_bulk | ff_hot | 2.50309 | V | schematic |
+| switch_gate_bulk | ff_cold | 2.55479 | V | schematic |
+| cascode_drain_source | tt | 2.46076 | V | schematic |
+| cascode_drain_source | ss_hot | 2.04813 | V | schematic |
+| cascode_drain_source | ss_cold | 2.47564 | V | schematic |
+| cascode_drain_source | ff_hot | 2.35298 | V | schematic |
+| cascode_drain_source | ff_cold | 2.7759 | V | schematic |
+| segment_drain_gate | tt | 1.68149 | V | schematic |
+| segment_drain_gate | ss_hot | 1.26107 | V | schematic |
+| segment_drain_gate | ss_cold | 1.21364 | V | schematic |
+| segment_drain_gate | ff_hot | 2.14301 | V | schematic |
+| segment_drain_gate | ff_cold | 2.15768 | V | schematic |
+| driver_bus_swing | tt | 0.7886 | V | schematic |
+| driver_bus_swing | ss_hot | 0.7343 | V | schematic |
+| driver_bus_swing | ss_cold | 0.7249 | V | schematic |
+| driver_bus_swing | ff_hot | 0.8445 | V | schematic |
+| driver_bus_swing | ff_cold | 0.8509 | V | schematic |
+| driver_gm_hold | tt | 1.4672 |  | schematic |
+| driver_gm_hold | ss_hot | 1.39342 |  | schematic |
+| driver_gm_hold | ss_cold | 1.37725 |  | schematic |
+| driver_gm_hold | ff_hot | 1.4827 |  | schematic |
+| driver_gm_hold | ff_cold | 1.48801 |  | schematic |
+| gain_four | tt | 5.6764 | dB | schematic |
+| gain_four | ss_hot | 2.84 | dB | schematic |
+| gain_four | ss_cold | 6.0144 | dB | schematic |
+| gain_four | ff_hot | 4.53 | dB | schematic |
+| gain_four | ff_cold | 7.5824 | dB | schematic |
+| iq_held | tt | 0.0838182 | % | schematic |
+| iq_held | ss_hot | 1.80836 | % | schematic |
+| iq_held | ss_cold | 2.10773 | % | schematic |
+| iq_held | ff_hot | 2.08355 | % | schematic |
+| iq_held | ff_cold | 1.95573 | % | schematic |
 | dac_monotonic | tt temp=-40 vdd=2.3 | 0.0 |  | schematic |
 | dac_monotonic | tt temp=105 vdd=2.3 | 0.0 |  | schematic |
 | dac_monotonic | ss_hot temp=-40 vdd=2.3 | 0.0 |  | schematic |
@@ -355,10 +365,31 @@ small-signal output, so S22 is far from matched as well. The table is written by
 bench's post in the CI run named above: S-parameters in 50 ohm at 2.45 GHz, read between the
 sweep's points by a cubic in log-frequency, with the code of the trim at 27 C held and the coil's
 own model. Z_in is the impedance at rf_in with rf_out on 50 ohm. S21 is the gain from a 50 ohm
-source's available power into the 50 ohm load, which carries the input's mismatch, and is the
-same quantity as the rf bench's small-signal gain, taken there at -25 dBm in a transient.
+source's available power into the 50 ohm load, which carries the input's mismatch. It is the same
+quantity as the rf bench's small-signal gain, taken there at -25 dBm in a transient, but reads
+0.27 to 0.29 dB above it at every corner; the cause was not found (engineering notes on failures).
 
 <!-- ports begin -->
+<!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->
+From the stability bench's post in run ci_03d7e38, with the code of the trim at 27 C held.
+
+| Corner | Segments | Z_in (ohm) | S11 (dB) | S21 (dB) | S22 (dB) |
+|---|---|---|---|---|---|
+| tt | 4 | 11.0 - j46.6 | -2.03 | 5.95 | -2.64 |
+| tt | 2 | 10.9 - j45.8 | -2.05 | 2.30 | -2.08 |
+| tt | 1 | 10.7 - j45.2 | -2.03 | -2.42 | -1.85 |
+| ss_hot | 4 | 10.8 - j46.6 | -1.98 | 3.13 | -2.43 |
+| ss_hot | 2 | 10.8 - j45.8 | -2.02 | -0.63 | -1.99 |
+| ss_hot | 1 | 10.7 - j45.2 | -2.03 | -5.36 | -1.80 |
+| ss_cold | 4 | 10.8 - j46.7 | -2.00 | 6.29 | -2.64 |
+| ss_cold | 2 | 10.9 - j45.8 | -2.04 | 2.74 | -2.06 |
+| ss_cold | 1 | 10.7 - j45.2 | -2.04 | -1.91 | -1.82 |
+| ff_hot | 4 | 11.0 - j46.8 | -2.02 | 4.80 | -2.66 |
+| ff_hot | 2 | 10.8 - j46.0 | -2.02 | 1.05 | -2.12 |
+| ff_hot | 1 | 10.6 - j45.5 | -2.00 | -3.74 | -1.89 |
+| ff_cold | 4 | 11.0 - j46.8 | -2.02 | 7.85 | -2.90 |
+| ff_cold | 2 | 10.8 - j45.9 | -2.03 | 4.26 | -2.18 |
+| ff_cold | 1 | 10.6 - j45.4 | -2.00 | -0.49 | -1.91 |
 <!-- ports end -->
 
 ## Typical curves
@@ -368,9 +399,14 @@ bench). Each setting is swept downwards in settled steps of drive, from about 2 
 compression to about 15 dB below it. The first step rises and takes 150 cycles. Six falls of 0.7 dB
 through compression take 60 cycles each and five falls of 2.5 dB below it take 100. These are the
 lengths after which falls of those sizes read within 0.05 dB of settled in the other benches. The
-drive is kept at or under 14 dBm, 1 dB over the maximum input power. Each step is reduced over its last 10 cycles, and its input is
-the available power measured from the source waveform. Output power is the fundamental at the 50
+drive is kept at or under 14 dBm, the maximum input power. Each step is reduced over its last 10
+cycles, and its input is the available power measured from the source waveform. Output power is the fundamental at the 50
 ohm load, and drain efficiency and PAE divide by the power of every supply (vdd, vdd_pa and vddd).
+
+The curves and the table below are those of the circuit before gain attempt 3 (commit a7b1abc,
+the constant-current driver with 117 ohm loads). Their record run on the circuit of commit 03d7e38
+had not ended when this datasheet was written, so they were not redrawn; the gain and P1dB of the
+present circuit at every corner stand under Results and Every corner.
 
 ![Gain and PAE against output power](jiaseg_curves.png)
 
@@ -435,23 +471,26 @@ stage is drawn. The coil is a lumped element and sits outside the drawn core.
 
 The record benches run longer than CI allows and are run by hand, one core each, at tt. Their run
 folders sit under RECORD, which was build/record of a work tree: curves at commit a7b1abc and
-iq_temp on the work tree of p1db attempt 9 before its commit 7245757, both the circuit of commit
-3009185. The values table is that of the clean-clone CI run of commit 3009185, copied to
-RECORD/ci_3009185/spec/values.csv.
+iq_temp on the work tree of p1db attempt 9 before its commit 7245757, the circuit before gain
+attempt 3; the bias of the stage and its quiescent current are the same in both. The values and
+ports tables are those of the clean-clone CI run of commit 03d7e38, its values table and stability
+posts copied to RECORD/ci_03d7e38/spec, written by the generator's values and ports blocks alone
+while the curves record run was still going.
 
 ```
 make install build layout extract
 make curves RECORD=build/record
 make iq-temp RECORD=build/record
 make datasheet RECORD=build/record VALUES=CI_CLONE/build/signoff/jiaseg/spec/values.csv
+                               # ports from the same run's spec/stability/CORNER/post.log
 ```
 
 make curves and make iq-temp each call `signoff sim signoff/jiaseg.toml BENCH --corner tt --out
 RECORD/BENCH -j 1` (make rf-record does the same for the rf bench, and exits non-zero because rows
 of the specification miss at tt). make datasheet reads RECORD/curves, RECORD/iq_temp and the
-values table that VALUES names (by default that of RECORD/rf), redraws both plots and rewrites the
-three generated tables. It stops with an error, and writes nothing, when a table is missing or
-cannot be read.
+values table that VALUES names (by default that of RECORD/rf) with the stability posts of the same
+run, redraws both plots and rewrites the four generated tables (values, ports, curves, iq_temp).
+It stops with an error, and writes nothing, when a table is missing or cannot be read.
 
 The record runs took 2455 s (curves, beside seven other simulations) and 91 s (iq_temp), each on one
 core.

@@ -439,3 +439,14 @@ signoff failed it. The post already counted a main reference that never starts a
 the whole run; it now does the same when vdrv ends below 0.3 V (it runs at 0.72 to 0.87 V). The
 same CI run lost the rf bench at ff_cold to its 30 minute time-out on a machine running seven
 other simulations beside it; the rf bench now has 45 minutes.
+
+## Two small-signal gains that should agree differ by 0.28 dB
+
+The stability bench's |S21| at 2.45 GHz with four segments reads 0.27 to 0.29 dB above the rf
+bench's small-signal gain at -25 dBm at every corner (5.95 against 5.68 dB at tt, 3.13 against 2.84
+dB at ss_hot; clean-clone CI run of commit f1cfbd8). Both hold the trimmed code at the corner and
+drive rf_in from 50 ohm into 50 ohm. The difference is the same at every corner and did not move in
+the rf reference run (gear, reltol 1e-4, falls of 400 cycles), so it is not the integration; where
+the two benches part (the operating point of the S-parameter run against the settled transient,
+or the post's reading of the source's available power) was not found in this session. The gain
+row reads the rf bench's figure, the lower one.
