@@ -508,9 +508,11 @@ findings 23 to 27 in their order, and row 42 its minor findings.
        paths carry 25 to 30 mA at full drive, at about 0.08 dB of P1dB per ohm.
      - serious
      - The driver's schematic carries estimated wiring, 0.3 ohm in vdd, 0.2 ohm from the drains to
-       the coupling cap and 0.2 ohm in vss, with aluminium's temperature coefficient, and its loads
-       are 8.75 um long so that the pull-up with its wiring stays 29.8 ohm. It cost 0.06 dB at
-       ss_hot (13.19 to 13.13 dBm with the 240 um common-source devices, hand runs).
+       the coupling cap and 0.2 ohm in vss, with aluminium's temperature coefficient, which cost
+       0.06 dB at ss_hot (13.19 to 13.13 dBm with the 240 um common-source devices, hand runs).
+       Its loads were 8.75 um long so that the pull-up with its wiring stayed 29.8 ohm; since gain
+       attempt 3 they are 7.25 um, 24.9 ohm with the wiring, and P1dB at ss_hot reads 13.43 dBm
+       with them in the CI run of commit 03d7e38.
      - rf bench at ss_hot, row p1db
    * - 42
      - Minor: documents that no run supported (the sweep's falls, the datasheet's every-corner

@@ -450,3 +450,13 @@ the rf reference run (gear, reltol 1e-4, falls of 400 cycles), so it is not the 
 the two benches part (the operating point of the S-parameter run against the settled transient,
 or the post's reading of the source's available power) was not found in this session. The gain
 row reads the rf bench's figure, the lower one.
+
+## Full drive in standby stopped the transient at ss_hot
+
+On branch standby, not in CI yet: the standby bench's source at the maximum input power in
+standby stopped ngspice with a time step too small on the vddd branch at ss_hot (and at ff_hot in
+a transient of its own from the standby operating point), with trapezoidal and gear integration
+and with 1e12 ohm shunts at every node. The cause was not found. The bench now drives the source
+in standby at tt only, where the datasheet states the output, and runs the same transient with the
+source at zero at the other corners, so the standby current and wake-up rows have a figure at
+every corner (hand runs on that branch).
