@@ -47,7 +47,7 @@ edrain sdx 0 xdrv.dout 0 1
 vdmeas sdx sdrain 0
 xslice sdrain sgate 0 0 sg13_hv_nmos w=240u l=0.45u ng=40
 vload lplus 0 1
-xload lplus 0 0 rppd w=20u l=7.25u
+xload lplus 0 0 rppd w=20u l=8u
 
 .control
 op

@@ -19,9 +19,9 @@ rload rf_out 0 50
 .include $SIGNOFF_DIR/bias.inc
 
 * GATE DRIVE
-* The driver's output: its four loads in parallel with their wiring, 24.9 ohm, and the 16 pF
+* The driver's output: its four loads in parallel with their wiring, 27.4 ohm, and the 16 pF
 * coupling cap.
-rsource drive coupling 24.9
+rsource drive coupling 27.4
 xcouple coupling gbus cap_cmim w=104u l=104u
 
 .control

@@ -33,8 +33,8 @@ xbias vg vg 0 0 sg13_hv_nmos w=90u l=0.45u ng=12
 xcbias vg 0 cap_cmim w=72u l=72u
 
 * GATE DRIVE
-* The driver's output: 25 ohm and the 16 pF coupling cap.
-rsource drive coupling 25
+* The driver's output: 27.4 ohm and the 16 pF coupling cap.
+rsource drive coupling 27.4
 xcouple coupling gbus cap_cmim w=104u l=104u
 
 * THRESHOLD DEVICE
@@ -61,7 +61,7 @@ echo "threshold_mv = $&threshold_mv"
 
 * FULL DRIVE
 * The macro's sweep: small signal, then down from past 1 dB of compression. Its levels are the
-* open-circuit peak in dBm of a 50 ohm source, here behind the driver's 25 ohm.
+* open-circuit peak in dBm of a 50 ohm source, here behind the driver's 27.4 ohm.
 set jump_cycles = 100
 set fall_cycles = 40
 source $root/benches/compression.ngs

@@ -527,3 +527,24 @@ findings 23 to 27 in their order, and row 42 its minor findings.
        runs (gain attempt 3). The rf bench's time stands in the README against its 6 minute
        budget, not met.
      - isolation bench, row driver_gate_source; README run times
+
+Crossings
+---------
+
+Faults found by runs at crossings of the specification's ranges that the locked corners leave out
+(doc/crossings.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - ss, 2.3 V, 105 C, bcs passives: P1dB 12.84 dBm, the driver's reference raising its current 36%.
+     - minor
+     - p1db attempt 10: lower driver gm, longer loads, two coupling squares a slice (13.18 dBm).
+     - crossings row p1db_ss_hot_bcs

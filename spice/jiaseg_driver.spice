@@ -4,25 +4,32 @@
 * Every slice stays on in every seg_sel setting. With two segments the bus capacitance halves,
 * so the full driver gives the two-segment chain about 4 dB more gain than switching half the
 * slices off, which measured a PAE ratio of 0.24 against 0.77 at tt (doc/attempts).
-xci0 rf_in gi0 cap_cmim w=30u l=30u                  ; 1.35 pF, about three times the slice gate
-xrg0 vdrv gi0 vss rppd w=0.5u l=10u                 ; 5 kohm, the gate settles in about 9 ns after a drive step
-xm0 dout gi0 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40   ; 20x the bias reference's diode, 1.1 to 2.7 mA idle over the corners
-xrl0 vdl dout vss rppd w=20u l=7.25u                 ; 98 ohm, four give 24.4 ohm and 24.9 ohm with the wiring: with the constant-gm bias the drain keeps the headroom for P1dB at ss_hot (gain attempt 3)
+* The input is a capacitive divider. Two 1.35 pF squares a slice, six times its gate, pass 0.4 dB
+* more of the source's swing to the gate than one, which lets the driver run at a lower gm for the
+* same chain gain (p1db attempt 10).
+xci0a rf_in gi0 cap_cmim w=30u l=30u                 ; 1.35 pF
+xci0b rf_in gi0 cap_cmim w=30u l=30u                 ; 1.35 pF
+xrg0 vdrv gi0 vss rppd w=0.5u l=10u                 ; 5 kohm, the gate settles in about 16 ns after a drive step
+xm0 dout gi0 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40   ; 20x the bias reference's diode, 1.0 to 2.3 mA idle over the corners
+xrl0 vdl dout vss rppd w=20u l=8u                    ; 107 ohm, four give 26.9 ohm and 27.4 ohm with the wiring, so gm times load holds at the lower gm
 
-xci1 rf_in gi1 cap_cmim w=30u l=30u
+xci1a rf_in gi1 cap_cmim w=30u l=30u
+xci1b rf_in gi1 cap_cmim w=30u l=30u
 xrg1 vdrv gi1 vss rppd w=0.5u l=10u
 xm1 dout gi1 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40
-xrl1 vdl dout vss rppd w=20u l=7.25u
+xrl1 vdl dout vss rppd w=20u l=8u
 
-xci2 rf_in gi2 cap_cmim w=30u l=30u
+xci2a rf_in gi2 cap_cmim w=30u l=30u
+xci2b rf_in gi2 cap_cmim w=30u l=30u
 xrg2 vdrv gi2 vss rppd w=0.5u l=10u
 xm2 dout gi2 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40
-xrl2 vdl dout vss rppd w=20u l=7.25u
+xrl2 vdl dout vss rppd w=20u l=8u
 
-xci3 rf_in gi3 cap_cmim w=30u l=30u
+xci3a rf_in gi3 cap_cmim w=30u l=30u
+xci3b rf_in gi3 cap_cmim w=30u l=30u
 xrg3 vdrv gi3 vss rppd w=0.5u l=10u
 xm3 dout gi3 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40
-xrl3 vdl dout vss rppd w=20u l=7.25u
+xrl3 vdl dout vss rppd w=20u l=8u
 
 * GATE CLAMPS
 * At full drive a slice's gate swings below ground while its drain rises to vdd, which sets the

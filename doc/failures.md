@@ -460,3 +460,14 @@ and with 1e12 ohm shunts at every node. The cause was not found. The bench now d
 in standby at tt only, where the datasheet states the output, and runs the same transient with the
 source at zero at the other corners, so the standby current and wake-up rows have a figure at
 every corner (hand runs on that branch).
+
+## P1dB missed at slow process with low-resistance passives
+
+At ss, 2.3 V and 105 C with every passive at bcs, a crossing that the locked corners leave out, the
+rf bench read P1dB 12.84 dBm against 13 dBm on commit d3cea70, while the locked ss_hot read 13.43.
+The earlier crossing runs had left the rf bench out. The cause is the driver's
+constant-transconductance reference, which follows the rppd corner. With the loads 18% lower it
+raised the slices' current 36% to hold the gain, and at that overdrive the slices expand less, so
+the chain compressed from lower drive. The fix is p1db attempt 10 (doc/attempts), a lower driver gm
+behind longer loads and a weaker injector, with the gain given back by two coupling squares a
+slice. The crossing's row p1db_ss_hot_bcs reads 13.18 dBm in a hand run.
