@@ -487,11 +487,12 @@ findings 23 to 27 in their order, and row 42 its minor findings.
      - serious
      - gain attempt 3 (doc/attempts): the driver's bias is a constant-transconductance reference of
        its own, a K = 4 loop over an rppd with its start-up and a supply injector, so that a slice's
-       gm times its rppd load spans 8% over the corners (49% before); the loads went to 98 ohm to
-       keep P1dB at ss_hot, which the higher gain had cost. The spread is 4.74 dB (2.84 dB at
-       ss_hot, 7.58 at ff_cold) against 7.05 dB before, in hand runs and in the CI run named in the
-       README; the aim of 4 dB is missed, since more gain at ss_hot costs P1dB there. The stage
-       keeps its held quiescent current.
+       gm times its rppd load spans 8% over the corners (49% before; 13% since p1db attempt 10,
+       1.39 to 1.57); the loads went to 98 ohm to keep P1dB at ss_hot, which the higher gain had
+       cost, and to 107 ohm in p1db attempt 10. The spread was 4.74 dB (2.84 dB at
+       ss_hot, 7.58 at ff_cold) against 7.05 dB before; p1db attempt 10 widened it to 5.22 dB (8.07
+       at ff_cold, CI run named in the README). The aim of 4 dB is missed, since more gain at ss_hot
+       costs P1dB there. The stage keeps its held quiescent current.
      - rf bench, row gain_four (at least 2.5 dB) at every corner; driver_bias bench, row
        driver_gm_hold; startup bench with the planted fault driver_reference_kick_grounded
    * - 40
@@ -510,9 +511,9 @@ findings 23 to 27 in their order, and row 42 its minor findings.
      - The driver's schematic carries estimated wiring, 0.3 ohm in vdd, 0.2 ohm from the drains to
        the coupling cap and 0.2 ohm in vss, with aluminium's temperature coefficient, which cost
        0.06 dB at ss_hot (13.19 to 13.13 dBm with the 240 um common-source devices, hand runs).
-       Its loads were 8.75 um long so that the pull-up with its wiring stayed 29.8 ohm; since gain
-       attempt 3 they are 7.25 um, 24.9 ohm with the wiring, and P1dB at ss_hot reads 13.43 dBm
-       with them in the CI run of commit 03d7e38.
+       Its loads were 8.75 um long so that the pull-up with its wiring stayed 29.8 ohm; since p1db
+       attempt 10 they are 8 um, 27.4 ohm with the wiring, and P1dB at ss_hot reads 13.42 dBm with
+       them in the CI run of commit a516d2e.
      - rf bench at ss_hot, row p1db
    * - 42
      - Minor: documents that no run supported (the sweep's falls, the datasheet's every-corner
@@ -548,3 +549,9 @@ Faults found by runs at crossings of the specification's ranges that the locked 
      - minor
      - p1db attempt 10: lower driver gm, longer loads, two coupling squares a slice (13.18 dBm).
      - crossings row p1db_ss_hot_bcs
+   * - 44
+     - A 14 dBm input stepped within a few cycles overstresses the driver slice's gate-drain. The
+       crossings claimed unrun rf rows.
+     - minor
+     - The datasheet asks for a ramp to the maximum input power. doc/crossings.md states what ran.
+     - datasheet, doc/crossings.md

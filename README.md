@@ -21,62 +21,65 @@ temperature and supply range.
 
 ## Results
 
-The table gives the figures of the clean-clone `bash .ci/run` of commit 03d7e38 with an empty HOME
+The table gives the figures of the clean-clone `bash .ci/run` of commit a516d2e with an empty HOME
 and shared/ beside it (the lock check passed), read from its run folders, at every corner of the
 specification and with ten mismatch samples where a row asks for them. Its macro configuration
 ended SIGNOFF OPEN, every failure in signoff/pending, and caught all four planted faults; the
 stage's configuration, run beside it, ended SIGNOFF OPEN (the 'tool:' LVS row), and the run exited
-0 in 3601 s. Every bench that
-holds the power stage simulated its extraction (layout/extract.py); the driver, bias, comparator,
-level shifters and match are schematics with junction areas and estimated wire loads, the driver's
-with estimated series resistance in its vdd, drain and vss paths. The power stage is that of p1db
-attempt 9 and the driver's bias that of gain attempt 3 (doc/attempts): a constant-transconductance
-reference for the driver and loads of 98 ohm.
+0 in 4522 s. Every bench that holds the power stage simulated its extraction (layout/extract.py);
+the driver, bias, comparator, level shifters and match are schematics with junction areas and
+estimated wire loads, the driver's with estimated series resistance in its vdd, drain and vss
+paths. The power stage is that of p1db attempt 9, and the driver is that of p1db attempt 10
+(doc/attempts): a constant-transconductance reference of its own, loads of 107 ohm and two coupling
+squares a slice.
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 16.47 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 13.43 | dBm | ss_hot | extracted stage | met by 0.43 dB (16.23 at ss_cold, 16.22 at ff_hot, 18.32 at ff_cold) |
-| de_p1db | at least 28 | 13.57 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.32 at ff_cold, 18.79 at tt) |
-| pae_backoff_ratio | at least 1.4 | -0.48 | | ss_hot | extracted stage | missed, out of reach in the lock (0.48 at tt, best 0.67 at ff_cold) |
-| off_gate_margin | at least 100 | 370.2 | mV | ff_hot | extracted stage | met |
-| iq_trimmed | at most 10 | 4.84 | % | ff_cold sample 5 | extracted stage | met |
-| idle_current | at most 20 | 19.31 | mA | tt | extracted stage | met |
-| startup | at most 20 | 9.52 | us | ss_hot | extracted stage | met |
+| function_tt | at least 13 | 16.38 | dBm | tt | extracted stage | met |
+| p1db | at least 13 | 13.42 | dBm | ss_hot | extracted stage | met by 0.42 dB (16.14 at ss_cold, 16.18 at ff_hot, 18.24 at ff_cold) |
+| de_p1db | at least 28 | 13.75 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.80 at ff_cold, 19.00 at tt) |
+| pae_backoff_ratio | at least 1.4 | -0.17 | | ss_hot | extracted stage | missed, out of reach in the lock (0.55 at tt, best 0.71 at ff_cold) |
+| off_gate_margin | at least 100 | 371.1 | mV | ff_hot | extracted stage | met |
+| iq_trimmed | at most 10 | 5.48 | % | ff_cold sample 3 | extracted stage | met |
+| idle_current | at most 20 | 18.45 | mA | tt | extracted stage | met |
+| startup | at most 20 | 9.52 | us | ss_cold | extracted stage | met |
 | mu_stability | at least 1 | 1.023 | | ss_hot, 10 GHz, one segment | extracted stage | met |
-| model_p1db | at most 0.7 | 0.26 | dB | ss_cold | model against extracted stage | met |
+| model_p1db | at most 0.7 | 0.36 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
 | flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
-| driver_gate_drain (own row) | at most 3.0 | 2.68 | V | ff_hot | extracted stage | met |
-| driver_gate_source (own row) | at most 3.0 | 2.64 | V | ss_cold | extracted stage | met |
-| switch_gate_bulk (own row) | at most 3.0 | 2.55 | V | ff_cold | extracted stage | met |
-| cascode_drain_source (own row) | at most 3.0 | 2.78 | V | ff_cold | extracted stage | met |
-| segment_drain_gate (own row) | at most 3.0 | 2.16 | V | ff_cold | extracted stage | met |
-| driver_bus_swing (own row) | at least 0.65 | 0.725 | V | ss_cold | extracted stage, held code | met (0.734 at ss_hot, 0.789 at tt) |
-| driver_gm_hold (own row) | 1.32 to 1.61 | 1.377 to 1.488 | | ss_cold, ff_cold | schematic (bias and driver) | met |
+| driver_gate_drain (own row) | at most 3.0 | 2.61 | V | ss_cold | extracted stage | met |
+| driver_gate_source (own row) | at most 3.0 | 2.75 | V | ss_cold | extracted stage | met |
+| switch_gate_bulk (own row) | at most 3.0 | 2.57 | V | ff_cold | extracted stage | met |
+| cascode_drain_source (own row) | at most 3.0 | 2.71 | V | ff_cold | extracted stage | met |
+| segment_drain_gate (own row) | at most 3.0 | 2.11 | V | ff_cold | extracted stage | met |
+| driver_bus_swing (own row) | at least 0.65 | 0.683 | V | ss_cold | extracted stage, held code | met (0.706 at ss_hot, 0.752 at tt) |
+| driver_gm_hold (own row) | 1.32 to 1.61 | 1.393 to 1.574 | | ss_hot, ff_cold | schematic (bias and driver) | met |
 | gain_four (own row) | at least 2.5 | 2.84 | dB | ss_hot | extracted stage | met |
-| iq_held (own row) | at most 10 | 2.11 | % | ss_cold | extracted stage | met |
+| iq_held (own row) | at most 10 | 2.08 | % | ss_cold | extracted stage | met |
 
 The held-code rows and the trim: every bench that trims at 27 C printed trim_temp_c = 27, and the
 nominal codes were 120 at tt, 168 at both ss_hot and ss_cold, and 76 at both ff_hot and ff_cold.
-The trim bench's codes over corners and samples ran from 63 to 188. Four-segment small-signal gain:
-5.68 dB at tt, 2.84 dB at ss_hot, 6.01 dB at ss_cold, 4.53 dB at ff_hot and 7.58 dB at ff_cold, a
-spread of 4.74 dB over the corners against 7.05 dB with the constant-current driver (CI run of
-3009185) and against the aim of 4 dB, which is missed: what is left is the stage's own loss of gm
-at its held current, and a driver that made it up at ss_hot would cost P1dB there (gain attempt 3).
-The four-segment 1 dB compression drive was 11.79 dBm at tt, 11.59 at ss_hot, 11.22 at ss_cold,
-12.69 at ff_hot and 11.74 at ff_cold, all under the maximum input power of 14 dBm. The startup
-bench's start-up node settled at up to 0.174 V, at least 8.7 mV above the degeneration node. The
-crossings in doc/crossings.md were run with the 40 ohm driver and the 240 um stage, on commit
-7feb1de and with the held-code bench of commit beeefa3, and were not rerun.
+The trim bench's codes over corners and samples ran from 60 to 186. Four-segment small-signal gain:
+5.85 dB at tt, 2.84 dB at ss_hot, 6.21 dB at ss_cold, 4.71 dB at ff_hot and 8.07 dB at ff_cold, a
+spread of 5.22 dB over the corners against 4.74 dB in the CI run of commit 03d7e38 and against the
+aim of 4 dB, which is missed. The weaker injector of p1db attempt 10 raised the cold corners' gain
+most, and what is left besides is the stage's own loss of gm at its held current; a driver that
+made it up at ss_hot would cost P1dB there (gain attempt 3). The four-segment 1 dB compression
+drive was 11.53 dBm at tt, 11.57 at ss_hot, 10.93 at ss_cold, 12.48 at ff_hot and 11.18 at
+ff_cold, all under the maximum input power of 14 dBm. The startup bench's start-up node settled at
+up to 0.174 V, at least 8.7 mV above the degeneration node.
 
-The ports at 2.45 GHz with four segments (stability bench, same run): a 50 ohm source sees 11.0 -
-j46.6 ohm at tt and 10.8 - j46.6 to 11.0 - j46.8 ohm over the corners, |S11| of -2.0 dB, and
-|S22| reads -2.4 to -2.9 dB; every setting and corner stands in the datasheet. The stability
-bench's |S21| reads 0.27 to 0.29 dB above the rf bench's small-signal gain at every corner (5.95
-against 5.68 dB at tt); the cause was not found in this session (doc/failures.md).
+The crossings in doc/crossings.md were run on commit a516d2e with the dac, trim, stability, startup
+and rf benches. P1dB at ss_hot_bcs (ss, 2.3 V, 105 C, bcs passives), the crossings' own row
+p1db_ss_hot_bcs, reads 13.18 dBm there, and 12.84 dBm on commit d3cea70 before p1db attempt 10.
+
+The ports at 2.45 GHz with four segments (stability bench, same run): a 50 ohm source sees 11.2 -
+j41.5 ohm at tt and 11.0 - j42.2 to 11.3 - j40.8 ohm over the corners, |S11| of -2.2 to -2.3 dB,
+and |S22| reads -2.4 to -2.9 dB; every setting and corner stands in the datasheet. The stability
+bench's |S21| reads 0.28 to 0.30 dB above the rf bench's small-signal gain at every corner (6.13
+against 5.85 dB at tt); the cause was not found (doc/failures.md).
 
 The reference run of the rf bench at ss_hot (`make rf-reference`: gear integration, reltol 1e-4,
 trtol 1, falls of 400 cycles; by hand on the circuit of commit 3009185, 7920 s of one core beside
@@ -89,7 +92,9 @@ at ss_cold, 16.34 at ff_hot and 17.14 at ff_cold, at bus amplitudes of 0.54 to 0
 step d0's least value is 0.50 V at ss_hot and 0.37 V at tt, and the drain's 0.76 and 0.53 V. The
 240 um stage read 11.27 dBm at ss_hot in the same bench.
 
-The earlier runs: the clean-clone run of commit 3009185, the same stage with the constant-current
+The earlier runs: the clean-clone run of commit 03d7e38, the driver of gain attempt 3 with 98 ohm
+loads, exited 0 in 3601 s with P1dB 13.43 dBm and gain 2.84 dB at ss_hot, 16.47 dBm and 5.68 dB at
+tt, idle current 19.31 mA; that of commit 3009185, the same stage with the constant-current
 driver and 117 ohm loads, exited 0 in 3332 s with P1dB 13.33 dBm and gain 2.13 dB at ss_hot, 16.24
 dBm and 5.97 dB at tt; that of commit 7245757 ended SIGNOFF FAIL on the planted fault
 driver_load_long at the row's earlier 0.6 V. The run of commit 0489d1f, with the 240 um stage,
@@ -99,7 +104,8 @@ Hand runs beyond the CI run (gain attempt 3 and its records): the standby mode, 
 pa_en, its bench and rows and a planted fault, is built and run at every corner on branch standby,
 and first cuts of the drawn driver and comparator (DRC clean, matched, extracted) stand on
 branches driver-layout-first-cut and comparator-layout-first-cut; none of the three is in this
-CI run, and signoff/pending lists them.
+CI run, and signoff/pending lists them. The driver's first cut predates p1db attempt 10: it has one
+coupling square a slice and the 98 ohm loads.
 
 The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png). In the
 same CI run, `signoff run signoff/jiaseg_power_stage.toml` found no DRC error and caught the planted
@@ -132,7 +138,7 @@ reason and best figure. The datasheet is doc/datasheet.md.
 
 | Block | File | Contents |
 |---|---|---|
-| Driver | spice/jiaseg_driver.spice | four class-AB slices of 240 um with rppd loads (24.9 ohm together with the estimated wiring), always on, per-slice input coupling, a threshold-tracking clamp on each slice gate, 16 pF output coupling |
+| Driver | spice/jiaseg_driver.spice | four class-AB slices of 240 um with rppd loads (27.4 ohm together with the estimated wiring), always on, two 1.35 pF input coupling squares per slice, a threshold-tracking clamp on each slice gate, 16 pF output coupling |
 | Power stage | spice/jiaseg_power_stage.spice | four segments of a 300 um common-source device and a 360 um cascode, series switch in an isolated p-well whose wells follow the RF, shunt switch, 1/16 sense replica, Rb, cascode-gate decoupling |
 | Bias | spice/jiaseg_bias.spice | beta multiplier over rppd and rsil in series (flat over temperature) with start-up, monotonic current-steering 8-bit DAC, diode replica at 3/40 of the stage's current, a constant-transconductance reference for the driver with its own start-up, two rsil sense resistors |
 | Comparator | spice/jiaseg_comparator.spice | clocked StrongARM, NOR latch, enable, output on vddd |
@@ -207,10 +213,10 @@ reduces the waveforms.
 | trimsplit | the trim error taken apart at held codes (doc/trim_budget.md) | iq_cross_error_pct and its parts |
 | stability | trim at 27 C; S-parameters from 0.1 to 10 GHz with four, two and one segments and in trim mode, each with the coil's model and the former series model | mu_min, the lesser of the two models, with its frequency and setting; at 2.45 GHz with the coil's model, read between the sweep's points by a cubic in log-frequency, in each setting: zin_re_ohm, zin_im_ohm, s11_db, s21_db, s22_db |
 | startup | 100 us ramp of every supply at code 128 with the tester clock low, counted from 90% of every supply | settle_us; start_v and start_over_degeneration_mv, the start-up node after settling |
-| stage | the drawn power stage alone, extracted, its bus driven through the driver's 25 ohm and 16 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
+| stage | the drawn power stage alone, extracted, its bus driven through the driver's 27.4 ohm and 16 pF, its drain loaded by the match and 50 ohm; the same sweep, then one and two segments at full drive (signoff/jiaseg_power_stage.toml) | off_gate_margin_mv |
 | logic | self-checking testbench and reset check in Icarus Verilog | failures, unknown_outputs |
 | flow | the trim logic through the stock OpenROAD flow (flow/run.sh) at the slow and fast library corners with a 5% derate; the same testbench on the final netlist with the kit's cell models | violations, setup_slack_ns, hold_slack_ns, gate_level_failures |
-| model | trim at 27 C and the four-segment sweep of the macro with the held code; the driver loaded by the four-segment stage, and the stage and match behind the driver's 24.9 ohm and 16 pF, both biased by the bias block at that code and run beside the macro's sweep once its trim has written the code; the fit of the Verilog-A envelope model; the compiled model over input amplitude | model_p1db_dbm, transistor_p1db_dbm, p1db_error_db, fit_error_db, held_code |
+| model | trim at 27 C and the four-segment sweep of the macro with the held code; the driver loaded by the four-segment stage, and the stage and match behind the driver's 27.4 ohm and 16 pF, both biased by the bias block at that code and run beside the macro's sweep once its trim has written the code; the fit of the Verilog-A envelope model; the compiled model over input amplitude | model_p1db_dbm, transistor_p1db_dbm, p1db_error_db, fit_error_db, held_code |
 | stage_compression | record bench, by hand at ss_hot and tt (make stage-compression): the four-segment stage and match from an ideal gate-bus source at the DC level that gives 11 mA, rising amplitudes of 100 cycles | stage_gain_db, stage_p1db_dbm, and at that step the bus amplitude and the least drain and d0 voltages; every step's output, compression, least drain and d0 voltages and stage current |
 | rf_reference | record bench, by hand at ss_hot (make rf-reference): the rf bench with gear integration, reltol 1e-4, trtol 1 and falls of 400 cycles (reference_run=1 in benches/drive.inc), 7920 s of one core at ss_hot beside a CI run | as the rf bench |
 | settling | record bench, by hand at tt (make settling): the driver bench's chain at code 128 after a jump from -25 to 11 dBm and a fall to 10.5 dBm, held 1200 and 600 cycles | jump_settle_cycles, fall_settle_cycles (cycles until the output stays within 0.05 dB) and the settled outputs |
@@ -233,17 +239,16 @@ make stage-compression, make rf-reference, make curves, make iq-temp, make settl
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit 03d7e38 took 3601 s (60 minutes, exit 0) on 8 cores, with
-the curves record run on a ninth process at low priority beside it, against the 30 minute aim:
-2953 s for the macro's spec rows and 569 s for its four planted faults; the stage's configuration,
-beside it, had ended before. Read from the run folders' file times, the rf bench took 1161 to
-1602 s over the corners, the model bench 908 to 984 s (its macro run beside its two block runs),
-the isolation bench 512 to 850 s, the driver bench 263 to 313 s (it now trims at 27 C), the
-stability bench 82 to 107 s, the trim bench 94 s a run on average, the startup bench 27 to 36 s
-and the driver_bias bench about a second. The run before it, of commit f1cfbd8 with the same
-circuit, took 4526 s beside seven hand runs, lost the rf bench at ff_cold to its 30 minute
-time-out and failed a planted fault that gave no figure (doc/failures.md). Not met: the 30 minute
-aim for the whole run and the 6 minute budget for the rf, isolation and model benches.
+Run times: the clean-clone run of commit a516d2e took 4522 s (75 minutes, exit 0) on 8 cores,
+against the 30 minute aim, with the curves record run at the lowest priority and an rf run at the
+crossing ff_cold_wcs beside it (load average near 10): 3574 s for the macro's spec rows and 868 s
+for its four planted faults; the stage's configuration, beside it, had ended before. Read from the
+run folders' file times, the rf bench took 1408 to 1935 s over the corners, the model bench 1118 to
+1226 s (its macro run beside its two block runs), the isolation bench 720 to 931 s, the driver
+bench 292 to 378 s, the stability bench 121 to 131 s, the trim bench 119 s a run on average, the
+startup bench 36 to 46 s and the driver_bias bench about a second. The run of commit 03d7e38, with
+the curves record run alone beside it, took 3601 s (spec rows 2953 s, faults 569 s). Not met: the
+30 minute aim for the whole run and the 6 minute budget for the rf, isolation and model benches.
 
 The specification's rows are run in the order of its locked table, so the model bench starts only
 after the 51 trim runs (at about 1000 to 1060 s in the run of d69d43a), and its last run ends the spec rows. These changes

@@ -1,12 +1,14 @@
 # Crossings of the corners
 
 The locked corners pair slow process with low supply and fast process with high supply, with the
-passives' corner following the transistors'. The crossings below were run once by hand, outside
-CI, on the shortest bench of each block: `signoff sim signoff/crossings/jiaseg_crossings.toml dac trim
-stability startup --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0`, on commit 7feb1de (the
-flattened bias reference, the trim at 27 C in fact, the primed co-simulation). This configuration
-has no layout keys, so the power stage is its schematic with wire estimates here. Slow process at
--40 C and 2.3 V is the locked ss_cold and was not repeated.
+passives' corner following the transistors'. The crossings below were run once by hand, outside CI,
+on commit a516d2e (p1db attempt 10): `signoff sim signoff/crossings/jiaseg_crossings.toml BENCH
+--corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0` for the dac, trim, stability, startup and rf
+benches, each bench beside the others on 8 cores, and the rf bench at ff_cold_wcs again, beside a CI
+run, after it had passed the configuration's 20 minutes then (it now has 45). The configuration
+takes the power stage's layout keys, so every bench that holds the stage simulates its extraction,
+and it holds the row p1db_ss_hot_bcs, which the rf bench meets there. Slow process at -40 C and 2.3
+V is the locked ss_cold and was not repeated.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -17,36 +19,31 @@ has no layout keys, so the power stage is its schematic with wire estimates here
 | Figure (bench) | ff_hot_low | ss_hot_bcs | ff_cold_wcs | Limit |
 |---|---|---|---|---|
 | DAC falling steps at 2.3 V, -40 and 105 C (dac) | 0 | 0 | 0 | 0 |
-| Smallest bit-mirror source-drain voltage (dac) | 0.99 V | 0.84 V | 1.35 V | |
-| Trim code at the crossing (trim) | 78 | 77 | 180 | 0 to 255 |
-| Quiescent-current error after the trim (trim) | 0.22% | 0.07% | 0.09% | 10% |
-| No-signal supply current (trim) | 20.6 mA | 21.0 mA | 17.5 mA | 20 mA, at tt only |
-| Trim code at 27 C and 2.5 V (stability) | 80 | 78 | 177 | 0 to 255 |
-| Quiescent-current error with the 27 C code at the crossing (stability) | 0.91% | 0.51% | 1.10% | 10% (own row iq_held) |
-| Least mu, 0.1 to 10 GHz (stability) | 1.095 | 1.095 | 1.104 | 1 |
-| Frequency and setting of the least mu | 0.1 GHz, trim mode | 0.1 GHz, trim mode | 0.1 GHz, trim mode | |
-| Least mu, the lesser of the two coil models, 30 ohm driver with its clamps (stability, rerun) | 1.063 | 1.063 | 1.060 | 1 |
-| Frequency and setting of that least mu | 0.1 GHz, two segments | 0.1 GHz, two segments | 0.1 GHz, two segments | |
-| Start-up settling after 90% of the supplies (startup) | 9.52 us | 9.58 us | 9.44 us | 20 us |
+| Smallest bit-mirror source-drain voltage (dac) | 0.99 V | 0.85 V | 1.35 V | |
+| Trim code at the crossing (trim) | 75 | 74 | 174 | 0 to 255 |
+| Quiescent-current error after the trim (trim) | 0.21% | 0.36% | 0.03% | 10% |
+| No-signal supply current (trim) | 21.3 mA | 21.2 mA | 15.9 mA | 20 mA, at tt only |
+| Trim code at 27 C and 2.5 V (stability) | 76 | 76 | 171 | 0 to 255 |
+| Quiescent-current error with the 27 C code at the crossing (stability) | 0.37% | 0.81% | 1.06% | 10% (own row iq_held) |
+| Least mu, 0.1 to 10 GHz, the lesser of the two coil models (stability) | 1.025 | 1.026 | 1.023 | 1 |
+| Frequency and setting of the least mu | 10 GHz, one segment | 10 GHz, one segment | 10 GHz, one segment | |
+| Start-up settling after 90% of the supplies (startup) | 9.50 us | 9.55 us | 9.41 us | 20 us |
+| Four-segment small-signal gain (rf) | 3.87 dB | 2.93 dB | 7.18 dB | |
+| Four-segment P1dB (rf) | 14.14 dBm | 13.18 dBm | 18.08 dBm | 13 dBm |
+| Drive at P1dB (rf) | 11.26 dBm | 11.25 dBm | 11.90 dBm | at most 14 dBm |
 
-Every block works at the three crossings and no row of the specification misses there. Every trim
-printed logic_nodes_reached = 24, and every trim at 27 C printed trim_temp_c = 27. The resistor
-corner moves the codes by about a factor of two (ss_hot_bcs trims to 77 against 172 at the locked
-ss_hot with wcs passives), because I0 follows the degeneration resistance, and both ends stay well
-inside the range. The no-signal supply current passes 20 mA at 105 C with 2.3 V and bcs passives in
-both process corners, where the specification sets no limit. The rf bench was not run at the
-crossings.
+Every trim printed logic_nodes_reached = 24, and every trim at 27 C printed trim_temp_c = 27. The
+resistor corner moves the codes by about a factor of two (at 27 C and 2.5 V, ss_hot_bcs trims to
+76 against 168 at the locked ss_hot with wcs passives), because I0 follows the degeneration
+resistance, and both ends stay well inside the range. The no-signal supply current passes 20 mA at 105 C with 2.3 V and bcs
+passives in both process corners, where the specification sets no limit.
 
-The stability bench was run again at the three crossings after p1db attempt 7, on a work tree at
-commit a2142a3 with the present driver, and then with the clamps' bias of commit 467f038
-(`signoff sim signoff/crossings/jiaseg_crossings.toml stability --corner ... --samples 0`). It
-now judges the lesser mu of the coil's two models, which is why the least mu moved from trim mode
-to two segments. With the clamps' first bias (0.15 to 0.4 uA into vcl) the operating point of the
-one-segment setting failed at ff_hot_low ('Transient op failed, timestep too small'), so that
-setting's S-parameters were taken at no valid operating point; the 40 ohm driver and the 30 ohm
-driver without clamps converged there, both with mu 1.063. With 0.6 to 1.5 uA into vcl and a four
-times wider diode every setting converged at all three crossings, with the trim codes 80, 78 and
-177 and held-code errors 0.93%, 0.53% and 1.07% (doc/failures.md).
+On commit d3cea70, before p1db attempt 10, the rf bench read P1dB 12.84 dBm at ss_hot_bcs, under
+the specification's 13 dBm, and 14.06 dBm at ff_hot_low (doc/failures.md). The crossing's
+low-resistance passives had raised the driver's current 36% over ss_hot, where the slices expand
+less. The earlier runs of this table, on commit 7feb1de, had left the rf bench out. The crossing
+runs of the other benches on that commit, and those of the stability bench on commits a2142a3 and
+467f038 that moved the least mu to two segments, are in the history of this file.
 
 ## Held code at skewed process, split resistors and split supplies
 
@@ -69,8 +66,10 @@ operating point at -40 C and at 105 C. Each point prints the temperature read fr
 resistor and both supplies read at their nodes. At a corner with split supplies it then steps
 vdd_pa away from vdd, 50 mV at a time to 0.8 V, at both temperatures. The corners
 (signoff/crossings/jiaseg_crossings.toml) start at 27 C, keep typical capacitors and bipolars,
-and keep vddd with vdd as the locked corners do. This configuration has no layout keys, so the
-power stage is its schematic with wire estimates.
+and keep vddd with vdd as the locked corners do. The configuration had no layout keys when these
+rows were run, so the power stage was its schematic with wire estimates. They were not rerun after
+gain attempt 3 and p1db attempt 10, which changed the driver and its reference but neither the
+stage, its bias nor the DAC; the bench reads the stage's vdd_pa current with no signal.
 
 Each row is one run of `signoff sim signoff/crossings/jiaseg_crossings.toml iq_cross --corner NAME
 --samples 0 --out build/crossings_runs/NAME -j 1`, with NAME the row's corner, on commit a2ec776

@@ -27,11 +27,11 @@ code_in over the whole temperature and supply range.
 ## Features
 
 - 2.45 GHz, the output loaded for power into 50 ohm by a 4.7 nH coil (Q = 10) and a 15 pF series
-  capacitor. The input is not matched: a 50 ohm source sees about 11 - j47 ohm at tt, and the gain
+  capacitor. The input is not matched: a 50 ohm source sees about 11 - j42 ohm at tt, and the gain
   is taken from the source's available power, so it carries the input's mismatch (Ports at 2.45
   GHz, below, at every corner and setting).
-- Four-segment small-signal gain held between 2.84 and 7.58 dB over the corners by a driver biased
-  for constant transconductance (CI run of commit 03d7e38, gain attempt 3).
+- Four-segment small-signal gain held between 2.84 and 8.07 dB over the corners by a driver biased
+  for constant transconductance (CI run of commit a516d2e, gain attempt 3 and p1db attempt 10).
 - Four segments of a 300 um common-source device and a 360 um cascode, each with a series switch in
   an isolated p-well and a shunt switch, selected as one, two or four by seg_sel[1:0].
 - Quiescent current of the four segments trimmed to 11 mA by an 8-bit monotonic current-steering
@@ -88,14 +88,22 @@ in the same direction, which was not run together with a split. We therefore all
 
 ### Maximum input power
 
-The maximum input power is 14 dBm of available power from the 50 ohm source. It lies at or above
-the four-segment 1 dB compression drive of every corner, whose highest is 13.15 dBm at ff_hot (the
-rf bench's p1db_input_dbm in the CI run named under Results, p1db attempt 9). Every device-stress row is held at this drive with four,
-one and two segments, in settled steps, against the model card's 3.0 V (the isolation bench).
+The maximum input power is 14 dBm of available power from the 50 ohm source. It lies at or above the
+four-segment 1 dB compression drive of every corner, whose highest is 12.48 dBm at ff_hot (the rf
+bench's p1db_input_dbm in the CI run named under Results). Every device-stress row is held at this
+drive with four, one and two segments, in settled steps, against the model card's 3.0 V (the
+isolation bench).
+
+The stress rows are settled peaks. An input that steps to 14 dBm within a few cycles fails the
+card's 3.0 V on the driver slice's gate-drain at the fast corners, because the peak comes before
+the gate clamps have lifted the slice gate's mean. The input must therefore reach the maximum over
+a ramp. The ramp that keeps every device under 3.0 V was not measured. The isolation bench steps
+its drive within a cycle but reads each peak over the last 50 cycles of a step, so its rows do not
+hold the peak that follows the step.
 
 ## Results
 
-The table is the sign-off table of the CI run of commit 03d7e38 (`bash .ci/run` on a clean clone),
+The table is the sign-off table of the CI run of commit a516d2e (`bash .ci/run` on a clean clone),
 as the project README gives it under Results. It holds the worst figure over the five corners, with
 ten mismatch samples where a row asks for them. Every bench that holds the power stage simulated
 its extraction, and the other analog blocks their schematics with junction areas and estimated wire
@@ -106,36 +114,37 @@ the pending list of the specification, both out of reach in the lock with their 
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 16.47 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 13.43 | dBm | ss_hot | extracted stage | met by 0.43 dB (16.23 at ss_cold, 16.22 at ff_hot, 18.32 at ff_cold) |
-| de_p1db | at least 28 | 13.57 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.32 at ff_cold, 18.79 at tt) |
-| pae_backoff_ratio | at least 1.4 | -0.48 | | ss_hot | extracted stage | missed, out of reach in the lock (0.48 at tt, best 0.67 at ff_cold) |
-| off_gate_margin | at least 100 | 370.2 | mV | ff_hot | extracted stage | met |
-| iq_trimmed | at most 10 | 4.84 | % | ff_cold sample 5 | extracted stage | met |
-| idle_current | at most 20 | 19.31 | mA | tt | extracted stage | met |
-| startup | at most 20 | 9.52 | us | ss_hot | extracted stage | met |
+| function_tt | at least 13 | 16.38 | dBm | tt | extracted stage | met |
+| p1db | at least 13 | 13.42 | dBm | ss_hot | extracted stage | met by 0.42 dB (16.14 at ss_cold, 16.18 at ff_hot, 18.24 at ff_cold) |
+| de_p1db | at least 28 | 13.75 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.80 at ff_cold, 19.00 at tt) |
+| pae_backoff_ratio | at least 1.4 | -0.17 | | ss_hot | extracted stage | missed, out of reach in the lock (0.55 at tt, best 0.71 at ff_cold) |
+| off_gate_margin | at least 100 | 371.1 | mV | ff_hot | extracted stage | met |
+| iq_trimmed | at most 10 | 5.48 | % | ff_cold sample 3 | extracted stage | met |
+| idle_current | at most 20 | 18.45 | mA | tt | extracted stage | met |
+| startup | at most 20 | 9.52 | us | ss_cold | extracted stage | met |
 | mu_stability | at least 1 | 1.023 | | ss_hot, 10 GHz, one segment | extracted stage | met |
-| model_p1db | at most 0.7 | 0.26 | dB | ss_cold | model against extracted stage | met |
+| model_p1db | at most 0.7 | 0.36 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
 | flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
-| driver_gate_drain (own row) | at most 3.0 | 2.68 | V | ff_hot | extracted stage | met |
-| driver_gate_source (own row) | at most 3.0 | 2.64 | V | ss_cold | extracted stage | met |
-| switch_gate_bulk (own row) | at most 3.0 | 2.55 | V | ff_cold | extracted stage | met |
-| cascode_drain_source (own row) | at most 3.0 | 2.78 | V | ff_cold | extracted stage | met |
-| segment_drain_gate (own row) | at most 3.0 | 2.16 | V | ff_cold | extracted stage | met |
-| driver_bus_swing (own row) | at least 0.65 | 0.725 | V | ss_cold | extracted stage, held code | met (0.734 at ss_hot, 0.789 at tt) |
-| driver_gm_hold (own row) | 1.32 to 1.61 | 1.377 to 1.488 | | ss_cold, ff_cold | schematic (bias and driver) | met |
+| driver_gate_drain (own row) | at most 3.0 | 2.61 | V | ss_cold | extracted stage | met |
+| driver_gate_source (own row) | at most 3.0 | 2.75 | V | ss_cold | extracted stage | met |
+| switch_gate_bulk (own row) | at most 3.0 | 2.57 | V | ff_cold | extracted stage | met |
+| cascode_drain_source (own row) | at most 3.0 | 2.71 | V | ff_cold | extracted stage | met |
+| segment_drain_gate (own row) | at most 3.0 | 2.11 | V | ff_cold | extracted stage | met |
+| driver_bus_swing (own row) | at least 0.65 | 0.683 | V | ss_cold | extracted stage, held code | met (0.706 at ss_hot, 0.752 at tt) |
+| driver_gm_hold (own row) | 1.32 to 1.61 | 1.393 to 1.574 | | ss_hot, ff_cold | schematic (bias and driver) | met |
 | gain_four (own row) | at least 2.5 | 2.84 | dB | ss_hot | extracted stage | met |
-| iq_held (own row) | at most 10 | 2.11 | % | ss_cold | extracted stage | met |
+| iq_held (own row) | at most 10 | 2.08 | % | ss_cold | extracted stage | met |
 | dac_monotonic (own row) | at most 0 | 0 | | every corner, 2.3 V, -40 and 105 C | schematic (bias alone) | met |
 | flow_gate_level (own row) | at most 0 | 0 | | tt | routed netlist | met |
 
 The stress rows are held at the maximum input power of 14 dBm with four, one and two segments. The
-four-segment small-signal gain in the same run was 5.68 dB at tt, 2.84 dB at ss_hot, 6.01 dB at
-ss_cold, 4.53 dB at ff_hot and 7.58 dB at ff_cold, a spread of 4.74 dB (7.05 dB with the
-constant-current driver before gain attempt 3), against an aim of 4 dB that is not met.
+four-segment small-signal gain in the same run was 5.85 dB at tt, 2.84 dB at ss_hot, 6.21 dB at
+ss_cold, 4.71 dB at ff_hot and 8.07 dB at ff_cold, a spread of 5.22 dB (4.74 dB before p1db
+attempt 10, 7.05 dB with the constant-current driver before gain attempt 3), against an aim of 4
+dB that is not met.
 
 ### Every corner
 
@@ -359,7 +368,7 @@ From the values table of run ci_03d7e38.
 The input is not matched. Without a coil at rf_in the four driver gates, about 2 pF with their
 coupling caps and clamps, cannot be matched to 50 ohm, and a shunt resistor would trade the
 mismatch for the same loss. A 50 ohm source therefore sees the input impedance below; at tt |S11|
-of about -2.1 dB returns 79% of the incident wave's amplitude, 62% of its power. The coil and the
+of about -2.3 dB returns 77% of the incident wave's amplitude, 59% of its power. The coil and the
 series cap present the drain with a load for output power, not a conjugate match of its
 small-signal output, so S22 is far from matched as well. The table is written by the generator from the stability
 bench's post in the CI run named above: S-parameters in 50 ohm at 2.45 GHz, read between the
@@ -367,7 +376,7 @@ sweep's points by a cubic in log-frequency, with the code of the trim at 27 C he
 own model. Z_in is the impedance at rf_in with rf_out on 50 ohm. S21 is the gain from a 50 ohm
 source's available power into the 50 ohm load, which carries the input's mismatch. It is the same
 quantity as the rf bench's small-signal gain, taken there at -25 dBm in a transient, but reads
-0.27 to 0.29 dB above it at every corner; the cause was not found (engineering notes on failures).
+0.28 to 0.30 dB above it at every corner; the cause was not found (engineering notes on failures).
 
 <!-- ports begin -->
 <!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->

@@ -471,3 +471,20 @@ raised the slices' current 36% to hold the gain, and at that overdrive the slice
 the chain compressed from lower drive. The fix is p1db attempt 10 (doc/attempts), a lower driver gm
 behind longer loads and a weaker injector, with the gain given back by two coupling squares a
 slice. The crossing's row p1db_ss_hot_bcs reads 13.18 dBm in a hand run.
+
+## The maximum input power held only for a settled input
+
+The datasheet rated 14 dBm of input and held every stress row there, in settled steps, with no
+word on how fast the input may arrive. The isolation bench steps its drive within a cycle but reads
+its peaks over the last 50 cycles of each step. An input that steps to 14 dBm within a few cycles
+takes the driver slice's gate-drain past the card's 3.0 V at the fast corners, because the peak
+comes before the gate clamps have lifted the slice gate's mean, and no bench reads that peak. The
+datasheet now says that the stress rows are settled peaks and that the input must reach the
+maximum over a ramp, whose length was not measured.
+
+## The crossings claimed rows that were never run
+
+doc/crossings.md said that every block works at the three crossings and that no row of the
+specification misses there, while the rf bench had not run at any crossing. P1dB at ss_hot_bcs
+missed 13 dBm (the note on P1dB at slow process with low-resistance passives). The document now
+names each bench it ran, with the rf bench at all three crossings on commit a516d2e.

@@ -44,7 +44,7 @@ macro first and reads the code from its log.
   with the setting's segments on, the match and 50 ohm. The run gives the bus amplitude and phase
   against the source, and the vdd current.
 - Stage run (benches/model_stage.sp). The stage, match and 50 ohm are driven through the driver's
-  output impedance: 24.9 ohm, the four slice loads in parallel with their wiring, and the 16 pF
+  output impedance: 27.4 ohm, the four slice loads in parallel with their wiring, and the 16 pF
   coupling cap. The run gives the output amplitude and phase against the bus, and the vdd_pa
   current.
 
@@ -127,17 +127,16 @@ the rf bench's sweep.
 ![AM-AM, AM-PM and supply current of the model](model_curves.png)
 
 `make model-curves` runs the model bench at tt into build/model_curves, then the one- and
-two-segment block runs in the same folder with the same held code, fits all three settings and
-draws the model's curves (jiaseg/model_curves.py). The plot above was drawn from a copy of the
-model bench's run folder at tt (`signoff sim signoff/jiaseg.toml model --corner tt`, on a work tree
-at commit a2142a3 with the model bench of commit cd640f3, the 30 ohm driver of p1db attempt 7 with
-the clamps' first bias), `python -m jiaseg.model_curves RUN doc`; it held code 124 and printed:
+two-segment block runs in the same folder with the same held code, fits all three settings and draws
+the model's curves (jiaseg/model_curves.py). The plot above was drawn by `make model-curves` on a
+work tree at commit a516d2e with its circuit and benches, the driver of p1db attempt 10 (model P1dB
+16.10 dBm against 16.38 dBm from the macro, an error of 0.28 dB). It held code 120 and printed:
 
 | Segments | Gain (dB) | P1dB (dBm) | Phase change at P1dB (deg) | Idle current (mA) | Current at P1dB (mA) |
 |---|---|---|---|---|---|
-| 1 | -2.25 | 8.14 | 15.00 | 11.13 | 58.11 |
-| 2 | 2.59 | 12.44 | 10.53 | 14.13 | 68.21 |
-| 4 | 6.49 | 15.58 | 7.83 | 20.36 | 80.25 |
+| 1 | -2.21 | 9.40 | 15.10 | 11.12 | 65.31 |
+| 2 | 2.36 | 13.27 | 9.39 | 13.95 | 77.12 |
+| 4 | 5.77 | 16.10 | 8.77 | 19.72 | 91.21 |
 
 The gain is that at -25 dBm, and the currents are those of vdd and vdd_pa together, with the bias
 block's. Only the four-segment figures are compared with the macro.

@@ -70,8 +70,8 @@ dB of gain (rf bench at ss_hot, hand runs):
 | loads 7.25 um, clamp diode 120 um | 2.62 | 13.50 |
 | loads 6.5 um (88 ohm) | 2.51 | 13.60 |
 
-The kept point holds 0.43 dB of P1dB margin at ss_hot, more than the 0.3 dB that the issue before
-this one set, and leaves room for the driver's drawing. Shorter loads lower the pull-up's drop at
+The kept point holds 0.43 dB of P1dB margin at ss_hot, more than the 0.3 dB aimed at before, and
+leaves room for the driver's drawing. Shorter loads lower the pull-up's drop at
 full drive, so the driver's drain keeps the swing that the stage needs at 2.3 V; they take gain at
 every corner alike, so they do not widen the spread.
 

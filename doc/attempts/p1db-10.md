@@ -71,7 +71,7 @@ Runs of the driver_bias bench alone, on hand-edited copies, that were not taken 
   start the loop without its kick.
 
 Kept design at the other benches, hand runs on the same work tree: least mu 1.0231 at ss_hot and
-1.0246 at tt (10 GHz, two segments), and 11.0 - j42 ohm at the input at tt (11.0 - j47 before);
+1.0246 at tt (10 GHz, one segment), and 11.2 - j41.5 ohm at the input at tt (11.0 - j46.6 before);
 the driver bench's bus swing at 14 dBm 0.683 V at ss_cold, 0.706 V at ss_hot and 0.752 V at tt
 (at least 0.65 V); the isolation bench's stress peaks at 14 dBm 2.75 V driver gate-source at
 ss_cold, 2.61 V driver gate-drain at ff_hot and ss_cold, 2.71 V cascode drain-source at ff_cold and
