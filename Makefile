@@ -162,7 +162,7 @@ settling: install build layout extract
 rf-record: install build layout extract
 	signoff sim signoff/jiaseg.toml rf --corner tt --out $(RECORD)/rf -j 1
 
-# The rf bench at ss_hot with gear integration, reltol 1e-4, trtol 1 and falls of 400 cycles,
+# The rf bench at ss_hot with reltol 1e-4, trtol 1, half the time steps and falls of 400 cycles,
 # against which the CI figure's own error is read (benches/drive.inc).
 rf-reference: install build layout extract
 	signoff sim signoff/jiaseg.toml rf_reference --corner ss_hot --at reference_run=1 --out $(RECORD)/rf_reference -j 1

@@ -26,6 +26,15 @@ option temp=27
 source $root/benches/trim_hold.ngs
 option temp=$corner_temp
 
+* RF INTEGRATION
+* Here in the deck's own control section, because ngspice ignores an option in a sourced script
+* (benches/drive.ngs gives the choice and the step limits).
+if reference_steps eq 1
+  option method=trap reltol=1e-4
+else
+  option method=trap reltol=3e-4
+end
+
 set period = 408.1632653e-12
 
 * SETTINGS
@@ -39,16 +48,19 @@ foreach segments_count 4 2 1
   if segments_on eq 4
     set setting = four
     set wave_file = curves_four.txt
+    set small_file = curves_four_small.txt
     set linear_top = 18
   end
   if segments_on eq 2
     set setting = two
     set wave_file = curves_two.txt
+    set small_file = curves_two_small.txt
     set linear_top = 15
   end
   if segments_on eq 1
     set setting = one
     set wave_file = curves_one.txt
+    set small_file = curves_one_small.txt
     set linear_top = 11
   end
   foreach link 9 10 11
@@ -69,9 +81,9 @@ foreach segments_count 4 2 1
 * 20 settling cycles from the start, then 49 cycles at -25 dBm, as in the rf bench.
   let step_peak = sqrt(400 * 10^((-25 - 30) / 10))
   let step_cycles = 69
+  set fine_cycles = 49
   source $root/benches/drive.ngs
-  let window_start = $drive_time - 49 * $period
-  meas tran small_output rms v(rf_out) from=$&window_start to=$drive_time
+  let small_output = $small_rms
   let small_gain = 10 * log10(small_output^2 / 50) + 30 + 25
   set small_end = $drive_time
 
@@ -126,6 +138,9 @@ foreach segments_count 4 2 1
 
   let psupply = -(v(vdd) * i(vdd) + v(vdd_pa) * i(vpa) + v(vddd) * i(vddd))
   wrdata $wave_file v(rf_out) psupply v(drive)
+  setplot $fine_plot
+  let psupply = -(v(vdd) * i(vdd) + v(vdd_pa) * i(vpa) + v(vddd) * i(vddd))
+  wrdata $small_file v(rf_out) psupply v(drive)
   echo "$setting 0 $small_end $sweep_start $drive_time" >> curves_marks.txt
 end
 .endc

@@ -7,8 +7,9 @@
 .csparam max_input_dbm=14
 
 * REFERENCE RUN
-* 1 runs the RF steps with gear integration, reltol 1e-4 and trtol 1 (signoff sim ... --at
-* reference_run=1), for a record of the benches' own integration error.
+* 1 runs the RF steps at reltol 1e-4 and trtol 1, with steps of up to 2.5 ps in the small-signal
+* step and 7.5 ps after it, half the usual (signoff sim ... --at reference_run=1), for a record of
+* the benches' own integration error.
 .param reference_run=0
 .csparam reference_steps={reference_run}
 

@@ -32,6 +32,15 @@ source $root/benches/trim_hold.ngs
 set held_code = "$&code"
 option temp=$corner_temp
 
+* RF INTEGRATION
+* Here in the deck's own control section, because ngspice ignores an option in a sourced script
+* (benches/drive.ngs gives the choice and the step limits).
+if reference_steps eq 1
+  option method=trap reltol=1e-4
+else
+  option method=trap reltol=3e-4
+end
+
 * STEPS
 * 40 cycles at -25 dBm, then 150 at the maximum input power, the model bench's first two steps.
 set period = 408.1632653e-12
@@ -41,6 +50,7 @@ set drive_time = 0
 set drive_cycles = 0
 let step_peak = sqrt(400 * 10^((-25 - 30) / 10))
 let step_cycles = 40
+set fine_cycles = 20
 source $root/benches/drive.ngs
 let step_peak = sqrt(400 * 10^((max_input_dbm - 30) / 10))
 let step_cycles = 150
@@ -58,6 +68,12 @@ let idriver = -i(vdd)
 let vbus = v(xdut.gbus)
 let vdout = v(xdut.xdrv.dout)
 wrdata driver_steps.txt v(drive) vbus v(rf_out) vdout idriver
+* The small-signal step alone, from its run at fine steps (benches/drive.ngs).
+setplot $fine_plot
+let idriver = -i(vdd)
+let vbus = v(xdut.gbus)
+let vdout = v(xdut.xdrv.dout)
+wrdata driver_small.txt v(drive) vbus v(rf_out) vdout idriver
 quit 0
 .endc
 .end

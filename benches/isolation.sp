@@ -51,6 +51,15 @@ set threshold = "$&threshold"
 let threshold_mv = 1000 * threshold
 echo "threshold_mv = $&threshold_mv"
 
+* RF INTEGRATION
+* Here in the deck's own control section, because ngspice ignores an option in a sourced script
+* (benches/drive.ngs gives the choice and the step limits).
+if reference_steps eq 1
+  option method=trap reltol=1e-4
+else
+  option method=trap reltol=3e-4
+end
+
 * FULL DRIVE
 * One fixed drive for every corner, the datasheet's maximum input power (max_input_dbm, in
 * benches/drive.inc), which lies at or above the four-segment 1 dB compression drive of every
@@ -63,9 +72,9 @@ set drive_time = 0
 set drive_cycles = 0
 let step_peak = sqrt(400 * 10^((-25 - 30) / 10))
 let step_cycles = 69
+set fine_cycles = 49
 source $root/benches/drive.ngs
-let window_start = $drive_time - 49 * $period
-meas tran small_output rms v(rf_out) from=$&window_start to=$drive_time
+let small_output = $small_rms
 let small_gain = 10 * log10(small_output^2 / 50) + 30 + 25
 set small_gain = "$&small_gain"
 let full_drive = max_input_dbm

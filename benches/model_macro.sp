@@ -33,6 +33,15 @@ echo "trim_done_flag = $&done" >> held_code.txt
 echo "trim_fault_flag = $&fault" >> held_code.txt
 option temp=$corner_temp
 
+* RF INTEGRATION
+* Here in the deck's own control section, because ngspice ignores an option in a sourced script
+* (benches/drive.ngs gives the choice and the step limits).
+if reference_steps eq 1
+  option method=trap reltol=1e-4
+else
+  option method=trap reltol=3e-4
+end
+
 set jump_cycles = 150
 set fall_cycles = 120
 source $root/benches/compression.ngs
@@ -43,6 +52,9 @@ source $root/benches/temp_return.ngs
 * RESULTS
 let psupply = -(v(vdd) * i(vdd) + v(vdd_pa) * i(vpa) + v(vddd) * i(vddd))
 wrdata macro_sweep.txt v(rf_out) psupply v(drive)
+setplot $fine_plot
+let psupply = -(v(vdd) * i(vdd) + v(vdd_pa) * i(vpa) + v(vddd) * i(vddd))
+wrdata macro_small.txt v(rf_out) psupply v(drive)
 echo 0 $small_end $sweep_end > macro_marks.txt
 quit 0
 .endc

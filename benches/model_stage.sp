@@ -29,10 +29,21 @@ setcs root = "$ROOT"
 save v(drive) v(gbus) v(rf_out) i(vpa)
 * No step between 2 dBm and the small-signal one: the steps at -2 and -8 dBm took 300 cycles
 * and moved the model's P1dB error by at most 0.08 dB (hand runs at ss_hot and ff_cold).
+* RF INTEGRATION
+* Here in the deck's own control section, because ngspice ignores an option in a sourced script
+* (benches/drive.ngs gives the choice and the step limits).
+if reference_steps eq 1
+  option method=trap reltol=1e-4
+else
+  option method=trap reltol=3e-4
+end
 set levels = ( -30 14 10 8 7 6 5 4 2 )
 source $root/benches/model_steps.ngs
 let istage = -i(vpa)
 wrdata block_sweep.txt v(drive) v(gbus) v(rf_out) istage
+setplot $fine_plot
+let istage = -i(vpa)
+wrdata block_small.txt v(drive) v(gbus) v(rf_out) istage
 quit 0
 .endc
 .end

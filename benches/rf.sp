@@ -28,6 +28,25 @@ option temp=27
 source $root/benches/trim_hold.ngs
 option temp=$corner_temp
 
+* RF INTEGRATION
+* Here in the deck's own control section, because ngspice ignores an option in a sourced script
+* (benches/drive.ngs gives the choice and the step limits).
+if reference_steps eq 1
+  option method=trap reltol=1e-4
+else
+  option method=trap reltol=3e-4
+end
+
+* SMALL-SIGNAL GAIN BY AC
+* The same circuit and operating point, linearised: the transient's small-signal gain must agree
+* with it within 0.05 dB (row gain_agreement), a check on the RF steps' integration error.
+alter vrf0 acmag=1
+ac lin 1 2.45g 2.45g
+let ac_gain = 20 * log10(2 * mag(v(rf_out)))
+echo "ac_gain_db = $&ac_gain"
+echo "$&ac_gain" > rf_ac.txt
+alter vrf0 acmag=0
+
 * The reference run holds a 0.5 dB fall 400 cycles.
 set jump_cycles = 150
 set fall_cycles = 120
@@ -88,6 +107,10 @@ source $root/benches/backoff.ngs
 * RESULTS
 let psupply = -(v(vdd) * i(vdd) + v(vdd_pa) * i(vpa) + v(vddd) * i(vddd))
 wrdata rf_sweeps.txt v(rf_out) psupply v(drive)
+* The small-signal step alone, from its run at fine steps (benches/drive.ngs).
+setplot $fine_plot
+let psupply = -(v(vdd) * i(vdd) + v(vdd_pa) * i(vpa) + v(vddd) * i(vddd))
+wrdata rf_small.txt v(rf_out) psupply v(drive)
 echo 0 $small_end $sweep_end $four_backoff_end $drive_time > rf_marks.txt
 .endc
 .end

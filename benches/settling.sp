@@ -58,6 +58,15 @@ let run_vdd = v(vdd)
 echo "run_temp_c = $&run_temp"
 echo "run_vdd_v = $&run_vdd"
 
+* RF INTEGRATION
+* Here in the deck's own control section, because ngspice ignores an option in a sourced script
+* (benches/drive.ngs gives the choice and the step limits).
+if reference_steps eq 1
+  option method=trap reltol=1e-4
+else
+  option method=trap reltol=3e-4
+end
+
 * STEPS
 * A jump from small signal to about the rf sweep's first level, then one of its 0.5 dB falls,
 * each held far longer than the sweep holds them.

@@ -59,6 +59,15 @@ set threshold = "$&threshold"
 let threshold_mv = 1000 * threshold
 echo "threshold_mv = $&threshold_mv"
 
+* RF INTEGRATION
+* Here in the deck's own control section, because ngspice ignores an option in a sourced script
+* (benches/drive.ngs gives the choice and the step limits).
+if reference_steps eq 1
+  option method=trap reltol=1e-4
+else
+  option method=trap reltol=3e-4
+end
+
 * FULL DRIVE
 * The macro's sweep: small signal, then down from past 1 dB of compression. Its levels are the
 * open-circuit peak in dBm of a 50 ohm source, here behind the driver's 27.4 ohm.

@@ -51,6 +51,17 @@ set bus_dc = "$&bus_dc"
 alter vbus dc = $bus_dc
 echo "bus_dc_v = $bus_dc"
 
+* RF INTEGRATION
+* Here in the deck's own control section, because ngspice ignores an option in a sourced script
+* (benches/drive.ngs gives the choice and the step limits).
+if reference_steps eq 1
+  option method=trap reltol=1e-4
+else
+  option method=trap reltol=3e-4
+end
+* The small-signal reference below runs at the sweep's steps of up to 15 ps, which at tt read the
+* macro's small-signal gain 0.057 dB low; this record bench's compression reads low by as much.
+
 * SMALL SIGNAL
 * The operating point again, so that the first transient does not follow the DC sweep's plot.
 op

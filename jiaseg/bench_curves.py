@@ -8,7 +8,7 @@ import numpy as np
 
 from . import rf
 from .bench_rf import SMALL_SIGNAL_CYCLES, part, step_table
-from .waves import MeasurementError, read_wrdata
+from .waves import MeasurementError, read_spliced, read_wrdata
 
 SETTINGS = {"four": 4, "two": 2, "one": 1}
 TABLE = "curves.csv"
@@ -43,8 +43,9 @@ def read_marks(path):
 
 def setting_curve(directory, setting, marks):
     """Small-signal gain and the sweep's rows by rising input, for one setting."""
-    waves = read_wrdata(os.path.join(directory, f"curves_{setting}.txt"),
-                        ["out", "psupply", "source"])
+    waves = read_spliced(os.path.join(directory, f"curves_{setting}.txt"),
+                         os.path.join(directory, f"curves_{setting}_small.txt"),
+                         ["out", "psupply", "source"])
     start, small_end, sweep_start, sweep_end = marks
     small = step_table(part(waves, start, small_end), cycles=SMALL_SIGNAL_CYCLES)
     sweep = step_table(part(waves, sweep_start, sweep_end))

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from .envelope import FREQUENCY, load_dbm, source_dbm
-from .waves import MeasurementError, harmonic, mean, read_wrdata, steps, window
+from .waves import MeasurementError, harmonic, mean, read_spliced, steps, window
 
 COLUMNS = ["drive", "bus", "out", "drain", "driver_current"]
 SMALL_SIGNAL_CYCLES = 20
@@ -48,7 +48,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     directory = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        results = figures(read_wrdata(os.path.join(directory, "driver_steps.txt"), COLUMNS))
+        results = figures(read_spliced(os.path.join(directory, "driver_steps.txt"),
+                                       os.path.join(directory, "driver_small.txt"), COLUMNS))
     except MeasurementError as error:
         print(f"driver bench: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import envelope, rf
 from .bench_rf import SMALL_SIGNAL_CYCLES, by_input, part, step_table
-from .waves import MeasurementError, read_wrdata
+from .waves import MeasurementError, read_spliced, read_wrdata
 
 MODEL_OSDI = "build/jiaseg_pa.osdi"
 MODEL_STEP = 0.5e-3          # volts of input amplitude between points of the model sweep
@@ -181,11 +181,12 @@ def block_run(run, block, setting, code):
     with open(os.path.join(run.root, f"benches/model_{block}.sp")) as handle:
         inner.ngspice(name, inner.fill(handle.read()), niceness=BLOCK_NICENESS)
     sweep = os.path.join(folder, "block_sweep.txt")
+    small = os.path.join(folder, "block_small.txt")
     if block == "driver":
-        waves = read_wrdata(sweep, ["drive", "out", "current"])
+        waves = read_spliced(sweep, small, ["drive", "out", "current"])
         waves["reference"] = waves["drive"]
     else:
-        waves = read_wrdata(sweep, ["drive", "reference", "out", "current"])
+        waves = read_spliced(sweep, small, ["drive", "reference", "out", "current"])
     return envelope.block_steps(waves)
 
 
@@ -231,7 +232,7 @@ def start_macro(run):
     run.copy_filled("benches/tester.inc")
     with open(os.path.join(run.root, "benches/model_macro.sp")) as handle:
         text = handle.read().replace("$ROOT/benches/tester.inc", "$SIGNOFF_DIR/tester.inc")
-    for name in (HELD_CODE, "macro_sweep.txt", "macro_marks.txt"):
+    for name in (HELD_CODE, "macro_sweep.txt", "macro_small.txt", "macro_marks.txt"):
         if os.path.exists(os.path.join(run.directory, name)):
             os.remove(os.path.join(run.directory, name))
     run.spiceinit()
@@ -259,7 +260,8 @@ def transistor_p1db(run, macro):
     """Four-segment output P1dB of the macro with the held code, once its run has ended, the code
     and the trim's temperature from its log."""
     log = macro.wait()
-    waves = read_wrdata(os.path.join(run.directory, "macro_sweep.txt"), ["out", "psupply", "source"])
+    waves = read_spliced(os.path.join(run.directory, "macro_sweep.txt"),
+                         os.path.join(run.directory, "macro_small.txt"), ["out", "psupply", "source"])
     try:
         with open(os.path.join(run.directory, "macro_marks.txt")) as handle:
             start, small_end, sweep_end = [float(word) for word in handle.read().split()]

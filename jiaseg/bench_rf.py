@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import rf
-from .waves import MeasurementError, read_wrdata, steps, window
+from .waves import MeasurementError, read_spliced, steps, window
 
 FREQUENCY = 2.45e9
 LOAD_OHM = 50.0
@@ -26,6 +26,21 @@ def read_marks(path):
     if len(marks) != 5 or any(later <= earlier for earlier, later in zip(marks, marks[1:])):
         raise MeasurementError(f"{path}: expected five rising times, read {marks}")
     return marks
+
+
+def read_ac_gain(path):
+    """The deck's AC gain in dB at the carrier, at the operating point of the small-signal step."""
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+        if len(words) != 1:
+            raise ValueError(f"{len(words)} words")
+        value = float(words[0])
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read the AC gain from {path}: {error}") from error
+    if not np.isfinite(value):
+        raise MeasurementError(f"{path}: AC gain {value}")
+    return value
 
 
 def part(waves, start, stop):
@@ -69,7 +84,8 @@ def by_input(table):
 
 def figures(directory):
     """All figures of the rf bench, as (name, value) pairs."""
-    waves = read_wrdata(os.path.join(directory, "rf_sweeps.txt"), ["out", "psupply", "source"])
+    waves = read_spliced(os.path.join(directory, "rf_sweeps.txt"),
+                         os.path.join(directory, "rf_small.txt"), ["out", "psupply", "source"])
     start, small_end, sweep_end, four_end, two_end = read_marks(
         os.path.join(directory, "rf_marks.txt"))
     small = step_table(part(waves, start, small_end), cycles=SMALL_SIGNAL_CYCLES)
@@ -81,11 +97,13 @@ def figures(directory):
     sweep = by_input(sweep)
 
     small_signal_gain = small[0, 1] - small[0, 0]
+    ac_gain = read_ac_gain(os.path.join(directory, "rf_ac.txt"))
     input_p1db, output_p1db = rf.p1db(sweep[:, 0], sweep[:, 1], small_signal_gain)
     at_p1db = [rf.interpolate_at(sweep[:, 0], sweep[:, column], input_p1db) for column in (2, 3, 4)]
 
     results = [
         ("gain_db", small_signal_gain),
+        ("gain_ac_gap_db", abs(small_signal_gain - ac_gain)),
         ("p1db_input_dbm", input_p1db),
         ("p1db_dbm", output_p1db),
         ("hd2_p1db_dbc", at_p1db[0]),

@@ -31,6 +31,24 @@ def read_wrdata(path, names):
     return waves
 
 
+def read_spliced(path, small_path, names):
+    """A stepped run whose first step also ran alone at finer time steps (benches/drive.ngs).
+
+    Both files hold the same vectors from time zero. The run's samples up to the end of the fine
+    run are replaced by the fine run's, so that the small-signal step is read from the fine run and
+    every later step from the run itself.
+    """
+    run = read_wrdata(path, names)
+    fine = read_wrdata(small_path, names)
+    end = fine["time"][-1]
+    if abs(fine["time"][0]) > 1e-15 or abs(run["time"][0]) > 1e-15:
+        raise MeasurementError(f"{path} or {small_path} does not start at time zero")
+    if run["time"][-1] <= end:
+        raise MeasurementError(f"{path} ends at {run['time'][-1]:.4g} s, before its fine first step")
+    later = run["time"] > end * (1 + 1e-9)
+    return {name: np.concatenate([fine[name], run[name][later]]) for name in run}
+
+
 def window(time, start, stop, frequency, cycles=None, points_per_cycle=64):
     """Uniform time grid over a whole number of cycles inside [start, stop]."""
     period = 1.0 / frequency

@@ -46,6 +46,13 @@ def write_setting(directory, setting):
     supply = np.full_like(time, SUPPLY[setting])
     np.savetxt(directory / f"curves_{setting}.txt",
                np.column_stack([time, out, time, supply, time, source]))
+    # the deck's fine run of the small-signal step, at twice the points
+    t = np.arange(60 * 2 * POINTS + 1) * PERIOD / (2 * POINTS)
+    peak = np.sqrt(0.4 * 10 ** (-25 / 10))
+    wave = np.sin(2 * np.pi * FREQUENCY * t)
+    np.savetxt(directory / f"curves_{setting}_small.txt",
+               np.column_stack([t, load_volts(setting, peak) * wave, t, np.full_like(t, SUPPLY[setting]),
+                                t, peak * wave]))
     return f"{setting} " + " ".join(f"{mark:.12e}" for mark in marks)
 
 

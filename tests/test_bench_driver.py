@@ -26,8 +26,22 @@ def write_steps(path, small=40, full=150, bus_ratio=(0.5, 0.3), out_ratio=(2.0, 
     np.savetxt(path, np.column_stack(columns))
 
 
+def write_small(path, small=40, bus_ratio=0.5, out_ratio=2.0, drain=1.5):
+    """The small-signal step alone, as the deck's fine run of it writes it: twice the points."""
+    time = np.arange(int(small * 128) + 1) * (PERIOD / 128)
+    phase = np.sin(2 * np.pi * FREQUENCY * time)
+    columns = []
+    for values in (SMALL_PEAK * phase, SMALL_PEAK * bus_ratio * phase, SMALL_PEAK * out_ratio * phase,
+                   drain + 0.2 * phase, np.full_like(time, 7e-3)):
+        columns += [time, values]
+    np.savetxt(path, np.column_stack(columns))
+
+
 def run(tmp_path, capsys, **kwargs):
     write_steps(tmp_path / "driver_steps.txt", **kwargs)
+    bus = kwargs.get("bus_ratio", (0.5, 0.3))[0]
+    out = kwargs.get("out_ratio", (2.0, 0.5))[0]
+    write_small(tmp_path / "driver_small.txt", bus_ratio=bus, out_ratio=out)
     code = bench_driver.main([str(tmp_path)])
     out = capsys.readouterr().out
     return code, {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
@@ -58,10 +72,27 @@ def test_missing_file_fails(tmp_path, capsys):
     assert bench_driver.main([str(tmp_path)]) == 1
 
 
+def test_small_signal_figures_come_from_the_fine_run(tmp_path, capsys):
+    write_steps(tmp_path / "driver_steps.txt")
+    write_small(tmp_path / "driver_small.txt", bus_ratio=0.25)
+    assert bench_driver.main([str(tmp_path)]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["driver_gain_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_missing_fine_run_fails(tmp_path, capsys):
+    write_steps(tmp_path / "driver_steps.txt")
+    assert bench_driver.main([str(tmp_path)]) == 1
+
+
 def test_one_step_fails(tmp_path):
     write_steps(tmp_path / "driver_steps.txt", small=40, full=0)
+    write_small(tmp_path / "driver_small.txt")
     with pytest.raises(MeasurementError):
-        bench_driver.figures(bench_driver.read_wrdata(str(tmp_path / "driver_steps.txt"), bench_driver.COLUMNS))
+        bench_driver.figures(bench_driver.read_spliced(str(tmp_path / "driver_steps.txt"),
+                                                       str(tmp_path / "driver_small.txt"),
+                                                       bench_driver.COLUMNS))
 
 
 def test_garbled_file_fails(tmp_path, capsys):

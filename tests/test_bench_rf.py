@@ -17,7 +17,9 @@ def dbm_of_source(source_peak):
     return 10 * np.log10(source_peak ** 2 / 400 / 1e-3)
 
 
-def write_case(directory, supply_four=0.1, supply_two=0.05, two_offsets=(-9, -11)):
+def write_case(directory, supply_four=0.1, supply_two=0.05, two_offsets=(-9, -11), ac_gain=None):
+    """The rf deck's files for a tanh amplifier. The run's own small-signal step is damped by 3%,
+    as coarse gear steps damped it; the fine run of that step, in rf_small.txt, is not."""
     points = 40
     compressed = reference_p1db()[2]
     runs = [
@@ -34,14 +36,23 @@ def write_case(directory, supply_four=0.1, supply_two=0.05, two_offsets=(-9, -11
             peak = np.sqrt(0.4 * 10 ** (level / 10))
             t = time + np.arange(cycles * points) * PERIOD / points
             phase = 2 * np.pi * FREQUENCY * t
+            damping = 0.97 if level == -25 else 1.0
             for instant, angle in zip(t, phase):
-                rows.append((instant, load_volts(peak) * np.sin(angle), supply, peak * np.sin(angle)))
+                rows.append((instant, damping * load_volts(peak) * np.sin(angle), supply, peak * np.sin(angle)))
             time = t[-1] + PERIOD / points
         marks.append(time - PERIOD / points)
     data = np.array(rows)
     table = np.column_stack([data[:, 0], data[:, 1], data[:, 0], data[:, 2], data[:, 0], data[:, 3]])
     np.savetxt(directory / "rf_sweeps.txt", table)
     (directory / "rf_marks.txt").write_text(" ".join(f"{mark:.12e}" for mark in marks) + "\n")
+    peak = np.sqrt(0.4 * 10 ** (-25 / 10))
+    t = np.arange(60 * 2 * points + 1) * PERIOD / (2 * points)
+    wave = np.sin(2 * np.pi * FREQUENCY * t)
+    fine = np.column_stack([t, load_volts(peak) * wave, t, np.full_like(t, supply_four), t, peak * wave])
+    np.savetxt(directory / "rf_small.txt", fine)
+    if ac_gain is None:
+        ac_gain = 20 * np.log10(load_volts(peak) / peak) + 6.02
+    (directory / "rf_ac.txt").write_text(f"{ac_gain:.6f}\n")
 
 
 def reference_p1db():
@@ -89,6 +100,38 @@ def test_backoff_gains_of_both_settings(tmp_path):
     gain = output_dbm[index] - dbm_of_source(peaks[index])
     assert figures["gain_backoff_four_db"] == pytest.approx(gain, abs=0.03)
     assert figures["gain_backoff_two_db"] == pytest.approx(gain, abs=0.03)
+
+
+def test_small_signal_gain_comes_from_the_fine_run(tmp_path):
+    write_case(tmp_path)
+    figures = dict(bench_rf.figures(str(tmp_path)))
+    small = np.sqrt(0.4 * 10 ** (-25 / 10))
+    exact = 20 * np.log10(load_volts(small) / small) + 20 * np.log10(2)
+    # the damped first step of the run itself would read 0.26 dB low
+    assert figures["gain_db"] == pytest.approx(exact, abs=0.005)
+    assert figures["gain_ac_gap_db"] < 0.005
+
+
+def test_gain_apart_from_the_ac_gain_reads_as_a_gap(tmp_path):
+    small = np.sqrt(0.4 * 10 ** (-25 / 10))
+    exact = 20 * np.log10(load_volts(small) / small) + 20 * np.log10(2)
+    write_case(tmp_path, ac_gain=exact + 0.28)
+    figures = dict(bench_rf.figures(str(tmp_path)))
+    assert figures["gain_ac_gap_db"] == pytest.approx(0.28, abs=0.005)
+
+
+def test_missing_fine_run_fails(tmp_path):
+    write_case(tmp_path)
+    (tmp_path / "rf_small.txt").unlink()
+    with pytest.raises(bench_rf.MeasurementError):
+        bench_rf.figures(str(tmp_path))
+
+
+def test_missing_ac_gain_fails(tmp_path):
+    write_case(tmp_path)
+    (tmp_path / "rf_ac.txt").unlink()
+    with pytest.raises(bench_rf.MeasurementError):
+        bench_rf.figures(str(tmp_path))
 
 
 def test_missing_marks_fail(tmp_path):
