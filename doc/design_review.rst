@@ -475,12 +475,11 @@ findings 23 to 27 in their order, and row 42 its minor findings.
      - The row's verdict lay inside the bench's own error: 0.035 dB of miss against 0.02 dB from
        the integration settings and 0.01 dB or more of unsettled falls.
      - serious
-     - The design carries 0.33 dB of margin at ss_hot (row 37). A reference run of the rf bench at
-       ss_hot with gear integration, reltol 1e-4, trtol 1 and steps of 400 cycles (make
-       rf-reference, reference_run in benches/drive.inc) stands beside the CI figure in the README:
-       13.346 dBm against 13.326 dBm in the CI run of commit 3009185, so the bench reads 0.020 dB
-       low there.
-     - rf bench at ss_hot; make rf-reference
+     - The design carries 0.33 dB of margin at ss_hot (row 37; CI run of commit 8737295). The
+       reference run (make rf-reference) shared the integration fault of row 45 and bounded
+       nothing; the bench's error is now held by the row gain_agreement and by the step limits
+       that benches/drive.ngs records, and the reference has not been run again.
+     - rf bench at ss_hot, row gain_agreement
    * - 39
      - The four-segment gain spreads 7.2 dB over the corners (2.75 dB at ss_hot, 9.92 at ff_cold),
        because both stages run at constant current.
@@ -491,7 +490,8 @@ findings 23 to 27 in their order, and row 42 its minor findings.
        1.39 to 1.57); the loads went to 98 ohm to keep P1dB at ss_hot, which the higher gain had
        cost, and to 107 ohm in p1db attempt 10. The spread was 4.74 dB (2.84 dB at
        ss_hot, 7.58 at ff_cold) against 7.05 dB before; p1db attempt 10 widened it to 5.22 dB (8.07
-       at ff_cold, CI run named in the README). The aim of 4 dB is missed, since more gain at ss_hot
+       at ff_cold, CI run of commit a516d2e), 5.20 dB with the corrected integration (CI run of
+       commit 8737295). The aim of 4 dB is missed, since more gain at ss_hot
        costs P1dB there. The stage keeps its held quiescent current.
      - rf bench, row gain_four (at least 2.5 dB) at every corner; driver_bias bench, row
        driver_gm_hold; startup bench with the planted fault driver_reference_kick_grounded
@@ -512,8 +512,8 @@ findings 23 to 27 in their order, and row 42 its minor findings.
        the coupling cap and 0.2 ohm in vss, with aluminium's temperature coefficient, which cost
        0.06 dB at ss_hot (13.19 to 13.13 dBm with the 240 um common-source devices, hand runs).
        Its loads were 8.75 um long so that the pull-up with its wiring stayed 29.8 ohm; since p1db
-       attempt 10 they are 8 um, 27.4 ohm with the wiring, and P1dB at ss_hot reads 13.42 dBm with
-       them in the CI run of commit a516d2e.
+       attempt 10 they are 8 um, 27.4 ohm with the wiring, and P1dB at ss_hot reads 13.33 dBm with
+       them in the CI run of commit 8737295.
      - rf bench at ss_hot, row p1db
    * - 42
      - Minor: documents that no run supported (the sweep's falls, the datasheet's every-corner
@@ -547,7 +547,8 @@ Faults found by runs at crossings of the specification's ranges that the locked 
    * - 43
      - ss, 2.3 V, 105 C, bcs passives: P1dB 12.84 dBm, the driver's reference raising its current 36%.
      - minor
-     - p1db attempt 10: lower driver gm, longer loads, two coupling squares a slice (13.18 dBm).
+     - p1db attempt 10: lower driver gm, longer loads, two coupling squares a slice (12.97 dBm,
+       row 45's integration).
      - crossings row p1db_ss_hot_bcs
    * - 44
      - A 14 dBm input stepped within a few cycles overstresses the driver slice's gate-drain. The
@@ -555,3 +556,9 @@ Faults found by runs at crossings of the specification's ranges that the locked 
      - minor
      - The datasheet asks for a ramp to the maximum input power. doc/crossings.md states what ran.
      - datasheet, doc/crossings.md
+   * - 45
+     - RF transients ran gear at 15 ps (option ignored in a sourced script): gains 0.28 dB low,
+       P1dB up to 0.21 dB high.
+     - serious
+     - Decks set trapezoidal integration; small-signal step at 5 ps; AC cross-check.
+     - rf bench, row gain_agreement

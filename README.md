@@ -21,12 +21,16 @@ temperature and supply range.
 
 ## Results
 
-The table gives the figures of the clean-clone `bash .ci/run` of commit a516d2e with an empty HOME
-and shared/ beside it (the lock check passed), read from its run folders, at every corner of the
-specification and with ten mismatch samples where a row asks for them. Its macro configuration
-ended SIGNOFF OPEN, every failure in signoff/pending, and caught all four planted faults; the
-stage's configuration, run beside it, ended SIGNOFF OPEN (the 'tool:' LVS row), and the run exited
-0 in 4522 s. Every bench that holds the power stage simulated its extraction (layout/extract.py);
+The table gives the figures of the clean-clone `bash .ci/run` of commit 8737295 with an empty HOME,
+read from its run folders, at every corner of the specification and with ten mismatch samples
+where a row asks for them. shared/ was not beside that clone, so its lock check printed N/A; the
+lock copy in signoff/ is the same as that of commit a516d2e, whose run passed the check. Its macro
+configuration ended SIGNOFF OPEN, every failure in signoff/pending, and caught all four planted
+faults; the stage's configuration, run beside it, ended SIGNOFF OPEN (the 'tool:' LVS row), and
+the run exited 0 in 2277 s. Since commit 8737295 the RF transients run with the trapezoidal
+integration that the decks set and a small-signal step at fine time steps (doc/failures.md, "Two
+small-signal gains that should agree differ by 0.28 dB"); the runs before it read every gain about
+0.28 dB low and P1dB up to 0.2 dB high. Every bench that holds the power stage simulated its extraction (layout/extract.py);
 the driver, bias, comparator, level shifters and match are schematics with junction areas and
 estimated wire loads, the driver's with estimated series resistance in its vdd, drain and vss
 paths. The power stage is that of p1db attempt 9, and the driver is that of p1db attempt 10
@@ -35,16 +39,16 @@ squares a slice.
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 16.38 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 13.42 | dBm | ss_hot | extracted stage | met by 0.42 dB (16.14 at ss_cold, 16.18 at ff_hot, 18.24 at ff_cold) |
-| de_p1db | at least 28 | 13.75 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.80 at ff_cold, 19.00 at tt) |
-| pae_backoff_ratio | at least 1.4 | -0.17 | | ss_hot | extracted stage | missed, out of reach in the lock (0.55 at tt, best 0.71 at ff_cold) |
+| function_tt | at least 13 | 16.34 | dBm | tt | extracted stage | met |
+| p1db | at least 13 | 13.33 | dBm | ss_hot | extracted stage | met by 0.33 dB (16.11 at ss_cold, 16.12 at ff_hot, 18.22 at ff_cold) |
+| de_p1db | at least 28 | 13.72 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.87 at ff_cold, 19.05 at tt) |
+| pae_backoff_ratio | at least 1.4 | -0.18 | | ss_hot | extracted stage | missed, out of reach in the lock (0.55 at tt, best 0.71 at ff_cold) |
 | off_gate_margin | at least 100 | 371.1 | mV | ff_hot | extracted stage | met |
 | iq_trimmed | at most 10 | 5.48 | % | ff_cold sample 3 | extracted stage | met |
 | idle_current | at most 20 | 18.45 | mA | tt | extracted stage | met |
 | startup | at most 20 | 9.52 | us | ss_cold | extracted stage | met |
 | mu_stability | at least 1 | 1.023 | | ss_hot, 10 GHz, one segment | extracted stage | met |
-| model_p1db | at most 0.7 | 0.36 | dB | ss_hot | model against extracted stage | met |
+| model_p1db | at most 0.7 | 0.34 | dB | ss_cold | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
@@ -52,39 +56,46 @@ squares a slice.
 | driver_gate_drain (own row) | at most 3.0 | 2.61 | V | ss_cold | extracted stage | met |
 | driver_gate_source (own row) | at most 3.0 | 2.75 | V | ss_cold | extracted stage | met |
 | switch_gate_bulk (own row) | at most 3.0 | 2.57 | V | ff_cold | extracted stage | met |
-| cascode_drain_source (own row) | at most 3.0 | 2.71 | V | ff_cold | extracted stage | met |
-| segment_drain_gate (own row) | at most 3.0 | 2.11 | V | ff_cold | extracted stage | met |
-| driver_bus_swing (own row) | at least 0.65 | 0.683 | V | ss_cold | extracted stage, held code | met (0.706 at ss_hot, 0.752 at tt) |
+| cascode_drain_source (own row) | at most 3.0 | 2.70 | V | ff_cold | extracted stage | met |
+| segment_drain_gate (own row) | at most 3.0 | 2.11 | V | ff_hot | extracted stage | met |
+| driver_bus_swing (own row) | at least 0.65 | 0.682 | V | ss_cold | extracted stage, held code | met (0.703 at ss_hot, 0.750 at tt) |
 | driver_gm_hold (own row) | 1.32 to 1.61 | 1.393 to 1.574 | | ss_hot, ff_cold | schematic (bias and driver) | met |
-| gain_four (own row) | at least 2.5 | 2.84 | dB | ss_hot | extracted stage | met |
+| gain_four (own row) | at least 2.5 | 3.13 | dB | ss_hot | extracted stage | met |
+| gain_agreement (own row) | at most 0.05 | 0.011 | dB | ss_cold | extracted stage | met |
 | iq_held (own row) | at most 10 | 2.08 | % | ss_cold | extracted stage | met |
 
 The held-code rows and the trim: every bench that trims at 27 C printed trim_temp_c = 27, and the
 nominal codes were 120 at tt, 168 at both ss_hot and ss_cold, and 76 at both ff_hot and ff_cold.
 The trim bench's codes over corners and samples ran from 60 to 186. Four-segment small-signal gain:
-5.85 dB at tt, 2.84 dB at ss_hot, 6.21 dB at ss_cold, 4.71 dB at ff_hot and 8.07 dB at ff_cold, a
-spread of 5.22 dB over the corners against 4.74 dB in the CI run of commit 03d7e38 and against the
-aim of 4 dB, which is missed. The weaker injector of p1db attempt 10 raised the cold corners' gain
+6.12 dB at tt, 3.13 dB at ss_hot, 6.49 dB at ss_cold, 4.98 dB at ff_hot and 8.33 dB at ff_cold, a
+spread of 5.20 dB over the corners (5.22 dB with the old integration in the CI run of commit
+a516d2e, 4.74 dB in that of commit 03d7e38) against the aim of 4 dB, which is missed. Each lies
+within 0.011 dB of the same deck's AC gain (row gain_agreement) and of the stability bench's |S21|. The weaker injector of p1db attempt 10 raised the cold corners' gain
 most, and what is left besides is the stage's own loss of gm at its held current; a driver that
 made it up at ss_hot would cost P1dB there (gain attempt 3). The four-segment 1 dB compression
-drive was 11.53 dBm at tt, 11.57 at ss_hot, 10.93 at ss_cold, 12.48 at ff_hot and 11.18 at
+drive was 11.22 dBm at tt, 11.19 at ss_hot, 10.62 at ss_cold, 12.13 at ff_hot and 10.88 at
 ff_cold, all under the maximum input power of 14 dBm. The startup bench's start-up node settled at
 up to 0.174 V, at least 8.7 mV above the degeneration node.
 
-The crossings in doc/crossings.md were run on commit a516d2e with the dac, trim, stability, startup
-and rf benches. P1dB at ss_hot_bcs (ss, 2.3 V, 105 C, bcs passives), the crossings' own row
-p1db_ss_hot_bcs, reads 13.18 dBm there, and 12.84 dBm on commit d3cea70 before p1db attempt 10.
+The crossings in doc/crossings.md were run on commit a516d2e with the dac, trim, stability and
+startup benches, and the rf bench again on commit 8737295. P1dB at ss_hot_bcs (ss, 2.3 V, 105 C,
+bcs passives), the crossings' own row p1db_ss_hot_bcs, reads 12.97 dBm there against the
+specification's 13 dBm (hand run of commit 8737295), a miss that signoff/pending lists; it read
+13.18 dBm with the old integration and 12.84 dBm on commit d3cea70 before p1db attempt 10.
 
 The ports at 2.45 GHz with four segments (stability bench, same run): a 50 ohm source sees 11.2 -
 j41.5 ohm at tt and 11.0 - j42.2 to 11.3 - j40.8 ohm over the corners, |S11| of -2.2 to -2.3 dB,
 and |S22| reads -2.4 to -2.9 dB; every setting and corner stands in the datasheet. The stability
-bench's |S21| reads 0.28 to 0.30 dB above the rf bench's small-signal gain at every corner (6.13
-against 5.85 dB at tt); the cause was not found (doc/failures.md).
+bench's |S21| reads within 0.011 dB of the rf bench's small-signal gain at every corner (6.13 and
+6.12 dB at tt); with the old integration it read 0.28 to 0.30 dB above it (doc/failures.md).
 
-The reference run of the rf bench at ss_hot (`make rf-reference`: gear integration, reltol 1e-4,
-trtol 1, falls of 400 cycles; by hand on the circuit of commit 3009185, 7920 s of one core beside
-its CI run) read P1dB 13.346 dBm against the CI run's 13.326 dBm and the same gain (2.135 dB), so
-the CI bench reads 0.020 dB low there, a tenth of the row's margin.
+The reference run of the rf bench (`make rf-reference`: reltol 1e-4, trtol 1, half the time steps,
+falls of 400 cycles) has not been run with the integration of commit 8737295. Its earlier run, at
+ss_hot on the circuit of commit 3009185, shared the old integration's fault (its gear option stood
+in the same sourced script, and its steps were the same 15 ps), so it did not bound the bench's
+error. What bounds it now: at tt the small-signal step at 5 ps read 0.010 dB under the AC gain and
+0.005 dB at 2.5 ps, and steps at 10.5 to 13 dBm moved by less than 0.01 dB between 15 and 2.5 ps
+(hand runs, benches/drive.ngs); the falls of 120 cycles leave about 0.01 dB unsettled at tt.
 
 The stage's own compression from an ideal bus source (record bench stage_compression, `make
 stage-compression`, by hand on commit 7245757): 1 dB at 12.88 dBm out at ss_hot, 15.56 at tt, 14.58
@@ -204,7 +215,7 @@ reduces the waveforms.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| rf | trim at 27 C; small signal at -25 dBm; four segments from past compression down in 0.5 dB steps; four and two segments in steps that bracket the output 9 dB under P1dB | gain_db, p1db_dbm, p1db_input_dbm, de_p1db_pct, pae_p1db_pct, hd2_p1db_dbc, both back-off gains and PAEs, pae_ratio; the sweep's peak device voltages as information (sweep_*) |
+| rf | trim at 27 C; AC gain at 2.45 GHz with the held code; small signal at -25 dBm, run alone at steps of up to 5 ps; four segments from past compression down in 0.5 dB steps; four and two segments in steps that bracket the output 9 dB under P1dB | ac_gain_db, gain_db, gain_ac_gap_db, p1db_dbm, p1db_input_dbm, de_p1db_pct, pae_p1db_pct, hd2_p1db_dbc, both back-off gains and PAEs, pae_ratio; the sweep's peak device voltages as information (sweep_*) |
 | isolation | trim at 27 C; threshold sweep of a segment device; a small-signal step, then four, one and two segments at the maximum input power (max_input_dbm in benches/drive.inc), one settled step each | off_gate_margin_mv and the stress peaks over the three settings (driver_vgd_peak_v, driver_vgs_peak_v, switch_vgb_peak_v, cascode_vds_peak_v, segment_vdg_peak_v) with the gate bus's least value gbus_min_v, each also per setting, and the driver slice gate's low point and mean per setting; printed only when that drive compressed four segments by 1 dB or more |
 | driver | the macro trimmed at 27 C, held at the corner with that code and four segments: the driver into the drawn stage, the match and 50 ohm; 40 cycles at -25 dBm, then 150 at the maximum input power | bus_peak_v (row driver_bus_swing), driver_gain_db (bus against the source's available voltage), chain_gain_db, driver_drain_mean_v, driver_current_ma (all of vdd), held_code, run_temp_c, run_vdd_v |
 | driver_bias | operating points of the bias block at code 128 and the driver with no signal, at the corner's supply and at 2.3 and 2.7 V, with a replica slice at the driver's operating point and an ac source on its gate | gm_r (row driver_gm_hold: the slice's gm times a replica of its rppd load), slice_gm_ms, slice_ma, driver_ma, the reference's currents ref_ua, deg_ua and inj_ua, vdrv_v, dout_v, load_ohm, each also with _2p3 and _2p7 |
@@ -218,7 +229,7 @@ reduces the waveforms.
 | flow | the trim logic through the stock OpenROAD flow (flow/run.sh) at the slow and fast library corners with a 5% derate; the same testbench on the final netlist with the kit's cell models | violations, setup_slack_ns, hold_slack_ns, gate_level_failures |
 | model | trim at 27 C and the four-segment sweep of the macro with the held code; the driver loaded by the four-segment stage, and the stage and match behind the driver's 27.4 ohm and 16 pF, both biased by the bias block at that code and run beside the macro's sweep once its trim has written the code; the fit of the Verilog-A envelope model; the compiled model over input amplitude | model_p1db_dbm, transistor_p1db_dbm, p1db_error_db, fit_error_db, held_code |
 | stage_compression | record bench, by hand at ss_hot and tt (make stage-compression): the four-segment stage and match from an ideal gate-bus source at the DC level that gives 11 mA, rising amplitudes of 100 cycles | stage_gain_db, stage_p1db_dbm, and at that step the bus amplitude and the least drain and d0 voltages; every step's output, compression, least drain and d0 voltages and stage current |
-| rf_reference | record bench, by hand at ss_hot (make rf-reference): the rf bench with gear integration, reltol 1e-4, trtol 1 and falls of 400 cycles (reference_run=1 in benches/drive.inc), 7920 s of one core at ss_hot beside a CI run | as the rf bench |
+| rf_reference | record bench, by hand at ss_hot (make rf-reference): the rf bench at reltol 1e-4, trtol 1, half the time steps and falls of 400 cycles (reference_run=1 in benches/drive.inc); not run since commit 8737295 | as the rf bench |
 | settling | record bench, by hand at tt (make settling): the driver bench's chain at code 128 after a jump from -25 to 11 dBm and a fall to 10.5 dBm, held 1200 and 600 cycles | jump_settle_cycles, fall_settle_cycles (cycles until the output stays within 0.05 dB) and the settled outputs |
 
 ## Sign-off
@@ -239,16 +250,17 @@ make stage-compression, make rf-reference, make curves, make iq-temp, make settl
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit a516d2e took 4522 s (75 minutes, exit 0) on 8 cores,
-against the 30 minute aim, with the curves record run at the lowest priority and an rf run at the
-crossing ff_cold_wcs beside it (load average near 10): 3574 s for the macro's spec rows and 868 s
-for its four planted faults; the stage's configuration, beside it, had ended before. Read from the
-run folders' file times, the rf bench took 1408 to 1935 s over the corners, the model bench 1118 to
-1226 s (its macro run beside its two block runs), the isolation bench 720 to 931 s, the driver
-bench 292 to 378 s, the stability bench 121 to 131 s, the trim bench 119 s a run on average, the
-startup bench 36 to 46 s and the driver_bias bench about a second. The run of commit 03d7e38, with
-the curves record run alone beside it, took 3601 s (spec rows 2953 s, faults 569 s). Not met: the
-30 minute aim for the whole run and the 6 minute budget for the rf, isolation and model benches.
+Run times: the clean-clone run of commit 8737295 took 2277 s (38 minutes, exit 0) on 8 cores,
+against the 30 minute aim, with hand runs of the rf bench beside it at a lower priority (load
+average up to 20): 1754 s for the macro's spec rows and 453 s for its four planted faults; the
+stage's configuration, beside it, had ended before. Read from the run folders' file times, the rf
+bench took 508 to 626 s over the corners, the model bench 597 to 639 s (its macro run beside its
+two block runs), the isolation bench 280 to 405 s, the driver bench 174 to 228 s, the stability
+bench 72 to 85 s and the startup bench 19 to 24 s. The trapezoidal steps that now take effect
+need fewer points than the gear steps before them: the run of commit a516d2e, with the old
+integration, took 4522 s (spec rows 3574 s, faults 868 s) with the curves record run and an rf run
+beside it. Not met: the 30 minute aim for the whole run and the 6 minute budget for the rf,
+isolation and model benches.
 
 The specification's rows are run in the order of its locked table, so the model bench starts only
 after the 51 trim runs (at about 1000 to 1060 s in the run of d69d43a), and its last run ends the spec rows. These changes

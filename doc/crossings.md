@@ -1,14 +1,16 @@
 # Crossings of the corners
 
 The locked corners pair slow process with low supply and fast process with high supply, with the
-passives' corner following the transistors'. The crossings below were run once by hand, outside CI,
-on commit a516d2e (p1db attempt 10): `signoff sim signoff/crossings/jiaseg_crossings.toml BENCH
---corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0` for the dac, trim, stability, startup and rf
-benches, each bench beside the others on 8 cores, and the rf bench at ff_cold_wcs again, beside a CI
-run, after it had passed the configuration's 20 minutes then (it now has 45). The configuration
-takes the power stage's layout keys, so every bench that holds the stage simulates its extraction,
-and it holds the row p1db_ss_hot_bcs, which the rf bench meets there. Slow process at -40 C and 2.3
-V is the locked ss_cold and was not repeated.
+passives' corner following the transistors'. The crossings below were run once by hand, outside CI:
+`signoff sim signoff/crossings/jiaseg_crossings.toml BENCH --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs
+--samples 0` for the dac, trim, stability and startup benches on commit a516d2e (p1db attempt 10),
+each bench beside the others on 8 cores, and the rf bench at each crossing on commit 8737295, the
+same circuit with the RF integration that the decks now set (`--corner NAME --out DIR -j 1`, beside
+other runs). The configuration takes the power stage's layout keys, so every bench that holds the
+stage simulates its extraction. It holds the row p1db_ss_hot_bcs, which the rf bench misses there
+(12.97 dBm against 13 dBm, listed in signoff/pending), and the row gain_agreement, which it meets at
+all three (0.008 to 0.011 dB). Slow process at -40 C and 2.3 V is the locked ss_cold and was not
+repeated.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -28,9 +30,9 @@ V is the locked ss_cold and was not repeated.
 | Least mu, 0.1 to 10 GHz, the lesser of the two coil models (stability) | 1.025 | 1.026 | 1.023 | 1 |
 | Frequency and setting of the least mu | 10 GHz, one segment | 10 GHz, one segment | 10 GHz, one segment | |
 | Start-up settling after 90% of the supplies (startup) | 9.50 us | 9.55 us | 9.41 us | 20 us |
-| Four-segment small-signal gain (rf) | 3.87 dB | 2.93 dB | 7.18 dB | |
-| Four-segment P1dB (rf) | 14.14 dBm | 13.18 dBm | 18.08 dBm | 13 dBm |
-| Drive at P1dB (rf) | 11.26 dBm | 11.25 dBm | 11.90 dBm | at most 14 dBm |
+| Four-segment small-signal gain (rf, commit 8737295) | 4.15 dB | 3.22 dB | 7.46 dB | |
+| Four-segment P1dB (rf, commit 8737295) | 14.02 dBm | 12.97 dBm | 18.07 dBm | 13 dBm |
+| Drive at P1dB (rf, commit 8737295) | 10.86 dBm | 10.75 dBm | 11.62 dBm | at most 14 dBm |
 
 Every trim printed logic_nodes_reached = 24, and every trim at 27 C printed trim_temp_c = 27. The
 resistor corner moves the codes by about a factor of two (at 27 C and 2.5 V, ss_hot_bcs trims to
@@ -38,8 +40,9 @@ resistor corner moves the codes by about a factor of two (at 27 C and 2.5 V, ss_
 resistance, and both ends stay well inside the range. The no-signal supply current passes 20 mA at 105 C with 2.3 V and bcs
 passives in both process corners, where the specification sets no limit.
 
-On commit d3cea70, before p1db attempt 10, the rf bench read P1dB 12.84 dBm at ss_hot_bcs, under
-the specification's 13 dBm, and 14.06 dBm at ff_hot_low (doc/failures.md). The crossing's
+With the gear integration that ran before commit 8737295 (doc/failures.md), the rf bench read P1dB
+13.18, 14.14 and 18.08 dBm at the three crossings on commit a516d2e. On commit d3cea70, before p1db
+attempt 10, it read 12.84 dBm at ss_hot_bcs and 14.06 dBm at ff_hot_low (doc/failures.md). The crossing's
 low-resistance passives had raised the driver's current 36% over ss_hot, where the slices expand
 less. The earlier runs of this table, on commit 7feb1de, had left the rf bench out. The crossing
 runs of the other benches on that commit, and those of the stability bench on commits a2142a3 and

@@ -103,8 +103,11 @@ hold the peak that follows the step.
 
 ## Results
 
-The table is the sign-off table of the CI run of commit a516d2e (`bash .ci/run` on a clean clone),
-as the project README gives it under Results. It holds the worst figure over the five corners, with
+The table is the sign-off table of the CI run of commit a516d2e (`bash .ci/run` on a clean clone).
+That run's RF transients ran with gear integration at steps of up to 15 ps, which read every
+small-signal gain about 0.28 dB low and P1dB up to 0.2 dB high; the README gives the run of commit
+8737295, the same circuit with the integration corrected (P1dB 13.33 dBm at ss_hot, gain 3.13 to
+8.33 dB), and this datasheet follows it once its curves have been drawn again. It holds the worst figure over the five corners, with
 ten mismatch samples where a row asks for them. Every bench that holds the power stage simulated
 its extraction, and the other analog blocks their schematics with junction areas and estimated wire
 loads; signoff's own marking stays "schematic" while any cell is simulated from its schematic. The

@@ -117,8 +117,10 @@ in 150.
 
 ngspice sets trtol to 1 in any deck with XSPICE devices, so with gear integration at reltol 1e-4
 the RF steps fell to about 3 ps at full drive and the rf bench took over 10 minutes of one core.
-The RF transient now runs with trapezoidal integration at reltol 3e-4, which read the same output
-within 0.02 dB in half the points (hand runs of the macro at tt with an XSPICE bridge added).
+The option that was to run the RF transient with trapezoidal integration at reltol 3e-4 stood in
+the sourced script benches/drive.ngs, where ngspice ignores it, so until commit 8737295 every RF
+transient ran with gear at reltol 1e-4 (see "Two small-signal gains that should agree differ by
+0.28 dB"); the decks now set it in their own control sections.
 
 With the extracted stage the rf bench took 11 minutes of one core at tt. ngspice's control variable
 xtrtol overrides the forced trtol, and the RF transient, which starts after the logic is cut off,
@@ -442,14 +444,20 @@ other simulations beside it; the rf bench now has 45 minutes.
 
 ## Two small-signal gains that should agree differ by 0.28 dB
 
-The stability bench's |S21| at 2.45 GHz with four segments reads 0.27 to 0.29 dB above the rf
-bench's small-signal gain at -25 dBm at every corner (5.95 against 5.68 dB at tt, 3.13 against 2.84
-dB at ss_hot; clean-clone CI run of commit f1cfbd8). Both hold the trimmed code at the corner and
-drive rf_in from 50 ohm into 50 ohm. The difference is the same at every corner and did not move in
-the rf reference run (gear, reltol 1e-4, falls of 400 cycles), so it is not the integration; where
-the two benches part (the operating point of the S-parameter run against the settled transient,
-or the post's reading of the source's available power) was not found in this session. The gain
-row reads the rf bench's figure, the lower one.
+The stability bench's |S21| at 2.45 GHz with four segments read 0.27 to 0.30 dB above the rf
+bench's small-signal gain at -25 dBm at every corner (6.13 against 5.85 dB at tt in the clean-clone
+CI run of commit a516d2e). The cause was the integration. benches/drive.ngs set trapezoidal steps
+with `option`, but it is a sourced script and ngspice ignores an option there, so every RF
+transient ran with the deck's gear at reltol 1e-4 in steps of up to 15 ps, 27 a cycle, and gear
+damped the small-signal output: 5.847 dB against 6.132 dB from an AC analysis of the same deck at
+the same operating point (hand runs at tt). Near compression the error control takes shorter
+steps and the error fell under 0.01 dB, so the 1 dB point's reference read low and P1dB read high,
+by 0.21 dB at the crossing ss_hot_bcs (13.18 against 12.97 dBm). The rf reference run shared the
+fault (its gear option stood in the same script and its steps were the same 15 ps), so it showed
+no difference. Each deck now sets the integration in its own control section; the small-signal
+step runs alone at steps of up to 5 ps (0.010 dB under the AC gain at tt, 0.005 dB at 2.5 ps); and
+the rf deck's own AC gain holds the transient's within 0.05 dB at every corner (row
+gain_agreement: 0.0098 dB at tt and 0.0083 dB at ss_hot_bcs in hand runs of commit 8737295).
 
 ## Full drive in standby stopped the transient at ss_hot
 
@@ -468,9 +476,11 @@ rf bench read P1dB 12.84 dBm against 13 dBm on commit d3cea70, while the locked 
 The earlier crossing runs had left the rf bench out. The cause is the driver's
 constant-transconductance reference, which follows the rppd corner. With the loads 18% lower it
 raised the slices' current 36% to hold the gain, and at that overdrive the slices expand less, so
-the chain compressed from lower drive. The fix is p1db attempt 10 (doc/attempts), a lower driver gm
-behind longer loads and a weaker injector, with the gain given back by two coupling squares a
-slice. The crossing's row p1db_ss_hot_bcs reads 13.18 dBm in a hand run.
+the chain compressed from lower drive. p1db attempt 10 (doc/attempts), a lower driver gm behind longer
+loads and a weaker injector, with the gain given back by two coupling squares a slice, read 13.18
+dBm in a hand run, but with the gear integration that ran until commit 8737295; with the
+integration set where ngspice applies it, the crossing's row p1db_ss_hot_bcs reads 12.97 dBm on
+commit 8737295, still a miss (signoff/pending).
 
 ## The maximum input power held only for a settled input
 

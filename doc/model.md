@@ -130,7 +130,9 @@ the rf bench's sweep.
 two-segment block runs in the same folder with the same held code, fits all three settings and draws
 the model's curves (jiaseg/model_curves.py). The plot above was drawn by `make model-curves` on a
 work tree at commit a516d2e with its circuit and benches, the driver of p1db attempt 10 (model P1dB
-16.10 dBm against 16.38 dBm from the macro, an error of 0.28 dB). It held code 120 and printed:
+16.10 dBm against 16.38 dBm from the macro, an error of 0.28 dB). Its RF steps ran with the gear
+integration that commit 8737295 replaced, which read the small-signal gains about 0.28 dB low; it
+has not been drawn again since. It held code 120 and printed:
 
 | Segments | Gain (dB) | P1dB (dBm) | Phase change at P1dB (deg) | Idle current (mA) | Current at P1dB (mA) |
 |---|---|---|---|---|---|
