@@ -45,7 +45,7 @@ egate sgx 0 vdrv 0 1
 vgate sgate sgx dc 0 ac 1
 edrain sdx 0 xdrv.dout 0 1
 vdmeas sdx sdrain 0
-xslice sdrain sgate 0 0 sg13_hv_nmos w=240u l=0.45u ng=40
+xslice sdrain sgate 0 0 sg13_hv_nmos w=288u l=0.45u ng=48
 vload lplus 0 1
 xload lplus 0 0 rppd w=20u l=8u
 

@@ -547,8 +547,8 @@ Faults found by runs at crossings of the specification's ranges that the locked 
    * - 43
      - ss, 2.3 V, 105 C, bcs passives: P1dB 12.84 dBm, the driver's reference raising its current 36%.
      - minor
-     - p1db attempt 10: lower driver gm, longer loads, two coupling squares a slice (12.97 dBm,
-       row 45's integration).
+     - p1db attempt 12: 288 um slices at the same gm, so less overdrive; three coupling squares
+       (13.32 dBm).
      - crossings row p1db_ss_hot_bcs
    * - 44
      - A 14 dBm input stepped within a few cycles overstresses the driver slice's gate-drain. The

@@ -98,27 +98,28 @@ xcvg vg vss cap_cmim w=72u l=72u ; 8 pF, about 20 mV of the bus RF through Rb, a
 * ff_cold to 10.7 mS at ss_hot, and the four-segment gain spread 7.2 dB over the corners. Here
 * xndeg, four times xndrive, runs at the same current as xndrive through the mirror, so their
 * gate-source voltages differ by the drop on xrdeg; that fixes xndrive's gm near 1/R of an rppd,
-* and the slices, twenty times xndrive on the same vdrv, copy it twentyfold. Their gain, gm times
-* the rppd load, then holds over process and temperature: it spans 1.39 to 1.57 over the corners,
+* and the slices, 24 times xndrive on the same vdrv, copy it 24-fold. Their gain, gm times
+* the rppd load, then holds over process and temperature: it spans 1.40 to 1.53 over the corners,
 * against 1.39 to 2.08 at constant current with the earlier 117 ohm loads (driver_bias bench), and
 * the current rises at the hot corners, where mobility falls. The devices are 0.45 um long like the
 * slices, so that the slice copies the gm the loop sets and not only its current.
 * The loop also follows the rppd corner, and there it overshoots: with the loads 18% lower at bcs
 * it raised the current by 36% at 105 C and 2.3 V, which left the slices at an overdrive where
 * they expand less, and the chain's P1dB fell to 12.84 dBm at ss with bcs passives. xrdeg is
-* therefore longer than the loads alone would ask (p1db attempt 10).
+* therefore longer than the loads alone would ask (p1db attempt 10), and longer again for the
+* wider slices of p1db attempt 12, which hold the same gm at a lower current.
 * xpinj adds a current into xrdeg that grows with the supply and with the PMOS's strength, and
 * lowers the loop's current by about twice as much. It cancels most of the slices' rise with
-* supply through their drains' channel-length modulation (the driver draws 5.86 to 6.25 mA from
-* 2.3 to 2.7 V at tt, against a rise of 12% without it in hand runs), and it takes the ff corners'
+* supply through their drains' channel-length modulation (the driver draws 5.31 to 5.52 mA from
+* 2.3 to 2.7 V at tt, driver_bias bench, against a rise of 12% without it in hand runs), and it takes the ff corners'
 * current down, where both stages have the most gain. It carries about a quarter of xrdeg's
 * current at tt. A 2/2 um injector collapsed the loop at tt and 2.7 V and at ff_cold (gain
 * attempt 3), and the 2.5 um one left the cold corners' gm nearest the row's floor once xrdeg grew.
 xpdmirror vdrv pdrv vdd vdd sg13_hv_pmos w=40u l=2u ng=10 ; 1:1 mirror, 2 um long against its drain's swing with vdd
 xpddiode pdrv pdrv vdd vdd sg13_hv_pmos w=40u l=2u ng=10 ; wide enough to leave xndeg in saturation at 2.3 V, ss_hot
-xndrive vdrv vdrv vss vss sg13_hv_nmos w=12u l=0.45u ng=2 ; 1/20 of a driver slice, at the slice's current density
+xndrive vdrv vdrv vss vss sg13_hv_nmos w=12u l=0.45u ng=2 ; 1/24 of a driver slice, at the slice's current density
 xndeg pdrv vdrv dsrc vss sg13_hv_nmos w=48u l=0.45u ng=8 ; four times xndrive, K = 4
-xrdeg dsrc vss vss rppd w=2u l=10.5u ; R of the loop, sets the slice's gm and the driver's current at tt
+xrdeg dsrc vss vss rppd w=2u l=12.6u ; R of the loop, sets the slice's gm and the driver's current; 1.2 times the 10.5 um of 240 um slices
 xpinj dsrc vss vdd vdd sg13_hv_pmos w=1u l=3.5u ; supply and process compensation, see above
 xcvdrv vdrv vss cap_cmim w=36.5u l=36.5u ; 2 pF, absorbs the slices' gate charge through their 5 kohm feeds
 

@@ -4,31 +4,40 @@
 * Every slice stays on in every seg_sel setting. With two segments the bus capacitance halves,
 * so the full driver gives the two-segment chain about 4 dB more gain than switching half the
 * slices off, which measured a PAE ratio of 0.24 against 0.77 at tt (doc/attempts).
-* The input is a capacitive divider. Two 1.35 pF squares a slice, six times its gate, pass 0.4 dB
-* more of the source's swing to the gate than one, which lets the driver run at a lower gm for the
-* same chain gain (p1db attempt 10).
-xci0a rf_in gi0 cap_cmim w=30u l=30u                 ; 1.35 pF
-xci0b rf_in gi0 cap_cmim w=30u l=30u                 ; 1.35 pF
-xrg0 vdrv gi0 vss rppd w=0.5u l=10u                 ; 5 kohm, the gate settles in about 16 ns after a drive step
-xm0 dout gi0 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40   ; 20x the bias reference's diode, 1.0 to 2.3 mA idle over the corners
+* The input is a capacitive divider. Three 1.62 pF squares a slice, about nine times its gate,
+* pass more of the source's swing to the gate than fewer, which lets the driver run at a lower gm
+* for the same chain gain (p1db attempts 10 and 12).
+* The slices are 288 um wide and the reference's xrdeg 12.6 um long, so that gm, and gm times load,
+* stay where 240 um slices with a 10.5 um xrdeg had them, at 10% less current and so 10% less
+* overdrive. At ss, 2.3 V, 105 C and bcs passives the loop still raises the current to follow the
+* low rppd, but the slices then expand more before the stage compresses, which took P1dB there from
+* 12.97 to 13.32 dBm (p1db attempt 12, rf bench).
+xci0a rf_in gi0 cap_cmim w=32.9u l=32.9u             ; 1.62 pF
+xci0b rf_in gi0 cap_cmim w=32.9u l=32.9u             ; 1.62 pF
+xci0c rf_in gi0 cap_cmim w=32.9u l=32.9u             ; 1.62 pF
+xrg0 vdrv gi0 vss rppd w=0.5u l=10u                 ; 5 kohm; 2.9 kohm cost 0.07 dB of gain and moved neither P1dB nor the settling bench
+xm0 dout gi0 vsl vss sg13_hv_nmos w=288u l=0.45u ng=48   ; 24x the bias reference's diode, 0.87 to 2.14 mA idle over the corners
 xrl0 vdl dout vss rppd w=20u l=8u                    ; 107 ohm, four give 26.9 ohm and 27.4 ohm with the wiring, so gm times load holds at the lower gm
 
-xci1a rf_in gi1 cap_cmim w=30u l=30u
-xci1b rf_in gi1 cap_cmim w=30u l=30u
+xci1a rf_in gi1 cap_cmim w=32.9u l=32.9u
+xci1b rf_in gi1 cap_cmim w=32.9u l=32.9u
+xci1c rf_in gi1 cap_cmim w=32.9u l=32.9u
 xrg1 vdrv gi1 vss rppd w=0.5u l=10u
-xm1 dout gi1 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40
+xm1 dout gi1 vsl vss sg13_hv_nmos w=288u l=0.45u ng=48
 xrl1 vdl dout vss rppd w=20u l=8u
 
-xci2a rf_in gi2 cap_cmim w=30u l=30u
-xci2b rf_in gi2 cap_cmim w=30u l=30u
+xci2a rf_in gi2 cap_cmim w=32.9u l=32.9u
+xci2b rf_in gi2 cap_cmim w=32.9u l=32.9u
+xci2c rf_in gi2 cap_cmim w=32.9u l=32.9u
 xrg2 vdrv gi2 vss rppd w=0.5u l=10u
-xm2 dout gi2 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40
+xm2 dout gi2 vsl vss sg13_hv_nmos w=288u l=0.45u ng=48
 xrl2 vdl dout vss rppd w=20u l=8u
 
-xci3a rf_in gi3 cap_cmim w=30u l=30u
-xci3b rf_in gi3 cap_cmim w=30u l=30u
+xci3a rf_in gi3 cap_cmim w=32.9u l=32.9u
+xci3b rf_in gi3 cap_cmim w=32.9u l=32.9u
+xci3c rf_in gi3 cap_cmim w=32.9u l=32.9u
 xrg3 vdrv gi3 vss rppd w=0.5u l=10u
-xm3 dout gi3 vsl vss sg13_hv_nmos w=240u l=0.45u ng=40
+xm3 dout gi3 vsl vss sg13_hv_nmos w=288u l=0.45u ng=48
 xrl3 vdl dout vss rppd w=20u l=8u
 
 * GATE CLAMPS

@@ -479,8 +479,11 @@ raised the slices' current 36% to hold the gain, and at that overdrive the slice
 the chain compressed from lower drive. p1db attempt 10 (doc/attempts), a lower driver gm behind longer
 loads and a weaker injector, with the gain given back by two coupling squares a slice, read 13.18
 dBm in a hand run, but with the gear integration that ran until commit 8737295; with the
-integration set where ngspice applies it, the crossing's row p1db_ss_hot_bcs reads 12.97 dBm on
-commit 8737295, still a miss (signoff/pending).
+integration set where ngspice applies it, the crossing's row p1db_ss_hot_bcs read 12.97 dBm on
+commit 8737295, still a miss. Shorter loads (attempt 11) met it by 0.06 dB at the floor of the row
+driver_gm_hold. The fix is p1db attempt 12: slices 1.2 times wider at the same gm, so at 10% less
+current and overdrive, with three coupling squares a slice; the crossing reads 13.32 dBm and ss_hot
+13.47 dBm in hand runs, at 0.5 dB less gain.
 
 ## The maximum input power held only for a settled input
 

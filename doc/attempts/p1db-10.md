@@ -89,3 +89,11 @@ after a 0.5 dB fall (138 and 66 on commit d3cea70); the rf bench holds 150 and 1
   ss_hot's gain bounds how far the loads and xrdeg can trade (gain_four).
 - The crossing gains 0.34 dB of P1dB, and ss_hot keeps its gain and P1dB. The clean-clone CI run
   named in the README holds the figures at the locked corners.
+
+## Since
+
+Every run above took the RF transients with gear integration at steps of up to 15 ps, because the
+option for trapezoidal steps stood in a sourced script, where ngspice ignores it (doc/failures.md).
+With the integration corrected, the kept design reads P1dB 12.97 dBm and gain 3.22 dB at
+ss_hot_bcs and 13.33 dBm and 3.13 dB at ss_hot (commit 8737295), so this attempt misses the
+crossing by 0.03 dB; attempts 11 and 12 follow.
