@@ -475,7 +475,7 @@ findings 23 to 27 in their order, and row 42 its minor findings.
      - The row's verdict lay inside the bench's own error: 0.035 dB of miss against 0.02 dB from
        the integration settings and 0.01 dB or more of unsettled falls.
      - serious
-     - The design carries 0.33 dB of margin at ss_hot (row 37; CI run of commit 8737295). The
+     - The design carries 0.47 dB of margin at ss_hot (rows 37 and 43; CI run of commit 84285b6). The
        reference run (make rf-reference) shared the integration fault of row 45 and bounded
        nothing; the bench's error is now held by the row gain_agreement and by the step limits
        that benches/drive.ngs records, and the reference has not been run again.
@@ -486,12 +486,13 @@ findings 23 to 27 in their order, and row 42 its minor findings.
      - serious
      - gain attempt 3 (doc/attempts): the driver's bias is a constant-transconductance reference of
        its own, a K = 4 loop over an rppd with its start-up and a supply injector, so that a slice's
-       gm times its rppd load spans 8% over the corners (49% before; 13% since p1db attempt 10,
-       1.39 to 1.57); the loads went to 98 ohm to keep P1dB at ss_hot, which the higher gain had
+       gm times its rppd load spans 8% over the corners (49% before; 13% after p1db attempt 10,
+       1.39 to 1.57; 10% since p1db attempt 12, 1.40 to 1.53); the loads went to 98 ohm to keep P1dB at ss_hot, which the higher gain had
        cost, and to 107 ohm in p1db attempt 10. The spread was 4.74 dB (2.84 dB at
        ss_hot, 7.58 at ff_cold) against 7.05 dB before; p1db attempt 10 widened it to 5.22 dB (8.07
        at ff_cold, CI run of commit a516d2e), 5.20 dB with the corrected integration (CI run of
-       commit 8737295). The aim of 4 dB is missed, since more gain at ss_hot
+       commit 8737295), and p1db attempt 12 narrowed it to 4.78 dB (2.63 dB at ss_hot, 7.41 at
+       ff_cold, CI run of commit 84285b6). The aim of 4 dB is missed, since more gain at ss_hot
        costs P1dB there. The stage keeps its held quiescent current.
      - rf bench, row gain_four (at least 2.5 dB) at every corner; driver_bias bench, row
        driver_gm_hold; startup bench with the planted fault driver_reference_kick_grounded
@@ -512,8 +513,8 @@ findings 23 to 27 in their order, and row 42 its minor findings.
        the coupling cap and 0.2 ohm in vss, with aluminium's temperature coefficient, which cost
        0.06 dB at ss_hot (13.19 to 13.13 dBm with the 240 um common-source devices, hand runs).
        Its loads were 8.75 um long so that the pull-up with its wiring stayed 29.8 ohm; since p1db
-       attempt 10 they are 8 um, 27.4 ohm with the wiring, and P1dB at ss_hot reads 13.33 dBm with
-       them in the CI run of commit 8737295.
+       attempt 10 they are 8 um, 27.4 ohm with the wiring, and P1dB at ss_hot reads 13.47 dBm with
+       them in the CI run of commit 84285b6.
      - rf bench at ss_hot, row p1db
    * - 42
      - Minor: documents that no run supported (the sweep's falls, the datasheet's every-corner

@@ -21,73 +21,74 @@ temperature and supply range.
 
 ## Results
 
-The table gives the figures of the clean-clone `bash .ci/run` of commit 8737295 with an empty HOME,
+The table gives the figures of the clean-clone `bash .ci/run` of commit 84285b6 with an empty HOME,
 read from its run folders, at every corner of the specification and with ten mismatch samples
 where a row asks for them. shared/ was not beside that clone, so its lock check printed N/A; the
 lock copy in signoff/ is the same as that of commit a516d2e, whose run passed the check. Its macro
 configuration ended SIGNOFF OPEN, every failure in signoff/pending, and caught all four planted
 faults; the stage's configuration, run beside it, ended SIGNOFF OPEN (the 'tool:' LVS row), and
-the run exited 0 in 2277 s. Since commit 8737295 the RF transients run with the trapezoidal
+the run exited 0 in 2013 s. Since commit 8737295 the RF transients run with the trapezoidal
 integration that the decks set and a small-signal step at fine time steps (doc/failures.md, "Two
 small-signal gains that should agree differ by 0.28 dB"); the runs before it read every gain about
 0.28 dB low and P1dB up to 0.2 dB high. Every bench that holds the power stage simulated its extraction (layout/extract.py);
 the driver, bias, comparator, level shifters and match are schematics with junction areas and
 estimated wire loads, the driver's with estimated series resistance in its vdd, drain and vss
-paths. The power stage is that of p1db attempt 9, and the driver is that of p1db attempt 10
-(doc/attempts): a constant-transconductance reference of its own, loads of 107 ohm and two coupling
-squares a slice.
+paths. The power stage is that of p1db attempt 9, and the driver is that of p1db attempt 12
+(doc/attempts): a constant-transconductance reference of its own, slices of 288 um, loads of 107
+ohm and three coupling squares a slice.
 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 13 | 16.34 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 13.33 | dBm | ss_hot | extracted stage | met by 0.33 dB (16.11 at ss_cold, 16.12 at ff_hot, 18.22 at ff_cold) |
-| de_p1db | at least 28 | 13.72 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.87 at ff_cold, 19.05 at tt) |
-| pae_backoff_ratio | at least 1.4 | -0.18 | | ss_hot | extracted stage | missed, out of reach in the lock (0.55 at tt, best 0.71 at ff_cold) |
-| off_gate_margin | at least 100 | 371.1 | mV | ff_hot | extracted stage | met |
-| iq_trimmed | at most 10 | 5.48 | % | ff_cold sample 3 | extracted stage | met |
-| idle_current | at most 20 | 18.45 | mA | tt | extracted stage | met |
+| function_tt | at least 13 | 16.37 | dBm | tt | extracted stage | met |
+| p1db | at least 13 | 13.47 | dBm | ss_hot | extracted stage | met by 0.47 dB (16.09 at ss_cold, 16.22 at ff_hot, 18.20 at ff_cold) |
+| de_p1db | at least 28 | 13.63 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.14 at ff_cold, 18.67 at tt) |
+| pae_backoff_ratio | at least 1.4 | -0.10 | | ss_hot | extracted stage | missed, out of reach in the lock (0.57 at tt, best 0.72 at ff_cold) |
+| off_gate_margin | at least 100 | 372.4 | mV | ff_hot | extracted stage | met |
+| iq_trimmed | at most 10 | 5.26 | % | ff_cold sample 7 | extracted stage | met |
+| idle_current | at most 20 | 17.78 | mA | tt | extracted stage | met |
 | startup | at most 20 | 9.52 | us | ss_cold | extracted stage | met |
 | mu_stability | at least 1 | 1.023 | | ss_hot, 10 GHz, one segment | extracted stage | met |
-| model_p1db | at most 0.7 | 0.34 | dB | ss_cold | model against extracted stage | met |
+| model_p1db | at most 0.7 | 0.40 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
 | flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
-| driver_gate_drain (own row) | at most 3.0 | 2.61 | V | ss_cold | extracted stage | met |
-| driver_gate_source (own row) | at most 3.0 | 2.75 | V | ss_cold | extracted stage | met |
-| switch_gate_bulk (own row) | at most 3.0 | 2.57 | V | ff_cold | extracted stage | met |
+| driver_gate_drain (own row) | at most 3.0 | 2.56 | V | ff_hot | extracted stage | met |
+| driver_gate_source (own row) | at most 3.0 | 2.53 | V | ss_cold | extracted stage | met |
+| switch_gate_bulk (own row) | at most 3.0 | 2.58 | V | ff_cold | extracted stage | met |
 | cascode_drain_source (own row) | at most 3.0 | 2.70 | V | ff_cold | extracted stage | met |
 | segment_drain_gate (own row) | at most 3.0 | 2.11 | V | ff_hot | extracted stage | met |
-| driver_bus_swing (own row) | at least 0.65 | 0.682 | V | ss_cold | extracted stage, held code | met (0.703 at ss_hot, 0.750 at tt) |
-| driver_gm_hold (own row) | 1.32 to 1.61 | 1.393 to 1.574 | | ss_hot, ff_cold | schematic (bias and driver) | met |
-| gain_four (own row) | at least 2.5 | 3.13 | dB | ss_hot | extracted stage | met |
-| gain_agreement (own row) | at most 0.05 | 0.011 | dB | ss_cold | extracted stage | met |
-| iq_held (own row) | at most 10 | 2.08 | % | ss_cold | extracted stage | met |
+| driver_bus_swing (own row) | at least 0.65 | 0.683 | V | ss_cold | extracted stage, held code | met (0.707 at ss_hot, 0.753 at tt) |
+| driver_gm_hold (own row) | 1.32 to 1.61 | 1.396 to 1.532 | | ss_cold, ff_hot | schematic (bias and driver) | met |
+| gain_four (own row) | at least 2.5 | 2.63 | dB | ss_hot | extracted stage | met |
+| gain_agreement (own row) | at most 0.05 | 0.009 | dB | ss_cold | extracted stage | met |
+| iq_held (own row) | at most 10 | 2.07 | % | ff_hot | extracted stage | met |
 
 The held-code rows and the trim: every bench that trims at 27 C printed trim_temp_c = 27, and the
 nominal codes were 120 at tt, 168 at both ss_hot and ss_cold, and 76 at both ff_hot and ff_cold.
-The trim bench's codes over corners and samples ran from 60 to 186. Four-segment small-signal gain:
-6.12 dB at tt, 3.13 dB at ss_hot, 6.49 dB at ss_cold, 4.98 dB at ff_hot and 8.33 dB at ff_cold, a
-spread of 5.20 dB over the corners (5.22 dB with the old integration in the CI run of commit
-a516d2e, 4.74 dB in that of commit 03d7e38) against the aim of 4 dB, which is missed. Each lies
-within 0.011 dB of the same deck's AC gain (row gain_agreement) and of the stability bench's |S21|. The weaker injector of p1db attempt 10 raised the cold corners' gain
-most, and what is left besides is the stage's own loss of gm at its held current; a driver that
-made it up at ss_hot would cost P1dB there (gain attempt 3). The four-segment 1 dB compression
-drive was 11.22 dBm at tt, 11.19 at ss_hot, 10.62 at ss_cold, 12.13 at ff_hot and 10.88 at
+The trim bench's codes over corners and samples ran from 59 to 186. Four-segment small-signal gain:
+5.50 dB at tt, 2.63 dB at ss_hot, 5.68 dB at ss_cold, 4.47 dB at ff_hot and 7.41 dB at ff_cold, a
+spread of 4.78 dB over the corners (5.20 dB on commit 8737295 before p1db attempt 12, 4.74 dB with
+the old integration in the CI run of commit 03d7e38) against the aim of 4 dB, which is missed. Each
+lies within 0.01 dB of the same deck's AC gain (row gain_agreement) and of the stability bench's
+|S21|. What is left of the spread is the stage's own loss of gm at its held current; a driver that
+made it up at ss_hot would cost P1dB there (gain attempt 3). The wider slices of p1db attempt 12
+took 0.5 to 0.9 dB of gain over the corners, most at the cold ones. The four-segment 1 dB compression
+drive was 11.88 dBm at tt, 11.84 at ss_hot, 11.41 at ss_cold, 12.75 at ff_hot and 11.79 at
 ff_cold, all under the maximum input power of 14 dBm. The startup bench's start-up node settled at
 up to 0.174 V, at least 8.7 mV above the degeneration node.
 
-The crossings in doc/crossings.md were run on commit a516d2e with the dac, trim, stability and
-startup benches, and the rf bench again on commit 8737295. P1dB at ss_hot_bcs (ss, 2.3 V, 105 C,
-bcs passives), the crossings' own row p1db_ss_hot_bcs, reads 12.97 dBm there against the
-specification's 13 dBm (hand run of commit 8737295), a miss that signoff/pending lists; it read
-13.18 dBm with the old integration and 12.84 dBm on commit d3cea70 before p1db attempt 10.
+The crossings in doc/crossings.md were run on commit 84285b6 with the trim, stability, startup and
+rf benches (the dac bench on commit a516d2e). P1dB at ss_hot_bcs (ss, 2.3 V, 105 C, bcs passives),
+the crossings' own row p1db_ss_hot_bcs, reads 13.32 dBm there (hand run), against the
+specification's 13 dBm; it read 12.97 dBm on commit 8737295 before p1db attempt 12, 13.18 dBm with
+the old integration, and 12.84 dBm on commit d3cea70 before p1db attempt 10.
 
-The ports at 2.45 GHz with four segments (stability bench, same run): a 50 ohm source sees 11.2 -
-j41.5 ohm at tt and 11.0 - j42.2 to 11.3 - j40.8 ohm over the corners, |S11| of -2.2 to -2.3 dB,
+The ports at 2.45 GHz with four segments (stability bench, same run): a 50 ohm source sees 11.1 -
+j34.4 ohm at tt and 10.9 - j35.3 to 11.0 - j33.7 ohm over the corners, |S11| of -2.5 to -2.6 dB,
 and |S22| reads -2.4 to -2.9 dB; every setting and corner stands in the datasheet. The stability
-bench's |S21| reads within 0.011 dB of the rf bench's small-signal gain at every corner (6.13 and
-6.12 dB at tt); with the old integration it read 0.28 to 0.30 dB above it (doc/failures.md).
+bench's |S21| reads within 0.01 dB of the rf bench's small-signal gain at every corner (5.50 dB at
+tt in both); with the old integration it read 0.28 to 0.30 dB above it (doc/failures.md).
 
 The reference run of the rf bench (`make rf-reference`: reltol 1e-4, trtol 1, half the time steps,
 falls of 400 cycles) has not been run with the integration of commit 8737295. Its earlier run, at
@@ -115,8 +116,8 @@ Hand runs beyond the CI run (gain attempt 3 and its records): the standby mode, 
 pa_en, its bench and rows and a planted fault, is built and run at every corner on branch standby,
 and first cuts of the drawn driver and comparator (DRC clean, matched, extracted) stand on
 branches driver-layout-first-cut and comparator-layout-first-cut; none of the three is in this
-CI run, and signoff/pending lists them. The driver's first cut predates p1db attempt 10: it has one
-coupling square a slice and the 98 ohm loads.
+CI run, and signoff/pending lists them. The driver's first cut predates p1db attempts 10 and 12: it
+has 240 um slices, one coupling square a slice and the 98 ohm loads.
 
 The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png). In the
 same CI run, `signoff run signoff/jiaseg_power_stage.toml` found no DRC error and caught the planted
@@ -149,7 +150,7 @@ reason and best figure. The datasheet is doc/datasheet.md.
 
 | Block | File | Contents |
 |---|---|---|
-| Driver | spice/jiaseg_driver.spice | four class-AB slices of 240 um with rppd loads (27.4 ohm together with the estimated wiring), always on, two 1.35 pF input coupling squares per slice, a threshold-tracking clamp on each slice gate, 16 pF output coupling |
+| Driver | spice/jiaseg_driver.spice | four class-AB slices of 288 um with rppd loads (27.4 ohm together with the estimated wiring), always on, three 1.62 pF input coupling squares per slice, a threshold-tracking clamp on each slice gate, 16 pF output coupling |
 | Power stage | spice/jiaseg_power_stage.spice | four segments of a 300 um common-source device and a 360 um cascode, series switch in an isolated p-well whose wells follow the RF, shunt switch, 1/16 sense replica, Rb, cascode-gate decoupling |
 | Bias | spice/jiaseg_bias.spice | beta multiplier over rppd and rsil in series (flat over temperature) with start-up, monotonic current-steering 8-bit DAC, diode replica at 3/40 of the stage's current, a constant-transconductance reference for the driver with its own start-up, two rsil sense resistors |
 | Comparator | spice/jiaseg_comparator.spice | clocked StrongARM, NOR latch, enable, output on vddd |
@@ -250,16 +251,16 @@ make stage-compression, make rf-reference, make curves, make iq-temp, make settl
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit 8737295 took 2277 s (38 minutes, exit 0) on 8 cores,
-against the 30 minute aim, with hand runs of the rf bench beside it at a lower priority (load
-average up to 20): 1754 s for the macro's spec rows and 453 s for its four planted faults; the
-stage's configuration, beside it, had ended before. Read from the run folders' file times, the rf
-bench took 508 to 626 s over the corners, the model bench 597 to 639 s (its macro run beside its
-two block runs), the isolation bench 280 to 405 s, the driver bench 174 to 228 s, the stability
-bench 72 to 85 s and the startup bench 19 to 24 s. The trapezoidal steps that now take effect
-need fewer points than the gear steps before them: the run of commit a516d2e, with the old
-integration, took 4522 s (spec rows 3574 s, faults 868 s) with the curves record run and an rf run
-beside it. Not met: the 30 minute aim for the whole run and the 6 minute budget for the rf,
+Run times: the clean-clone run of commit 84285b6 took 2013 s (34 minutes, exit 0) on 8 cores,
+against the 30 minute aim, with the curves record run and rf runs at the crossings beside it at a
+lower priority (load average up to 15): 1597 s for the macro's spec rows and 344 s for its four
+planted faults; the stage's configuration, beside it, had ended before. Read from the run folders'
+file times, the rf bench took 510 to 667 s over the corners, the model bench 488 to 537 s (its
+macro run beside its two block runs), the isolation bench 277 to 407 s, the driver bench 149 to
+183 s, the stability bench 67 to 74 s and the startup bench 24 to 27 s. The trapezoidal steps that
+took effect in commit 8737295 need fewer points than the gear steps before them: the run of commit
+8737295 took 2277 s, and that of commit a516d2e, with the old integration, 4522 s (spec rows 3574
+s, faults 868 s) with the curves record run and an rf run beside it. Not met: the 30 minute aim for the whole run and the 6 minute budget for the rf,
 isolation and model benches.
 
 The specification's rows are run in the order of its locked table, so the model bench starts only

@@ -1,16 +1,15 @@
 # Crossings of the corners
 
 The locked corners pair slow process with low supply and fast process with high supply, with the
-passives' corner following the transistors'. The crossings below were run once by hand, outside CI:
+passives' corner following the transistors'. The crossings below were run once by hand, outside CI, on commit 84285b6 (p1db attempt 12):
 `signoff sim signoff/crossings/jiaseg_crossings.toml BENCH --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs
---samples 0` for the dac, trim, stability and startup benches on commit a516d2e (p1db attempt 10),
-each bench beside the others on 8 cores, and the rf bench at each crossing on commit 8737295, the
-same circuit with the RF integration that the decks now set (`--corner NAME --out DIR -j 1`, beside
-other runs). The configuration takes the power stage's layout keys, so every bench that holds the
-stage simulates its extraction. It holds the row p1db_ss_hot_bcs, which the rf bench misses there
-(12.97 dBm against 13 dBm, listed in signoff/pending), and the row gain_agreement, which it meets at
-all three (0.008 to 0.011 dB). Slow process at -40 C and 2.3 V is the locked ss_cold and was not
-repeated.
+--samples 0 --out DIR` for the trim, stability and startup benches, and the rf bench with `--corner
+NAME --out DIR -j 1` at each crossing, beside a CI run. The dac bench ran on commit a516d2e; p1db
+attempts 10 and 12 changed the driver and its reference, not the DAC. The configuration takes the
+power stage's layout keys, so every bench that holds the stage simulates its extraction. It holds
+the row p1db_ss_hot_bcs, which the rf bench meets there (13.32 dBm against 13 dBm), and the row
+gain_agreement, which it meets at all three (0.008 dB at each). Slow process at -40 C and 2.3 V is
+the locked ss_cold and was not repeated.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -20,19 +19,19 @@ repeated.
 
 | Figure (bench) | ff_hot_low | ss_hot_bcs | ff_cold_wcs | Limit |
 |---|---|---|---|---|
-| DAC falling steps at 2.3 V, -40 and 105 C (dac) | 0 | 0 | 0 | 0 |
-| Smallest bit-mirror source-drain voltage (dac) | 0.99 V | 0.85 V | 1.35 V | |
+| DAC falling steps at 2.3 V, -40 and 105 C (dac, commit a516d2e) | 0 | 0 | 0 | 0 |
+| Smallest bit-mirror source-drain voltage (dac, commit a516d2e) | 0.99 V | 0.85 V | 1.35 V | |
 | Trim code at the crossing (trim) | 75 | 74 | 174 | 0 to 255 |
-| Quiescent-current error after the trim (trim) | 0.21% | 0.36% | 0.03% | 10% |
-| No-signal supply current (trim) | 21.3 mA | 21.2 mA | 15.9 mA | 20 mA, at tt only |
+| Quiescent-current error after the trim (trim) | 0.21% | 0.36% | 0.00% | 10% |
+| No-signal supply current, vdd_pa and vdd (trim) | 20.6 mA | 20.5 mA | 14.8 mA | 20 mA, at tt only |
 | Trim code at 27 C and 2.5 V (stability) | 76 | 76 | 171 | 0 to 255 |
 | Quiescent-current error with the 27 C code at the crossing (stability) | 0.37% | 0.81% | 1.06% | 10% (own row iq_held) |
 | Least mu, 0.1 to 10 GHz, the lesser of the two coil models (stability) | 1.025 | 1.026 | 1.023 | 1 |
 | Frequency and setting of the least mu | 10 GHz, one segment | 10 GHz, one segment | 10 GHz, one segment | |
-| Start-up settling after 90% of the supplies (startup) | 9.50 us | 9.55 us | 9.41 us | 20 us |
-| Four-segment small-signal gain (rf, commit 8737295) | 4.15 dB | 3.22 dB | 7.46 dB | |
-| Four-segment P1dB (rf, commit 8737295) | 14.02 dBm | 12.97 dBm | 18.07 dBm | 13 dBm |
-| Drive at P1dB (rf, commit 8737295) | 10.86 dBm | 10.75 dBm | 11.62 dBm | at most 14 dBm |
+| Start-up settling after 90% of the supplies (startup) | 9.47 us | 9.56 us | 9.42 us | 20 us |
+| Four-segment small-signal gain (rf) | 3.67 dB | 2.77 dB | 5.91 dB | |
+| Four-segment P1dB (rf) | 14.20 dBm | 13.32 dBm | 17.90 dBm | 13 dBm |
+| Drive at P1dB (rf) | 11.53 dBm | 11.55 dBm | 12.99 dBm | at most 14 dBm |
 
 Every trim printed logic_nodes_reached = 24, and every trim at 27 C printed trim_temp_c = 27. The
 resistor corner moves the codes by about a factor of two (at 27 C and 2.5 V, ss_hot_bcs trims to
@@ -40,8 +39,9 @@ resistor corner moves the codes by about a factor of two (at 27 C and 2.5 V, ss_
 resistance, and both ends stay well inside the range. The no-signal supply current passes 20 mA at 105 C with 2.3 V and bcs
 passives in both process corners, where the specification sets no limit.
 
-With the gear integration that ran before commit 8737295 (doc/failures.md), the rf bench read P1dB
-13.18, 14.14 and 18.08 dBm at the three crossings on commit a516d2e. On commit d3cea70, before p1db
+Before p1db attempt 12, on commit 8737295, the rf bench read P1dB 12.97, 14.02 and 18.07 dBm at
+ss_hot_bcs, ff_hot_low and ff_cold_wcs. With the gear integration that ran before that commit
+(doc/failures.md), it read 13.18, 14.14 and 18.08 dBm on commit a516d2e. On commit d3cea70, before p1db
 attempt 10, it read 12.84 dBm at ss_hot_bcs and 14.06 dBm at ff_hot_low (doc/failures.md). The crossing's
 low-resistance passives had raised the driver's current 36% over ss_hot, where the slices expand
 less. The earlier runs of this table, on commit 7feb1de, had left the rf bench out. The crossing

@@ -56,5 +56,8 @@ as they were, so the slow part is not the gate's own feed.
 - The wider gates and the lower current cost about 0.5 dB of small-signal gain at every corner,
   which the third coupling square gives back in part. Gain at ss_hot is 2.63 dB against the row
   gain_four's 2.5; the gain spread over the corners falls from 5.20 to about 4.8 dB.
-- The design meets the crossing by 0.32 dB. The clean-clone CI run named in the README holds the
-  locked corners.
+- The design meets the crossing by 0.32 dB (13.32 dBm, hand run of commit 84285b6 in the crossings
+  configuration; 14.20 dBm at ff_hot_low and 17.90 dBm at ff_cold_wcs). The clean-clone CI run of
+  commit 84285b6 holds every row at the locked corners: P1dB 13.47 dBm at ss_hot, gain 2.63 to 7.41
+  dB, off-gate margin 372.4 mV, idle current 17.78 mA at tt, least mu 1.023, model error at most
+  0.40 dB (README).
