@@ -23,8 +23,9 @@ temperature and supply range.
 
 The table gives the figures of the clean-clone `bash .ci/run` of commit 84285b6 with an empty HOME,
 read from its run folders, at every corner of the specification and with ten mismatch samples
-where a row asks for them. shared/ was not beside that clone, so its lock check printed N/A; the
-lock copy in signoff/ is the same as that of commit a516d2e, whose run passed the check. Its macro
+where a row asks for them. shared/ was not beside that clone, so its lock check printed N/A; a
+second clean-clone run, of commit 0ebd1e0 (documents only since 84285b6) with shared/ beside it,
+passed the lock check, printed the same values table to the last digit and exited 0 in 1944 s. Its macro
 configuration ended SIGNOFF OPEN, every failure in signoff/pending, and caught all four planted
 faults; the stage's configuration, run beside it, ended SIGNOFF OPEN (the 'tool:' LVS row), and
 the run exited 0 in 2013 s. Since commit 8737295 the RF transients run with the trapezoidal
@@ -96,7 +97,10 @@ ss_hot on the circuit of commit 3009185, shared the old integration's fault (its
 in the same sourced script, and its steps were the same 15 ps), so it did not bound the bench's
 error. What bounds it now: at tt the small-signal step at 5 ps read 0.010 dB under the AC gain and
 0.005 dB at 2.5 ps, and steps at 10.5 to 13 dBm moved by less than 0.01 dB between 15 and 2.5 ps
-(hand runs, benches/drive.ngs); the falls of 120 cycles leave about 0.01 dB unsettled at tt.
+(hand runs, benches/drive.ngs). The falls of 120 cycles are not settled to the same degree: the
+settling bench (code 128) leaves the output 0.054 dB above its settled level at the end of a
+120-cycle fall at ss_hot with the driver of p1db attempt 12, against 0.039 dB on commit 8737295
+(doc/attempts/p1db-12.md).
 
 The stage's own compression from an ideal bus source (record bench stage_compression, `make
 stage-compression`, by hand on commit 7245757): 1 dB at 12.88 dBm out at ss_hot, 15.56 at tt, 14.58
