@@ -26,8 +26,6 @@ rload rf_out 0 50
 .control
 setcs root = "$ROOT"
 save v(drive) v(gbus) v(rf_out) i(vdd)
-* No step between 2 dBm and the small-signal one: the steps at -2 and -8 dBm took 300 cycles
-* and moved the model's P1dB error by at most 0.08 dB (hand runs at ss_hot and ff_cold).
 * RF INTEGRATION
 * Here in the deck's own control section, because ngspice ignores an option in a sourced script
 * (benches/drive.ngs gives the choice and the step limits).
@@ -36,6 +34,8 @@ if reference_steps eq 1
 else
   option method=trap reltol=3e-4
 end
+* No step between 2 dBm and the small-signal one: the steps at -2 and -8 dBm took 300 cycles
+* and moved the model's P1dB error by at most 0.08 dB (hand runs at ss_hot and ff_cold).
 set levels = ( -25 14 12 9 7 6 5 4 2 )
 source $root/benches/model_steps.ngs
 let idrive = -i(vdd)

@@ -60,7 +60,8 @@ else
   option method=trap reltol=3e-4
 end
 * The small-signal reference below runs at the sweep's steps of up to 15 ps, which at tt read the
-* macro's small-signal gain 0.057 dB low; this record bench's compression reads low by as much.
+* macro's small-signal gain 0.057 dB low. This bench's reference was not held against an AC gain,
+* so its compression may read low by a like amount.
 
 * SMALL SIGNAL
 * The operating point again, so that the first transient does not follow the DC sweep's plot.

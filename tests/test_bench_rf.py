@@ -51,8 +51,14 @@ def write_case(directory, supply_four=0.1, supply_two=0.05, two_offsets=(-9, -11
     fine = np.column_stack([t, load_volts(peak) * wave, t, np.full_like(t, supply_four), t, peak * wave])
     np.savetxt(directory / "rf_small.txt", fine)
     if ac_gain is None:
-        ac_gain = 20 * np.log10(load_volts(peak) / peak) + 6.02
+        ac_gain = exact_small_signal_gain()
     (directory / "rf_ac.txt").write_text(f"{ac_gain:.6f}\n")
+
+
+def exact_small_signal_gain():
+    """Available power at -25 dBm to the 50 ohm load: a load on an open-circuit volt is 6.02 dB."""
+    small = np.sqrt(0.4 * 10 ** (-25 / 10))
+    return 20 * np.log10(load_volts(small) / small) + 20 * np.log10(2)
 
 
 def reference_p1db():
@@ -105,38 +111,21 @@ def test_backoff_gains_of_both_settings(tmp_path):
 def test_small_signal_gain_comes_from_the_fine_run(tmp_path):
     write_case(tmp_path)
     figures = dict(bench_rf.figures(str(tmp_path)))
-    small = np.sqrt(0.4 * 10 ** (-25 / 10))
-    exact = 20 * np.log10(load_volts(small) / small) + 20 * np.log10(2)
     # the damped first step of the run itself would read 0.26 dB low
-    assert figures["gain_db"] == pytest.approx(exact, abs=0.005)
+    assert figures["gain_db"] == pytest.approx(exact_small_signal_gain(), abs=0.005)
     assert figures["gain_ac_gap_db"] < 0.005
 
 
 def test_gain_apart_from_the_ac_gain_reads_as_a_gap(tmp_path):
-    small = np.sqrt(0.4 * 10 ** (-25 / 10))
-    exact = 20 * np.log10(load_volts(small) / small) + 20 * np.log10(2)
-    write_case(tmp_path, ac_gain=exact + 0.28)
+    write_case(tmp_path, ac_gain=exact_small_signal_gain() + 0.28)
     figures = dict(bench_rf.figures(str(tmp_path)))
     assert figures["gain_ac_gap_db"] == pytest.approx(0.28, abs=0.005)
 
 
-def test_missing_fine_run_fails(tmp_path):
+@pytest.mark.parametrize("name", ["rf_marks.txt", "rf_small.txt", "rf_ac.txt"])
+def test_missing_file_fails(tmp_path, name):
     write_case(tmp_path)
-    (tmp_path / "rf_small.txt").unlink()
-    with pytest.raises(bench_rf.MeasurementError):
-        bench_rf.figures(str(tmp_path))
-
-
-def test_missing_ac_gain_fails(tmp_path):
-    write_case(tmp_path)
-    (tmp_path / "rf_ac.txt").unlink()
-    with pytest.raises(bench_rf.MeasurementError):
-        bench_rf.figures(str(tmp_path))
-
-
-def test_missing_marks_fail(tmp_path):
-    write_case(tmp_path)
-    (tmp_path / "rf_marks.txt").unlink()
+    (tmp_path / name).unlink()
     with pytest.raises(bench_rf.MeasurementError):
         bench_rf.figures(str(tmp_path))
 
