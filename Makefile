@@ -3,7 +3,7 @@ VENV := build/venv
 VPYTHON := $(VENV)/bin/python
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install build rf test logic flow clean layout layout-png stage-lvs extract curves iq-temp settling rf-record rf-reference stage-compression datasheet model model-curves
+.PHONY: all install build rf test logic flow clean layout layout-png stage-lvs stage-latchup extract curves iq-temp settling rf-record rf-reference stage-compression datasheet model model-curves
 
 all: rf
 
@@ -85,6 +85,13 @@ stage-lvs: $(STAGE_GDS)
 	else \
 	  echo 'stage-lvs: the drawn stage does not match its schematic (log: $(STAGE_LVS)/run.log)'; exit 1; \
 	fi
+
+# LATCH-UP SPACING
+# The kit's rules LU.a and LU.b bound the space from any portion of a device's diffusion to a well
+# tie; the kit's KLayout deck flags a diffusion only when no tie lies near any of it, so
+# layout/latchup.py reads the two rules for every portion of the drawn stage.
+stage-latchup: $(STAGE_GDS)
+	$(PYTHON_EXE) layout/latchup.py $(STAGE_GDS) jiaseg_power_stage
 
 # OWN EXTRACTION
 # Magic cannot extract the kit's isolbox, so the stage's 'extracted' for signoff is Magic's flat
@@ -179,8 +186,8 @@ datasheet: install
 # macro's is by far the longest, so the others run at a lower priority in its idle cores.
 MAIN_CONFIG := signoff/jiaseg.toml
 
-test: install build layout stage-lvs extract
-	$(VPYTHON) -m pytest -q tests
+test: install build layout stage-lvs stage-latchup extract
+	PYTHON_EXE=$(PYTHON_EXE) $(VPYTHON) -m pytest -q tests
 	for config in $(SIGNOFF_CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
 	  if [ $$config = $(MAIN_CONFIG) ]; then signoff run $$config > $$log 2>&1 & \

@@ -563,3 +563,27 @@ Faults found by runs at crossings of the specification's ranges that the locked 
      - serious
      - Decks set trapezoidal integration; small-signal step at 5 ps; AC cross-check.
      - rf bench, row gain_agreement
+
+Layout rules
+------------
+
+Findings on the drawn stage against the kit's layout rules that its KLayout deck does not report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - Latch-up rule LU.b read for every portion of a diffusion: the cascodes, the sense cascode
+       and the dummies reached 25.35 um from a substrate tie against 20 um; the kit's deck passed
+       them, as a tie lay within 20 um of another part of each.
+     - serious
+     - Substrate tap row above the cascode row, strapped to the vss bus in Metal4: every portion
+       within 16.48 um (hand run of `make stage-latchup`).
+     - make stage-latchup in make test; planted fault substrate_taps_under_bus_only in the stage's
+       configuration

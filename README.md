@@ -125,7 +125,14 @@ has 240 um slices, one coupling square a slice and the 98 ohm loads.
 
 The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png). In the
 same CI run, `signoff run signoff/jiaseg_power_stage.toml` found no DRC error and caught the planted
-layout fault, and `make stage-lvs` matched the drawing with its schematic. Magic cannot extract the
+layout fault, and `make stage-lvs` matched the drawing with its schematic. The kit's KLayout deck
+flags a diffusion under its latch-up rules LU.a and LU.b only when no well tie lies within 20 um of
+any part of it, so `make stage-latchup` (layout/latchup.py, part of `make test`) reads the two rules
+for every portion of a diffusion: with the substrate tap row above the cascodes, every portion of
+N+ diffusion of the stage lies within 16.48 um of a substrate tie and its one P+ diffusion within
+0.78 um of its well tie (hand run of `make stage-latchup` on the layout of this commit); the planted
+fault substrate_taps_under_bus_only, without that row, leaves seven diffusions up to 25.35 um from
+a tie, and the stage's configuration requires that the check catch it. Magic cannot extract the
 isolated p-wells, so `make extract` (layout/extract.py) adds an isolbox on each to Magic's netlist
 of the stage and merges its parallel fingers, and signoff takes that as the stage's extracted
 netlist, both in the stage's own configuration and in the macro's. signoff's own layout match still
@@ -246,8 +253,9 @@ everything that failed is listed in signoff/pending.
 ```
 make        # installs the Python packages, builds the logic, runs the rf bench at tt and prints its figures;
             # exits 0 when every row of the bench got a figure, naming the rows that miss
-make test   # installs, builds, runs make stage-lvs, pytest and `signoff run` on every configuration in signoff/,
-            # side by side, the stage's at a lower priority, and prints their logs when both have ended
+make test   # installs, builds, runs make stage-lvs, make stage-latchup, pytest and `signoff run` on every
+            # configuration in signoff/, side by side, the stage's at a lower priority, and prints their
+            # logs when both have ended
 make flow   # the trim logic through the OpenROAD flow into build/flow, its figures and the gate-level testbench
 make stage-compression, make rf-reference, make curves, make iq-temp, make settling
             # record benches, by hand, into build/record

@@ -39,7 +39,9 @@ code_in over the whole temperature and supply range.
   DAC, with the code read out on code_out[7:0] and a fault flag for a search that ends at 0 or 255.
 - Trim logic on the 1.2 V logic supply, placed and routed by the kit's stock OpenROAD flow, with a
   2 MHz trim clock.
-- Drawn power stage, DRC-clean, matched with its schematic, and simulated from its extraction.
+- Drawn power stage, clean under the kit's DRC deck and under its latch-up rules LU.a and LU.b read
+  for every portion of a diffusion (`make stage-latchup`), matched with its schematic, and simulated
+  from its extraction.
 
 ## Pins
 

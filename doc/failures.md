@@ -501,3 +501,15 @@ doc/crossings.md said that every block works at the three crossings and that no 
 specification misses there, while the rf bench had not run at any crossing. P1dB at ss_hot_bcs
 missed 13 dBm (the note on P1dB at slow process with low-resistance passives). The document now
 names each bench it ran, with the rf bench at all three crossings on commit a516d2e.
+
+## Diffusions of the drawn stage beyond the latch-up tie spacing
+
+The kit's layout rule LU.b bounds the space from any portion of N+ diffusion in the p-well to a
+substrate tie at 20 um. The stage's substrate taps lay only under the vss bus, below the
+common-source row, so the upper parts of the four cascodes, the sense cascode and both dummies lay
+24.06 to 25.35 um from a tie. The kit's KLayout deck, and signoff with it, passed the layout,
+because the deck flags a diffusion only when no tie lies within 20 um of any part of it. The fix
+is a substrate tap row above the cascode row, strapped to the vss bus in Metal4 in the gaps
+between the columns and past both dummies; `make stage-latchup` reads LU.a and LU.b for every
+portion of a diffusion, and the planted fault substrate_taps_under_bus_only checks that it catches
+the layout without the row.
