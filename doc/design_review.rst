@@ -584,6 +584,6 @@ Findings on the drawn stage against the kit's layout rules that its KLayout deck
        them, as a tie lay within 20 um of another part of each.
      - serious
      - Substrate tap row above the cascode row, strapped to the vss bus in Metal4: every portion
-       within 16.48 um (hand run of `make stage-latchup`).
+       within 16.48 um (`make stage-latchup` in the clean-clone CI run of commit 09d2ec2).
      - make stage-latchup in make test; planted fault substrate_taps_under_bus_only in the stage's
        configuration

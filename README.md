@@ -21,14 +21,15 @@ temperature and supply range.
 
 ## Results
 
-The table gives the figures of the clean-clone `bash .ci/run` of commit 84285b6 with an empty HOME,
-read from its run folders, at every corner of the specification and with ten mismatch samples
-where a row asks for them. shared/ was not beside that clone, so its lock check printed N/A; a
-second clean-clone run, of commit 0ebd1e0 (documents only since 84285b6) with shared/ beside it,
-passed the lock check, printed the same values table to the last digit and exited 0 in 1944 s. Its macro
-configuration ended SIGNOFF OPEN, every failure in signoff/pending, and caught all four planted
-faults; the stage's configuration, run beside it, ended SIGNOFF OPEN (the 'tool:' LVS row), and
-the run exited 0 in 2013 s. Since commit 8737295 the RF transients run with the trapezoidal
+The table gives the figures of the clean-clone `bash .ci/run` of commit 09d2ec2 (the stage's
+substrate tap row, doc/failures.md) with shared/ beside the clone and an empty HOME, read from its
+run folders, at every corner of the specification and with ten mismatch samples where a row asks
+for them. It passed the lock check; its macro configuration ended SIGNOFF OPEN, every failure in
+signoff/pending, and caught all four planted faults; the stage's configuration, run beside it,
+ended SIGNOFF OPEN (the 'tool:' LVS row) and caught both of its planted faults; the run exited 0 in
+2032 s. Its values table differs from that of commit 84285b6, the same circuit without the tap
+row, by at most 0.002 dB in P1dB, 0.015 points in drain efficiency, 0.001 in the PAE ratio, 0.15
+mV in the off-gate margin, 0.04 us in start-up and 0.22 dB in the second harmonic. Since commit 8737295 the RF transients run with the trapezoidal
 integration that the decks set and a small-signal step at fine time steps (doc/failures.md, "Two
 small-signal gains that should agree differ by 0.28 dB"); the runs before it read every gain about
 0.28 dB low and P1dB up to 0.2 dB high. Every bench that holds the power stage simulated its extraction (layout/extract.py);
@@ -41,13 +42,13 @@ ohm and three coupling squares a slice.
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function_tt | at least 13 | 16.37 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 13.47 | dBm | ss_hot | extracted stage | met by 0.47 dB (16.09 at ss_cold, 16.22 at ff_hot, 18.20 at ff_cold) |
-| de_p1db | at least 28 | 13.63 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.14 at ff_cold, 18.67 at tt) |
+| p1db | at least 13 | 13.47 | dBm | ss_hot | extracted stage | met by 0.47 dB (16.09 at ss_cold, 16.22 at ff_hot, 18.19 at ff_cold) |
+| de_p1db | at least 28 | 13.62 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.12 at ff_cold, 18.66 at tt) |
 | pae_backoff_ratio | at least 1.4 | -0.10 | | ss_hot | extracted stage | missed, out of reach in the lock (0.57 at tt, best 0.72 at ff_cold) |
 | off_gate_margin | at least 100 | 372.4 | mV | ff_hot | extracted stage | met |
 | iq_trimmed | at most 10 | 5.26 | % | ff_cold sample 7 | extracted stage | met |
 | idle_current | at most 20 | 17.78 | mA | tt | extracted stage | met |
-| startup | at most 20 | 9.52 | us | ss_cold | extracted stage | met |
+| startup | at most 20 | 9.49 | us | ss_cold | extracted stage | met |
 | mu_stability | at least 1 | 1.023 | | ss_hot, 10 GHz, one segment | extracted stage | met |
 | model_p1db | at most 0.7 | 0.40 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
@@ -68,7 +69,7 @@ ohm and three coupling squares a slice.
 The held-code rows and the trim: every bench that trims at 27 C printed trim_temp_c = 27, and the
 nominal codes were 120 at tt, 168 at both ss_hot and ss_cold, and 76 at both ff_hot and ff_cold.
 The trim bench's codes over corners and samples ran from 59 to 186. Four-segment small-signal gain:
-5.50 dB at tt, 2.63 dB at ss_hot, 5.68 dB at ss_cold, 4.47 dB at ff_hot and 7.41 dB at ff_cold, a
+5.49 dB at tt, 2.63 dB at ss_hot, 5.68 dB at ss_cold, 4.47 dB at ff_hot and 7.41 dB at ff_cold, a
 spread of 4.78 dB over the corners (5.20 dB on commit 8737295 before p1db attempt 12, 4.74 dB with
 the old integration in the CI run of commit 03d7e38) against the aim of 4 dB, which is missed. Each
 lies within 0.01 dB of the same deck's AC gain (row gain_agreement) and of the stability bench's
@@ -76,8 +77,7 @@ lies within 0.01 dB of the same deck's AC gain (row gain_agreement) and of the s
 made it up at ss_hot would cost P1dB there (gain attempt 3). The wider slices of p1db attempt 12
 took 0.5 to 0.9 dB of gain over the corners, most at the cold ones. The four-segment 1 dB compression
 drive was 11.88 dBm at tt, 11.84 at ss_hot, 11.41 at ss_cold, 12.75 at ff_hot and 11.79 at
-ff_cold, all under the maximum input power of 14 dBm. The startup bench's start-up node settled at
-up to 0.174 V, at least 8.7 mV above the degeneration node.
+ff_cold, all under the maximum input power of 14 dBm.
 
 The crossings in doc/crossings.md were run on commit 84285b6 with the trim, stability, startup and
 rf benches (the dac bench on commit a516d2e). P1dB at ss_hot_bcs (ss, 2.3 V, 105 C, bcs passives),
@@ -88,8 +88,8 @@ the old integration, and 12.84 dBm on commit d3cea70 before p1db attempt 10.
 The ports at 2.45 GHz with four segments (stability bench, same run): a 50 ohm source sees 11.1 -
 j34.4 ohm at tt and 10.9 - j35.3 to 11.0 - j33.7 ohm over the corners, |S11| of -2.5 to -2.6 dB,
 and |S22| reads -2.4 to -2.9 dB; every setting and corner stands in the datasheet. The stability
-bench's |S21| reads within 0.01 dB of the rf bench's small-signal gain at every corner (5.50 dB at
-tt in both); with the old integration it read 0.28 to 0.30 dB above it (doc/failures.md).
+bench's |S21| reads within 0.01 dB of the rf bench's small-signal gain at every corner (|S21| 5.50 dB
+and the rf bench's gain 5.49 dB at tt); with the old integration it read 0.28 to 0.30 dB above it (doc/failures.md).
 
 The reference run of the rf bench (`make rf-reference`: reltol 1e-4, trtol 1, half the time steps,
 falls of 400 cycles) has not been run with the integration of commit 8737295. Its earlier run, at
@@ -124,17 +124,17 @@ CI run, and signoff/pending lists them. The driver's first cut predates p1db att
 has 240 um slices, one coupling square a slice and the 98 ohm loads.
 
 The power stage is drawn (layout/jiaseg_power_stage.tcl, doc/jiaseg_power_stage_layout.png). In the
-same CI run, `signoff run signoff/jiaseg_power_stage.toml` found no DRC error and caught the planted
-layout fault, and `make stage-lvs` matched the drawing with its schematic. The kit's KLayout deck
+same CI run, `signoff run signoff/jiaseg_power_stage.toml` found no DRC error and caught both planted
+layout faults, and `make stage-lvs` matched the drawing with its schematic. The kit's KLayout deck
 flags a diffusion under its latch-up rules LU.a and LU.b only when no well tie lies within 20 um of
 any part of it, so `make stage-latchup` (layout/latchup.py, part of `make test`) reads the two rules
 for every portion of a diffusion: with the substrate tap row above the cascodes, every portion of
 N+ diffusion of the stage lies within 16.48 um of a substrate tie and its one P+ diffusion within
-0.78 um of its well tie (hand run of `make stage-latchup` on the layout of this commit); the planted
-fault substrate_taps_under_bus_only, without that row, leaves seven diffusions up to 25.35 um from
-a tie, and the stage's configuration requires that the check catch it. Magic cannot extract the
-isolated p-wells, so `make extract` (layout/extract.py) adds an isolbox on each to Magic's netlist
-of the stage and merges its parallel fingers, and signoff takes that as the stage's extracted
+0.78 um of its well tie (`make stage-latchup` in the clean-clone CI run of commit 09d2ec2); the
+planted fault substrate_taps_under_bus_only, without that row, leaves seven diffusions up to 25.35
+um from a tie, and the stage's configuration requires that the check catch it, which it did in the
+same CI run. Magic cannot extract the isolated p-wells, so `make extract` (layout/extract.py) adds
+an isolbox on each to Magic's netlist of the stage and merges its parallel fingers, and signoff takes that as the stage's extracted
 netlist, both in the stage's own configuration and in the macro's. signoff's own layout match still
 cannot read the isolated p-wells (a 'tool:' row). Rows not met stand in signoff/pending with their
 reason and best figure. The datasheet is doc/datasheet.md.
@@ -263,11 +263,12 @@ make stage-compression, make rf-reference, make curves, make iq-temp, make settl
 
 CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 
-Run times: the clean-clone run of commit 84285b6 took 2013 s (34 minutes, exit 0) on 8 cores,
-against the 30 minute aim, with the curves record run and rf runs at the crossings beside it at a
-lower priority (load average up to 15): 1597 s for the macro's spec rows and 344 s for its four
-planted faults; the stage's configuration, beside it, had ended before. Read from the run folders'
-file times, the rf bench took 510 to 667 s over the corners, the model bench 488 to 537 s (its
+Run times: the clean-clone run of commit 09d2ec2 took 2032 s (34 minutes, exit 0) on 8 cores,
+against the 30 minute aim, with nothing else running: 1582 s for the macro's spec rows and 386 s
+for its four planted faults; the stage's configuration, beside it at a lower priority, had ended
+before (its two planted faults 80 s). The run of commit 84285b6 took 2013 s with the curves record
+run and rf runs at the crossings beside it (load average up to 15). Read from the run folders'
+file times of 84285b6, the rf bench took 510 to 667 s over the corners, the model bench 488 to 537 s (its
 macro run beside its two block runs), the isolation bench 277 to 407 s, the driver bench 149 to
 183 s, the stability bench 67 to 74 s and the startup bench 24 to 27 s. The trapezoidal steps that
 took effect in commit 8737295 need fewer points than the gear steps before them: the run of commit

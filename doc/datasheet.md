@@ -31,7 +31,7 @@ code_in over the whole temperature and supply range.
   is taken from the source's available power, so it carries the input's mismatch (Ports at 2.45
   GHz, below, at every corner and setting).
 - Four-segment small-signal gain held between 2.63 and 7.41 dB over the corners by a driver biased
-  for constant transconductance (CI run of commit 84285b6, gain attempt 3 and p1db attempts 10 and
+  for constant transconductance (CI run of commit 09d2ec2, gain attempt 3 and p1db attempts 10 and
   12).
 - Four segments of a 300 um common-source device and a 360 um cascode, each with a series switch in
   an isolated p-well and a shunt switch, selected as one, two or four by seg_sel[1:0].
@@ -107,7 +107,7 @@ hold the peak that follows the step.
 
 ## Results
 
-The table is the sign-off table of the CI run of commit 84285b6 (`bash .ci/run` on a clean clone),
+The table is the sign-off table of the CI run of commit 09d2ec2 (`bash .ci/run` on a clean clone),
 as the project README gives it under Results. It holds the worst figure over the five corners, with
 ten mismatch samples where a row asks for them. Every bench that holds the power stage simulated
 its extraction, and the other analog blocks their schematics with junction areas and estimated wire
@@ -119,13 +119,13 @@ the pending list of the specification, both out of reach in the lock with their 
 | Row | Limit | Worst figure | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function_tt | at least 13 | 16.37 | dBm | tt | extracted stage | met |
-| p1db | at least 13 | 13.47 | dBm | ss_hot | extracted stage | met by 0.47 dB (16.09 at ss_cold, 16.22 at ff_hot, 18.20 at ff_cold) |
-| de_p1db | at least 28 | 13.63 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.14 at ff_cold, 18.67 at tt) |
+| p1db | at least 13 | 13.47 | dBm | ss_hot | extracted stage | met by 0.47 dB (16.09 at ss_cold, 16.22 at ff_hot, 18.19 at ff_cold) |
+| de_p1db | at least 28 | 13.62 | % | ss_hot | extracted stage | missed, out of reach in the lock (best 21.12 at ff_cold, 18.66 at tt) |
 | pae_backoff_ratio | at least 1.4 | -0.10 | | ss_hot | extracted stage | missed, out of reach in the lock (0.57 at tt, best 0.72 at ff_cold) |
 | off_gate_margin | at least 100 | 372.4 | mV | ff_hot | extracted stage | met |
 | iq_trimmed | at most 10 | 5.26 | % | ff_cold sample 7 | extracted stage | met |
 | idle_current | at most 20 | 17.78 | mA | tt | extracted stage | met |
-| startup | at most 20 | 9.52 | us | ss_cold | extracted stage | met |
+| startup | at most 20 | 9.49 | us | ss_cold | extracted stage | met |
 | mu_stability | at least 1 | 1.023 | | ss_hot, 10 GHz, one segment | extracted stage | met |
 | model_p1db | at most 0.7 | 0.40 | dB | ss_hot | model against extracted stage | met |
 | logic_bench, logic_reset | at most 0 | 0 | | tt | RTL | met |
@@ -146,7 +146,7 @@ the pending list of the specification, both out of reach in the lock with their 
 | flow_gate_level (own row) | at most 0 | 0 | | tt | routed netlist | met |
 
 The stress rows are held at the maximum input power of 14 dBm with four, one and two segments. The
-four-segment small-signal gain in the same run was 5.50 dB at tt, 2.63 dB at ss_hot, 5.68 dB at
+four-segment small-signal gain in the same run was 5.49 dB at tt, 2.63 dB at ss_hot, 5.68 dB at
 ss_cold, 4.47 dB at ff_hot and 7.41 dB at ff_cold, a spread of 4.78 dB (5.20 dB before p1db attempt
 12, 7.05 dB with the constant-current driver before gain attempt 3), against an aim of 4 dB that is
 not met. Each lies within 0.01 dB of the AC gain of the same deck at the same operating point.
@@ -158,31 +158,31 @@ The table below is written by the generator from the values table of the same CI
 
 <!-- values begin -->
 <!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->
-From the values table of run ci_84285b6.
+From the values table of run ci_09d2ec2.
 
 | Row | Where | Figure | Unit | Netlist |
 |---|---|---|---|---|
-| function_tt | tt | 16.374 | dBm | schematic |
-| p1db | tt | 16.374 | dBm | schematic |
-| p1db | ss_hot | 13.4718 | dBm | schematic |
-| p1db | ss_cold | 16.0875 | dBm | schematic |
-| p1db | ff_hot | 16.2209 | dBm | schematic |
-| p1db | ff_cold | 18.1967 | dBm | schematic |
-| de_p1db | tt | 18.6687 | % | schematic |
-| de_p1db | ss_hot | 13.629 | % | schematic |
-| de_p1db | ss_cold | 20.7321 | % | schematic |
-| de_p1db | ff_hot | 15.5158 | % | schematic |
-| de_p1db | ff_cold | 21.1371 | % | schematic |
-| pae_backoff_ratio | tt | 0.5703 |  | schematic |
-| pae_backoff_ratio | ss_hot | -0.0988 |  | schematic |
-| pae_backoff_ratio | ss_cold | 0.6721 |  | schematic |
-| pae_backoff_ratio | ff_hot | 0.3408 |  | schematic |
-| pae_backoff_ratio | ff_cold | 0.7185 |  | schematic |
-| off_gate_margin | tt | 523.754 | mV | schematic |
-| off_gate_margin | ss_hot | 529.901 | mV | schematic |
-| off_gate_margin | ss_cold | 652.668 | mV | schematic |
-| off_gate_margin | ff_hot | 372.36 | mV | schematic |
-| off_gate_margin | ff_cold | 475.048 | mV | schematic |
+| function_tt | tt | 16.3718 | dBm | schematic |
+| p1db | tt | 16.3718 | dBm | schematic |
+| p1db | ss_hot | 13.4698 | dBm | schematic |
+| p1db | ss_cold | 16.0855 | dBm | schematic |
+| p1db | ff_hot | 16.2194 | dBm | schematic |
+| p1db | ff_cold | 18.1947 | dBm | schematic |
+| de_p1db | tt | 18.6558 | % | schematic |
+| de_p1db | ss_hot | 13.622 | % | schematic |
+| de_p1db | ss_cold | 20.7197 | % | schematic |
+| de_p1db | ff_hot | 15.5084 | % | schematic |
+| de_p1db | ff_cold | 21.1225 | % | schematic |
+| pae_backoff_ratio | tt | 0.5701 |  | schematic |
+| pae_backoff_ratio | ss_hot | -0.0996 |  | schematic |
+| pae_backoff_ratio | ss_cold | 0.672 |  | schematic |
+| pae_backoff_ratio | ff_hot | 0.3404 |  | schematic |
+| pae_backoff_ratio | ff_cold | 0.7179 |  | schematic |
+| off_gate_margin | tt | 523.736 | mV | schematic |
+| off_gate_margin | ss_hot | 529.876 | mV | schematic |
+| off_gate_margin | ss_cold | 652.659 | mV | schematic |
+| off_gate_margin | ff_hot | 372.369 | mV | schematic |
+| off_gate_margin | ff_cold | 475.197 | mV | schematic |
 | iq_trimmed | tt sample 1 | 0.718091 | % | schematic |
 | iq_trimmed | tt sample 2 | 1.83136 | % | schematic |
 | iq_trimmed | tt sample 3 | 0.126 | % | schematic |
@@ -243,13 +243,13 @@ From the values table of run ci_84285b6.
 | iq_untrimmed | tt sample 8 | 2.34455 | % | schematic |
 | iq_untrimmed | tt sample 9 | 5.036 | % | schematic |
 | iq_untrimmed | tt sample 10 | 6.13564 | % | schematic |
-| iq_untrimmed | ss_hot sample 1 | 16.5614 | % | schematic |
+| iq_untrimmed | ss_hot sample 1 | 16.5613 | % | schematic |
 | iq_untrimmed | ss_hot sample 2 | 10.2167 | % | schematic |
 | iq_untrimmed | ss_hot sample 3 | 11.9751 | % | schematic |
 | iq_untrimmed | ss_hot sample 4 | 12.1527 | % | schematic |
 | iq_untrimmed | ss_hot sample 5 | 13.9301 | % | schematic |
 | iq_untrimmed | ss_hot sample 6 | 14.339 | % | schematic |
-| iq_untrimmed | ss_hot sample 7 | 19.5257 | % | schematic |
+| iq_untrimmed | ss_hot sample 7 | 19.5258 | % | schematic |
 | iq_untrimmed | ss_hot sample 8 | 17.0307 | % | schematic |
 | iq_untrimmed | ss_hot sample 9 | 12.5918 | % | schematic |
 | iq_untrimmed | ss_hot sample 10 | 11.348 | % | schematic |
@@ -265,18 +265,18 @@ From the values table of run ci_84285b6.
 | iq_untrimmed | ss_cold sample 10 | 10.4343 | % | schematic |
 | iq_untrimmed | ff_hot sample 1 | 26.4155 | % | schematic |
 | iq_untrimmed | ff_hot sample 2 | 36.4914 | % | schematic |
-| iq_untrimmed | ff_hot sample 3 | 33.4788 | % | schematic |
-| iq_untrimmed | ff_hot sample 4 | 34.1776 | % | schematic |
-| iq_untrimmed | ff_hot sample 5 | 30.6238 | % | schematic |
-| iq_untrimmed | ff_hot sample 6 | 30.1548 | % | schematic |
+| iq_untrimmed | ff_hot sample 3 | 33.4789 | % | schematic |
+| iq_untrimmed | ff_hot sample 4 | 34.1775 | % | schematic |
+| iq_untrimmed | ff_hot sample 5 | 30.6239 | % | schematic |
+| iq_untrimmed | ff_hot sample 6 | 30.1549 | % | schematic |
 | iq_untrimmed | ff_hot sample 7 | 20.8235 | % | schematic |
-| iq_untrimmed | ff_hot sample 8 | 24.6048 | % | schematic |
+| iq_untrimmed | ff_hot sample 8 | 24.6049 | % | schematic |
 | iq_untrimmed | ff_hot sample 9 | 33.3425 | % | schematic |
-| iq_untrimmed | ff_hot sample 10 | 33.9914 | % | schematic |
+| iq_untrimmed | ff_hot sample 10 | 33.9913 | % | schematic |
 | iq_untrimmed | ff_cold sample 1 | 23.9737 | % | schematic |
 | iq_untrimmed | ff_cold sample 2 | 37.6641 | % | schematic |
-| iq_untrimmed | ff_cold sample 3 | 33.333 | % | schematic |
-| iq_untrimmed | ff_cold sample 4 | 34.2387 | % | schematic |
+| iq_untrimmed | ff_cold sample 3 | 33.3329 | % | schematic |
+| iq_untrimmed | ff_cold sample 4 | 34.2388 | % | schematic |
 | iq_untrimmed | ff_cold sample 5 | 29.8896 | % | schematic |
 | iq_untrimmed | ff_cold sample 6 | 28.9411 | % | schematic |
 | iq_untrimmed | ff_cold sample 7 | 16.0612 | % | schematic |
@@ -284,82 +284,82 @@ From the values table of run ci_84285b6.
 | iq_untrimmed | ff_cold sample 9 | 33.0499 | % | schematic |
 | iq_untrimmed | ff_cold sample 10 | 33.8241 | % | schematic |
 | idle_current | tt | 17.7847 | mA | schematic |
-| startup | tt | 9.475 | us | schematic |
-| startup | ss_hot | 9.516 | us | schematic |
-| startup | ss_cold | 9.519 | us | schematic |
-| startup | ff_hot | 9.416 | us | schematic |
-| startup | ff_cold | 9.427 | us | schematic |
-| mu_stability | tt | 1.0246 |  | schematic |
-| mu_stability | ss_hot | 1.0231 |  | schematic |
-| mu_stability | ss_cold | 1.0241 |  | schematic |
-| mu_stability | ff_hot | 1.0254 |  | schematic |
-| mu_stability | ff_cold | 1.0266 |  | schematic |
-| model_p1db | tt | 0.31 | dB | schematic |
-| model_p1db | ss_hot | 0.4036 | dB | schematic |
-| model_p1db | ss_cold | 0.3184 | dB | schematic |
-| model_p1db | ff_hot | 0.3167 | dB | schematic |
-| model_p1db | ff_cold | 0.1533 | dB | schematic |
+| startup | tt | 9.438 | us | schematic |
+| startup | ss_hot | 9.484 | us | schematic |
+| startup | ss_cold | 9.491 | us | schematic |
+| startup | ff_hot | 9.417 | us | schematic |
+| startup | ff_cold | 9.426 | us | schematic |
+| mu_stability | tt | 1.0244 |  | schematic |
+| mu_stability | ss_hot | 1.023 |  | schematic |
+| mu_stability | ss_cold | 1.0239 |  | schematic |
+| mu_stability | ff_hot | 1.0252 |  | schematic |
+| mu_stability | ff_cold | 1.0264 |  | schematic |
+| model_p1db | tt | 0.3092 | dB | schematic |
+| model_p1db | ss_hot | 0.4015 | dB | schematic |
+| model_p1db | ss_cold | 0.3182 | dB | schematic |
+| model_p1db | ff_hot | 0.3176 | dB | schematic |
+| model_p1db | ff_cold | 0.1527 | dB | schematic |
 | logic_bench | tt | 0.0 |  | configured |
 | logic_reset | tt | 0.0 |  | configured |
 | flow_violations | tt | 0.0 |  | configured |
 | flow_setup_slack | tt | 148.9706 | ns | configured |
 | flow_hold_slack | tt | 0.0762 | ns | configured |
-| hd2_p1db | tt | -24.294 | dBc | schematic |
-| hd2_p1db | ss_hot | -17.626 | dBc | schematic |
-| hd2_p1db | ss_cold | -23.8862 | dBc | schematic |
-| hd2_p1db | ff_hot | -23.0216 | dBc | schematic |
-| hd2_p1db | ff_cold | -32.1191 | dBc | schematic |
-| pae_p1db_tt | tt | 12.0341 | % | schematic |
-| driver_gate_drain | tt | 2.25433 | V | schematic |
-| driver_gate_drain | ss_hot | 2.26175 | V | schematic |
-| driver_gate_drain | ss_cold | 2.40135 | V | schematic |
-| driver_gate_drain | ff_hot | 2.56196 | V | schematic |
-| driver_gate_drain | ff_cold | 2.42646 | V | schematic |
-| driver_gate_source | tt | 2.41653 | V | schematic |
-| driver_gate_source | ss_hot | 2.49462 | V | schematic |
-| driver_gate_source | ss_cold | 2.52526 | V | schematic |
-| driver_gate_source | ff_hot | 2.31142 | V | schematic |
-| driver_gate_source | ff_cold | 2.324 | V | schematic |
-| switch_gate_bulk | tt | 2.24485 | V | schematic |
-| switch_gate_bulk | ss_hot | 1.87495 | V | schematic |
-| switch_gate_bulk | ss_cold | 1.89683 | V | schematic |
-| switch_gate_bulk | ff_hot | 2.52681 | V | schematic |
-| switch_gate_bulk | ff_cold | 2.57573 | V | schematic |
-| cascode_drain_source | tt | 2.40957 | V | schematic |
-| cascode_drain_source | ss_hot | 2.01344 | V | schematic |
-| cascode_drain_source | ss_cold | 2.40909 | V | schematic |
-| cascode_drain_source | ff_hot | 2.31195 | V | schematic |
-| cascode_drain_source | ff_cold | 2.70286 | V | schematic |
-| segment_drain_gate | tt | 1.6429 | V | schematic |
-| segment_drain_gate | ss_hot | 1.23247 | V | schematic |
-| segment_drain_gate | ss_cold | 1.17192 | V | schematic |
-| segment_drain_gate | ff_hot | 2.11279 | V | schematic |
-| segment_drain_gate | ff_cold | 2.11198 | V | schematic |
-| driver_bus_swing | tt | 0.7525 | V | schematic |
-| driver_bus_swing | ss_hot | 0.7068 | V | schematic |
-| driver_bus_swing | ss_cold | 0.6831 | V | schematic |
-| driver_bus_swing | ff_hot | 0.8209 | V | schematic |
-| driver_bus_swing | ff_cold | 0.8075 | V | schematic |
+| hd2_p1db | tt | -24.4326 | dBc | schematic |
+| hd2_p1db | ss_hot | -17.663 | dBc | schematic |
+| hd2_p1db | ss_cold | -23.9746 | dBc | schematic |
+| hd2_p1db | ff_hot | -23.1035 | dBc | schematic |
+| hd2_p1db | ff_cold | -32.3414 | dBc | schematic |
+| pae_p1db_tt | tt | 12.0234 | % | schematic |
+| driver_gate_drain | tt | 2.25376 | V | schematic |
+| driver_gate_drain | ss_hot | 2.26236 | V | schematic |
+| driver_gate_drain | ss_cold | 2.40114 | V | schematic |
+| driver_gate_drain | ff_hot | 2.56216 | V | schematic |
+| driver_gate_drain | ff_cold | 2.4251 | V | schematic |
+| driver_gate_source | tt | 2.41584 | V | schematic |
+| driver_gate_source | ss_hot | 2.49396 | V | schematic |
+| driver_gate_source | ss_cold | 2.525 | V | schematic |
+| driver_gate_source | ff_hot | 2.31146 | V | schematic |
+| driver_gate_source | ff_cold | 2.32397 | V | schematic |
+| switch_gate_bulk | tt | 2.24483 | V | schematic |
+| switch_gate_bulk | ss_hot | 1.87471 | V | schematic |
+| switch_gate_bulk | ss_cold | 1.89884 | V | schematic |
+| switch_gate_bulk | ff_hot | 2.52683 | V | schematic |
+| switch_gate_bulk | ff_cold | 2.5759 | V | schematic |
+| cascode_drain_source | tt | 2.41054 | V | schematic |
+| cascode_drain_source | ss_hot | 2.012 | V | schematic |
+| cascode_drain_source | ss_cold | 2.41024 | V | schematic |
+| cascode_drain_source | ff_hot | 2.31286 | V | schematic |
+| cascode_drain_source | ff_cold | 2.7016 | V | schematic |
+| segment_drain_gate | tt | 1.64291 | V | schematic |
+| segment_drain_gate | ss_hot | 1.23214 | V | schematic |
+| segment_drain_gate | ss_cold | 1.17134 | V | schematic |
+| segment_drain_gate | ff_hot | 2.11327 | V | schematic |
+| segment_drain_gate | ff_cold | 2.11207 | V | schematic |
+| driver_bus_swing | tt | 0.7526 | V | schematic |
+| driver_bus_swing | ss_hot | 0.7069 | V | schematic |
+| driver_bus_swing | ss_cold | 0.6829 | V | schematic |
+| driver_bus_swing | ff_hot | 0.821 | V | schematic |
+| driver_bus_swing | ff_cold | 0.8076 | V | schematic |
 | driver_gm_hold | tt | 1.50938 |  | schematic |
 | driver_gm_hold | ss_hot | 1.42577 |  | schematic |
 | driver_gm_hold | ss_cold | 1.39582 |  | schematic |
 | driver_gm_hold | ff_hot | 1.53181 |  | schematic |
 | driver_gm_hold | ff_cold | 1.52594 |  | schematic |
-| gain_four | tt | 5.4961 | dB | schematic |
-| gain_four | ss_hot | 2.6295 | dB | schematic |
-| gain_four | ss_cold | 5.678 | dB | schematic |
-| gain_four | ff_hot | 4.4666 | dB | schematic |
-| gain_four | ff_cold | 7.4111 | dB | schematic |
+| gain_four | tt | 5.4946 | dB | schematic |
+| gain_four | ss_hot | 2.6279 | dB | schematic |
+| gain_four | ss_cold | 5.6764 | dB | schematic |
+| gain_four | ff_hot | 4.465 | dB | schematic |
+| gain_four | ff_cold | 7.4096 | dB | schematic |
 | gain_agreement | tt | 0.0089 | dB | schematic |
 | gain_agreement | ss_hot | 0.0085 | dB | schematic |
 | gain_agreement | ss_cold | 0.0092 | dB | schematic |
-| gain_agreement | ff_hot | 0.0077 | dB | schematic |
-| gain_agreement | ff_cold | 0.0089 | dB | schematic |
+| gain_agreement | ff_hot | 0.0078 | dB | schematic |
+| gain_agreement | ff_cold | 0.009 | dB | schematic |
 | iq_held | tt | 0.0566364 | % | schematic |
 | iq_held | ss_hot | 1.78645 | % | schematic |
 | iq_held | ss_cold | 2.06636 | % | schematic |
 | iq_held | ff_hot | 2.068 | % | schematic |
-| iq_held | ff_cold | 1.92427 | % | schematic |
+| iq_held | ff_cold | 1.92436 | % | schematic |
 | dac_monotonic | tt temp=-40 vdd=2.3 | 0.0 |  | schematic |
 | dac_monotonic | tt temp=105 vdd=2.3 | 0.0 |  | schematic |
 | dac_monotonic | ss_hot temp=-40 vdd=2.3 | 0.0 |  | schematic |
@@ -391,25 +391,25 @@ read it 0.28 to 0.30 dB low; engineering notes on failures).
 
 <!-- ports begin -->
 <!-- written by jiaseg/datasheet.py (make datasheet), which rewrites this block -->
-From the stability bench's post in run ci_84285b6, with the code of the trim at 27 C held.
+From the stability bench's post in run ci_09d2ec2, with the code of the trim at 27 C held.
 
 | Corner | Segments | Z_in (ohm) | S11 (dB) | S21 (dB) | S22 (dB) |
 |---|---|---|---|---|---|
-| tt | 4 | 11.1 - j34.4 | -2.60 | 5.50 | -2.65 |
+| tt | 4 | 11.1 - j34.4 | -2.60 | 5.50 | -2.64 |
 | tt | 2 | 11.1 - j33.6 | -2.64 | 1.93 | -2.08 |
 | tt | 1 | 10.9 - j33.0 | -2.64 | -2.74 | -1.85 |
-| ss_hot | 4 | 10.9 - j35.2 | -2.52 | 2.64 | -2.43 |
-| ss_hot | 2 | 11.0 - j34.4 | -2.58 | -1.06 | -2.00 |
-| ss_hot | 1 | 11.0 - j33.8 | -2.61 | -5.73 | -1.80 |
-| ss_cold | 4 | 10.9 - j35.3 | -2.53 | 5.69 | -2.65 |
+| ss_hot | 4 | 10.9 - j35.2 | -2.52 | 2.64 | -2.42 |
+| ss_hot | 2 | 11.0 - j34.4 | -2.58 | -1.06 | -1.99 |
+| ss_hot | 1 | 11.0 - j33.8 | -2.61 | -5.74 | -1.80 |
+| ss_cold | 4 | 10.9 - j35.3 | -2.53 | 5.69 | -2.64 |
 | ss_cold | 2 | 11.0 - j34.4 | -2.59 | 2.21 | -2.06 |
 | ss_cold | 1 | 11.0 - j33.8 | -2.61 | -2.38 | -1.82 |
 | ff_hot | 4 | 11.0 - j33.7 | -2.63 | 4.47 | -2.67 |
 | ff_hot | 2 | 11.0 - j32.9 | -2.65 | 0.80 | -2.12 |
-| ff_hot | 1 | 10.8 - j32.4 | -2.63 | -3.93 | -1.89 |
-| ff_cold | 4 | 11.0 - j33.7 | -2.63 | 7.42 | -2.92 |
+| ff_hot | 1 | 10.8 - j32.4 | -2.63 | -3.94 | -1.89 |
+| ff_cold | 4 | 11.0 - j33.7 | -2.63 | 7.42 | -2.91 |
 | ff_cold | 2 | 11.0 - j32.9 | -2.65 | 3.91 | -2.19 |
-| ff_cold | 1 | 10.8 - j32.3 | -2.63 | -0.77 | -1.91 |
+| ff_cold | 1 | 10.8 - j32.3 | -2.63 | -0.78 | -1.91 |
 <!-- ports end -->
 
 ## Typical curves
@@ -423,8 +423,8 @@ drive is kept at or under 14 dBm, the maximum input power. Each step is reduced 
 cycles, and its input is the available power measured from the source waveform. Output power is the fundamental at the 50
 ohm load, and drain efficiency and PAE divide by the power of every supply (vdd, vdd_pa and vddd).
 
-The curves and the table below are those of the circuit of commit 84285b6 (p1db attempt 12), from
-the curves record run at tt on that commit.
+The curves and the table below are those of the circuit of commit 09d2ec2 (p1db attempt 12 with the
+stage's substrate tap row), from the curves record run at tt on that commit.
 
 ![Gain and PAE against output power](jiaseg_curves.png)
 
@@ -437,16 +437,16 @@ From run curves at tt.
 
 | Segments | Small-signal gain (dB) | P1dB (dBm) | Drain efficiency at P1dB (%) | PAE at P1dB (%) |
 |---|---|---|---|---|
-| 4 | 5.50 | 16.43 | 18.69 | 12.04 |
-| 2 | 1.92 | 13.73 | 11.63 | 2.21 |
+| 4 | 5.50 | 16.43 | 18.68 | 12.04 |
+| 2 | 1.92 | 13.73 | 11.63 | 2.20 |
 | 1 | -2.75 | 9.89 | 5.50 | -7.55 |
 <!-- curves end -->
 
 The small-signal gain of each setting is taken at -25 dBm of available input power. P1dB and the
 efficiencies there are interpolated between the settled steps of the sweep. The four-segment P1dB
-of the curves run, 16.43 dBm, differs from that of the rf run at tt in the CI run of commit 84285b6,
+of the curves run, 16.43 dBm, differs from that of the rf run at tt in the CI run of commit 09d2ec2,
 16.37 dBm, whose sweep falls in 0.5 dB steps of 120 cycles, by 0.05 dB; the small-signal gains
-agree (5.4961 dB in both). With one segment the gain
+agree (5.4946 dB in both). With one segment the gain
 is below 0 dB, so its PAE is negative.
 
 ### Quiescent current over temperature
@@ -489,9 +489,9 @@ stage is drawn. The coil is a lumped element and sits outside the drawn core.
 ## How the figures were made
 
 The record benches run longer than CI allows and are run by hand, one core each, at tt. Their run
-folders sit under RECORD, a folder outside the work tree: curves and iq_temp run on commit 84285b6.
-The values and ports tables are those of the clean-clone CI run of the same commit, its values
-table and stability posts copied to RECORD/ci_84285b6/spec.
+folders sit under RECORD, a folder outside the work tree: curves and iq_temp run on commit 09d2ec2,
+in the clean clone of its CI run after that run. The values and ports tables are those of the same
+CI run, its values table and stability posts copied to RECORD/ci_09d2ec2/spec.
 
 ```
 make install build layout extract
@@ -508,5 +508,4 @@ values table that VALUES names (by default that of RECORD/rf) with the stability
 run, redraws both plots and rewrites the four generated tables (values, ports, curves, iq_temp).
 It stops with an error, and writes nothing, when a table is missing or cannot be read.
 
-The record runs took 2039 s (curves, beside a CI run and rf runs at the crossings) and 53 s
-(iq_temp), each on one core.
+The record runs took 1124 s (curves) and 79 s (iq_temp), side by side, each on one core.
