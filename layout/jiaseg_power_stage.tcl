@@ -38,7 +38,8 @@ set Y_CG    105.5                    ;# cascode row
 set Y_VCAS0 115.8 ; set Y_VCAS1 116.8  ;# vcas line
 set Y_DRN0  111.0 ; set Y_DRN1 120.0  ;# drain bus, clear of the cascodes' source straps
 set Y_TAP0  117.6 ; set Y_TAP1 119.1  ;# substrate tap row above the cascodes
-set XTAP    {-121.5 -119.0 -64.5 -61.5 -14.5 -11.5 11.5 14.5 61.5 64.5 119.0 121.5}   ;# its vss straps
+set X_TAP   121.5                    ;# its ends, past both dummies
+set XTAP    [list -$X_TAP -119.0 -64.5 -61.5 -14.5 -11.5 11.5 14.5 61.5 64.5 119.0 $X_TAP]   ;# its vss straps
 set X_END   125.0         ;# ends of the buses
 set X_MIM   130.0         ;# first cascode-gate capacitor
 
@@ -384,9 +385,9 @@ foreach {t0 t1} {-10.0 -7.0 5.0 9.0} {
 # under the vss bus alone leave the cascodes' drains and the dummies' upper ends up to 25.4 um from
 # a tie, against the kit's 20 um for every portion of an N+ diffusion (LU.b). Tied to the vss bus
 # by Metal4 straps in the gaps between the columns and past both dummies, clear of every device.
-box values -121.5 $Y_TAP0 121.5 $Y_TAP1
+box values -$X_TAP $Y_TAP0 $X_TAP $Y_TAP1
 sg13g2::hvsubconn_draw
-rect m1 -121.5 [expr {$Y_TAP0-0.1}] 121.5 [expr {$Y_TAP1+0.1}]
+rect m1 -$X_TAP [expr {$Y_TAP0-0.1}] $X_TAP [expr {$Y_TAP1+0.1}]
 foreach {x1 x2} $XTAP {
     stack 1 4 $x1 [expr {$Y_TAP0-0.1}] $x2 [expr {$Y_TAP1+0.1}]
     rect m4 $x1 $Y_VSS1 $x2 [expr {$Y_TAP1+0.1}]
