@@ -55,6 +55,8 @@ ohm and three coupling squares a slice.
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
 | flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
+| hd2_p1db (stretch row, gates nothing) | at most -30 | -17.66 | dBc | ss_hot | extracted stage | missed at four corners (-24.43 at tt, -23.97 at ss_cold, -23.10 at ff_hot), met at ff_cold (-32.34); no design attempt recorded |
+| pae_p1db_tt (stretch row, gates nothing) | at least 35 | 12.02 | % | tt | extracted stage | missed: PAE at P1dB cannot exceed the drain efficiency there, 18.66% at tt (row de_p1db) |
 | driver_gate_drain (own row) | at most 3.0 | 2.56 | V | ff_hot | extracted stage | met |
 | driver_gate_source (own row) | at most 3.0 | 2.53 | V | ss_cold | extracted stage | met |
 | switch_gate_bulk (own row) | at most 3.0 | 2.58 | V | ff_cold | extracted stage | met |
@@ -266,11 +268,12 @@ CI runs `bash .ci/run`, which installs what it needs and calls `make test`.
 Run times: the clean-clone run of commit 09d2ec2 took 2032 s (34 minutes, exit 0) on 8 cores,
 against the 30 minute aim, with nothing else running: 1582 s for the macro's spec rows and 386 s
 for its four planted faults; the stage's configuration, beside it at a lower priority, had ended
-before (its two planted faults 80 s). The run of commit 84285b6 took 2013 s with the curves record
-run and rf runs at the crossings beside it (load average up to 15). Read from the run folders'
-file times of 84285b6, the rf bench took 510 to 667 s over the corners, the model bench 488 to 537 s (its
-macro run beside its two block runs), the isolation bench 277 to 407 s, the driver bench 149 to
-183 s, the stability bench 67 to 74 s and the startup bench 24 to 27 s. The trapezoidal steps that
+before (its two planted faults 80 s). Read from that run's folders (first to last file time of
+each corner's folder), the longest bench, rf, took 505 to 605 s over the corners, against the 6
+minute budget; the model bench 450 to 502 s (its macro run beside its two block runs), the
+isolation bench 284 to 386 s, the driver bench 150 to 181 s, the trim bench 56 to 110 s a sample,
+the stability bench 69 to 90 s and the startup bench 19 to 31 s. The run of commit 84285b6 took
+2013 s with the curves record run and rf runs at the crossings beside it (load average up to 15). The trapezoidal steps that
 took effect in commit 8737295 need fewer points than the gear steps before them: the run of commit
 8737295 took 2277 s, and that of commit a516d2e, with the old integration, 4522 s (spec rows 3574
 s, faults 868 s) with the curves record run and an rf run beside it. Not met: the 30 minute aim for the whole run and the 6 minute budget for the rf,

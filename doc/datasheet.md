@@ -132,6 +132,8 @@ the pending list of the specification, both out of reach in the lock with their 
 | flow_violations | at most 0 | 0 | | flow | routed netlist | met |
 | flow_setup_slack | at least 0 | 148.97 | ns | slow corner | routed netlist | met |
 | flow_hold_slack | at least 0 | 0.076 | ns | fast corner | routed netlist | met |
+| hd2_p1db (stretch row, gates nothing) | at most -30 | -17.66 | dBc | ss_hot | extracted stage | missed at four corners (-24.43 at tt, -23.97 at ss_cold, -23.10 at ff_hot), met at ff_cold (-32.34); no design attempt recorded |
+| pae_p1db_tt (stretch row, gates nothing) | at least 35 | 12.02 | % | tt | extracted stage | missed: PAE at P1dB cannot exceed the drain efficiency there, 18.66% at tt (row de_p1db) |
 | driver_gate_drain (own row) | at most 3.0 | 2.56 | V | ff_hot | extracted stage | met |
 | driver_gate_source (own row) | at most 3.0 | 2.53 | V | ss_cold | extracted stage | met |
 | switch_gate_bulk (own row) | at most 3.0 | 2.58 | V | ff_cold | extracted stage | met |
